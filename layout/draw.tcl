@@ -1,0 +1,445 @@
+# Shared drawing procedures for the TOPSAL generators. They run inside Magic.
+# Coordinates are in um. A cell is drawn as its top half; draw::half -1 makes
+# every shape and device land as its mirror image about the x axis.
+
+namespace eval draw {
+    variable kit ""
+    variable rules {}
+    variable sign 1
+    variable folder ""
+    variable devices {}
+    variable cell ""
+}
+
+proc draw::start {kit rules folder} {
+    variable sign 1
+    set draw::kit $kit
+    set draw::rules $rules
+    set draw::folder $folder
+    file mkdir $folder
+}
+
+proc draw::rule {key} {
+    variable rules
+    if {![dict exists $rules $key]} {
+        error "the kit table has no layout rule '$key' for kit '$draw::kit'"
+    }
+    return [dict get $rules $key]
+}
+
+# Load a new cell to draw in
+proc draw::new_cell {name} {
+    variable cell $name
+    variable sign 1
+    ::magic::load $name
+}
+
+proc draw::half {value} {
+    variable sign $value
+}
+
+proc draw::snap {value} {
+    set grid [rule grid]
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc draw::um {value} {
+    return "[format %.3f [snap $value]]um"
+}
+
+
+# BOXES AND WIRES
+
+proc draw::setbox {x1 y1 x2 y2} {
+    variable sign
+    set y1 [expr {$sign * $y1}]
+    set y2 [expr {$sign * $y2}]
+    set left [expr {min($x1, $x2)}]
+    set right [expr {max($x1, $x2)}]
+    set bottom [expr {min($y1, $y2)}]
+    set top [expr {max($y1, $y2)}]
+    ::magic::box [um $left] [um $bottom] [um $right] [um $top]
+}
+
+proc draw::rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc draw::erase_rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    erase $layer
+}
+
+proc draw::hwire {layer y x1 x2 {width ""}} {
+    if {$width eq ""} {set width [rule wire]}
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc draw::vwire {layer x y1 y2 {width ""}} {
+    if {$width eq ""} {set width [rule wire]}
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# A pad of the given layer centred on a point
+proc draw::pad {layer x y width {height ""}} {
+    if {$height eq ""} {set height $width}
+    set half_w [expr {$width / 2.0}]
+    set half_h [expr {$height / 2.0}]
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# Via from the lower to the upper metal of a pair, with both metals enclosing it
+proc draw::via {which x y} {
+    lassign [rule $which] cut lower upper
+    lassign [rule ${which}_pad] width height
+    pad $lower $x $y $width $height
+    pad $upper $x $y $width $height
+    pad $cut $x $y [rule ${which}_size]
+}
+
+proc draw::label {name layer x y} {
+    set size 0.02
+    setbox [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
+    ::magic::label $name c $layer
+    ::magic::port make
+}
+
+# DEVICES
+
+# Pads of a device cell as drawn by the kit's generator, read back from its .mag file
+proc draw::device_geometry {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set scale [rule mag_unit]
+    set pads {}
+    set gate {}
+    set wells {}
+    set layer ""
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
+        set box [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        if {$layer in [rule metal1_layers]} {
+            lappend pads $box
+        } elseif {$layer in [rule gate_layers]} {
+            lappend gate $box
+        } elseif {$layer eq [rule nwell]} {
+            lappend wells $box
+        }
+    }
+    if {[llength $gate] != 1} {
+        error "$path: expected one gate region, found [llength $gate]"
+    }
+    set merged [merge_boxes $pads]
+    if {[llength $merged] != 3} {
+        error "$path: expected three metal1 pads (gate, source, drain), found [llength $merged]"
+    }
+    lassign [lindex $gate 0] gx1 gy1 gx2 gy2
+    set geometry [dict create channel [lindex $gate 0] \
+        x [expr {($gx1 + $gx2) / 2.0}] y [expr {($gy1 + $gy2) / 2.0}]]
+    if {[llength $wells] > 0} {
+        dict set geometry well [lindex [merge_boxes $wells] 0]
+    }
+    foreach box $merged {
+        lassign $box x1 y1 x2 y2
+        set cx [expr {($x1 + $x2) / 2.0}]
+        set cy [expr {($y1 + $y2) / 2.0}]
+        if {$cy > $gy2} {
+            dict set geometry gate $box
+        } elseif {$cy < $gy1} {
+            dict set geometry gate $box
+        } elseif {$cx < $gx1} {
+            dict set geometry left $box
+        } elseif {$cx > $gx2} {
+            dict set geometry right $box
+        } else {
+            error "$path: a metal1 pad over the channel"
+        }
+    }
+    foreach key {gate left right} {
+        if {![dict exists $geometry $key]} {
+            error "$path: no $key pad"
+        }
+    }
+    return $geometry
+}
+
+# Bounding boxes of the groups of touching boxes
+proc draw::merge_boxes {boxes} {
+    set groups {}
+    foreach box $boxes {
+        set joined [list $box]
+        set rest {}
+        foreach group $groups {
+            if {[touches $group $box]} {
+                lappend joined $group
+            } else {
+                lappend rest $group
+            }
+        }
+        set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+        foreach part $joined {
+            lassign $part a b c d
+            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+        }
+        set groups [concat $rest [list [list $x1 $y1 $x2 $y2]]]
+    }
+    return $groups
+}
+
+proc draw::touches {first second} {
+    lassign $first a1 b1 c1 d1
+    lassign $second a2 b2 c2 d2
+    return [expr {$a1 <= $c2 && $a2 <= $c1 && $b1 <= $d2 && $b2 <= $d1}]
+}
+
+# A device of the kit, made once for each type, size and gate side. The cell is drawn
+# with its gate contact on the side given, so the mirror image keeps the same cell.
+proc draw::device {type w l side} {
+    variable devices
+    variable kit
+    set key [list $type $w $l $side]
+    if {[dict exists $devices $key]} {
+        return [dict get $devices $key]
+    }
+    set parent $draw::cell
+    box 0 0 0 0
+    set top [expr {$side eq "top" ? 1 : 0}]
+    set params [list w $w l $l nf 1 guard 0 full_metal 1 topc $top botc [expr {1 - $top}]]
+    set params [concat $params [rule device_params]]
+    set model [dict get [kits::get $kit] $type]
+    magic::gencell [rule device_library]::$model topsal_device {*}$params
+    set cell [instance list celldef topsal_device]
+    if {$cell eq ""} {
+        error "Magic's generator made no $type cell of w $w l $l"
+    }
+    select cell topsal_device
+    delete
+    load $cell
+    save $cell
+    load $parent
+    set geometry [device_geometry [file join $draw::folder $cell.mag]]
+    dict set geometry cell $cell
+    dict set devices $key $geometry
+    return $geometry
+}
+
+# Place a device so that its channel centre lands on (x, y) of the current half
+proc draw::place {geometry x y} {
+    variable sign
+    set cell [dict get $geometry cell]
+    set origin_x [expr {$x - [dict get $geometry x]}]
+    set origin_y [expr {$y - [dict get $geometry y]}]
+    box 0 0 0 0
+    if {$sign > 0} {
+        getcell $cell child 0 0 parent [um $origin_x] [um $origin_y]
+    } else {
+        getcell $cell v child 0 0 parent [um $origin_x] [um [expr {-$origin_y}]]
+    }
+}
+
+# A device's pad, in the cell's coordinates of the current half, placed at (x, y)
+proc draw::pad_box {geometry which x y} {
+    lassign [dict get $geometry $which] x1 y1 x2 y2
+    set dx [expr {$x - [dict get $geometry x]}]
+    set dy [expr {$y - [dict get $geometry y]}]
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+}
+
+proc draw::centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# TAPS AND RAILS
+
+# A tap strip with its rail: diffusion, contacts, local interconnect and metal1 over it
+proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
+    set half_diff [expr {[rule tap_height] / 2.0}]
+    set half_cont [expr {[rule contact] / 2.0}]
+    set half_li [expr {[rule li_rail] / 2.0}]
+    set inset [rule tap_contact_inset]
+    rect [rule ${kind}_diff] $x1 [expr {$y - $half_diff}] $x2 [expr {$y + $half_diff}]
+    rect [rule li] $x1 [expr {$y - $half_li}] $x2 [expr {$y + $half_li}]
+    rect [rule ${kind}_contact] [expr {$x1 + $inset}] [expr {$y - $half_cont}] [expr {$x2 - $inset}] [expr {$y + $half_cont}]
+    if {$metal_from eq ""} {
+        set metal_from $x1
+        set metal_to $x2
+    }
+    foreach {from to} [list $metal_from $metal_to] {
+        set half_rail [expr {[rule rail] / 2.0}]
+        rect metal1 $from [expr {$y - $half_rail}] $to [expr {$y + $half_rail}]
+        set mcon_inset [rule mcon_inset]
+        set mcon_from [expr {max($from, $x1) + $mcon_inset}]
+        set mcon_to [expr {min($to, $x2) - $mcon_inset}]
+        rect [rule mcon] $mcon_from [expr {$y - $half_cont}] $mcon_to [expr {$y + $half_cont}]
+    }
+}
+
+# CROSSOVER WINDOW
+# Two wires cross the axis. The top wire runs on the lower metal from its entry at
+# (x_in, +edge) to a via at (x_in, +offset), then on the upper metal to the axis,
+# along it to x_out and down to its exit at (x_out, -edge). The bottom wire is its
+# mirror image with the metals exchanged. Both wires carry both metals, strapped,
+# where they enter and leave, so the window's edge is the same under either rule.
+proc draw::crossover {x_in x_out edge offset} {
+    variable sign
+    set saved $sign
+    lassign [kits::value $draw::kit crossover_metals] lower upper
+    foreach half {1 -1} first [list $lower $upper] second [list $upper $lower] {
+        half $half
+        via via1 $x_in $edge
+        vwire $first $x_in $offset $edge
+        via via1 $x_in $offset
+        vwire $second $x_in 0 $offset
+        hwire $second 0 $x_in $x_out
+        vwire $second $x_out 0 [expr {-$edge}]
+        via via1 $x_out [expr {-$edge}]
+    }
+    half $saved
+}
+
+# ROWS
+# A half cell holds one row of nMOS next to the axis and one row of pMOS above it,
+# in columns. nMOS gate contacts face up and pMOS gate contacts face down, so every
+# gate pad lies in the channel between the rows, where four horizontal metal2 tracks
+# run (t0 on the nMOS gate pads, t3 on the pMOS gate pads). Source and drain pads
+# reach vertical metal1 wires in the gaps between columns, and supply pads run
+# straight to the rails.
+
+proc draw::pitch {} {
+    return [expr {[lindex [rule via1_pad] 1] + [rule space]}]
+}
+
+# The vertical levels of a half from its devices' geometries
+proc draw::levels {nmos_list pmos_list nmos_bottom} {
+    set widest_n 0
+    foreach geometry $nmos_list {
+        lassign [dict get $geometry channel] x1 y1 x2 y2
+        set widest_n [expr {max($widest_n, $y2 - $y1)}]
+    }
+    set first [lindex $nmos_list 0]
+    lassign [dict get $first channel] x1 y1 x2 y2
+    set n_gate_offset [expr {[lindex [centre [dict get $first gate]] 1] - $y2}]
+    set first [lindex $pmos_list 0]
+    lassign [dict get $first channel] x1 y1 x2 y2
+    set p_gate_offset [expr {$y1 - [lindex [centre [dict get $first gate]] 1]}]
+    set widest_p 0
+    foreach geometry $pmos_list {
+        lassign [dict get $geometry channel] x1 y1 x2 y2
+        set widest_p [expr {max($widest_p, $y2 - $y1)}]
+    }
+
+    set n_top [expr {$nmos_bottom + $widest_n}]
+    set t0 [expr {$n_top + $n_gate_offset}]
+    set pitch [pitch]
+    set t3 [expr {$t0 + 3 * $pitch}]
+    set p_bottom [expr {$t3 + $p_gate_offset}]
+    set p_top [expr {$p_bottom + $widest_p}]
+    set vdd [expr {$p_top + [rule diff_to_tap] + [rule tap_height] / 2.0}]
+    set top [expr {$vdd + [rule tap_height] / 2.0 + [rule nwell_enclosure]}]
+
+    # the well reaches down to the lowest of the devices' own wells
+    set well [expr {$p_bottom - [rule nwell_enclosure]}]
+    foreach geometry $pmos_list {
+        if {[dict exists $geometry well]} {
+            lassign [dict get $geometry channel] x1 y1 x2 y2
+            set below [expr {$y1 - [lindex [dict get $geometry well] 1]}]
+            set well [expr {min($well, $p_bottom - $below)}]
+        }
+    }
+    return [dict create n_top $n_top p_bottom $p_bottom p_top $p_top vdd $vdd top $top well $well \
+        t0 $t0 t1 [expr {$t0 + $pitch}] t2 [expr {$t0 + 2 * $pitch}] t3 $t3]
+}
+
+# Half the width of a column: the outer edge of its widest pad or channel
+proc draw::column_half {geometries} {
+    set half 0
+    foreach geometry $geometries {
+        foreach key {left right channel} {
+            lassign [dict get $geometry $key] x1 y1 x2 y2
+            set cx [dict get $geometry x]
+            set half [expr {max($half, abs($x1 - $cx), abs($x2 - $cx))}]
+        }
+    }
+    return $half
+}
+
+# Distance from a column's centre to the wire in the gap beside it
+proc draw::gap_offset {half} {
+    return [expr {$half + [rule space] + [lindex [rule via1_pad] 0] / 2.0}]
+}
+
+# Place a column's nMOS and pMOS, channels aligned at the row edges next to the
+# channel between the rows, and return the pads of both in cell coordinates
+proc draw::column {x levels nmos pmos} {
+    lassign [dict get $nmos channel] x1 y1 x2 y2
+    set n_y [expr {[dict get $levels n_top] - ($y2 - $y1) / 2.0}]
+    lassign [dict get $pmos channel] x1 y1 x2 y2
+    set p_y [expr {[dict get $levels p_bottom] + ($y2 - $y1) / 2.0}]
+    place $nmos $x $n_y
+    place $pmos $x $p_y
+    set pads {}
+    foreach which {gate left right} {
+        dict set pads n_$which [pad_box $nmos $which $x $n_y]
+        dict set pads p_$which [pad_box $pmos $which $x $p_y]
+    }
+    return $pads
+}
+
+# Metal1 from a source or drain pad sideways to the gap wire at x
+proc draw::jog {box x} {
+    lassign $box x1 y1 x2 y2
+    set half [expr {[rule wire] / 2.0}]
+    if {$x > $x2} {
+        rect metal1 $x1 $y1 [expr {$x + $half}] $y2
+    } else {
+        rect metal1 [expr {$x - $half}] $y1 $x2 $y2
+    }
+}
+
+# A vertical metal1 wire at x joining the given pads, and reaching the level given
+proc draw::gap_wire {x pads reach} {
+    set bottom 1e9
+    set top -1e9
+    foreach box $pads {
+        lassign $box x1 y1 x2 y2
+        set bottom [expr {min($bottom, $y1)}]
+        set top [expr {max($top, $y2)}]
+        jog $box $x
+    }
+    if {$reach ne ""} {
+        set bottom [expr {min($bottom, $reach)}]
+        set top [expr {max($top, $reach)}]
+    }
+    vwire metal1 $x $bottom $top
+}
+
+# Metal1 between two pads of one net in the same row
+proc draw::bridge {left right} {
+    lassign $left x1 y1 x2 y2
+    lassign $right a1 b1 a2 b2
+    rect metal1 $x1 [expr {max($y1, $b1)}] $a2 [expr {min($y2, $b2)}]
+}
+
+# Metal1 from a supply pad straight to the rail at y
+proc draw::to_rail {box y} {
+    lassign $box x1 y1 x2 y2
+    rect metal1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
+}
+
+# Supply rails, taps and well of one half, over x from 0 to width. The axis rail's
+# metal1 starts at rail_from, to leave the crossover window clear.
+proc draw::frame {width levels rail_from} {
+    set inset [rule nwell_enclosure]
+    set end [expr {$width - $inset}]
+    tap_strip psub $inset $end 0 $rail_from $width
+    set vdd [dict get $levels vdd]
+    tap_strip nsub $inset $end $vdd 0 $width
+    rect [rule nwell] 0 [dict get $levels well] $width [dict get $levels top]
+}

@@ -1,0 +1,136 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root kits kits.tcl]
+
+namespace eval netlist {}
+
+proc netlist::load_sizes {kit {path ""}} {
+    if {$path eq ""} {
+        set path [file join $::root design $kit sizes.tcl]
+    }
+    if {![file readable $path]} {
+        error "no sizes for kit '$kit': $path is missing"
+    }
+    set sizes ""
+    set unit [interp create -safe]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {[catch {$unit eval $text} message]} {
+        interp delete $unit
+        error "$path: $message"
+    }
+    if {![$unit eval {info exists sizes}]} {
+        interp delete $unit
+        error "$path sets no 'sizes'"
+    }
+    set sizes [$unit eval {set sizes}]
+    interp delete $unit
+    return $sizes
+}
+
+# One device's w and l, checked against the kit's minimum
+proc netlist::device_size {kit sizes cell device} {
+    if {[catch {dict get $sizes $cell $device} size]} {
+        error "sizes of '$cell' have no device '$device'"
+    }
+    if {[llength $size] % 2 != 0} {
+        error "sizes of '$cell' '$device' are not a w/l list: $size"
+    }
+    foreach key {w l} {
+        if {![dict exists $size $key]} {
+            error "sizes of '$cell' '$device' have no $key"
+        }
+        set value [dict get $size $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "sizes of '$cell' '$device': $key '$value' is not a positive number"
+        }
+    }
+    set w [dict get $size w]
+    set l [dict get $size l]
+    if {$w < [kits::value $kit wmin] - 1e-9} {
+        error "sizes of '$cell' '$device': w $w is below the kit's minimum [kits::value $kit wmin]"
+    }
+    if {$l < [kits::value $kit lmin] - 1e-9} {
+        error "sizes of '$cell' '$device': l $l is below the kit's minimum [kits::value $kit lmin]"
+    }
+    return [list $w $l]
+}
+
+proc netlist::mos {kit sizes cell name type device drain gate source} {
+    lassign [device_size $kit $sizes $cell $device] w l
+    set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
+    set prefix [kits::value $kit device_prefix]
+    return "$prefix$name $drain $gate $source $bulk [kits::value $kit $type] w=$w l=$l"
+}
+
+proc netlist::inverter {kit sizes cell name device_n device_p in out} {
+    return [list \
+        [mos $kit $sizes $cell ${name}_n nmos $device_n $out $in vss] \
+        [mos $kit $sizes $cell ${name}_p pmos $device_p $out $in vdd]]
+}
+
+# TOPSAL_STAGE
+# Each half has its own select buffer (c to sb to s), so the two halves are mirror images.
+proc netlist::stage {kit sizes} {
+    set lines [list ".subckt topsal_stage in_t in_b c out_t out_b vdd vss"]
+    foreach half {t b} other {b t} {
+        lappend lines "* half $half"
+        lappend lines {*}[inverter $kit $sizes stage sela_$half sel_n sel_p c sb_$half]
+        lappend lines {*}[inverter $kit $sizes stage selb_$half sel_n sel_p sb_$half s_$half]
+        lappend lines [mos $kit $sizes stage straight_n_$half nmos tg_n in_$half sb_$half m_$half]
+        lappend lines [mos $kit $sizes stage straight_p_$half pmos tg_p in_$half s_$half m_$half]
+        lappend lines [mos $kit $sizes stage cross_n_$half nmos tg_n in_$other s_$half m_$half]
+        lappend lines [mos $kit $sizes stage cross_p_$half pmos tg_p in_$other sb_$half m_$half]
+        lappend lines {*}[inverter $kit $sizes stage out_$half out_n out_p m_$half out_$half]
+    }
+    lappend lines ".ends topsal_stage"
+    return [join $lines \n]
+}
+
+# TOPSAL_ARBITER
+# NAND latch with the input device next to the output, so an input edge pulls its output
+# down at once, and an inverter on each latch output.
+proc netlist::arbiter {kit sizes} {
+    set lines [list ".subckt topsal_arbiter in_t in_b r rb vdd vss"]
+    foreach half {t b} other {b t} output {r rb} {
+        lappend lines "* half $half"
+        lappend lines [mos $kit $sizes arbiter latch_in_p_$half pmos latch_p q_$half in_$half vdd]
+        lappend lines [mos $kit $sizes arbiter latch_fb_p_$half pmos latch_p q_$half q_$other vdd]
+        lappend lines [mos $kit $sizes arbiter latch_in_n_$half nmos latch_n q_$half in_$half x_$half]
+        lappend lines [mos $kit $sizes arbiter latch_fb_n_$half nmos latch_n x_$half q_$other vss]
+        lappend lines {*}[inverter $kit $sizes arbiter out_$half out_n out_p q_$half $output]
+    }
+    lappend lines ".ends topsal_arbiter"
+    return [join $lines \n]
+}
+
+proc netlist::cells {} {
+    return {topsal_stage topsal_arbiter}
+}
+
+proc netlist::write {kit {folder ""} {sizes_path ""}} {
+    kits::get $kit
+    set sizes [load_sizes $kit $sizes_path]
+    if {$folder eq ""} {
+        set folder [file join $::root build $kit spice]
+    }
+    file mkdir $folder
+    foreach cell [cells] {
+        set text "* $cell for $kit, written by netlist/cells.tcl from the kit table and design/$kit/sizes.tcl\n"
+        append text [netlist::[string range $cell 7 end] $kit $sizes] \n
+        set channel [open [file join $folder $cell.spice] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh netlist/cells.tcl KIT ?FOLDER?"
+        exit 2
+    }
+    if {[catch {netlist::write {*}$argv} message]} {
+        puts stderr "netlist/cells.tcl: $message"
+        exit 1
+    }
+}
