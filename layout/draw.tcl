@@ -282,26 +282,58 @@ proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
 }
 
 # CROSSOVER WINDOW
-# Two wires cross the axis. The top wire runs on the lower metal from its entry at
-# (x_in, +edge) to a via at (x_in, +offset), then on the upper metal to the axis,
-# along it to x_out and down to its exit at (x_out, -edge). The bottom wire is its
-# mirror image with the metals exchanged. Both wires carry both metals, strapped,
-# where they enter and leave, so the window's edge is the same under either rule.
-proc draw::crossover {x_in x_out edge offset} {
+# Two wires cross the axis at x_c. The top wire enters at (x_in, +edge) on both metals,
+# runs on the lower metal down to +run and along it to a via before x_c, crosses the
+# axis on the upper metal, and after a second via runs on the lower metal along -run to
+# x_out and down to its exit at (x_out, -edge), again on both metals. The bottom wire is
+# its mirror image with the metals exchanged. Each wire so holds the same lengths of
+# each metal and the same vias, and the two never meet on one metal.
+proc draw::window {x_in x_c offset run edge} {
+    # x_in is the window's left entry; x_out mirrors it about the crossing
     variable sign
     set saved $sign
     lassign [kits::value $draw::kit crossover_metals] lower upper
+    set x_out [expr {2 * $x_c - $x_in}]
+    set before [expr {$x_c - $offset}]
+    set after [expr {$x_c + $offset}]
     foreach half {1 -1} first [list $lower $upper] second [list $upper $lower] {
         half $half
         via via1 $x_in $edge
-        vwire $first $x_in $offset $edge
-        via via1 $x_in $offset
-        vwire $second $x_in 0 $offset
-        hwire $second 0 $x_in $x_out
-        vwire $second $x_out 0 [expr {-$edge}]
+        vwire $first $x_in $run $edge
+        hwire $first $run $x_in $before
+        via via1 $before $run
+        hwire $second $run $before $x_c
+        vwire $second $x_c [expr {-$run}] $run
+        hwire $second [expr {-$run}] $x_c $after
+        via via1 $after [expr {-$run}]
+        hwire $first [expr {-$run}] $after $x_out
+        vwire $first $x_out [expr {-$edge}] [expr {-$run}]
         via via1 $x_out [expr {-$edge}]
     }
     half $saved
+}
+
+# The window's dimensions from the kit's rules: offset of the vias from the crossing,
+# height of the runs, height of the edge, and half the window's width
+proc draw::window_size {} {
+    set space [rule space]
+    set wire [rule wire]
+    lassign [rule via1_pad] via_w via_h
+    set offset [snap [expr {$via_w / 2.0 + $space + $wire / 2.0 + 0.01}]]
+    set run [snap [expr {max($wire, $via_h) / 2.0 + $space / 2.0 + 0.05}]]
+
+    # equal lengths of the two metals in each wire: edge + half width = 2 offset + 2 run
+    set half_width [snap [expr {$offset + $via_w / 2.0 + $space + 0.1}]]
+    set edge [expr {2 * $offset + 2 * $run - $half_width}]
+    set least [expr {$run + $via_h + $space}]
+    if {$edge < $least} {
+        set half_width [expr {$half_width - ($least - $edge)}]
+        set edge $least
+    }
+    if {$half_width < $offset} {
+        error "no crossover window with equal metal lengths fits the rules of kit '$draw::kit'"
+    }
+    return [list $offset $run $edge $half_width]
 }
 
 # ROWS
@@ -317,7 +349,7 @@ proc draw::pitch {} {
 }
 
 # The vertical levels of a half from its devices' geometries
-proc draw::levels {nmos_list pmos_list nmos_bottom} {
+proc draw::levels {nmos_list pmos_list window_top} {
     set widest_n 0
     foreach geometry $nmos_list {
         lassign [dict get $geometry channel] x1 y1 x2 y2
@@ -335,6 +367,9 @@ proc draw::levels {nmos_list pmos_list nmos_bottom} {
         set widest_p [expr {max($widest_p, $y2 - $y1)}]
     }
 
+    set half_rail [expr {[rule rail] / 2.0}]
+    set vss [expr {$window_top + [rule space] + $half_rail}]
+    set nmos_bottom [expr {$vss + max($half_rail + [rule space], [rule tap_height] / 2.0 + [rule diff_to_tap])}]
     set n_top [expr {$nmos_bottom + $widest_n}]
     set t0 [expr {$n_top + $n_gate_offset}]
     set pitch [pitch]
@@ -353,7 +388,8 @@ proc draw::levels {nmos_list pmos_list nmos_bottom} {
             set well [expr {min($well, $p_bottom - $below)}]
         }
     }
-    return [dict create n_top $n_top p_bottom $p_bottom p_top $p_top vdd $vdd top $top well $well \
+    return [dict create vss $vss n_bottom $nmos_bottom n_top $n_top \
+        p_bottom $p_bottom p_top $p_top vdd $vdd top $top well $well \
         t0 $t0 t1 [expr {$t0 + $pitch}] t2 [expr {$t0 + 2 * $pitch}] t3 $t3]
 }
 
@@ -433,13 +469,11 @@ proc draw::to_rail {box y} {
     rect metal1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-# Supply rails, taps and well of one half, over x from 0 to width. The axis rail's
-# metal1 starts at rail_from, to leave the crossover window clear.
-proc draw::frame {width levels rail_from} {
+# Supply rails, taps and well of one half, over x from 0 to width
+proc draw::frame {width levels} {
     set inset [rule nwell_enclosure]
     set end [expr {$width - $inset}]
-    tap_strip psub $inset $end 0 $rail_from $width
-    set vdd [dict get $levels vdd]
-    tap_strip nsub $inset $end $vdd 0 $width
+    tap_strip psub $inset $end [dict get $levels vss] 0 $width
+    tap_strip nsub $inset $end [dict get $levels vdd] 0 $width
     rect [rule nwell] 0 [dict get $levels well] $width [dict get $levels top]
 }

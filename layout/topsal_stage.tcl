@@ -1,6 +1,7 @@
 # Switch stage: two transmission-gate muxes with output inverters, one a half,
 # each half with its own select buffer. The path inputs cross in a window at the
 # left end, so a half receives its own input and, through the window, the other's.
+# The supply rails run along each half's outer edges, so the window lies in open field.
 #
 # Columns of a half, left to right, and the nets on their pads (gate; left, right):
 #   straight TG   n: sb; in, m       p: s;  in, m
@@ -26,19 +27,16 @@ proc topsal_stage {sizes} {
     set wire [draw::rule wire]
     set pitch [draw::pitch]
     lassign [draw::rule via1_pad] via_w via_h
-    set half_rail [expr {[draw::rule rail] / 2.0}]
 
-    set offset [expr {$wire / 2.0 + $space + $via_h / 2.0 + 0.05}]
-    set edge [expr {$offset + $via_h + $space + 0.05}]
-    set x_in [expr {$via_w / 2.0 + $space + 0.3}]
-    set x_out [expr {$x_in + $via_w + $space + 0.3}]
-    set rail_from [expr {$x_out + $via_w / 2.0 + $space + 0.05}]
-    set nmos_bottom [expr {$half_rail + $space + 0.3}]
-    set levels [draw::levels [list $tg_n $out_n $sel_n] [list $tg_p $out_p $sel_p] $nmos_bottom]
+    lassign [draw::window_size] offset run edge window_half
+    set x_in [expr {$via_w / 2.0 + $space + 0.1}]
+    set x_c [expr {$x_in + $window_half}]
+    set x_out [expr {$x_c + $window_half}]
+    set levels [draw::levels [list $tg_n $out_n $sel_n] [list $tg_p $out_p $sel_p] [expr {$edge + $via_h / 2.0}]]
 
     set half [draw::column_half [list $tg_n $tg_p $out_n $out_p $sel_n $sel_p]]
     set gap [draw::gap_offset $half]
-    set g0 [expr {$x_out + $via_w + $space + $wire / 2.0}]
+    set g0 [expr {$x_out + $via_w + $space}]
     set straight [expr {$g0 + $gap}]
     set g1 [expr {$straight + $gap}]
     set crossed [expr {$g1 + $gap}]
@@ -49,18 +47,21 @@ proc topsal_stage {sizes} {
     set select_b [expr {$g3b + $gap}]
     set g4 [expr {$select_b + $gap}]
     set select_a [expr {$g4 + $gap}]
-    set strap [expr {$select_a + $gap + 0.3}]
-    set width [expr {$strap + [lindex [draw::rule via2_pad] 0] / 2.0 + $space + 0.2}]
+    set ground [expr {$select_a + $gap}]
+    set strap [expr {$ground + $pitch}]
+    set width [expr {$strap + [lindex [draw::rule via2_pad] 0] / 2.0 + $space + 0.1}]
 
     set t0 [dict get $levels t0]
     set t1 [dict get $levels t1]
     set t2 [dict get $levels t2]
     set t3 [dict get $levels t3]
+    set vss [dict get $levels vss]
     set vdd [dict get $levels vdd]
+    set crossing [expr {[dict get $levels n_bottom] + $via_h / 2.0}]
 
     foreach sign {1 -1} suffix {t b} {
         draw::half $sign
-        draw::frame $width $levels $rail_from
+        draw::frame $width $levels
 
         set a [draw::column $straight $levels $tg_n $tg_p]
         set b [draw::column $crossed $levels $tg_n $tg_p]
@@ -69,17 +70,17 @@ proc topsal_stage {sizes} {
         set sa [draw::column $select_a $levels $sel_n $sel_p]
 
         # SUPPLIES
-        draw::to_rail [dict get $o n_left] 0
+        draw::to_rail [dict get $o n_left] $vss
         draw::to_rail [dict get $o p_left] $vdd
-        draw::to_rail [dict get $sb n_right] 0
+        draw::to_rail [dict get $sb n_right] $vss
         draw::to_rail [dict get $sb p_right] $vdd
-        draw::to_rail [dict get $sa n_right] 0
+        draw::to_rail [dict get $sa n_right] $vss
         draw::to_rail [dict get $sa p_right] $vdd
 
         # GAP WIRES
         draw::gap_wire $g0 [list [dict get $a n_left] [dict get $a p_left]] {}
         draw::gap_wire $g1 [list [dict get $a n_right] [dict get $a p_right] [dict get $b n_left] [dict get $b p_left]] {}
-        draw::gap_wire $g2 [list [dict get $b n_right] [dict get $b p_right]] $edge
+        draw::gap_wire $g2 [list [dict get $b n_right] [dict get $b p_right]] $crossing
         draw::gap_wire $g3a [list [dict get $o n_right] [dict get $o p_right]] {}
         draw::gap_wire $g3b [list [dict get $sb n_left] [dict get $sb p_left]] {}
         draw::gap_wire $g4 [list [dict get $sa n_left] [dict get $sa p_left]] {}
@@ -112,11 +113,11 @@ proc topsal_stage {sizes} {
         draw::hwire metal2 $t2 $straight $g3b
         draw::via via1 $g3b $t2
 
-        # CROSSED INPUT
-        draw::hwire metal2 $edge $x_out $g2
-        draw::via via1 $g2 $edge
-        draw::vwire metal1 $x_in $edge $t1
-        draw::via via1 $x_in $t1
+        # WINDOW ENTRY AND EXIT
+        draw::vwire metal2 $x_in $edge $t1
+        draw::vwire metal2 $x_out $edge $crossing
+        draw::hwire metal2 $crossing $x_out $g2
+        draw::via via1 $g2 $crossing
 
         # SUPPLY STRAP AND PORTS
         draw::via via1 $strap $vdd
@@ -126,12 +127,13 @@ proc topsal_stage {sizes} {
         draw::label vdd metal1 [expr {$width - 0.3}] $vdd
     }
     draw::half 1
-    draw::crossover $x_in $x_out $edge $offset
+    draw::window $x_in $x_c $offset $run $edge
 
     # select input, shared by both halves
     draw::vwire metal2 $select_a [expr {-$t0}] $t0
     draw::label c metal2 $select_a 0
 
+    draw::vwire metal1 $ground [expr {-$vss}] $vss
     draw::vwire metal3 $strap [expr {-$vdd}] $vdd [draw::rule metal3_wire]
-    draw::label vss metal1 [expr {$width - 0.3}] 0
+    draw::label vss metal1 [expr {$width - 0.3}] $vss
 }
