@@ -469,11 +469,14 @@ proc draw::to_rail {box y} {
     rect metal1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-# Supply rails, taps and well of one half, over x from 0 to width
-proc draw::frame {width levels} {
+# Supply rails, taps and well of one half, over x from 0 to width. The ground rail
+# starts at clear, to keep metal1 and the tap away from the crossover window: the
+# window's two wires meet a nearby conductor on different metals and would see
+# different capacitance (36 aF against 12 aF with the rail cleared, on SKY130).
+proc draw::frame {width levels clear} {
     set inset [rule nwell_enclosure]
     set end [expr {$width - $inset}]
-    tap_strip psub $inset $end [dict get $levels vss] 0 $width
+    tap_strip psub [expr {max($inset, $clear)}] $end [dict get $levels vss] $clear $width
     tap_strip nsub $inset $end [dict get $levels vdd] 0 $width
     rect [rule nwell] 0 [dict get $levels well] $width [dict get $levels top]
 }

@@ -27,6 +27,7 @@ proc topsal_arbiter {sizes} {
     set x_in [expr {$via_w / 2.0 + $space + 0.1}]
     set x_c [expr {$x_in + $window_half}]
     set x_out [expr {$x_c + $window_half}]
+    set clear [expr {$x_out + $via_w / 2.0 + $space + 0.3}]
     set levels [draw::levels [list $latch_n $out_n] [list $latch_p $out_p] [expr {$edge + $via_h / 2.0}]]
 
     set half [draw::column_half [list $latch_n $latch_p $out_n $out_p]]
@@ -49,7 +50,7 @@ proc topsal_arbiter {sizes} {
 
     foreach sign {1 -1} suffix {t b} output_port {r rb} {
         draw::half $sign
-        draw::frame $width $levels
+        draw::frame $width $levels $clear
 
         set f [draw::column $feedback $levels $latch_n $latch_p]
         set i [draw::column $input $levels $latch_n $latch_p]

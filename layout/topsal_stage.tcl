@@ -32,6 +32,7 @@ proc topsal_stage {sizes} {
     set x_in [expr {$via_w / 2.0 + $space + 0.1}]
     set x_c [expr {$x_in + $window_half}]
     set x_out [expr {$x_c + $window_half}]
+    set clear [expr {$x_out + $via_w / 2.0 + $space + 0.3}]
     set levels [draw::levels [list $tg_n $out_n $sel_n] [list $tg_p $out_p $sel_p] [expr {$edge + $via_h / 2.0}]]
 
     set half [draw::column_half [list $tg_n $tg_p $out_n $out_p $sel_n $sel_p]]
@@ -61,7 +62,7 @@ proc topsal_stage {sizes} {
 
     foreach sign {1 -1} suffix {t b} {
         draw::half $sign
-        draw::frame $width $levels
+        draw::frame $width $levels $clear
 
         set a [draw::column $straight $levels $tg_n $tg_p]
         set b [draw::column $crossed $levels $tg_n $tg_p]
