@@ -1,0 +1,108 @@
+Design review findings
+======================
+
+The first table holds the findings of the design review of the plan (*Design review of the TOPSAL plan*) and what we do about each. The last column names the test or run that covers a finding. Where that part is not built yet, it names the issue that will build it, or the step of the order of work in *TOPSAL architecture* for steps that have no issue yet. Issue 2 is the switch stage and arbiter on SKY130, issue 3 the model study and issue 4 the cells on SG13G2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 27 8 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The feed-forward decision sets the sign of the race that follows, so the response follows the last challenge bits and the inter-die distance falls to about 15 %.
+     - serious
+     - The model study settles it at schematic level before the core is laid out, with at least three recorded attempts that keep the structure. If the band is out of reach, the row stays unmet as ``out_of_reach`` with its best figure. No attempt may weaken the design.
+     - issue 3: model study, with and without feed-forward; step 8: transistor-level chains
+   * - 2
+     - A margin held at a 10 ps race at the 6th stage is undercut by most races, so the 8th stage switches late.
+     - serious
+     - The margin is held at a 0.03 ps race and the matched delay is required. The bench trims the input skew until the race at the 6th stage is the one intended.
+     - step 5: ``ffblock`` at 10, 1, 0.1 and 0.03 ps, slow and slow-cold
+   * - 3
+     - One delay inverter per path inverts every other block, whose arbiters then see falling edges and keep a stale decision.
+     - serious
+     - The matched delay has an even number of inverters on each path. The rest levels of the path nodes were corrected in the plan.
+     - step 5: core transient in which every arbiter input rises
+   * - 4
+     - Sign-off runs three to four times longer than the 60 minutes of CI.
+     - serious
+     - 14 model runs a kit, systematic and reference runs cached by netlist hash, corner and seed, 4 evaluations in the energy bench, and P, N and M from a timed run.
+     - ``make test`` and ``.ci/run`` print each stage's wall time; step 6: the timed run
+   * - 5
+     - A minimum-size final arbiter gives the wrong sense at a 10 ps skew in a large share of slow-corner mismatch samples.
+     - serious
+     - The final arbiter is sized for an input offset of 3 ps or less.
+     - issue 2: ``arbiter`` bench rows ``arbiter_resolve`` and ``arbiter_resolve_mismatch``, and a 300-sample run at the slow corner recorded in the arbiter note
+   * - 6
+     - A worst systematic skew taken over sampled challenges misses the coherent worst case.
+     - serious
+     - ``skew_ratio`` takes the worst over all challenges by dynamic programming.
+     - step 6: equal offsets in every stage give 32 times the offset
+   * - 7
+     - Eight skews or 128 bits cannot tell a sigma or a BER from its double.
+     - serious
+     - The model check compares continuous values: per-stage delay differences in CI, and the skew spread and drift over all evaluations in the long form.
+     - step 8: patches that double the stage sigma or halve the drift must fail
+   * - 8
+     - A met row added back to the pending list, plainly or as a ``tool:`` row, still passes the lock check.
+     - serious
+     - ``signoff/met`` lists the met rows, and ``check/met_guard.tcl`` fails when a pending row names or covers one. The locked list loses met rows at each review.
+     - issue 2: ``tests/met_guard.test`` under ``make test``, including the project's own lists
+   * - 9
+     - A crossover drawn as the plan described either shorts the two wires on the axis or fails its own symmetry rule at the window's edge.
+     - moderate
+     - The vias sit off the axis as images of each other, and both wires carry both metals, strapped, where they cross the window's edges. Dummies are read from the unflattened hierarchy.
+     - issue 2: the stage's crossover window drawn in ``layout/``; step 4: the geometric check and its two planted faults
+   * - 10
+     - For the race sign that leaves the select at rest, ``ffblock`` has no crossing to measure a margin from.
+     - moderate
+     - That sign is held by the select's largest excursion during the race, in a row of our own.
+     - step 5: a patch that drops the measure fails the bench
+   * - 11
+     - A planted mux widening of twice the width leaves uniformity inside its band.
+     - moderate
+     - The widening is sized from the model, about tenfold, without changing the design.
+     - issue 3 sizes it; step 6: the patch fails ``spec:uniformity``
+   * - 12
+     - A stage Monte Carlo with one edge direction puts the chain sigma off by about 20 %.
+     - moderate
+     - Rising and falling edges are both measured and fitted, and each stage of the chain uses its own edge.
+     - issue 2: the stage bench measures rising and falling edges in both select states; issue 3: the fit; step 8: the chain check
+
+Second review of the plan
+-------------------------
+
+None of the parts below is built in issue 2. Each rule is kept here until the part that carries it is built, and the pending row stands for the part until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 45 25
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - State
+   * - 1
+     - A uniformity averaged over all dies lets strongly biased dies pass.
+     - ``puf_model`` computes the uniformity of each instance over enough challenges. It prints as ``uniformity_pct`` the 5th or the 95th percentile over instances, whichever is farther from 50 %.
+     - not built yet: ``topsal_sky130:spec:uniformity``, ``topsal_ihp:spec:uniformity``
+   * - 2
+     - The additive model leaves out the random mismatch and drift of the matched delay.
+     - The model simulates mismatched copies of the extracted ``topsal_delay`` at both conditions and draws one for each block of every instance, between stages 7 and 8.
+     - not built yet: ``topsal:cell:topsal_delay/sky130``, ``topsal:cell:topsal_delay/ihp``
+   * - 3
+     - The 0.03 ps race is counted from zero skew and not from the intermediate arbiter's balance point.
+     - The ``ffblock`` bench first finds the race at the 6th stage at which the intermediate arbiter balances, and applies 0.03 ps from that point, for both the margin and the glitch figure.
+     - not built yet: ``topsal_sky130:spec:ff_select_margin``, ``topsal_ihp:spec:ff_select_margin``
+   * - 4
+     - Nothing ties the controller's sample and reset times to the delay of the chain.
+     - The longest launch-to-``r`` time and the longest reset time are measured over the corners and at slow, cold and low supply. Both cycle counts are parameters of the controller, and the datasheet states the minimum times and the clock limit.
+     - not built yet: ``topsal:rtl:launch_pulse``
+   * - 5
+     - The select margin is not required for both values of the challenge bit that is XORed with the decision.
+     - ``ffblock`` runs both values of the 7th and of the 8th challenge bit of the block, and prints the smallest margin and the largest glitch of the four cases.
+     - not built yet: ``topsal_sky130:spec:ff_select_margin``, ``topsal_ihp:spec:ff_select_margin``

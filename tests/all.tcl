@@ -1,0 +1,71 @@
+set folder [file dirname [file normalize [info script]]]
+set pattern *.test
+set options {}
+for {set index 0} {$index < [llength $argv]} {incr index} {
+    set word [lindex $argv $index]
+    switch -- $word {
+        -testdir {set folder [file normalize [lindex $argv [incr index]]]}
+        -file    {set pattern [lindex $argv [incr index]]}
+        default  {lappend options $word}
+    }
+}
+
+set files [lsort [glob -nocomplain -directory $folder -- $pattern]]
+if {![llength $files]} {
+    puts "no test files $pattern in $folder"
+    puts "0 passed, 0 failed"
+    exit 1
+}
+
+# RUN EACH FILE IN ITS OWN PROCESS
+# A file that crashes or prints no totals counts as one failure, so it can never pass unseen.
+set passed 0
+set failed 0
+set skipped 0
+foreach file $files {
+    set name [file tail $file]
+    set channel [open |[list [info nameofexecutable] $file {*}$options 2>@1]]
+    set totals {}
+    while {[gets $channel line] >= 0} {
+        puts $line
+        if {[regexp {^\S+:\s+Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)\s*$} $line -> total pass skip fail]} {
+            lappend totals [list $total $pass $skip $fail]
+        }
+    }
+    set status [catch {close $channel} message]
+
+    if {[llength $totals] != 1} {
+        puts "$name: [llength $totals] lines of totals, expected exactly one"
+        incr failed
+        continue
+    }
+    lassign [lindex $totals 0] total pass skip fail
+    if {$total == 0 || $pass + $skip + $fail != $total} {
+        puts "$name: no test ran, or its totals do not add up"
+        incr failed
+        continue
+    }
+    incr passed $pass
+    incr skipped $skip
+    incr failed $fail
+    if {$status && !$fail} {
+        puts "$name: exited with an error after its totals: $message"
+        incr failed
+    }
+}
+
+# SUMMARY
+# Skips pass only when a -match or -skip option asked for them.
+set filtered [expr {[lsearch -regexp $options {^-(match|skip)$}] >= 0}]
+set summary "$passed passed, $failed failed"
+if {$skipped} {
+    append summary ", $skipped skipped"
+    if {!$filtered} {
+        puts "skipped tests fail the run unless -match or -skip chose them"
+    }
+}
+if {$passed + $failed == 0} {
+    puts "no test ran"
+}
+puts $summary
+exit [expr {$failed > 0 || $passed + $failed == 0 || ($skipped && !$filtered)}]

@@ -1,0 +1,5 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+cleanupTests

@@ -1,0 +1,7 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+test second-1 {passes} -body {list a b} -result {a b}
+
+cleanupTests

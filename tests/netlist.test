@@ -1,0 +1,177 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root netlist cells.tcl]
+set cases [file join $root tests cases netlist]
+set scratch [file join $root build tests netlist-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# READING A CELL
+# Ports and devices of the one subcircuit in a file; any other line is an error.
+proc read_cell {path} {
+    set channel [open $path]
+    set lines [split [string trimright [read $channel] \n] \n]
+    close $channel
+    set ports {}
+    set devices {}
+    set ends 0
+    foreach line $lines {
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
+            set cell $name
+        } elseif {[regexp {^\.ends\s+(\S+)$} $line -> name] && [info exists cell] && $name eq $cell} {
+            incr ends
+        } elseif {[regexp {^([A-Z])(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$} $line -> prefix name drain gate source bulk model w l]} {
+            lappend devices [list $name $drain $gate $source $bulk $model $w $l]
+        } else {
+            error "$path: unparsed line: $line"
+        }
+    }
+    if {![info exists cell] || $ends != 1} {
+        error "$path: not exactly one subcircuit"
+    }
+    return [list cell $cell ports $ports devices $devices]
+}
+
+# MIRROR IMAGES
+# Devices whose image, with t and b exchanged in the name and the paired nodes exchanged, is missing.
+proc unmirrored {devices pairs} {
+    set swap {}
+    foreach {top bottom} $pairs {
+        lappend swap $top $bottom $bottom $top
+    }
+    set present [dict create]
+    foreach device $devices {
+        dict set present $device 1
+    }
+    set found {}
+    foreach device $devices {
+        set tokens [split [lindex $device 0] _]
+        if {([lsearch -all $tokens t] ne "") + ([lsearch -all $tokens b] ne "") != 1} {
+            lappend found [lindex $device 0]
+            continue
+        }
+        set name [join [lmap token $tokens {
+            expr {$token eq "t" ? "b" : $token eq "b" ? "t" : $token}
+        }] _]
+        set nodes [lmap node [lrange $device 1 4] {
+            expr {[dict exists $swap $node] ? [dict get $swap $node] : $node}
+        }]
+        if {![dict exists $present [list $name {*}$nodes {*}[lrange $device 5 end]]]} {
+            lappend found [lindex $device 0]
+        }
+    }
+    return [lsort $found]
+}
+
+set stage_pairs {in_t in_b out_t out_b m_t m_b s_t s_b sb_t sb_b}
+set arbiter_pairs {in_t in_b q_t q_b x_t x_b r rb}
+
+# WRITER ON THE COMMITTED SIZES
+test netlist-1.1 {both cells are written} -body {
+    netlist::write sky130 $scratch
+    lsort [glob -tails -directory $scratch *.spice]
+} -result {topsal_arbiter.spice topsal_stage.spice}
+
+test netlist-1.2 {the stage has its ports and 20 devices} -body {
+    set stage [read_cell [file join $scratch topsal_stage.spice]]
+    list [dict get $stage cell] [dict get $stage ports] [llength [dict get $stage devices]]
+} -result {topsal_stage {in_t in_b c out_t out_b vdd vss} 20}
+
+test netlist-1.3 {the arbiter has its ports and 12 devices} -body {
+    set arbiter [read_cell [file join $scratch topsal_arbiter.spice]]
+    list [dict get $arbiter cell] [dict get $arbiter ports] [llength [dict get $arbiter devices]]
+} -result {topsal_arbiter {in_t in_b r rb vdd vss} 12}
+
+test netlist-1.4 {the devices are the kit's own} -body {
+    set models {}
+    foreach cell {topsal_stage topsal_arbiter} {
+        foreach device [dict get [read_cell [file join $scratch $cell.spice]] devices] {
+            dict set models [lindex $device 5] 1
+        }
+    }
+    lsort [dict keys $models]
+} -result {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8}
+
+# MIRROR IMAGES
+test netlist-2.1 {the stage's two halves are mirror images} -body {
+    unmirrored [dict get [read_cell [file join $scratch topsal_stage.spice]] devices] $stage_pairs
+} -result {}
+
+test netlist-2.2 {the stage has ten devices in each half} -body {
+    set halves {}
+    foreach device [dict get [read_cell [file join $scratch topsal_stage.spice]] devices] {
+        dict incr halves [expr {"t" in [split [lindex $device 0] _] ? "t" : "b"}]
+    }
+    set halves
+} -result {t 10 b 10}
+
+test netlist-2.3 {the arbiter's two halves are mirror images} -body {
+    unmirrored [dict get [read_cell [file join $scratch topsal_arbiter.spice]] devices] $arbiter_pairs
+} -result {}
+
+test netlist-2.4 {a widened device in one half is found, with its twin} -body {
+    unmirrored [dict get [read_cell [file join $cases stage_unmirrored.spice]] devices] $stage_pairs
+} -result {cross_n_b cross_n_t}
+
+test netlist-2.5 {a gate on the other half's select is found, with its twin} -body {
+    unmirrored [dict get [read_cell [file join $cases stage_rewired.spice]] devices] $stage_pairs
+} -result {cross_n_b cross_n_t}
+
+test netlist-2.6 {a garbled device line fails} -body {
+    read_cell [file join $cases stage_garbled.spice]
+} -returnCodes error -match glob -result {*unparsed line: Xout_b_p out_b m_b}
+
+# SIZES AT AND PAST THE LIMITS
+test netlist-3.1 {sizes exactly at the kit's minimum are accepted} -body {
+    netlist::write sky130 [file join $scratch at_min] [file join $cases sizes_at_min.tcl]
+    llength [dict get [read_cell [file join $scratch at_min topsal_stage.spice]] devices]
+} -result 20
+
+test netlist-3.2 {a missing device fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_missing_device.tcl]
+} -returnCodes error -result {sizes of 'stage' have no device 'tg_p'}
+
+test netlist-3.3 {a w that is not a number fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_nonnumeric_w.tcl]
+} -returnCodes error -result {sizes of 'stage' 'tg_n': w '0.4x' is not a positive number}
+
+test netlist-3.4 {a w one grid step below wmin fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_w_below_min.tcl]
+} -returnCodes error -result {sizes of 'stage' 'tg_n': w 0.415 is below the kit's minimum 0.42}
+
+test netlist-3.5 {an l one grid step below lmin fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_l_below_min.tcl]
+} -returnCodes error -result {sizes of 'arbiter' 'latch_n': l 0.145 is below the kit's minimum 0.15}
+
+test netlist-3.6 {a sizes file that does not set sizes fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_unset.tcl]
+} -returnCodes error -match glob -result {*sizes_unset.tcl sets no 'sizes'}
+
+test netlist-3.7 {a sizes file that is not valid Tcl fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_unbalanced.tcl]
+} -returnCodes error -match glob -result {*sizes_unbalanced.tcl: missing close-brace}
+
+test netlist-3.8 {a missing sizes file fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases nofile.tcl]
+} -returnCodes error -match glob -result {no sizes for kit 'sky130': *nofile.tcl is missing}
+
+# OTHER KITS AND THE COMMAND LINE
+test netlist-4.1 {the same sizes on SG13G2 give its own devices} -body {
+    netlist::write ihp [file join $scratch ihp] [file join $cases sizes_at_min.tcl]
+    set stage [read_cell [file join $scratch ihp topsal_stage.spice]]
+    list [lsort -unique [lmap device [dict get $stage devices] {lindex $device 5}]] \
+        [unmirrored [dict get $stage devices] $stage_pairs]
+} -result {{sg13_lv_nmos sg13_lv_pmos} {}}
+
+test netlist-4.2 {an unknown kit fails on the command line} -body {
+    list [catch {exec [info nameofexecutable] [file join $root netlist cells.tcl] nokit [file join $scratch nokit] 2>@1} output] $output
+} -match glob -result {1 {*unknown kit 'nokit'*}}
+
+file delete -force $scratch
+cleanupTests
