@@ -1,0 +1,45 @@
+# Switch stage and arbiter
+
+`topsal_stage` and `topsal_arbiter` are the two cells that every path of the PUF passes through. Both are drawn by Magic Tcl generators in `layout/` from the kit table and `design/<kit>/sizes.tcl`, and their SPICE schematics are written apart from the layout by `netlist/cells.tcl`. This note covers SKY130.
+
+## Circuits
+
+The stage is two identical halves, one for each path. A half holds a transmission-gate 2:1 mux into node `m`, an inverter from `m` to the half's output, and its own select buffer of two inverters (`c` to `sb` to `s`). With `c` low the top half passes `in_t` and the bottom half `in_b`. With `c` high they pass the other path's input, which reaches them through the crossover window. The stage inverts, so the edge direction alternates along the chain. Each half has its own select buffer so that the two halves are exact mirror images, and `c` is loaded by two inverter gates only.
+
+The arbiter is a cross-coupled NAND latch. In each NAND the input transistor sits next to the output node, so the first input edge pulls its own latch node down at once, and the feedback transistor sits next to ground. An inverter on each latch node gives `r` (high when `in_t` rose first) and `rb`. At rest both inputs are low and both latch nodes high.
+
+| Cell | Port | Direction | Meaning |
+|---|---|---|---|
+| `topsal_stage` | `in_t`, `in_b` | input | path inputs |
+| | `c` | input | select: low passes straight, high crosses |
+| | `out_t`, `out_b` | output | inverted path outputs |
+| | `vdd`, `vss` | supply | |
+| `topsal_arbiter` | `in_t`, `in_b` | input | path inputs, low at rest |
+| | `r` | output | high when `in_t` rose first |
+| | `rb` | output | high when `in_b` rose first |
+| | `vdd`, `vss` | supply | |
+
+The sizes and the hand analysis behind them are in the sizing note (`doc/sizing.md`).
+
+## Layout
+
+Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included (the bottom half places the same device cells upside down). A half has a row of nMOS next to the axis and a row of pMOS above it. The nMOS gate contacts face up and the pMOS gate contacts face down, so every gate pad lies in the channel between the rows, where four horizontal metal2 tracks run. Source and drain pads reach vertical metal1 wires in the gaps between the columns, and supply pads run straight to their rails. The ground rail and its substrate tap run along the inner edge of each half, the supply rail and its well tap along the outer edge. A metal1 strap joins the two ground rails and a metal3 strap the two supply rails, so each cell is connected on its own.
+
+The two path wires cross the axis in a window at the left end of each cell (the path inputs in the stage, the latch nodes in the arbiter). A Manhattan crossing that is a mirror image of itself is not possible, so the window is drawn to be its own image under the mirror combined with an exchange of metal1 and metal2:
+
+- The top wire enters at the window's upper edge on both metals, strapped, runs on metal1 down and along a run just above the axis, changes to metal2 at a via before the crossing, crosses the axis on metal2, changes back to metal1 at a via after the crossing, and leaves at the lower edge on both metals.
+- The bottom wire is its mirror image with the metals exchanged, so the two wires are on different metals wherever they meet, and their vias never coincide.
+- The window's height is chosen so that each wire holds the same length of metal1 and of metal2 and the same vias.
+
+Outside the window both cells are exact mirror images. A one-off comparison of the flattened GDS of both cells with its mirror image, made with KLayout's Python module on 2026-12-22, found no difference outside the window other than the port labels. Inside the window (x up to 1.95 um, |y| up to 0.78 um) metal1 equalled the mirror image of metal2 and via1 its own mirror image, and each metal covered 0.974 um2. That comparison is not part of the project. The geometric check of the architecture (`check/symmetry.tcl`) is not built yet.
+
+The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t`, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). The window alone gives about 6 aF, from the part where one wire's metal2 lies over the other's metal1 and hides it from the substrate. The arbiter's latch nodes differ by 10 aF in the same way. The rest of both cells extract to equal capacitances on every mirrored pair of nets. The remaining 12 aF on a stage input is about 0.1 ps a stage, which the systematic skew row (`skew_ratio`) will judge once the core is extracted. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
+
+| Cell | Width x height (um) | Area (um2) | Devices |
+|---|---|---|---|
+| `topsal_stage` | 9.78 x 11.37 | 111.1 | 20 |
+| `topsal_arbiter` | 7.69 x 12.85 | 98.8 | 12 |
+
+## Sign-off checks
+
+`signoff run signoff/topsal_sky130.toml --only drc,lvs,pex` (2026-12-22) passed both cells: no error in the kit's KLayout deck or in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die.
