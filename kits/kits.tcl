@@ -24,8 +24,38 @@ kits::set_entry sky130 mismatch_off     {.param mc_mm_switch=0}
 kits::set_entry sky130 models           {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 kits::set_entry sky130 model_section    {%s}
 kits::set_entry sky130 mismatch_section {%s_mm}
-kits::set_entry sky130 avt_n            5.0
-kits::set_entry sky130 avt_p            5.0
+kits::set_entry sky130 spice_init       {}
+
+# SKY130 HAND ANALYSIS (design/sizing.tcl)
+# Device law of a 0.42/0.15 um device: alpha-power fit to ngspice dc sweeps at |vds| = vdd (id0 uA/um,
+# vt, alpha from 0.6 to 1.0 vdd) and at |vgs| = vdd (vd0 from the current at 0.1 V, lambda from 0.6 to
+# 1.0 vdd), swing from the sweep 0.2 V below vt. The runs are listed in the sizing note.
+kits::set_entry sky130 law_tt {vdd 1.8 temp 25 n {id0 441.4 vt 0.810 alpha 1.050 vd0 0.656 lambda 0.130 swing 0.045} p {id0 180.7 vt 0.780 alpha 1.385 vd0 0.833 lambda 0.226 swing 0.0725}} ;# tt, 25 C
+kits::set_entry sky130 law_ss {vdd 1.62 temp 100 n {id0 244.6 vt 0.775 alpha 1.215 vd0 0.594 lambda 0.159 swing 0.047} p {id0 117.8 vt 0.665 alpha 1.560 vd0 0.773 lambda 0.224 swing 0.085}} ;# ss, 100 C
+kits::set_entry sky130 gamma_n          0.32   ;# V^0.5, op vth of a 0.42/0.15 nfet rises 0.129 V at 0.9 V source-bulk
+kits::set_entry sky130 gamma_p          0.24   ;# V^0.5, the same pfet rises 0.094 V
+kits::set_entry sky130 phi              0.86   ;# V, 2 phiF for ndep 1.7e17 cm-3 of the fet models
+kits::set_entry sky130 cgate_n          1.50   ;# fF/um, gate charge / vdd of a switching 0.42/0.15 inverter's nfet
+kits::set_entry sky130 cgate_p          1.135  ;# fF/um, the same for its pfet
+kits::set_entry sky130 cmiller_n        0.48   ;# fF/um, cgate_n less cgg_on_n
+kits::set_entry sky130 cmiller_p        0.074  ;# fF/um, op cgso of the pfet; its switching charge shows no excess
+kits::set_entry sky130 cpass            0.67   ;# fF/um per device, one terminal of a switching transmission gate of equal n and p
+kits::set_entry sky130 cov_n            0.246  ;# fF/um, op cgso of the nfet
+kits::set_entry sky130 cov_p            0.074  ;# fF/um, op cgso of the pfet
+kits::set_entry sky130 cgg_on_n         1.022  ;# fF/um, op cgg of a 1/0.15 nfet at vgs = vdd, vds = 0
+kits::set_entry sky130 cgg_on_p         1.213  ;# fF/um, the same pfet
+kits::set_entry sky130 cgg_off_n        0.385  ;# fF/um, op cgg at vgs = 0
+kits::set_entry sky130 cgg_off_p        0.547  ;# fF/um, the same pfet
+kits::set_entry sky130 cox_n            7.85   ;# fF/um2, slope of the on cgg from l 0.15 to 0.30 um
+kits::set_entry sky130 cox_p            7.43   ;# fF/um2, the same for the pfet
+kits::set_entry sky130 cdep_n           2.47   ;# fF/um2, slope of the off cgg from l 0.15 to 0.30 um
+kits::set_entry sky130 cdep_p           1.70   ;# fF/um2, the same for the pfet
+kits::set_entry sky130 cj_n             0.633  ;# fF/um at 0 V, cjs x 0.265 um + cjswgs + cjsws; 0.265 is licon.11 + licon.1 + licon.5a
+kits::set_entry sky130 cj_p             0.534  ;# fF/um at 0 V, the same for the pfet
+kits::set_entry sky130 avt_n            3.356  ;# mV um, one device, sw_mm_vth0_sky130_fd_pr__nfet_01v8 in models_global.spice
+kits::set_entry sky130 avt_p            5.856  ;# mV um, one device, sw_mm_vth0_sky130_fd_pr__pfet_01v8
+kits::set_entry sky130 avt_shape_n      {0.064 0.992 0.245 0.965 0.056 0.999} ;# (a/l+b)(c/w+d)(e/wl+f) of the nfet's delvto, which scales its mismatch too
+kits::set_entry sky130 avt_shape_p      {0 1 0 1 0 1} ;# the pfet's mismatch term stands outside its delvto factors
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
 kits::set_entry sky130 layout [dict create \
@@ -76,6 +106,10 @@ kits::set_entry ihp mismatch_off     {the _mismatch sections of cornerMOSlv.lib 
 kits::set_entry ihp models           {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
 kits::set_entry ihp model_section    {mos_%s}
 kits::set_entry ihp mismatch_section {mos_%s_mismatch}
+kits::set_entry ihp spice_init       {
+    {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'}
+    {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'}
+}
 kits::set_entry ihp avt_n            5.0
 kits::set_entry ihp avt_p            5.0
 kits::set_entry ihp layout           {}

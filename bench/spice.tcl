@@ -1,0 +1,64 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root kits kits.tcl]
+
+namespace eval spice {}
+
+# Model, seed, temperature and supply lines of a deck. With mismatch the kit's
+# mismatch section is read and the seed draws one sample; without it the plain
+# section is read.
+proc spice::header {kit process seed temp vdd {mismatch 1}} {
+    set section [format [kits::value $kit [expr {$mismatch ? "mismatch_section" : "model_section"}]] $process]
+    return [join [list \
+        ".lib [kits::value $kit models] $section" \
+        ".option seed=$seed" \
+        ".temp $temp" \
+        ".param vdd=$vdd"] \n]
+}
+
+# Run a deck with ngspice in its own folder, one thread, and return what it printed.
+# A non-zero exit, an error line or a failed measure is an error.
+proc spice::run {kit folder name deck} {
+    file mkdir $folder
+    set channel [open [file join $folder .spiceinit] w]
+    foreach line [kits::value $kit spice_init] {
+        puts $channel $line
+    }
+    close $channel
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $deck
+    close $channel
+    set command [list ngspice -b $name.sp]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec {*}$command 2>@1} output]
+    cd $here
+    set channel [open [file join $folder $name.log] w]
+    puts $channel $output
+    close $channel
+    if {$status} {
+        error "ngspice failed on $folder/$name.sp: [lindex [split $output \n] end]"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {^(\S+)\s*=\s*failed} $line]} {
+            error "ngspice: $line (in $folder/$name.log)"
+        }
+    }
+    return $output
+}
+
+# Every 'name = number' line, as a dictionary. A name printed twice is an error,
+# since the deck would then be reporting two things under one name.
+proc spice::values {text} {
+    set values {}
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*(\[A-Za-z_\]\[A-Za-z0-9_\]*)\\s*=\\s*($number)(\\s|\$)" $line -> name value]} {
+            set name [string tolower $name]
+            if {[dict exists $values $name]} {
+                error "ngspice printed $name twice"
+            }
+            dict set values $name $value
+        }
+    }
+    return $values
+}
