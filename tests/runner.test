@@ -56,4 +56,16 @@ test runner-1.9 {a -file pattern that picks nothing fails} -body {
     runner pass -file nofile.test
 } -result {1 {0 passed, 0 failed}}
 
+test runner-2.1 {a failing case named in the misses file is a listed miss} -body {
+    runner missed
+} -result {0 {3 passed, 0 failed}}
+
+test runner-2.2 {a failing case not named in the misses file still fails} -body {
+    runner other_miss
+} -result {1 {3 passed, 1 failed}}
+
+test runner-2.3 {a miss without its reason fails the run} -body {
+    runner garbled_misses
+} -result {1 {0 passed, 1 failed}}
+
 cleanupTests

@@ -1,0 +1,435 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root kits kits.tcl]
+
+namespace eval sizing {
+    variable arbiter_limit_ps 3.0  ;# final arbiter time offset at the slow corner, one sigma
+    variable stages           32
+    variable ramp_ps          60.0 ;# launch ramp into the first stage of the path model
+    variable step_ps          0.25
+    variable shift_mv         20.0 ;# threshold step for the mismatch sensitivities
+    # The latch keeps the shortest channel. At the same area a longer one regenerates too
+    # slowly at the slow corner: a 0.80/0.30 latch, extracted, left both of its nodes near
+    # 0.8 V for a nanosecond in one of ten mismatch samples, where 1.60/0.15 took 0.2 ns.
+    variable arbiter_lengths  {1.0}                      ;# times lmin
+    variable arbiter_widths   {1.0 1.43 1.9 2.38 3.1 3.81 4.76} ;# times wmin
+}
+
+# KIT PARAMETERS
+proc sizing::number {kit key} {
+    set value [kits::value $kit $key]
+    if {![string is double -strict $value]} {
+        error "kit '$kit': '$key' is not a number: $value"
+    }
+    return $value
+}
+
+proc sizing::law {kit corner} {
+    set law [kits::value $kit law_$corner]
+    if {[catch {dict size $law}]} {
+        error "kit '$kit': 'law_$corner' is not a dictionary"
+    }
+    foreach key {vdd temp} {
+        if {![dict exists $law $key] || ![string is double -strict [dict get $law $key]]} {
+            error "kit '$kit': 'law_$corner' has no number '$key'"
+        }
+    }
+    foreach type {n p} {
+        foreach key {id0 vt alpha vd0 lambda swing} {
+            if {![dict exists $law $type $key] || ![string is double -strict [dict get $law $type $key]]} {
+                error "kit '$kit': 'law_$corner $type' has no number '$key'"
+            }
+        }
+        if {[dict get $law $type vt] >= [dict get $law vdd]} {
+            error "kit '$kit': 'law_$corner $type' needs vt below vdd"
+        }
+    }
+    return $law
+}
+
+# One device's threshold sigma in mV, single device
+proc sizing::sigma_vt {kit type w l} {
+    set avt [number $kit avt_$type]
+    set shape [kits::value $kit avt_shape_$type]
+    if {[llength $shape] != 6} {
+        error "kit '$kit': 'avt_shape_$type' needs six numbers"
+    }
+    lassign $shape al bl aw bw aa ba
+    set factor [expr {($al/$l + $bl)*($aw/$w + $bw)*($aa/($w*$l) + $ba)}]
+    return [expr {$avt*$factor/sqrt($w*$l)}]
+}
+
+# Switching gate capacitance in fF
+proc sizing::gate {kit type w l} {
+    set lmin [number $kit lmin]
+    return [expr {$w*([number $kit cgate_$type] + [number $kit cox_$type]*($l - $lmin))}]
+}
+
+# CAPACITANCES OF ONE PATH
+# Nodes of one path: the stage input (two gate terminals of the straight gate, overlaps of the
+# other half's crossed gate), the mux node m, and the output inverter's drain.
+proc sizing::path_caps {kit sizes drawn} {
+    foreach device {tg_n tg_p out_n out_p} {
+        set $device [dict get $sizes stage $device w]
+    }
+    set input [expr {[number $kit cpass]*($tg_n + $tg_p) + [number $kit cov_n]*$tg_n + [number $kit cov_p]*$tg_p}]
+    set mux [expr {$input + [gate $kit n $out_n [dict get $sizes stage out_n l]] + [gate $kit p $out_p [dict get $sizes stage out_p l]]}]
+    set drain [expr {2*([number $kit cmiller_n]*$out_n + [number $kit cmiller_p]*$out_p)}]
+    if {$drawn} {
+        set junction [expr {2*([number $kit cj_n]*$tg_n + [number $kit cj_p]*$tg_p)}]
+        set input [expr {$input + $junction}]
+        set mux [expr {$mux + $junction}]
+        set drain [expr {$drain + [number $kit cj_n]*$out_n + [number $kit cj_p]*$out_p}]
+    }
+    return [dict create input $input mux $mux drain $drain]
+}
+
+# DEVICE LAW
+# Alpha-power law (Sakurai and Newton) with the overdrive smoothed over the subthreshold swing
+# and a body effect for the pass devices. Currents in uA, voltages in V.
+proc sizing::current {device w l vgs vds shift {vsb 0.0}} {
+    upvar #0 sizing::device_$device law
+    if {$vds <= 0.0} {
+        return 0.0
+    }
+    set vt [expr {$law(vt) + $shift + $law(gamma)*(sqrt($law(phi) + $vsb) - sqrt($law(phi)))}]
+    set u [expr {($vgs - $vt)/$law(swing)}]
+    set overdrive [expr {$u > 30.0 ? $vgs - $vt : $law(swing)*log(1.0 + exp($u))}]
+    set drive [expr {$overdrive/($law(vdd) - $law(vt))}]
+    set saturated [expr {$law(id0)*$w*$law(lmin)/$l*pow($drive, $law(alpha))*(1.0 + $law(lambda)*($vds - $law(vdd)))}]
+    set vdsat [expr {$law(vd0)*pow($drive, $law(alpha)/2.0)}]
+    if {$vds >= $vdsat} {
+        return $saturated
+    }
+    set x [expr {$vds/$vdsat}]
+    return [expr {$saturated*(2.0 - $x)*$x}]
+}
+
+# Current from node a to node b through a transmission gate that is on
+proc sizing::pass {wn wp l a b shift_n shift_p vdd} {
+    if {$a >= $b} {
+        set high $a; set low $b; set sign 1.0
+    } else {
+        set high $b; set low $a; set sign -1.0
+    }
+    set n [current n $wn $l [expr {$vdd - $low}] [expr {$high - $low}] $shift_n $low]
+    set p [current p $wp $l $high [expr {$high - $low}] $shift_p [expr {$vdd - $high}]]
+    return [expr {$sign*($n + $p)}]
+}
+
+proc sizing::use_law {kit corner} {
+    set law [law $kit $corner]
+    foreach type {n p} {
+        array unset ::sizing::device_$type
+        array set ::sizing::device_$type [dict get $law $type]
+        array set ::sizing::device_$type [list vdd [dict get $law vdd] lmin [number $kit lmin] \
+            gamma [number $kit gamma_$type] phi [number $kit phi]]
+    }
+    return [dict get $law vdd]
+}
+
+# PATH MODEL
+# One path of a chain of stages, all straight, driven by a ramp that rises and later falls.
+# Stage k takes node a(k-1) through its gate to m(k) and drives a(k). A last mux node loads the
+# last stage like a following stage, unless a load capacitance is given for the last output.
+# Shifts: dict of stage -> {tg_n tg_p out_n out_p} threshold shifts in V.
+# Returns the 50 % crossing times of every a(k) and the slope of the last output's first edge.
+proc sizing::path {kit corner sizes args} {
+    variable ramp_ps
+    variable step_ps
+    set options [dict merge {shifts {} stages 4 load {} drawn 0 edges 2} $args]
+    dict with options {}
+    set vdd [use_law $kit $corner]
+    foreach device {tg_n tg_p out_n out_p} {
+        set w($device) [dict get $sizes stage $device w]
+        set l($device) [dict get $sizes stage $device l]
+    }
+    set caps [path_caps $kit $sizes $drawn]
+    set c_mux [dict get $caps mux]
+    set c_out [expr {[dict get $caps drain] + [dict get $caps input]}]
+    set c_last [expr {$load eq "" ? $c_out : [dict get $caps drain] + $load}]
+    set next_mux [expr {$load eq "" ? $stages + 1 : $stages}]
+
+    for {set k 0} {$k <= $stages} {incr k} {
+        set a($k) [expr {$k % 2 ? $vdd : 0.0}]
+        set shift([expr {$k + 1}]) [expr {[dict exists $shifts [expr {$k + 1}]] ? [dict get $shifts [expr {$k + 1}]] : {0 0 0 0}}]
+        set m([expr {$k + 1}]) $a($k)
+    }
+    # long enough for every node to settle, slow corner and the largest arbiter load included
+    set settle [expr {$ramp_ps + $stages*150.0 + ($load eq "" ? 0.0 : 200.0*$load)}]
+    set rise_at 20.0
+    set fall_at [expr {$rise_at + $settle}]
+    set end [expr {$edges == 2 ? $fall_at + $settle : $settle}]
+    set half [expr {$vdd/2.0}]
+    set crossings [dict create]
+    set slope ""
+    set dt $step_ps
+    set scale [expr {$dt*1e-3}]
+
+    for {set t 0.0} {$t < $end} {set t [expr {$t + $dt}]} {
+        if {$t < $rise_at} {
+            set source 0.0
+        } elseif {$t < $rise_at + $ramp_ps} {
+            set source [expr {$vdd*($t - $rise_at)/$ramp_ps}]
+        } elseif {$t < $fall_at} {
+            set source $vdd
+        } elseif {$t < $fall_at + $ramp_ps} {
+            set source [expr {$vdd*(1.0 - ($t - $fall_at)/$ramp_ps)}]
+        } else {
+            set source 0.0
+        }
+        set before(0) $a(0)
+        set a(0) $source
+        for {set k 1} {$k <= $next_mux} {incr k} {
+            lassign $shift($k) s_tn s_tp s_on s_op
+            set into_mux($k) [pass $w(tg_n) $w(tg_p) $l(tg_n) $a([expr {$k - 1}]) $m($k) $s_tn $s_tp $vdd]
+            if {$k <= $stages} {
+                set up [current p $w(out_p) $l(out_p) [expr {$vdd - $m($k)}] [expr {$vdd - $a($k)}] $s_op]
+                set down [current n $w(out_n) $l(out_n) $m($k) $a($k) $s_on]
+                set into_out($k) [expr {$up - $down}]
+            }
+        }
+        for {set k 1} {$k <= $next_mux} {incr k} {
+            set m($k) [expr {$m($k) + $into_mux($k)*$scale/$c_mux}]
+            if {$k > 1} {
+                set into_out([expr {$k - 1}]) [expr {$into_out([expr {$k - 1}]) - $into_mux($k)}]
+            }
+        }
+        for {set k 1} {$k <= $stages} {incr k} {
+            set before($k) $a($k)
+            set capacitance [expr {$k == $stages ? $c_last : $c_out}]
+            set a($k) [expr {$a($k) + $into_out($k)*$scale/$capacitance}]
+            if {$k == $stages && $slope eq "" && $before($k) < $half && $a($k) >= $half} {
+                set slope [expr {abs($a($k) - $before($k))/$dt*1e3}]
+            }
+        }
+        for {set k 0} {$k <= $stages} {incr k} {
+            if {($before($k) < $half && $a($k) >= $half) || ($before($k) > $half && $a($k) <= $half)} {
+                dict lappend crossings $k [expr {$t + $dt*($half - $before($k))/($a($k) - $before($k))}]
+            }
+        }
+    }
+    for {set k 0} {$k <= $stages} {incr k} {
+        if {![dict exists $crossings $k] || [llength [dict get $crossings $k]] != $edges} {
+            error "path model at $corner: node $k crossed half supply [expr {[dict exists $crossings $k] ? [llength [dict get $crossings $k]] : 0}] times, not $edges"
+        }
+    }
+    return [dict create crossings $crossings slope_mv_ps $slope]
+}
+
+# Delay of stage k for a rising and a falling input edge, in ps
+proc sizing::stage_delay {kit corner sizes args} {
+    set k 3
+    set crossings [dict get [path $kit $corner $sizes {*}$args] crossings]
+    set first [expr {[lindex [dict get $crossings $k] 0] - [lindex [dict get $crossings [expr {$k - 1}]] 0]}]
+    set second [expr {[lindex [dict get $crossings $k] 1] - [lindex [dict get $crossings [expr {$k - 1}]] 1]}]
+    # stage k's input rises on the launch edge when k-1 is even
+    return [expr {($k - 1) % 2 ? [list $second $first] : [list $first $second]}]
+}
+
+# MISMATCH
+# Each device of the stage under test and of its neighbours is shifted in turn, and the change
+# of the stage's own delay is taken as its sensitivity. Both paths are independent, hence sqrt 2.
+proc sizing::stage_sigma {kit sizes} {
+    variable shift_mv
+    lassign [stage_delay $kit tt $sizes] rise fall
+    set sum_rise 0.0
+    set sum_fall 0.0
+    set sensitivities {}
+    foreach stage {2 3 4} {
+        foreach device {tg_n tg_p out_n out_p} type {n p n p} index {0 1 2 3} {
+            set shift {0 0 0 0}
+            lset shift $index [expr {$shift_mv*1e-3}]
+            lassign [stage_delay $kit tt $sizes shifts [dict create $stage $shift]] shifted_rise shifted_fall
+            set sigma [sigma_vt $kit $type [dict get $sizes stage $device w] [dict get $sizes stage $device l]]
+            set per_rise [expr {($shifted_rise - $rise)/$shift_mv}]
+            set per_fall [expr {($shifted_fall - $fall)/$shift_mv}]
+            dict set sensitivities [expr {$stage - 3}] $device [list $per_rise $per_fall]
+            set sum_rise [expr {$sum_rise + pow($per_rise*$sigma, 2)}]
+            set sum_fall [expr {$sum_fall + pow($per_fall*$sigma, 2)}]
+        }
+    }
+    return [dict create rise [expr {sqrt(2.0*$sum_rise)}] fall [expr {sqrt(2.0*$sum_fall)}] sensitivities $sensitivities]
+}
+
+# ARBITER
+# At the decision the inputs and both latch nodes sit near one switching threshold, so every
+# latch device's threshold error is referred to the input with unit weight.
+proc sizing::arbiter_sigma_mv {kit sizes} {
+    set sum 0.0
+    foreach device {latch_n latch_n latch_p latch_p} type {n n p p} {
+        set size [dict get $sizes arbiter $device]
+        set sum [expr {$sum + pow([sigma_vt $kit $type [dict get $size w] [dict get $size l]], 2)}]
+    }
+    return [expr {sqrt(2.0*$sum)}]
+}
+
+# The latch nodes hold still until the decision, so an input device carries no Miller charge. It
+# swings from off to on (n) or from on to off (p), and is taken at the mean of the two.
+proc sizing::arbiter_input_ff {kit sizes} {
+    set lmin [number $kit lmin]
+    set total 0.0
+    foreach device {latch_n latch_p} type {n p} {
+        set w [dict get $sizes arbiter $device w]
+        set extra [expr {[dict get $sizes arbiter $device l] - $lmin}]
+        set on [expr {[number $kit cgg_on_$type] + [number $kit cox_$type]*$extra}]
+        set off [expr {[number $kit cgg_off_$type] + [number $kit cdep_$type]*$extra}]
+        set total [expr {$total + $w*($on + $off)/2.0}]
+    }
+    return $total
+}
+
+# Slope of the last stage's rising output into the arbiter at the slow corner, mV/ps
+proc sizing::arbiter_slope {kit sizes {drawn 0}} {
+    set load [arbiter_input_ff $kit $sizes]
+    return [dict get [path $kit ss $sizes stages 4 load $load edges 1 drawn $drawn] slope_mv_ps]
+}
+
+# SIZES
+proc sizing::choose {kit} {
+    variable arbiter_limit_ps
+    variable arbiter_lengths
+    variable arbiter_widths
+    set wmin [number $kit wmin]
+    set lmin [number $kit lmin]
+    set minimum [list w $wmin l $lmin]
+    set stage [dict create]
+    foreach device {sel_n sel_p tg_n tg_p out_n out_p} {
+        dict set stage $device $minimum
+    }
+    set output [dict create out_n $minimum out_p [list w [expr {2*$wmin}] l $lmin]]
+
+    # A larger latch lowers the voltage offset but slows the rising edge that a minimum stage
+    # drives into it, so the time offset has a flat minimum. The least one is taken.
+    set best {}
+    foreach length $arbiter_lengths {
+        foreach width $arbiter_widths {
+            set size [list w [format %.2f [expr {$width*$wmin}]] l [format %.2f [expr {$length*$lmin}]]]
+            set sizes [dict create stage $stage arbiter [dict merge [dict create latch_n $size latch_p $size] $output]]
+            set offset [expr {[arbiter_sigma_mv $kit $sizes]/[arbiter_slope $kit $sizes]}]
+            set area [expr {[dict get $size w]*[dict get $size l]}]
+            if {$best eq "" || $offset < [lindex $best 0] - 1e-9 || (abs($offset - [lindex $best 0]) <= 1e-9 && $area < [lindex $best 1])} {
+                set best [list $offset $area $sizes]
+            }
+        }
+    }
+    if {[lindex $best 0] > $arbiter_limit_ps} {
+        error "kit '$kit': the least arbiter time offset in the search is [format %.2f [lindex $best 0]] ps, over $arbiter_limit_ps ps"
+    }
+    return [lindex $best 2]
+}
+
+proc sizing::figures {kit sizes} {
+    variable stages
+    set figures [dict create]
+    lassign [stage_delay $kit tt $sizes] rise fall
+    dict set figures tpd_rise_ps $rise
+    dict set figures tpd_fall_ps $fall
+
+    set sigma [stage_sigma $kit $sizes]
+    dict set figures sigma_rise_ps [dict get $sigma rise]
+    dict set figures sigma_fall_ps [dict get $sigma fall]
+    # edges alternate along the chain, so the stage sigma is the rms of the two edges
+    set stage_sigma [expr {sqrt((pow([dict get $sigma rise], 2) + pow([dict get $sigma fall], 2))/2.0)}]
+    dict set figures sigma_stage_ps $stage_sigma
+    dict set figures sigma_chain_ps [expr {sqrt($stages)*$stage_sigma}]
+
+    foreach view {schematic drawn} drawn {0 1} prefix {{} drawn_} {
+        set caps [path_caps $kit $sizes $drawn]
+        set switched [expr {[dict get $caps drain] + [dict get $caps input] + [dict get $caps mux]}]
+        set vdd [dict get [law $kit tt] vdd]
+        set energy [expr {2.0*$switched*$vdd*$vdd}]
+        dict set figures ${prefix}energy_stage_fj $energy
+        dict set figures ${prefix}energy_chain_pj [expr {$stages*$energy*1e-3}]
+    }
+    lassign [stage_delay $kit tt $sizes drawn 1] rise fall
+    dict set figures drawn_tpd_rise_ps $rise
+    dict set figures drawn_tpd_fall_ps $fall
+
+    set vdd_slow [dict get [law $kit ss] vdd]
+    set sigma_mv [arbiter_sigma_mv $kit $sizes]
+    dict set figures arbiter_input_ff [arbiter_input_ff $kit $sizes]
+    dict set figures arbiter_sigma_mv $sigma_mv
+    foreach drawn {0 1} prefix {{} drawn_} {
+        set slope [arbiter_slope $kit $sizes $drawn]
+        dict set figures ${prefix}arbiter_slope_mv_ps $slope
+        dict set figures ${prefix}arbiter_ramp_ps [expr {$vdd_slow/$slope*1e3}]
+        dict set figures ${prefix}arbiter_offset_ps [expr {$sigma_mv/$slope}]
+    }
+    dict for {key value} $figures {
+        dict set figures $key [format %.4g $value]
+    }
+    return [dict create figures $figures sensitivities [dict get $sigma sensitivities]]
+}
+
+# OUTPUT
+proc sizing::text {kit sizes figures} {
+    set lines [list "# Generated by design/sizing.tcl for $kit. Do not edit; run the generator." "set sizes \{"]
+    dict for {cell devices} $sizes {
+        lappend lines "    $cell \{"
+        dict for {device size} $devices {
+            lappend lines [format "        %-8s {w %s l %s}" $device [dict get $size w] [dict get $size l]]
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}" "set figures \{"
+    dict for {key value} $figures {
+        lappend lines [format "    %-24s %s" $key $value]
+    }
+    lappend lines "\}"
+    return [join $lines \n]\n
+}
+
+proc sizing::report {kit sizes result} {
+    set figures [dict get $result figures]
+    set typical [law $kit tt]
+    set slow [law $kit ss]
+    foreach key [dict keys $figures] {
+        set $key [dict get $figures $key]
+    }
+    puts "sizing for $kit"
+    dict for {cell devices} $sizes {
+        dict for {device size} $devices {
+            puts [format "  %-8s %-8s w %s l %s" $cell $device [dict get $size w] [dict get $size l]]
+        }
+    }
+    puts "stage delay at tt, [dict get $typical vdd] V, [dict get $typical temp] C: rising input $tpd_rise_ps ps, falling input $tpd_fall_ps ps"
+    puts "stage sigma of the path difference: rising $sigma_rise_ps ps, falling $sigma_fall_ps ps, rms $sigma_stage_ps ps"
+    puts "chain sigma, sqrt($sizing::stages) x stage: $sigma_chain_ps ps"
+    puts "energy per evaluation, launch and reset: stage $energy_stage_fj fJ, $sizing::stages stages $energy_chain_pj pJ"
+    puts "arbiter at ss, [dict get $slow vdd] V, [dict get $slow temp] C: input $arbiter_input_ff fF, sigma $arbiter_sigma_mv mV,\
+        slope $arbiter_slope_mv_ps mV/ps (ramp $arbiter_ramp_ps ps), time offset $arbiter_offset_ps ps"
+    puts "with junctions, without wiring: delay $drawn_tpd_rise_ps / $drawn_tpd_fall_ps ps, stage energy $drawn_energy_stage_fj fJ,\
+        arbiter offset $drawn_arbiter_offset_ps ps"
+    puts "sensitivity of the stage delay in ps/mV (rising, falling input), by stage and device:"
+    dict for {offset devices} [dict get $result sensitivities] {
+        dict for {device pair} $devices {
+            puts [format "  %+d %-6s %7.4f %7.4f" $offset $device {*}$pair]
+        }
+    }
+}
+
+proc sizing::run {kit {output ""}} {
+    kits::get $kit
+    if {$output eq ""} {
+        set output [file join $::root design $kit sizes.tcl]
+    }
+    set sizes [choose $kit]
+    set result [figures $kit $sizes]
+    file mkdir [file dirname $output]
+    set channel [open $output w]
+    puts -nonewline $channel [text $kit $sizes [dict get $result figures]]
+    close $channel
+    return [list $sizes $result]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh design/sizing.tcl KIT ?OUTPUT?"
+        exit 2
+    }
+    if {[catch {sizing::run {*}$argv} outcome]} {
+        puts stderr "design/sizing.tcl: $outcome"
+        exit 1
+    }
+    sizing::report [lindex $argv 0] {*}$outcome
+}

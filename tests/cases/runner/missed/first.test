@@ -1,0 +1,8 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+test first-1 {passes} -body {expr {1 + 1}} -result 2
+test first-2 {passes} -body {string length abc} -result 3
+
+cleanupTests
