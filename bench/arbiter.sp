@@ -2,9 +2,9 @@ TOPSAL arbiter: resolve time for a 10 ps input skew in both orders
 
 * INPUTS
 * Ideal ramps, so the skew at the inputs is exactly the one intended: driver transistors would add
-* their own mismatch to it. 135 ps from 0 to vdd gives the slope at half supply of a stage's rising
-* output into this arbiter at the slow corner (ss, 100 C, 1.62 V: 12.0 mV/ps).
-.param ramp=135p start=200p skew=10p
+* their own mismatch to it. 142 ps from 0 to vdd gives the slope at half supply of a stage's rising
+* output into this arbiter at the slow corner (ss, 100 C, 1.62 V: 11.4 mV/ps, schematic).
+.param ramp=142p start=200p skew=10p
 Vdd vdd 0 {vdd}
 Vt in_t 0 pwl(0 0 {start} 0 {start+ramp} {vdd})
 Vb in_b 0 pwl(0 0 {start+skew} 0 {start+skew+ramp} {vdd})
