@@ -33,13 +33,36 @@ The two path wires cross the axis in a window at the left end of each cell (the 
 
 Outside the window both cells are exact mirror images. A one-off comparison of the flattened GDS of both cells with its mirror image, made with KLayout's Python module on 2026-12-22, found no difference outside the window other than the port labels. Inside the window (x up to 1.95 um, |y| up to 0.78 um) metal1 equalled the mirror image of metal2 and via1 its own mirror image, and each metal covered 0.974 um2. That comparison is not part of the project. The geometric check of the architecture (`check/symmetry.tcl`) is not built yet.
 
-The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t`, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). The window alone gives about 6 aF, from the part where one wire's metal2 lies over the other's metal1 and hides it from the substrate. The arbiter's latch nodes differ by 10 aF in the same way. The rest of both cells extract to equal capacitances on every mirrored pair of nets. The remaining 12 aF on a stage input is about 0.1 ps a stage, which the systematic skew row (`skew_ratio`) will judge once the core is extracted. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
+The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t`, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). The window alone gives about 6 aF, from the part where one wire's metal2 lies over the other's metal1 and hides it from the substrate. Counting coupling to every other net, `in_b` carries 3.106 fF and `in_t` 3.082 fF, and the arbiter's latch nodes 5.187 and 5.167 fF. Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
 
 | Cell | Width x height (um) | Area (um2) | Devices |
 |---|---|---|---|
-| `topsal_stage` | 9.78 x 11.37 | 111.1 | 20 |
-| `topsal_arbiter` | 7.69 x 12.85 | 98.8 | 12 |
+| `topsal_stage` | 9.78 x 10.53 | 102.9 | 20 |
+| `topsal_arbiter` | 7.24 x 14.05 | 101.7 | 12 |
 
 ## Sign-off checks
 
 `signoff run signoff/topsal_sky130.toml --only drc,lvs,pex` (2026-12-22) passed both cells: no error in the kit's KLayout deck or in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die.
+
+## Extracted figures
+
+The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage with tied inputs and loads it with a third. `signoff sim signoff/topsal_sky130.toml stage --corner tt` (2026-12-22) gave:
+
+| Figure | Extracted, tt | Schematic, tt |
+|---|---|---|
+| `tpd_ps`, mean of both edges and select states | 191.5 | 62.1 |
+| `skew_straight_rise_ps` | -0.27 | 0 |
+| `skew_straight_fall_ps` | -0.32 | 0 |
+| `skew_crossed_rise_ps` | -0.10 | 0 |
+| `skew_crossed_fall_ps` | -0.24 | 0 |
+
+The wiring makes the extracted stage three times slower than its schematic, because every device is of minimum size and the path wires cross most of the cell. The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps, where 32 equal stages would give 0.2 of the schematic chain sigma. They are missed, and the compaction of the stage and the systematic skew row are left to the core's step, where the offsets are extracted position by position.
+
+The arbiter bench drives both inputs with ideal ramps of 142 ps and a skew of 10 ps, in both orders on the same mismatch sample, and prints the worse resolve time when both senses are right. A run counts as wrong when the losing output reaches half the supply at any time.
+
+| Run (extracted, 2026-12-22) | Result |
+|---|---|
+| `signoff sim signoff/topsal_sky130.toml arbiter --corner ss --samples 300` | 300 of 300 samples gave the right sense in both orders, `resolve_ns` 0.220 to 0.364, losing output at most 0.094 V |
+| the same run, ss without mismatch | `resolve_ns` 0.228 |
+
+A one-off bisection on the input skew of the extracted arbiter at ss (mismatch off) put its balance point at -0.17 ps, so the window's unequal load on the latch nodes leaves the arbiter no measurable bias. Before the latch got the shortest channel, the extracted 0.80/0.30 latch gave the wrong sense in one of the ten sign-off samples: both latch nodes hung near 0.8 V for a nanosecond and the losing output rose to 0.93 V.
