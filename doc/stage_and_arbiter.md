@@ -65,4 +65,4 @@ The arbiter bench drives both inputs with ideal ramps of 142 ps and a skew of 10
 | `signoff sim signoff/topsal_sky130.toml arbiter --corner ss --samples 300` | 300 of 300 samples gave the right sense in both orders, `resolve_ns` 0.220 to 0.364, losing output at most 0.094 V |
 | the same run, ss without mismatch | `resolve_ns` 0.228 |
 
-A one-off bisection on the input skew of the extracted arbiter at ss (mismatch off) put its balance point at -0.17 ps, so the window's unequal load on the latch nodes leaves the arbiter no measurable bias. Before the latch got the shortest channel, the extracted 0.80/0.30 latch gave the wrong sense in one of the ten sign-off samples: both latch nodes hung near 0.8 V for a nanosecond and the losing output rose to 0.93 V.
+A one-off bisection on the input skew of the extracted arbiter at ss (mismatch off) put its balance point at -0.07 ps (135 ps ramps), so the window's unequal load on the latch nodes leaves the arbiter no measurable bias. Before the latch got the shortest channel, the extracted 0.80/0.30 latch gave the wrong sense in one of the ten sign-off samples: both latch nodes hung near 0.8 V for a nanosecond and the losing output rose to 0.93 V.
