@@ -36,7 +36,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A minimum-size final arbiter gives the wrong sense at a 10 ps skew in a large share of slow-corner mismatch samples.
      - serious
      - The final arbiter is sized for an input offset of 3 ps or less.
-     - issue 2: ``arbiter`` bench rows ``arbiter_resolve`` and ``arbiter_resolve_mismatch``, and a 300-sample run at the slow corner recorded in the arbiter note
+     - issue 2: ``arbiter`` bench rows ``arbiter_resolve`` and ``arbiter_resolve_mismatch``, met after extraction, and a 300-sample run of the extracted arbiter at the slow corner (300 of 300 right), recorded in the note on the switch stage and the arbiter
    * - 6
      - A worst systematic skew taken over sampled challenges misses the coherent worst case.
      - serious
@@ -55,7 +55,7 @@ The first table holds the findings of the design review of the plan (*Design rev
    * - 9
      - A crossover drawn as the plan described either shorts the two wires on the axis or fails its own symmetry rule at the window's edge.
      - moderate
-     - The vias sit off the axis as images of each other, and both wires carry both metals, strapped, where they cross the window's edges. Dummies are read from the unflattened hierarchy.
+     - The vias sit off the axis as images of each other, and both wires carry both metals, strapped, where they cross the window's edges. The window is Manhattan: each wire runs on one metal, crosses the axis on the other between two vias, and returns to the first, so each holds equal lengths of both metals. Dummies are read from the unflattened hierarchy.
      - issue 2: the stage's crossover window drawn in ``layout/``; step 4: the geometric check and its two planted faults
    * - 10
      - For the race sign that leaves the select at rest, ``ffblock`` has no crossing to measure a margin from.
