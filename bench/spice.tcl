@@ -38,12 +38,17 @@ proc spice::run {kit folder name deck} {
     if {$status} {
         error "ngspice failed on $folder/$name.sp: [lindex [split $output \n] end]"
     }
-    foreach line [split $output \n] {
+    check $output $folder/$name.log
+    return $output
+}
+
+# An error line or a failed measure in ngspice's output is an error
+proc spice::check {text where} {
+    foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M} $line] || [regexp -nocase {^(\S+)\s*=\s*failed} $line]} {
-            error "ngspice: $line (in $folder/$name.log)"
+            error "ngspice: [string trim $line] (in $where)"
         }
     }
-    return $output
 }
 
 # Every 'name = number' line, as a dictionary. A name printed twice is an error,
