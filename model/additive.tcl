@@ -7,7 +7,7 @@ namespace eval additive {
     variable offset_counts {s_rise 32 s_fall 32 c_rise 32 c_fall 32 arbiter 4 final 1}
     variable defaults {
         instances 1000 challenges 256 seed 1 lfsr-seed 0x9E3779B9 feed-forward on
-        offsets {} arbiter-sigma 0 delay-sigma 0 delay-drift-sigma 0
+        offsets {} arbiter-sigma 0 delay-sigma 0 delay-drift-sigma 0 tap-scale 1
     }
     variable state 0
 }
@@ -288,7 +288,7 @@ proc additive::instance {reference condition arbiters final {matched_reference {
 # marginal fit. Only the falling edge out of stage 7 passes the matched delay, so a block
 # draws one matched delay and one drift. The draws per instance are fixed in number and
 # order, so the stages of a seed stay the same whatever the arbiter and delay sigmas.
-proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma} {
+proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {tap_scale 1.0}} {
     variable stages
     variable blocks
     variable columns
@@ -312,12 +312,14 @@ proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma} {
         for {set stage 1} {$stage <= $stages} {incr stage} {
             set edge [edge $stage]
             set normal [normals 4]
+            # stages 7 and 8 of a block, around the feed-forward tap, may carry a scaled spread
+            set scale [expr {($stage - 1) % 8 >= 6 ? $tap_scale : 1.0}]
             set values [lmap centre [dict get $marginal $edge mean] row [dict get $marginal $edge lower] {
-                set value $centre
+                set value 0.0
                 foreach factor $row z $normal {
                     set value [expr {$value + $factor * $z}]
                 }
-                set value
+                expr {$centre + $scale * $value}
             }]
             lassign $values straight_reference crossed_reference straight_condition crossed_condition
             set straight_offset [lindex [dict get $offsets s_$edge] $stage-1]
@@ -538,7 +540,7 @@ proc additive::check_options {options} {
         off {dict set options feed-forward 0}
         default {error "feed-forward '[dict get $options feed-forward]' must be on or off"}
     }
-    foreach key {arbiter-sigma delay-sigma delay-drift-sigma} {
+    foreach key {arbiter-sigma delay-sigma delay-drift-sigma tap-scale} {
         set value [number [dict get $options $key] $key]
         if {$value < 0} {
             error "$key: '$value' is negative"
@@ -559,7 +561,8 @@ proc additive::run {options} {
     }
 
     set instances [draw [fit [dict get $table rows]] [dict get $options instances] $offsets \
-        [dict get $options arbiter-sigma] [dict get $options delay-sigma] [dict get $options delay-drift-sigma]]
+        [dict get $options arbiter-sigma] [dict get $options delay-sigma] [dict get $options delay-drift-sigma] \
+        [dict get $options tap-scale]]
     set challenges [lfsr::states [dict get $options lfsr-seed] [dict get $options challenges]]
     figures $instances $challenges [dict get $options feed-forward] $offsets
 }
@@ -567,7 +570,7 @@ proc additive::run {options} {
 proc additive::usage {} {
     return "usage: tclsh model/additive.tcl --table FILE ?--instances N? ?--challenges M? ?--seed S?\
         ?--lfsr-seed S? ?--feed-forward on|off? ?--offsets FILE? ?--arbiter-sigma PS?\
-        ?--delay-sigma PS? ?--delay-drift-sigma PS?"
+        ?--delay-sigma PS? ?--delay-drift-sigma PS? ?--tap-scale FACTOR?"
 }
 
 proc additive::parse {arguments} {

@@ -30,13 +30,13 @@ proc command {args} {
     list 0 $output
 }
 
-proc population {table count seed {offsets {}} {arbiter_sigma 0} {delay_sigma 0} {drift_sigma 0}} {
+proc population {table count seed {offsets {}} {arbiter_sigma 0} {delay_sigma 0} {drift_sigma 0} {tap_scale 1.0}} {
     if {![llength $offsets]} {
         set offsets [additive::zero_offsets]
     }
     additive::seed $seed
     additive::draw [additive::fit [dict get [additive::read_table [case $table]] rows]] $count $offsets \
-        $arbiter_sigma $delay_sigma $drift_sigma
+        $arbiter_sigma $delay_sigma $drift_sigma $tap_scale
 }
 
 # Response strings of every instance at one condition
@@ -394,6 +394,24 @@ test figures-1.5 {arbiter offsets, matched delays and their drift follow their s
     list [near [stats::stdev $arbiters] 3.0 0.18] [near [stats::stdev $delays] 4.0 0.24] \
         [near [stats::stdev $drifts] 1.5 0.09]
 } -result {ok ok ok}
+
+test figures-1.6 {a tap scale of 2 doubles the spread of stages 7 and 8 of each block and of no other} -body {
+    set plain [population rho099.csv 300 8]
+    set scaled [population rho099.csv 300 8 {} 0 0 0 2.0]
+    set ratios {}
+    foreach stage {6 7 8 9 15 16} {
+        # two values a stage in the reference list: straight and crossed
+        set index [expr {2 * ($stage - 1)}]
+        set a [lmap instance $plain {lindex $instance 0 $index}]
+        set b [lmap instance $scaled {lindex $instance 0 $index}]
+        lappend ratios [format %.3f [expr {[stats::stdev $b] / [stats::stdev $a]}]]
+    }
+    set ratios
+} -result {1.000 2.000 2.000 1.000 2.000 2.000}
+
+test figures-1.7 {a negative tap scale fails} -body {
+    run_model rho099.csv instances 4 challenges 4 tap-scale -1
+} -returnCodes error -result {tap-scale: '-1.0' is negative}
 
 # LIMITS
 test limits-1.1 {1 instance fails, 2 pass} -body {
