@@ -45,49 +45,60 @@ proc stage_mc::run_lines {run select temp vdd} {
     return $lines
 }
 
-proc stage_mc::simulate {kit process copies_count seed reference condition folder {header ""} {stage_text ""}} {
-    variable copies $copies_count
-    if {$copies < 3} {
-        error "the stage Monte Carlo needs at least 3 copies, not $copies"
+# A circuit of many copies slows ngspice more than in proportion (8 copies took 1.9 s a
+# copy, 64 took 9 s), so the copies run in chunks, each its own ngspice process with its
+# own seed. Each chunk keeps its mismatch across its four transients.
+proc stage_mc::simulate {kit process copies_count seed reference condition folder {header ""} {stage_text ""} {chunk 8}} {
+    variable copies
+    if {$copies_count < 3} {
+        error "the stage Monte Carlo needs at least 3 copies, not $copies_count"
     }
     set sizes [netlist::load_sizes $kit]
     lassign $reference temp_ref vdd_ref
     lassign $condition temp_cond vdd_cond
-    if {$header eq ""} {
-        set header [spice::header $kit $process $seed $temp_ref $vdd_ref]
-    }
     if {$stage_text eq ""} {
         set stage_text [netlist::stage $kit $sizes]
     }
-    set deck [deck $kit $sizes $copies $header $stage_text]
-    append deck "\n.control\nset num_threads=1\n"
-    foreach run {s_ref c_ref s_cond c_cond} select {0 1 0 1} \
-            temp [list $temp_ref $temp_ref $temp_cond $temp_cond] \
-            vdd [list $vdd_ref $vdd_ref $vdd_cond $vdd_cond] {
-        append deck [join [run_lines $run $select $temp $vdd] \n] \n
-    }
-    append deck ".endc\n.end\n"
-    set values [spice::values [spice::run $kit $folder stage_mc $deck]]
 
-    # every measure must be there, since ngspice goes on after a failed one
     set rows {}
     set delays {}
-    for {set copy 0} {$copy < $copies} {incr copy} {
-        set row [list $copy]
-        foreach run {s_ref c_ref s_cond c_cond} {
-            foreach edge {rise fall} {
-                foreach side {in top bottom} {
-                    set name ${run}_${edge}_${side}_$copy
-                    if {![dict exists $values $name]} {
-                        error "the stage Monte Carlo printed no $name"
-                    }
-                    set $side [dict get $values $name]
-                }
-                lappend row [expr {($top - $bottom) * 1e12}]
-                dict lappend delays ${edge}_[lindex [split $run _] 1] [expr {(($top + $bottom) / 2.0 - $in) * 1e12}]
-            }
+    for {set first 0} {$first < $copies_count} {incr first $chunk} {
+        set part [expr {$first / $chunk}]
+        set copies [expr {min($chunk, $copies_count - $first)}]
+        set part_seed [expr {$seed * 1000 + $part}]
+        if {$header eq ""} {
+            set part_header [spice::header $kit $process $part_seed $temp_ref $vdd_ref]
+        } elseif {![regsub -line {^\.option seed=\S+} $header ".option seed=$part_seed" part_header]} {
+            error "the header given has no '.option seed=' line"
         }
-        lappend rows $row
+        set deck [deck $kit $sizes $copies $part_header $stage_text]
+        append deck "\n.control\nset num_threads=1\n"
+        foreach run {s_ref c_ref s_cond c_cond} select {0 1 0 1} \
+                temp [list $temp_ref $temp_ref $temp_cond $temp_cond] \
+                vdd [list $vdd_ref $vdd_ref $vdd_cond $vdd_cond] {
+            append deck [join [run_lines $run $select $temp $vdd] \n] \n
+        }
+        append deck ".endc\n.end\n"
+        set values [spice::values [spice::run $kit [file join $folder part$part] stage_mc $deck]]
+
+        # every measure must be there, since ngspice goes on after a failed one
+        for {set copy 0} {$copy < $copies} {incr copy} {
+            set row [list [expr {$first + $copy}]]
+            foreach run {s_ref c_ref s_cond c_cond} {
+                foreach edge {rise fall} {
+                    foreach side {in top bottom} {
+                        set name ${run}_${edge}_${side}_$copy
+                        if {![dict exists $values $name]} {
+                            error "the stage Monte Carlo printed no $name"
+                        }
+                        set $side [dict get $values $name]
+                    }
+                    lappend row [expr {($top - $bottom) * 1e12}]
+                    dict lappend delays ${edge}_[lindex [split $run _] 1] [expr {(($top + $bottom) / 2.0 - $in) * 1e12}]
+                }
+            }
+            lappend rows $row
+        }
     }
     return [list $rows $delays]
 }

@@ -84,6 +84,33 @@ test stage_mc-1.8 {two copies are too few, three are enough} -body {
     list $two $message $three
 } -result {1 {the stage Monte Carlo needs at least 3 copies, not 2} 0}
 
+test stage_mc-1.9 {copies run in chunks and are numbered on across them} -body {
+    with_fake [fake_output 4 1.0] {
+        lassign [stage_mc::simulate sky130 tt 10 1 {25 1.8} {-40 1.62} $scratch "" "" 4] rows delays
+    }
+    list [lmap row $rows {lindex $row 0}] [llength [dict get $delays rise_ref]]
+} -result {{0 1 2 3 4 5 6 7 8 9} 20}
+
+test stage_mc-1.10 {a given header without a seed line fails} -body {
+    with_fake [fake_output 4 1.0] {
+        stage_mc::simulate sky130 tt 4 1 {25 1.8} {-40 1.62} $scratch ".temp 25" "" 4
+    }
+} -returnCodes error -result {the header given has no '.option seed=' line}
+
+test stage_mc-1.11 {each chunk gets a seed of its own} -body {
+    set seeds {}
+    rename spice::run spice::real_run
+    proc spice::run {kit folder name deck} {
+        regexp {\.option seed=(\S+)} $deck -> seed
+        lappend ::seeds $seed
+        return [fake_output 4 1.0]
+    }
+    catch {stage_mc::simulate sky130 tt 8 3 {25 1.8} {-40 1.62} $scratch ".option seed=3\n.temp 25" "" 4}
+    rename spice::run {}
+    rename spice::real_run spice::run
+    set seeds
+} -result {3000 3001}
+
 # TABLE
 test stage_mc-2.1 {the written table is read back by the model} -body {
     with_fake [fake_output 4 0.75] {
