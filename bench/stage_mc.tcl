@@ -14,6 +14,7 @@ proc stage_mc::deck {kit sizes copies header stage_text} {
     lassign [netlist::device_size $kit $sizes stage out_n] wn ln
     lassign [netlist::device_size $kit $sizes stage out_p] wp lp
     set prefix [kits::value $kit device_prefix]
+    set unit [kits::value $kit size_suffix]
     set nmos [kits::value $kit nmos]
     set pmos [kits::value $kit pmos]
     set lines [list "* stage Monte Carlo, $copies copies" $header $stage_text]
@@ -21,8 +22,8 @@ proc stage_mc::deck {kit sizes copies header stage_text} {
     lappend lines "vsupply vdd 0 {supply}" "vselect c 0 {sel*supply}"
     lappend lines "vlaunch launch 0 pwl(0 {supply} 200p {supply} 250p 0 1700p 0 1750p {supply})"
     for {set copy 0} {$copy < $copies} {incr copy} {
-        lappend lines "${prefix}driver_n$copy d$copy launch 0 0 $nmos w=[expr {2 * $wn}] l=$ln"
-        lappend lines "${prefix}driver_p$copy d$copy launch vdd vdd $pmos w=[expr {2 * $wp}] l=$lp"
+        lappend lines "${prefix}driver_n$copy d$copy launch 0 0 $nmos w=[expr {2 * $wn}]$unit l=$ln$unit"
+        lappend lines "${prefix}driver_p$copy d$copy launch vdd vdd $pmos w=[expr {2 * $wp}]$unit l=$lp$unit"
         lappend lines "xstage$copy d$copy d$copy c top$copy bottom$copy vdd 0 topsal_stage"
         lappend lines "xload$copy top$copy bottom$copy 0 load_top$copy load_bottom$copy vdd 0 topsal_stage"
     }

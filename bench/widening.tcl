@@ -19,7 +19,7 @@ proc widening::stage_text {kit sizes factor} {
     set lines {}
     foreach line [split $text \n] {
         if {[string match "$prefix$device *" $line]} {
-            if {![regexp {^(.* w=)([0-9.eE+-]+)( .*)$} $line -> head width tail]} {
+            if {![regexp {^(.* w=)([0-9.]+)(\S* .*)$} $line -> head width tail]} {
                 error "no width on the line of $device"
             }
             set line "$head[expr {$width * $factor}]$tail"

@@ -1,6 +1,6 @@
 namespace eval kits {
     variable table [dict create]
-    variable required {signoff_kit nmos pmos vdd lmin wmin magicrc device_library device_prefix
+    variable required {signoff_kit nmos pmos vdd lmin wmin magicrc device_library device_prefix size_suffix
         crossover_metals mismatch_off layout}
 }
 
@@ -19,12 +19,15 @@ kits::set_entry sky130 wmin             0.42
 kits::set_entry sky130 magicrc          {$PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc}
 kits::set_entry sky130 device_library   sky130
 kits::set_entry sky130 device_prefix    X
+kits::set_entry sky130 size_suffix      {}     ;# the models scale w and l to um
 kits::set_entry sky130 crossover_metals {met1 met2}
 kits::set_entry sky130 mismatch_off     {.param mc_mm_switch=0}
 kits::set_entry sky130 models           {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 kits::set_entry sky130 model_section    {%s}
 kits::set_entry sky130 mismatch_section {%s_mm}
-kits::set_entry sky130 spice_init       {}
+kits::set_entry sky130 spice_init       {{set ngbehavior=hsa}}
+kits::set_entry sky130 spice_device     {%s %s w=%s l=%s} ;# ngspice line of a schematic device: name, nodes and model, w, l; the library sets scale=1e-6
+kits::set_entry sky130 device_op        {@m.%s.m%s[%s]}   ;# ngspice vector of a device's op parameter: instance, model, parameter
 
 # SKY130 HAND ANALYSIS (design/sizing.tcl)
 # Device law of a 0.42/0.15 um device: alpha-power fit to ngspice dc sweeps at |vds| = vdd (id0 uA/um,
@@ -56,6 +59,8 @@ kits::set_entry sky130 avt_n            3.356  ;# mV um, one device, sw_mm_vth0_
 kits::set_entry sky130 avt_p            5.856  ;# mV um, one device, sw_mm_vth0_sky130_fd_pr__pfet_01v8
 kits::set_entry sky130 avt_shape_n      {0.064 0.992 0.245 0.965 0.056 0.999} ;# (a/l+b)(c/w+d)(e/wl+f) of the nfet's delvto, which scales its mismatch too
 kits::set_entry sky130 avt_shape_p      {0 1 0 1 0 1} ;# the pfet's mismatch term stands outside its delvto factors
+kits::set_entry sky130 arbiter_widths   {0.42 0.60 0.80 1.00 1.30 1.60 2.00} ;# um, latch widths that the sizing searches
+kits::set_entry sky130 schematic_junctions 0 ;# the schematic gives no diffusion areas, so it simulates without junctions
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
 kits::set_entry sky130 layout [dict create \
@@ -100,7 +105,8 @@ kits::set_entry ihp lmin             0.13
 kits::set_entry ihp wmin             0.15
 kits::set_entry ihp magicrc          {$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc}
 kits::set_entry ihp device_library   sg13g2
-kits::set_entry ihp device_prefix    M
+kits::set_entry ihp device_prefix    X
+kits::set_entry ihp size_suffix      u      ;# the device subcircuits take w and l in m
 kits::set_entry ihp crossover_metals {metal1 metal2}
 kits::set_entry ihp mismatch_off     {the _mismatch sections of cornerMOSlv.lib read as their plain sections}
 kits::set_entry ihp models           {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
@@ -110,9 +116,41 @@ kits::set_entry ihp spice_init       {
     {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'}
     {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'}
 }
-kits::set_entry ihp avt_n            5.0
-kits::set_entry ihp avt_p            5.0
+kits::set_entry ihp spice_device     {X%s %s w=%su l=%su} ;# the models' devices are subcircuits, and the schematic's sizes are in um
+kits::set_entry ihp device_op        {@n.%s.n%s[%s]}   ;# PSP is an OSDI device, named n in ngspice
 kits::set_entry ihp layout           {}
+
+# SG13G2 HAND ANALYSIS (design/sizing.tcl)
+# Device law of a 0.15/0.13 um device, the kit's minimum, fitted as for SKY130. Gate capacitances per um
+# are ac totals (PSP's op cgg leaves out the overlaps). The runs are listed in the sizing note.
+kits::set_entry ihp law_tt {vdd 1.2 temp 25 n {id0 548.9 vt 0.537 alpha 1.209 vd0 0.364 lambda 0.208 swing 0.0357} p {id0 318.2 vt 0.470 alpha 1.618 vd0 0.515 lambda 0.229 swing 0.0349}} ;# mos_tt, 25 C
+kits::set_entry ihp law_ss {vdd 1.08 temp 100 n {id0 304.8 vt 0.507 alpha 1.440 vd0 0.307 lambda 0.252 swing 0.0408} p {id0 159.8 vt 0.443 alpha 1.951 vd0 0.431 lambda 0.245 swing 0.0420}} ;# mos_ss, 100 C
+kits::set_entry ihp gamma_n          0.228  ;# V^0.5, op vth of a 0.15/0.13 nmos rises 0.065 V at 0.6 V source-bulk
+kits::set_entry ihp gamma_p          0.232  ;# V^0.5, the same pmos rises 0.066 V
+kits::set_entry ihp phi              0.84   ;# V, 2 phiF for nsubo 1.05e17 cm-3 of the nmos model
+kits::set_entry ihp cgate_n          2.327  ;# fF/um, gate charge / vdd of a switching 0.15/0.13 inverter's nmos
+kits::set_entry ihp cgate_p          1.749  ;# fF/um, the same for its pmos
+kits::set_entry ihp cmiller_n        0.324  ;# fF/um, cgate_n less cgg_on_n
+kits::set_entry ihp cmiller_p        0.107  ;# fF/um, cgate_p less cgg_on_p
+kits::set_entry ihp cpass            1.177  ;# fF/um per device, one terminal of a switching transmission gate of equal n and p
+kits::set_entry ihp cov_n            0.618  ;# fF/um, op cgsol of an off 0.15/0.13 nmos
+kits::set_entry ihp cov_p            0.457  ;# fF/um, the same pmos
+kits::set_entry ihp cgg_on_n         2.003  ;# fF/um, ac gate capacitance of a 1/0.13 nmos at vgs = vdd, vds = 0
+kits::set_entry ihp cgg_on_p         1.642  ;# fF/um, the same pmos
+kits::set_entry ihp cgg_off_n        1.312  ;# fF/um, the same at vgs = 0
+kits::set_entry ihp cgg_off_p        1.084  ;# fF/um, the same pmos
+kits::set_entry ihp cox_n            12.71  ;# fF/um2, slope of the on capacitance from l 0.13 to 0.26 um
+kits::set_entry ihp cox_p            13.08  ;# fF/um2, the same for the pmos
+kits::set_entry ihp cdep_n           1.74   ;# fF/um2, slope of the off capacitance from l 0.13 to 0.26 um
+kits::set_entry ihp cdep_p           2.58   ;# fF/um2, the same for the pmos
+kits::set_entry ihp cj_n             0.431  ;# fF/um, op cjs of a 0.15/0.13 nmos with the models' own diffusion (z1 = 0.34 um), mean over 0 to vdd reverse bias; 0.513 at 0 V
+kits::set_entry ihp cj_p             0.435  ;# fF/um, the same pmos; 0.510 at 0 V
+kits::set_entry ihp avt_n            3.9    ;# mV um, one device, sg13g2_lv_nmos_delvto_mm in sg13g2_moslv_mismatch.lib
+kits::set_entry ihp avt_p            2.2    ;# mV um, one device, sg13g2_lv_pmos_delvto_mm
+kits::set_entry ihp avt_shape_n      {0 1 0 1 0 1} ;# delvto is drawn with sigma avt/sqrt(wl) alone
+kits::set_entry ihp avt_shape_p      {0 1 0 1 0 1} ;# the same for the pmos
+kits::set_entry ihp arbiter_widths   {0.15 0.20 0.25 0.30 0.40 0.50 0.60 0.80} ;# um, latch widths that the sizing searches
+kits::set_entry ihp schematic_junctions 1 ;# a device without as and ad gets the models' own diffusion, so the schematic simulates with junctions
 
 proc kits::names {} {
     variable table

@@ -60,7 +60,8 @@ proc netlist::mos {kit sizes cell name type device drain gate source} {
     lassign [device_size $kit $sizes $cell $device] w l
     set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
     set prefix [kits::value $kit device_prefix]
-    return "$prefix$name $drain $gate $source $bulk [kits::value $kit $type] w=$w l=$l"
+    set unit [kits::value $kit size_suffix]
+    return "$prefix$name $drain $gate $source $bulk [kits::value $kit $type] w=$w$unit l=$l$unit"
 }
 
 proc netlist::inverter {kit sizes cell name device_n device_p in out} {
