@@ -23,4 +23,4 @@ The last row passes the rule's bound of one race sigma and is recorded only to s
 
 ## Result
 
-Within the bound the best figure is 26.5 % on SKY130 (1.04 race sigmas) and 22.6 % on SG13G2 (0.76), out of the band.
+Up to about one race sigma the best figure is 26.5 % on SKY130 (1.04 race sigmas) and 22.6 % on SG13G2 (0.76), out of the band.
