@@ -1,0 +1,20 @@
+# Budget of the sign-off short form
+
+In sign-off the `puf_model` bench runs 14 times a kit: 8 times for `ber` (tt at -40 and 100 C with the supply 10 % low and high, 2 samples) and 6 times for `uniformity`, `interdie_hd` and `skew_ratio` (tt, ss and ff, 2 samples). Each run simulates P copies of the stage at the reference and at its own condition, fits and draws N instances, and evaluates them on M challenges. The plan gives the 14 runs of a kit at most 15 minutes on 2 cores, so one run may take about a minute of one core.
+
+## Timed runs
+
+Schematic stage, tt, reference 25 C and nominal supply, condition -40 C and 10 % low supply, 2026-12-22, on a machine of 8 cores with a load average of about 3.5 from other work:
+
+| Run | SKY130 (s) | SG13G2 (s) |
+|---|---|---|
+| `tclsh bench/stage_mc.tcl --copies 32` (four chunks of eight) | 56.4 | 60.5 |
+| `tclsh model/additive.tcl --instances 1000 --challenges 256` | 8.7 | 8.7 |
+
+A chunk of eight copies takes about 14 s. One ngspice process with 64 copies took 9 s a copy against 1.9 s a copy with eight, which is why the stage Monte Carlo runs in chunks.
+
+## Choice
+
+P = 32, N = 1000, M = 256. A run then takes about 65 s of one core on the schematic, and 14 runs about 15 core-minutes, or 8 minutes on 2 cores. With 32 copies the sample sigma of a delay difference is known to about 13 %, and 1000 instances put the sampling error of the mean inter-die distance well under 1 %.
+
+The sign-off bench will simulate the extracted stage, which has three times the schematic's node capacitance and many more nodes, and will add the cached systematic runs of the core. Both are built in a later step, and P must then be timed again on the extracted netlists: if a chunk of the extracted stage takes more than about 25 s, P drops to 24.
