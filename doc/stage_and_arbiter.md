@@ -19,7 +19,7 @@ The arbiter is a cross-coupled NAND latch. In each NAND the input transistor sit
 | | `rb` | output | high when `in_b` rose first |
 | | `vdd`, `vss` | supply | |
 
-The sizes and the hand analysis behind them are in the sizing note (`doc/sizing.md`).
+The sizes and the hand analysis behind them are in the note *Sizing of the switch stage and the arbiter*.
 
 ## Layout
 
