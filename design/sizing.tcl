@@ -11,7 +11,6 @@ namespace eval sizing {
     # slowly at the slow corner: a 0.80/0.30 latch, extracted, left both of its nodes near
     # 0.8 V for a nanosecond in one of ten mismatch samples, where 1.60/0.15 took 0.2 ns.
     variable arbiter_lengths  {1.0}                      ;# times lmin
-    variable arbiter_widths   {1.0 1.43 1.9 2.38 3.1 3.81 4.76} ;# times wmin
 }
 
 # KIT PARAMETERS
@@ -44,6 +43,21 @@ proc sizing::law {kit corner} {
         }
     }
     return $law
+}
+
+# Latch widths of the arbiter search, in um
+proc sizing::arbiter_widths {kit} {
+    set widths [kits::value $kit arbiter_widths]
+    set wmin [number $kit wmin]
+    if {[catch {llength $widths} count] || $count == 0} {
+        error "kit '$kit': 'arbiter_widths' is not a list of widths"
+    }
+    foreach width $widths {
+        if {![string is double -strict $width] || $width < $wmin - 1e-9} {
+            error "kit '$kit': 'arbiter_widths' holds '$width', not a width of $wmin um or more"
+        }
+    }
+    return $widths
 }
 
 # One device's threshold sigma in mV, single device
@@ -229,9 +243,9 @@ proc sizing::stage_delay {kit corner sizes args} {
 # MISMATCH
 # Each device of the stage under test and of its neighbours is shifted in turn, and the change
 # of the stage's own delay is taken as its sensitivity. Both paths are independent, hence sqrt 2.
-proc sizing::stage_sigma {kit sizes} {
+proc sizing::stage_sigma {kit sizes args} {
     variable shift_mv
-    lassign [stage_delay $kit tt $sizes] rise fall
+    lassign [stage_delay $kit tt $sizes {*}$args] rise fall
     set sum_rise 0.0
     set sum_fall 0.0
     set sensitivities {}
@@ -239,7 +253,7 @@ proc sizing::stage_sigma {kit sizes} {
         foreach device {tg_n tg_p out_n out_p} type {n p n p} index {0 1 2 3} {
             set shift {0 0 0 0}
             lset shift $index [expr {$shift_mv*1e-3}]
-            lassign [stage_delay $kit tt $sizes shifts [dict create $stage $shift]] shifted_rise shifted_fall
+            lassign [stage_delay $kit tt $sizes {*}$args shifts [dict create $stage $shift]] shifted_rise shifted_fall
             set sigma [sigma_vt $kit $type [dict get $sizes stage $device w] [dict get $sizes stage $device l]]
             set per_rise [expr {($shifted_rise - $rise)/$shift_mv}]
             set per_fall [expr {($shifted_fall - $fall)/$shift_mv}]
@@ -288,7 +302,6 @@ proc sizing::arbiter_slope {kit sizes {drawn 0}} {
 proc sizing::choose {kit} {
     variable arbiter_limit_ps
     variable arbiter_lengths
-    variable arbiter_widths
     set wmin [number $kit wmin]
     set lmin [number $kit lmin]
     set minimum [list w $wmin l $lmin]
@@ -302,8 +315,8 @@ proc sizing::choose {kit} {
     # drives into it, so the time offset has a flat minimum. The least one is taken.
     set best {}
     foreach length $arbiter_lengths {
-        foreach width $arbiter_widths {
-            set size [list w [format %.2f [expr {$width*$wmin}]] l [format %.2f [expr {$length*$lmin}]]]
+        foreach width [arbiter_widths $kit] {
+            set size [list w [format %.2f $width] l [format %.2f [expr {$length*$lmin}]]]
             set sizes [dict create stage $stage arbiter [dict merge [dict create latch_n $size latch_p $size] $output]]
             set offset [expr {[arbiter_sigma_mv $kit $sizes]/[arbiter_slope $kit $sizes]}]
             set area [expr {[dict get $size w]*[dict get $size l]}]

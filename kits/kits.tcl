@@ -26,8 +26,7 @@ kits::set_entry sky130 models           {$PDK_ROOT/sky130A/libs.tech/combined/sk
 kits::set_entry sky130 model_section    {%s}
 kits::set_entry sky130 mismatch_section {%s_mm}
 kits::set_entry sky130 spice_init       {{set ngbehavior=hsa}}
-kits::set_entry sky130 spice_device     {%s %s w=%s l=%s} ;# ngspice line of a schematic device: name, nodes and model, w, l; the library sets scale=1e-6
-kits::set_entry sky130 device_op        {@m.%s.m%s[%s]}   ;# ngspice vector of a device's op parameter: instance, model, parameter
+kits::set_entry sky130 device_op        {@m.%s.m%s[%s]}   ;# ngspice vector of an op parameter: device instance, model, parameter
 
 # SKY130 HAND ANALYSIS (design/sizing.tcl)
 # Device law of a 0.42/0.15 um device: alpha-power fit to ngspice dc sweeps at |vds| = vdd (id0 uA/um,
@@ -116,13 +115,12 @@ kits::set_entry ihp spice_init       {
     {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'}
     {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'}
 }
-kits::set_entry ihp spice_device     {X%s %s w=%su l=%su} ;# the models' devices are subcircuits, and the schematic's sizes are in um
 kits::set_entry ihp device_op        {@n.%s.n%s[%s]}   ;# PSP is an OSDI device, named n in ngspice
 kits::set_entry ihp layout           {}
 
 # SG13G2 HAND ANALYSIS (design/sizing.tcl)
-# Device law of a 0.15/0.13 um device, the kit's minimum, fitted as for SKY130. Gate capacitances per um
-# are ac totals (PSP's op cgg leaves out the overlaps). The runs are listed in the sizing note.
+# Device law of a 0.15/0.13 um device, the kit's minimum, fitted as for SKY130. The cgg entries are ac
+# totals, because PSP's op cgg leaves out the overlaps. The runs are listed in the sizing note.
 kits::set_entry ihp law_tt {vdd 1.2 temp 25 n {id0 548.9 vt 0.537 alpha 1.209 vd0 0.364 lambda 0.208 swing 0.0357} p {id0 318.2 vt 0.470 alpha 1.618 vd0 0.515 lambda 0.229 swing 0.0349}} ;# mos_tt, 25 C
 kits::set_entry ihp law_ss {vdd 1.08 temp 100 n {id0 304.8 vt 0.507 alpha 1.440 vd0 0.307 lambda 0.252 swing 0.0408} p {id0 159.8 vt 0.443 alpha 1.951 vd0 0.431 lambda 0.245 swing 0.0420}} ;# mos_ss, 100 C
 kits::set_entry ihp gamma_n          0.228  ;# V^0.5, op vth of a 0.15/0.13 nmos rises 0.065 V at 0.6 V source-bulk

@@ -14,12 +14,13 @@ file mkdir $run
 
 # TOLERANCES
 # Hand figure against simulation: the ratio must lie within 1/(1+t) and 1+t. The rise and fall
-# delays differ by more than the delay tolerance, so swapped edges fail (sizing-3.3, 3.4).
-set tolerance(delay)  0.20
-set tolerance(energy) 0.20
-set tolerance(slope)  0.20
-set tolerance(sigma)  0.35 ;# P = 32 copies put about 13 % of sampling error on a sigma
-set copies 32
+# delays differ by more than the delay tolerance, so swapped edges fail (sizing-3.3, 3.4, 4.3,
+# 4.4). On SG13G2 they differ by only 13 %, hence its tighter delay tolerance.
+set tolerance {
+    sky130 {delay 0.20 energy 0.20 slope 0.20 sigma 0.35}
+    ihp    {delay 0.10 energy 0.20 slope 0.20 sigma 0.35}
+}
+set copies 32 ;# about 13 % of sampling error on a sigma
 set seed 11
 
 proc within {hand simulated tolerance} {
@@ -34,9 +35,9 @@ proc within {hand simulated tolerance} {
 }
 
 # Each comparison prints its figures, so a run of this file is the record of them.
-proc compare {name hand simulated tolerance} {
-    set ratio [within $hand $simulated $tolerance]
-    puts [format "sizing: %-30s hand %-8.4g simulated %-8.4g ratio %s" $name $hand $simulated $ratio]
+proc compare {kit name hand simulated kind} {
+    set ratio [within $hand $simulated [dict get $::tolerance $kit $kind]]
+    puts [format "sizing %s: %-26s hand %-8.4g simulated %-8.4g ratio %s" $kit $name $hand $simulated $ratio]
     return $ratio
 }
 
@@ -79,54 +80,147 @@ proc figures_of {text wanted} {
     return $found
 }
 
-proc ngspice {name deck wanted} {
-    set path [file join $::run $name.sp]
+# Each kit runs in its own folder, and the kits' decks of one kind run side by side, two ngspice
+# processes at most.
+proc launch {kit name deck} {
+    set folder [file join $::run $kit]
+    set path [file join $folder $name.sp]
     set channel [open $path w]
     puts $channel $deck
     close $channel
     set here [pwd]
-    cd $::run
-    set ::env(SPICE_USERINIT_DIR) $::run
-    set status [catch {exec ngspice -b $path >& [file join $::run $name.log]} message]
+    cd $folder
+    set ::env(SPICE_USERINIT_DIR) $folder
+    set process [open |[list ngspice -b $path >& [file join $folder $name.log]] w]
     cd $here
-    set channel [open [file join $::run $name.log]]
+    return $process
+}
+
+proc finish {kit name process wanted} {
+    set status [catch {close $process} message]
+    set channel [open [file join $::run $kit $name.log]]
     set text [read $channel]
     close $channel
     if {$status} {
-        error "ngspice $name failed: $message"
+        error "ngspice $name on $kit failed: $message"
     }
     return [figures_of $text $wanted]
 }
 
-proc header {corner mismatch} {
-    set section [format [kits::value $::kit [expr {$mismatch ? "mismatch_section" : "model_section"}]] $corner]
-    set law [sizing::law $::kit $corner]
-    return [join [list "* $corner" ".lib [kits::value $::kit models] $section" ".option seed=$::seed" \
-        ".temp [dict get $law temp]" ".param vdd=[dict get $law vdd]" \
-        ".include [file join $::run topsal_stage.spice]" ".include [file join $::run topsal_arbiter.spice]"] \n]
+# Figures of one kind of deck for a kit, from one run of every kit's deck of that kind
+proc simulated {name kit} {
+    if {![info exists ::simulated($name,$kit)]} {
+        set running {}
+        foreach each $::kits {
+            if {[catch {${name}_deck $each} deck]} {
+                set ::simulated($name,$each) [list error $deck]
+                continue
+            }
+            lassign $deck text wanted
+            dict set running $each [list [launch $each $name $text] $wanted]
+        }
+        dict for {each job} $running {
+            lassign $job process wanted
+            set status [catch {finish $each $name $process $wanted} outcome]
+            set ::simulated($name,$each) [list [expr {$status ? "error" : "ok"}] $outcome]
+        }
+    }
+    lassign $::simulated($name,$kit) status outcome
+    if {$status ne "ok"} {
+        error $outcome
+    }
+    return $outcome
 }
 
-set channel [open [file join $run .spiceinit] w]
-puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
-close $channel
-netlist::write $kit $run
+# SCHEMATIC
+# ngspice's vector of an op parameter of device in the instance path, for example xdut0
+proc device_vector {kit path device type parameter} {
+    set name [kits::value $kit device_prefix]$device
+    return [format [kits::value $kit device_op] [string tolower $path.$name] [kits::value $kit $type] $parameter]
+}
 
-set sizes [netlist::load_sizes $kit]
-set unit [interp create -safe]
-set channel [open [file join $root design $kit sizes.tcl]]
-$unit eval [read $channel]
-close $channel
-set hand [$unit eval {set figures}]
-interp delete $unit
+proc schematic {kit} {
+    set folder [file join $::run $kit]
+    netlist::write $kit $folder
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
+    foreach line [kits::value $kit spice_init] {
+        puts $channel $line
+    }
+    close $channel
+}
+
+proc header {kit corner mismatch} {
+    set section [format [kits::value $kit [expr {$mismatch ? "mismatch_section" : "model_section"}]] $corner]
+    set law [sizing::law $kit $corner]
+    set folder [file join $::run $kit]
+    return [join [list "* $corner" ".lib [kits::value $kit models] $section" ".option seed=$::seed" \
+        ".temp [dict get $law temp]" ".param vdd=[dict get $law vdd]" \
+        ".include [file join $folder topsal_stage.spice]" ".include [file join $folder topsal_arbiter.spice]"] \n]
+}
+
+# HAND FIGURES
+# The hand view that the kit's schematic simulates: with junctions when its models give every
+# device a diffusion, and without them otherwise.
+proc junctions {kit} {
+    set value [kits::value $kit schematic_junctions]
+    if {$value ni {0 1}} {
+        error "kit '$kit': 'schematic_junctions' is neither 0 nor 1: $value"
+    }
+    return $value
+}
+
+proc hand {kit name} {
+    set figures [dict get $::hand $kit]
+    if {[junctions $kit]} {
+        if {$name eq "sigma_stage_ps"} {
+            return [drawn_sigma $kit]
+        }
+        if {[dict exists $figures drawn_$name]} {
+            set name drawn_$name
+        }
+    }
+    if {![dict exists $figures $name]} {
+        error "design/$kit/sizes.tcl has no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# The written figures have no stage sigma with junctions, so it is computed here.
+proc drawn_sigma {kit} {
+    if {![info exists ::drawn_sigma($kit)]} {
+        set sigma [sizing::stage_sigma $kit [dict get $::sizes $kit] drawn 1]
+        set rise [dict get $sigma rise]
+        set fall [dict get $sigma fall]
+        puts [format "sizing %s: hand sigma by edge, with junctions: rising %.4g ps, falling %.4g ps" $kit $rise $fall]
+        set ::drawn_sigma($kit) [format %.4g [expr {sqrt(($rise**2 + $fall**2)/2)}]]
+    }
+    return $::drawn_sigma($kit)
+}
+
+set kits {sky130 ihp}
+set sizes {}
+set hand {}
+foreach each $kits {
+    schematic $each
+    dict set sizes $each [netlist::load_sizes $each]
+    set unit [interp create -safe]
+    set channel [open [file join $root design $each sizes.tcl]]
+    $unit eval [read $channel]
+    close $channel
+    dict set hand $each [$unit eval {set figures}]
+    interp delete $unit
+}
 
 # STAGE DELAY AND ENERGY, TT
 # Two stages ahead of the stage under test give it a real edge, and a third loads it. Its own
 # supply carries the charge of its outputs, of the load's gates and of the load's mux nodes.
-proc typical {} {
-    if {[info exists ::typical]} {
-        return $::typical
-    }
-    set deck [header tt 0]
+proc typical {kit} {
+    simulated typical $kit
+}
+
+proc typical_deck {kit} {
+    set deck [header $kit tt 0]
     append deck {
 Vdd vdd 0 {vdd}
 Vdut vdut 0 {vdd}
@@ -156,26 +250,23 @@ echo figure fall $&fall
 echo figure energy $&energy
 .endc
 .end}
-    set deck [string map [list @vdd [dict get [sizing::law $::kit tt] vdd]] $deck]
-    set ::typical [ngspice typical $deck {rise fall energy}]
-    return $::typical
+    set deck [string map [list @vdd [dict get [sizing::law $kit tt] vdd]] $deck]
+    return [list $deck {rise fall energy}]
 }
 
 # STAGE MISMATCH, TT
 # P copies of driver, stage and load. The difference of the two paths' delays is taken from each
 # path's own input crossing, so the driver's skew drops out.
-proc stage_copies {} {
-    if {[info exists ::stage_copies]} {
-        return $::stage_copies
-    }
-    set deck [header tt 1]
+proc stage_copies {kit} {
+    simulated stage_copies $kit
+}
+
+proc stage_copies_deck {kit} {
+    set deck [header $kit tt 1]
     append deck {
 Vdd vdd 0 {vdd}
 Vlaunch a 0 pwl(0 0 100p 0 150p {vdd} 1.1n {vdd} 1.15n 0)
 }
-    set nfet [kits::value $::kit nmos]
-    set pfet [kits::value $::kit pmos]
-    set prefix [string tolower [kits::value $::kit device_prefix]]
     for {set i 0} {$i < $::copies} {incr i} {
         append deck "Xdriver$i a a 0 in_t$i in_b$i vdd 0 topsal_stage\n"
         append deck "Xdut$i in_t$i in_b$i 0 out_t$i out_b$i vdd 0 topsal_stage\n"
@@ -184,8 +275,8 @@ Vlaunch a 0 pwl(0 0 100p 0 150p {vdd} 1.1n {vdd} 1.15n 0)
     append deck ".control\nop\n"
     set wanted {}
     for {set i 0} {$i < $::copies} {incr i} {
-        foreach device {out_t_n out_t_p} model [list $nfet $pfet] {
-            append deck "let vth = @m.xdut$i.${prefix}${device}.m${model}\[vth\]\necho figure vth_${device}_$i \$&vth\n"
+        foreach device {out_t_n out_t_p} type {nmos pmos} {
+            append deck "let vth = [device_vector $kit xdut$i $device $type vth]\necho figure vth_${device}_$i \$&vth\n"
             lappend wanted vth_${device}_$i
         }
     }
@@ -204,8 +295,7 @@ echo figure difference_@E_@I $&difference
         }
     }
     append deck ".endc\n.end"
-    set ::stage_copies [ngspice stage_copies $deck $wanted]
-    return $::stage_copies
+    return [list $deck $wanted]
 }
 
 proc values {figures pattern} {
@@ -222,11 +312,12 @@ proc values {figures pattern} {
 # The stage's rising output into an arbiter sets the slope. P arbiters then take ideal ramps of
 # the hand figure's slope, and a bisection finds each one's time offset: in_b is delayed by the
 # skew, and r high means in_t won.
-proc slow_slope {} {
-    if {[info exists ::slow_slope]} {
-        return $::slow_slope
-    }
-    set deck [header ss 0]
+proc slow_slope {kit} {
+    simulated slow_slope $kit
+}
+
+proc slow_slope_deck {kit} {
+    set deck [header $kit ss 0]
     append deck {
 Vdd vdd 0 {vdd}
 Vlaunch a 0 pwl(0 0 100p 0 150p {vdd} 1.6n {vdd} 1.65n 0)
@@ -245,18 +336,18 @@ let mv_ps = at_half*1e-9
 echo figure slope $&mv_ps
 .endc
 .end}
-    set ::slow_slope [ngspice slow_slope $deck {slope}]
-    return $::slow_slope
+    return [list $deck {slope}]
 }
 
 set steps 8
 set span_ps 30.0
-proc arbiter_copies {} {
-    if {[info exists ::arbiter_copies]} {
-        return $::arbiter_copies
-    }
-    set ramp [dict get $::hand arbiter_ramp_ps]
-    set deck [header ss 1]
+proc arbiter_copies {kit} {
+    simulated arbiter_copies $kit
+}
+
+proc arbiter_copies_deck {kit} {
+    set ramp [hand $kit arbiter_ramp_ps]
+    set deck [header $kit ss 1]
     append deck "\n.param start=100p ramp=${ramp}p\nVdd vdd 0 {vdd}\nVt in_t 0 pwl(0 0 {start} 0 {start+ramp} {vdd})\n"
     for {set i 0} {$i < $::copies} {incr i} {
         append deck ".param skew$i=0\nVb$i in_b$i 0 pwl(0 0 {start+skew$i} 0 {start+skew$i+ramp} {vdd})\n"
@@ -285,9 +376,17 @@ proc arbiter_copies {} {
         append deck "let decision = v(r$i)\[length(v(r$i))-1\] - v(rb$i)\[length(v(rb$i))-1\]\necho figure repeat_$i \$&decision\n"
         lappend wanted offset_$i repeat_$i
     }
+    # and 1 ps past it, beyond the last step's reach but far inside the offset spread
+    for {set i 0} {$i < $::copies} {incr i} {
+        append deck "let skew = const.high\[$i\] + 1e-12\nalterparam skew$i = \$&skew\n"
+    }
+    append deck "reset\ntran 10p 1.2n\n"
+    for {set i 0} {$i < $::copies} {incr i} {
+        append deck "let decision = v(r$i)\[length(v(r$i))-1\] - v(rb$i)\[length(v(rb$i))-1\]\necho figure past_$i \$&decision\n"
+        lappend wanted past_$i
+    }
     append deck ".endc\n.end"
-    set ::arbiter_copies [ngspice arbiter_copies $deck $wanted]
-    return $::arbiter_copies
+    return [list $deck $wanted]
 }
 
 # SIZING CODE
@@ -302,12 +401,14 @@ proc scratch {script} {
     }
 }
 
+set sky [dict get $sizes sky130]
+
 test sizing-1.1 {an unknown kit fails} -body {
     sizing::run nokit [file join $run nokit.tcl]
 } -returnCodes error -match glob -result {unknown kit 'nokit'*}
 
 test sizing-1.2 {a kit entry without a hand parameter fails} -body {
-    scratch "[list dict set kits::table sky130 [dict remove [kits::get $kit] cpass]]\n[list sizing::figures sky130 $sizes]"
+    scratch "[list dict set kits::table sky130 [dict remove [kits::get $kit] cpass]]\n[list sizing::figures sky130 $sky]"
 } -returnCodes error -result {kit 'sky130' has no 'cpass' in the kit table}
 
 test sizing-1.3 {a device law without alpha fails} -body {
@@ -324,16 +425,17 @@ test sizing-1.5 {a non-numeric parameter fails} -body {
     scratch "[list dict set kits::table sky130 cov_n many]\nsizing::number sky130 cov_n"
 } -returnCodes error -result {kit 'sky130': 'cov_n' is not a number: many}
 
-test sizing-1.6 {the threshold sigma of a minimum nfet follows the models' delvto} -body {
-    format %.1f [sizing::sigma_vt $kit n 0.42 0.15]
-} -result 55.4
+test sizing-1.6 {the threshold sigma of a minimum device follows the models} -body {
+    list [format %.1f [sizing::sigma_vt sky130 n 0.42 0.15]] [format %.1f [sizing::sigma_vt ihp n 0.15 0.13]] \
+        [format %.1f [sizing::sigma_vt ihp p 0.15 0.13]]
+} -result {55.4 27.9 15.8}
 
 test sizing-1.7 {a path that never switches fails} -body {
     set law [kits::value $kit law_tt]
     foreach type {n p} {
         dict set law $type id0 1e-6
     }
-    scratch "[list dict set kits::table sky130 law_tt $law]\n[list sizing::stage_delay sky130 tt $sizes]"
+    scratch "[list dict set kits::table sky130 law_tt $law]\n[list sizing::stage_delay sky130 tt $sky]"
 } -returnCodes error -match glob -result {path model at tt: node * crossed half supply 0 times, not 2}
 
 test sizing-1.8 {a threshold at the supply fails} -body {
@@ -347,7 +449,7 @@ proc pick {offsets} {
     scratch [string map [list @offsets [list $offsets]] {
         set offsets @offsets
         set sizing::arbiter_lengths {1.0}
-        set sizing::arbiter_widths {1.0 2.0}
+        dict set kits::table sky130 arbiter_widths {0.42 0.84}
         proc sizing::arbiter_slope {kit sizes} { return 1.0 }
         proc sizing::arbiter_sigma_mv {kit sizes} {
             upvar #0 offsets offsets
@@ -377,7 +479,7 @@ test sizing-1.13 {the written sizes and figures read back unchanged} -body {
     set path [file join $run roundtrip.tcl]
     set figures {tpd_rise_ps 49.62 tpd_fall_ps 66.09 arbiter_offset_ps 2.589}
     set channel [open $path w]
-    puts -nonewline $channel [sizing::text $kit $sizes $figures]
+    puts -nonewline $channel [sizing::text $kit $sky $figures]
     close $channel
     set unit [interp create -safe]
     set channel [open $path]
@@ -386,8 +488,8 @@ test sizing-1.13 {the written sizes and figures read back unchanged} -body {
     $unit eval $text
     set back [list [$unit eval {set sizes}] [$unit eval {set figures}]]
     interp delete $unit
-    set same_sizes [expr {[dict keys [lindex $back 0]] eq [dict keys $sizes]}]
-    dict for {cell devices} $sizes {
+    set same_sizes [expr {[dict keys [lindex $back 0]] eq [dict keys $sky]}]
+    dict for {cell devices} $sky {
         dict for {device size} $devices {
             foreach key {w l} {
                 if {[dict get [lindex $back 0] $cell $device $key] != [dict get $size $key]} {
@@ -406,16 +508,43 @@ test sizing-1.13 {the written sizes and figures read back unchanged} -body {
         [string match "# Generated by design/sizing.tcl*" $text]
 } -result {1 1 1 1}
 
-test sizing-1.14 {the committed figures are what the generator computes for the committed sizes} -body {
-    set fresh [dict get [sizing::figures $kit $sizes] figures]
+# The committed figures of a kit are what the generator computes for its committed sizes.
+proc stale {kit} {
+    set fresh [dict get [sizing::figures $kit [dict get $::sizes $kit]] figures]
     set differ {}
     dict for {key value} $fresh {
-        if {![dict exists $hand $key] || [dict get $hand $key] != $value} {
+        if {![dict exists $::hand $kit $key] || [dict get $::hand $kit $key] != $value} {
             lappend differ $key
         }
     }
-    set differ
+    return $differ
+}
+
+test sizing-1.14 {the committed SKY130 figures are what the generator computes} -body {
+    stale sky130
 } -result {}
+
+test sizing-1.15 {the committed SG13G2 figures are what the generator computes} -body {
+    stale ihp
+} -result {}
+
+test sizing-1.16 {SG13G2's arbiter time offset by hand is at or under 3 ps, with and without junctions} -body {
+    lmap key {arbiter_offset_ps drawn_arbiter_offset_ps} {
+        expr {[dict get $hand ihp $key] <= $sizing::arbiter_limit_ps}
+    }
+} -result {1 1}
+
+test sizing-1.17 {a latch width that is not a number fails} -body {
+    scratch "[list dict set kits::table sky130 arbiter_widths {0.42 wide}]\nsizing::arbiter_widths sky130"
+} -returnCodes error -result {kit 'sky130': 'arbiter_widths' holds 'wide', not a width of 0.42 um or more}
+
+test sizing-1.18 {a latch width just under the kit's minimum fails} -body {
+    scratch "[list dict set kits::table ihp arbiter_widths {0.20 0.145}]\nsizing::arbiter_widths ihp"
+} -returnCodes error -result {kit 'ihp': 'arbiter_widths' holds '0.145', not a width of 0.15 um or more}
+
+test sizing-1.19 {an empty list of latch widths fails} -body {
+    scratch "[list dict set kits::table ihp arbiter_widths {}]\nsizing::arbiter_widths ihp"
+} -returnCodes error -result {kit 'ihp': 'arbiter_widths' is not a list of widths}
 
 # CHECKS OF THE CHECK
 test sizing-2.1 {a failed measure voids a log} -body {
@@ -438,55 +567,80 @@ test sizing-2.5 {a missing hand figure fails the comparison} -body {
     within {} 12 0.2
 } -returnCodes error -match glob -result {not two positive numbers*}
 
+test sizing-2.6 {a device's op vector in each kit} -body {
+    join [list [device_vector sky130 xdut0 out_t_n nmos vth] [device_vector ihp xdut0 out_t_p pmos vth]]
+} -result {@m.xdut0.xout_t_n.msky130_fd_pr__nfet_01v8[vth] @n.xdut0.xout_t_p.nsg13_lv_pmos[vth]}
+
+test sizing-2.7 {the hand view follows the kit's schematic, with or without junctions} -body {
+    list [expr {[hand sky130 tpd_rise_ps] == [dict get $hand sky130 tpd_rise_ps]}] \
+        [expr {[hand ihp tpd_rise_ps] == [dict get $hand ihp drawn_tpd_rise_ps]}] \
+        [expr {[hand ihp arbiter_sigma_mv] == [dict get $hand ihp arbiter_sigma_mv]}]
+} -result {1 1 1}
+
+test sizing-2.8 {a garbled junction flag fails} -body {
+    set saved [kits::value ihp schematic_junctions]
+    kits::set_entry ihp schematic_junctions yes
+    try {
+        hand ihp tpd_rise_ps
+    } finally {
+        kits::set_entry ihp schematic_junctions $saved
+    }
+} -returnCodes error -result {kit 'ihp': 'schematic_junctions' is neither 0 nor 1: yes}
+
 # HAND FIGURES AGAINST SIMULATION
-test sizing-3.1 {stage delay, rising input} -body {
-    compare tpd_rise_ps [dict get $hand tpd_rise_ps] [dict get [typical] rise] $tolerance(delay)
+# The same comparisons for each kit: sizing-3 for SKY130, sizing-4 for SG13G2.
+proc comparisons {kit major} {
+    set name [dict get {sky130 SKY130 ihp SG13G2} $kit]
+    set body {
+test sizing-@M.1 {@N stage delay, rising input} -body {
+    compare @K tpd_rise_ps [hand @K tpd_rise_ps] [dict get [typical @K] rise] delay
 } -match regexp -result {^[01]\.\d+$}
 
-test sizing-3.2 {stage delay, falling input} -body {
-    compare tpd_fall_ps [dict get $hand tpd_fall_ps] [dict get [typical] fall] $tolerance(delay)
+test sizing-@M.2 {@N stage delay, falling input} -body {
+    compare @K tpd_fall_ps [hand @K tpd_fall_ps] [dict get [typical @K] fall] delay
 } -match regexp -result {^[01]\.\d+$}
 
-test sizing-3.3 {the two edges differ by more than the tolerance, by hand and in simulation} -body {
-    set hand_ratio [expr {[dict get $hand tpd_fall_ps]/[dict get $hand tpd_rise_ps]}]
-    set simulated_ratio [expr {[dict get [typical] fall]/[dict get [typical] rise]}]
-    list [expr {$hand_ratio > 1 + $tolerance(delay)}] [expr {$simulated_ratio > 1 + $tolerance(delay)}]
+test sizing-@M.3 {@N: the two edges differ by more than the tolerance, by hand and in simulation} -body {
+    set limit [expr {1 + [dict get $tolerance @K delay]}]
+    list [expr {[hand @K tpd_fall_ps]/[hand @K tpd_rise_ps] > $limit}] \
+        [expr {[dict get [typical @K] fall]/[dict get [typical @K] rise] > $limit}]
 } -result {1 1}
 
-test sizing-3.4 {swapped edges fail the comparison} -body {
-    list [catch {within [dict get $hand tpd_rise_ps] [dict get [typical] fall] $tolerance(delay)}] \
-        [catch {within [dict get $hand tpd_fall_ps] [dict get [typical] rise] $tolerance(delay)}]
+test sizing-@M.4 {@N: swapped edges fail the comparison} -body {
+    set limit [dict get $tolerance @K delay]
+    list [catch {within [hand @K tpd_rise_ps] [dict get [typical @K] fall] $limit}] \
+        [catch {within [hand @K tpd_fall_ps] [dict get [typical @K] rise] $limit}]
 } -match regexp -result {^(1 [01]|[01] 1)$}
 
-test sizing-3.5 {energy per evaluation of a stage} -body {
-    compare energy_stage_fj [dict get $hand energy_stage_fj] [dict get [typical] energy] $tolerance(energy)
+test sizing-@M.5 {@N energy per evaluation of a stage} -body {
+    compare @K energy_stage_fj [hand @K energy_stage_fj] [dict get [typical @K] energy] energy
 } -match regexp -result {^[01]\.\d+$}
 
-test sizing-3.6 {mismatch draws every instance apart, at the kit's sigma} -body {
+test sizing-@M.6 {@N: mismatch draws every instance apart, at the kit's sigma} -body {
     set result {}
     foreach device {out_t_n out_t_p} type {n p} size {out_n out_p} {
-        set values [values [stage_copies] vth_${device}_*]
-        set expected [sizing::sigma_vt $kit $type [dict get $sizes stage $size w] [dict get $sizes stage $size l]]
+        set values [values [stage_copies @K] vth_${device}_*]
+        set expected [sizing::sigma_vt @K $type [dict get $sizes @K stage $size w] [dict get $sizes @K stage $size l]]
         lappend result [llength $values] [llength [lsort -unique -real $values]] \
-            [compare sigma_vt_$type $expected [expr {1e3*[sigma $values]}] $tolerance(sigma)]
+            [compare @K sigma_vt_$type $expected [expr {1e3*[sigma $values]}] sigma]
     }
     lmap {count unique ratio} $result {expr {$count == $::copies && $unique == $count && $ratio > 0}}
 } -result {1 1}
 
-test sizing-3.7 {per-stage sigma of the path difference, both edges} -body {
-    set rise [sigma [values [stage_copies] difference_rise_*]]
-    set fall [sigma [values [stage_copies] difference_fall_*]]
-    puts [format "sizing: sigma by edge, simulated: rising %.4g ps, falling %.4g ps" $rise $fall]
-    compare sigma_stage_ps [dict get $hand sigma_stage_ps] [expr {sqrt(($rise**2 + $fall**2)/2)}] $tolerance(sigma)
+test sizing-@M.7 {@N per-stage sigma of the path difference, both edges} -body {
+    set rise [sigma [values [stage_copies @K] difference_rise_*]]
+    set fall [sigma [values [stage_copies @K] difference_fall_*]]
+    puts [format "sizing @K: sigma by edge, simulated: rising %.4g ps, falling %.4g ps" $rise $fall]
+    compare @K sigma_stage_ps [hand @K sigma_stage_ps] [expr {sqrt(($rise**2 + $fall**2)/2)}] sigma
 } -match regexp -result {^[01]\.\d+$}
 
-test sizing-3.8 {slope of a stage's rising output into the arbiter, slow corner} -body {
-    compare arbiter_slope_mv_ps [dict get $hand arbiter_slope_mv_ps] [dict get [slow_slope] slope] $tolerance(slope)
+test sizing-@M.8 {@N slope of a stage's rising output into the arbiter, slow corner} -body {
+    compare @K arbiter_slope_mv_ps [hand @K arbiter_slope_mv_ps] [dict get [slow_slope @K] slope] slope
 } -match regexp -result {^[01]\.\d+$}
 
-test sizing-3.9 {the bisection kept each arbiter's mismatch across reset} -body {
+test sizing-@M.9 {@N: the bisection kept each arbiter's mismatch across reset} -body {
     set wrong 0
-    foreach value [values [arbiter_copies] repeat_*] {
+    foreach value [values [arbiter_copies @K] repeat_*] {
         if {$value <= 0} {
             incr wrong
         }
@@ -494,15 +648,31 @@ test sizing-3.9 {the bisection kept each arbiter's mismatch across reset} -body 
     set wrong
 } -result 0
 
-test sizing-3.10 {arbiter voltage offset sigma, slow corner} -body {
-    set offsets [values [arbiter_copies] offset_*]
+test sizing-@M.11 {@N: every arbiter decides for in_t 1 ps past its upper bound} -body {
+    set wrong 0
+    foreach value [values [arbiter_copies @K] past_*] {
+        if {$value <= 0} {
+            incr wrong
+        }
+    }
+    set wrong
+} -result 0
+
+test sizing-@M.10 {@N arbiter voltage offset sigma, slow corner} -body {
+    set offsets [values [arbiter_copies @K] offset_*]
     if {[llength [lsort -unique -real $offsets]] < [llength $offsets]/2} {
         error "the offsets repeat: $offsets"
     }
-    set slope [dict get $hand arbiter_slope_mv_ps]
-    puts [format "sizing: arbiter time offset sigma, simulated: %.4g ps at a %.4g ps ramp" [sigma $offsets] [dict get $hand arbiter_ramp_ps]]
-    compare arbiter_sigma_mv [dict get $hand arbiter_sigma_mv] [expr {[sigma $offsets]*$slope}] $tolerance(sigma)
+    set slope [hand @K arbiter_slope_mv_ps]
+    puts [format "sizing @K: arbiter time offset sigma, simulated: %.4g ps at a %.4g ps ramp" [sigma $offsets] [hand @K arbiter_ramp_ps]]
+    compare @K arbiter_sigma_mv [hand @K arbiter_sigma_mv] [expr {[sigma $offsets]*$slope}] sigma
 } -match regexp -result {^[01]\.\d+$}
+}
+    uplevel #0 [string map [list @M $major @K $kit @N $name] $body]
+}
+
+comparisons sky130 3
+comparisons ihp 4
 
 file delete -force $run
 cleanupTests

@@ -1,6 +1,6 @@
 # Sizing of the switch stage and the arbiter
 
-A stage is two mirrored halves. Each half has a select buffer of two inverters (`c` to `sb` to `s`), a transmission-gate 2:1 mux into node `m` and an output inverter from `m` to the half's output, so the stage inverts and the edge direction alternates along the chain. The arbiter is a cross-coupled NAND latch with the input device next to the latch node and an inverter on each latch node (`r` high when `in_t` rose first). The sizes are chosen by `tclsh design/sizing.tcl sky130`, which writes `design/sky130/sizes.tcl` with the sizes and the hand figures below. The generator reads only the kit table, so SG13G2 follows once its entry has the same hand parameters.
+A stage is two mirrored halves. Each half has a select buffer of two inverters (`c` to `sb` to `s`), a transmission-gate 2:1 mux into node `m` and an output inverter from `m` to the half's output, so the stage inverts and the edge direction alternates along the chain. The arbiter is a cross-coupled NAND latch with the input device next to the latch node and an inverter on each latch node (`r` high when `in_t` rose first). The sizes are chosen by `tclsh design/sizing.tcl sky130`, which writes `design/sky130/sizes.tcl` with the sizes and the hand figures below. The generator reads only the kit table, and `tclsh design/sizing.tcl ihp` writes `design/ihp/sizes.tcl` in the same way (see SG13G2 below).
 
 ## Sizes
 
@@ -13,7 +13,7 @@ A stage is two mirrored halves. Each half has a select buffer of two inverters (
 | `topsal_arbiter` | `latch_n`, `latch_p` | 1.30/0.15 | Least time offset at the slow corner among latches of the shortest channel, see below. |
 | | `out_n`, `out_p` | 0.42/0.15, 0.84/0.15 | The decision is a rising edge on `r` or `rb`, so the pfet is the wider one. |
 
-The arbiter's time offset is its voltage offset divided by the slope of the stage's rising output at half supply. A larger latch lowers the voltage offset, but its input capacitance slows the edge that a minimum stage drives into it at about the same rate. The hand time offset is therefore flat, between 2.6 and 2.9 ps for widths of 0.8 to 1.3 um at lengths of 0.15 to 0.30 um, and rises on both sides. The generator searches widths of 0.42 to 2.0 um at the shortest length with equal nfet and pfet sizes, and takes the least offset (2.70 ps at 1.30/0.15 um). It fails when the least one is over 3 ps. Longer channels are no longer searched. The hand model ranked 0.80/0.30 um first (2.59 ps), but that latch regenerates slowly: extracted at the slow corner it left both latch nodes near 0.8 V for about a nanosecond in one of ten mismatch samples of the sign-off bench, so the wrong output rose to 0.93 V and the bench printed no resolve time. A latch of the same area with the shortest channel (1.60/0.15 um) resolved in 0.2 ns in all ten.
+The arbiter's time offset is its voltage offset divided by the slope of the stage's rising output at half supply. A larger latch lowers the voltage offset, but its input capacitance slows the edge that a minimum stage drives into it at about the same rate. The hand time offset is therefore flat, between 2.6 and 2.9 ps for widths of 0.8 to 1.3 um at lengths of 0.15 to 0.30 um, and rises on both sides. The generator searches the kit table's latch widths (`arbiter_widths`, 0.42 to 2.0 um) at the shortest length with equal nfet and pfet sizes, and takes the least offset (2.70 ps at 1.30/0.15 um). It fails when the least one is over 3 ps. Longer channels are no longer searched. The hand model ranked 0.80/0.30 um first (2.59 ps), but that latch regenerates slowly: extracted at the slow corner it left both latch nodes near 0.8 V for about a nanosecond in one of ten mismatch samples of the sign-off bench, so the wrong output rose to 0.93 V and the bench printed no resolve time. A latch of the same area with the shortest channel (1.60/0.15 um) resolved in 0.2 ns in all ten.
 
 ## Hand model
 
@@ -110,3 +110,62 @@ meas tran qt integ i(vt2) from=50p to=900p
 ```
 
 It gave 1.135, 0.858 and 1.014 fC, which are 1.50 and 1.135 fF/um for the nfet and pfet gates and 0.67 fF/um for each device of the gate. The mismatch constants and the junction capacitances are read from the models, as the kit table's comments say.
+
+## SG13G2
+
+The SG13G2 sizes come from the same generator and the kit table's SG13G2 hand parameters, measured as listed under the unit device runs below. The models give every device without `as` and `ad` a contacted diffusion of their own, so the SG13G2 schematic simulates with junction capacitance. Its hand figures are therefore the ones with junctions (the `drawn_` figures of `design/ihp/sizes.tcl`), while the generator still ranks latches by the figures without junctions, as for SKY130.
+
+### Sizes
+
+| Cell | Devices | W/L (um) | Reason |
+|---|---|---|---|
+| `topsal_stage` | all | 0.15/0.13 | The kit's minimum, as for SKY130. The threshold sigma is 27.9 mV for the nmos and 15.8 mV for the pmos. |
+| `topsal_arbiter` | `latch_n`, `latch_p` | 0.15/0.13 | Least hand time offset among the searched widths (0.15 to 0.80 um) at the shortest channel. |
+| | `out_n`, `out_p` | 0.15/0.13, 0.30/0.13 | As for SKY130, the pmos is the wider one. |
+
+By hand the least time offset at the slow corner (ss, 100 C, 1.08 V) is 2.25 ps without junctions and 2.79 ps with them, so the final arbiter meets 3 ps by hand in both views. The curve is flat. With junctions it lies between 2.76 and 2.82 ps for widths of 0.15 to 0.30 um, and its least value is at 0.20 um. A minimum latch comes out best here because the stage into it is fast (a 47 ps ramp at ss with junctions, against 132 ps on SKY130), so the slope it loses to a wider latch outweighs the lower voltage offset.
+
+Note that simulation puts the offset above 3 ps. With ideal ramps of the hand slope, 32 latches of 0.15/0.13 um gave a time offset sigma of 3.39 ps (table below). Copies of `tests/sizing.test` pointed at other latch widths gave 3.87 ps for 0.20/0.13 um and 3.41 ps for 0.30/0.13 um (2026-12-22, seed 11, 32 copies each). The differences are near the 13 % sampling error of 32 copies, and none of the three meets 3 ps. The arbiter rows must therefore be judged by the extracted cell on the sign-off bench.
+
+### Hand figures against simulation
+
+The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22 (ngspice-45 with PSP 103 from the kit's OSDI files, one thread). The stage runs used `mos_tt` at 25 C and 1.2 V, the arbiter runs `mos_ss` at 100 C and 1.08 V, and the mismatch runs `_mismatch` sections with seed 11 and 32 copies. The tolerances are those of SKY130, except for delay. The two SG13G2 delays differ by 13 % by hand and by 14 % in simulation, so the delay tolerance is t = 0.10, and a swapped edge then fails.
+
+| Figure | Hand | Simulated | Ratio | Simulated by |
+|---|---|---|---|---|
+| Stage delay, rising input (ps) | 51.8 | 49.6 | 0.96 | source, driver, stage and load stages, both halves averaged |
+| Stage delay, falling input (ps) | 58.7 | 56.5 | 0.96 | the same run |
+| Energy per evaluation of a stage (fJ) | 6.97 | 6.53 | 0.94 | the stage's own supply over launch and reset |
+| Threshold sigma, 0.15/0.13 nmos (mV) | 27.9 | 28.0 | 1.00 | op `vth` of 32 output nmos, all different |
+| Threshold sigma, 0.15/0.13 pmos (mV) | 15.8 | 15.9 | 1.01 | the same for the pmos |
+| Per-stage sigma of the path difference (ps) | 3.41 | 3.79 | 1.11 | 32 copies of driver, stage and load |
+| of which rising input (ps) | 4.13 | 4.48 | 1.08 | not compared alone |
+| of which falling input (ps) | 2.48 | 2.93 | 1.18 | not compared alone |
+| Slope into the arbiter at ss (mV/ps) | 23.0 | 23.4 | 1.02 | a stage's rising output into the arbiter |
+| Arbiter voltage offset sigma at ss (mV) | 64.1 | 78.0 | 1.22 | 32 arbiters, eight bisection steps on the skew of 47 ps ramps |
+
+The stage sigma with junctions is not among the written figures, so the test computes it with the generator's own procedure. The simulated voltage offset is the time offset sigma (3.39 ps) times the hand slope. Every comparison in the table passes its tolerance. The check that repeats every arbiter at its upper bound (`sizing-4.9`) failed for 2 of the 32 latches and is a listed miss. Those two bounds lie within the last 0.23 ps step, where the decision follows the time steps of the shared transient, and 1 ps past the bound all 32 decide for `in_t` (`sizing-4.11`). A separate run with three devices printed the same op currents before and after two rounds of `alterparam` and `reset`, so the kit's mismatch is kept.
+
+Figures by hand only:
+
+| Figure | Hand |
+|---|---|
+| Chain sigma, sqrt(32) times the stage sigma, with junctions (ps) | 19.3 |
+| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 0.223 |
+| Arbiter input capacitance (fF) | 0.453 |
+| Arbiter time offset at ss, with and without junctions (ps) | 2.79, 2.25 |
+| Without junctions: delay, rising and falling input (ps) | 38.3, 43.9 |
+| Without junctions: stage sigma (ps), stage energy (fJ) | 2.59, 5.10 |
+
+Wiring is left out of every SG13G2 figure, and none was simulated on an extracted view.
+
+### Unit device runs
+
+The SG13G2 hand parameters of the kit table come from these ngspice runs of 2026-12-22 with `cornerMOSlv.lib`, section `mos_tt` at 25 C and 1.2 V unless named, and one 0.15/0.13 um device of each type unless named. The unit is the kit's minimum width, as SKY130's 0.42 um is, because every stage device has that size.
+
+- **Device law** (`law_tt`, `law_ss`, the latter with `mos_ss` at 100 C and 1.08 V). The same sweeps and fits as for SKY130, in 2.5 mV steps. `vt` and `alpha` are fitted to the log current through the point at vdd. Refitting the SKY130 sweeps in this way gives its table back within 3 mV in `vt` and 0.003 in `alpha`, and at the table's precision in the other entries.
+- **Body effect** (`gamma_n`, `gamma_p`). `op` `vth` at 0 and 0.6 V source-bulk: the nmos rises 0.065 V and the pmos 0.066 V. `phi` is 2 phiF for the nmos model's `nsubo` of 1.05e17 cm-3.
+- **Gate capacitance** (`cgg_on`, `cgg_off`, `cox`, `cdep`). The ac gate current at 1 MHz of 1 um wide devices at l 0.13 and 0.26 um, on (|vgs| = vdd) and off, with vds = 0. PSP's `op` `cgg` leaves out the overlaps, and `cgg` plus `cgsol` plus `cgdol` equals the ac figure. `cov` is the `op` `cgsol` of an off device.
+- **Switching charge** (`cgate`, `cpass`, `cmiller`). The SKY130 deck with devices `Xn y gn 0 0 sg13_lv_nmos w=0.15u l=0.13u` (and the like), a 0.30 fF load, `vdd` 1.2 V and `.lib` of `cornerMOSlv.lib mos_tt`. It gave 0.419, 0.315 and 0.424 fC, which are 2.327 and 1.749 fF/um for the nmos and pmos gates and 1.177 fF/um for each device of the transmission gate. `cmiller` is `cgate` less `cgg_on` for both devices, as for SKY130's nfet. A first table with the overlap alone (`op` `cgdol`, 0.618 and 0.457 fF/um) put the hand delays 11 to 12 % above simulation and the slope into the arbiter 17 % below it.
+- **Junctions** (`cj_n`, `cj_p`). `op` `cjs` of a device with the models' own diffusion (z1 = 0.34 um), from 0 to 1.2 V reverse bias in 0.15 V steps. Its mean is 0.431 fF/um for the nmos and 0.435 fF/um for the pmos, against 0.513 and 0.510 fF/um at 0 V. The mean is used because the SG13G2 schematic simulates with these junctions over the full swing.
+- **Mismatch** (`avt_n`, `avt_p`). Read from the models. `sg13g2_moslv_mod_mismatch.lib` draws `delvto` of each device with sigma `delvto_mm/sqrt(wl)`, and `sg13g2_moslv_mismatch.lib` sets `delvto_mm` to 3.9 mV um for the nmos and 2.2 mV um for the pmos. The shape is flat. The models also draw a mobility factor (0.5 % um over sqrt(wl)) and w and l offsets (4 and 2 nm, not scaled with area), which the hand model leaves out. A Monte Carlo of 200 devices of each type at each gate voltage (`mos_tt_mismatch`, seed 11) gave an `op` `vth` sigma of 26.2 mV for the nmos at vgs = vds = 1.2 V and 30.1 mV at vgs = 0.6 V, against 27.9 mV from `delvto` alone, and 14.3 and 15.1 mV for the pmos against 15.8 mV. The drain current sigma over `gm` at vgs = vdd was 32.6 mV and 20.4 mV.
