@@ -16,7 +16,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - The feed-forward decision sets the sign of the race that follows, so the response follows the last challenge bits and the inter-die distance falls to about 15 %.
      - serious
      - The model study settles it at schematic level before the core is laid out, with at least three recorded attempts that keep the structure. If the band is out of reach, the row stays unmet as ``out_of_reach`` with its best figure. No attempt may weaken the design.
-     - issue 3: model study, with and without feed-forward; step 8: transistor-level chains
+     - issue 3: the note *Feed-forward and uniqueness* (14.6 % on SKY130 and 14.9 % on SG13G2 with feed-forward, best attempt 27.5 and 27.8 %, out of reach) with its three attempt records, and the model test that feed-forward keeps the distance under 30 % with most bits equal to c[30] xor c[31]; step 8: transistor-level chains
    * - 2
      - A margin held at a 10 ps race at the 6th stage is undercut by most races, so the 8th stage switches late.
      - serious
@@ -41,12 +41,12 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A worst systematic skew taken over sampled challenges misses the coherent worst case.
      - serious
      - ``skew_ratio`` takes the worst over all challenges by dynamic programming.
-     - step 6: equal offsets in every stage give 32 times the offset
+     - issue 3: model tests in which equal offsets in every stage give 32 times the offset and the dynamic programme equals brute force over all challenges of 8 stages; step 6: the extracted offsets
    * - 7
      - Eight skews or 128 bits cannot tell a sigma or a BER from its double.
      - serious
      - The model check compares continuous values: per-stage delay differences in CI, and the skew spread and drift over all evaluations in the long form.
-     - step 8: patches that double the stage sigma or halve the drift must fail
+     - issue 3: model hand checks (a plain chain's distance near 50 %, its BER against arccos(rho)/pi for two correlations, the uniformity against the normal distribution for a known offset); step 8: patches that double the stage sigma or halve the drift must fail
    * - 8
      - A met row added back to the pending list, plainly or as a ``tool:`` row, still passes the lock check.
      - serious
@@ -66,12 +66,12 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A planted mux widening of twice the width leaves uniformity inside its band.
      - moderate
      - The widening is sized from the model, about tenfold, without changing the design.
-     - issue 3 sizes it; step 6: the patch fails ``spec:uniformity``
+     - issue 3: the note *Widening for the planted uniformity fault* (factor 2 already leaves the band on the schematic, factor 8 chosen to keep it out after extraction); step 6: the patch fails ``spec:uniformity``
    * - 12
      - A stage Monte Carlo with one edge direction puts the chain sigma off by about 20 %.
      - moderate
      - Rising and falling edges are both measured and fitted, and each stage of the chain uses its own edge.
-     - issue 2: the stage bench measures rising and falling edges in both select states; issue 3: the fit; step 8: the chain check
+     - issue 2: the stage bench measures rising and falling edges in both select states; issue 3: the stage Monte Carlo tabulates both edges, the model draws each stage's own edge, and a model test checks that stage 1 takes the rising edge; step 8: the chain check
 
 Second review of the plan
 -------------------------
@@ -89,11 +89,11 @@ None of the parts below is built in issue 2. Each rule is kept here until the pa
    * - 1
      - A uniformity averaged over all dies lets strongly biased dies pass.
      - ``puf_model`` computes the uniformity of each instance over enough challenges. It prints as ``uniformity_pct`` the 5th or the 95th percentile over instances, whichever is farther from 50 %.
-     - not built yet: ``topsal_sky130:spec:uniformity``, ``topsal_ihp:spec:uniformity``
+     - fixed in the model (issue 3: ``uniformity_pct`` is the farther percentile, with a test for each side); the ``puf_model`` bench that prints it is not built yet: ``topsal_sky130:spec:uniformity``, ``topsal_ihp:spec:uniformity``
    * - 2
      - The additive model leaves out the random mismatch and drift of the matched delay.
      - The model simulates mismatched copies of the extracted ``topsal_delay`` at both conditions and draws one for each block of every instance, between stages 7 and 8.
-     - not built yet: ``topsal:cell:topsal_delay/sky130``, ``topsal:cell:topsal_delay/ihp``
+     - the model draws a matched delay and its drift for each block of every instance (issue 3, with a test of their sigmas); the simulated copies of ``topsal_delay`` are not built yet: ``topsal:cell:topsal_delay/sky130``, ``topsal:cell:topsal_delay/ihp``
    * - 3
      - The 0.03 ps race is counted from zero skew and not from the intermediate arbiter's balance point.
      - The ``ffblock`` bench first finds the race at the 6th stage at which the intermediate arbiter balances, and applies 0.03 ps from that point, for both the margin and the glitch figure.
