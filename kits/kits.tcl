@@ -9,6 +9,12 @@ proc kits::set_entry {kit key value} {
     dict set table $kit $key $value
 }
 
+# One rule of a kit's layout entry
+proc kits::set_rule {kit key value} {
+    variable table
+    dict set table $kit layout $key $value
+}
+
 # SKY130
 kits::set_entry sky130 signoff_kit      sky130
 kits::set_entry sky130 nmos             sky130_fd_pr__nfet_01v8
@@ -94,6 +100,8 @@ kits::set_entry sky130 layout [dict create \
     nwell_enclosure    0.18 \
     diff_to_tap        0.27 \
 ]
+kits::set_rule sky130 metal1_area  0.083 ;# met1.6, which a via1 pad alone (0.32 x 0.26) meets
+kits::set_rule sky130 square_bends 0     ;# the notch at a wire's bend is 0.141 um across, within met1.1 and met2.1
 
 # SG13G2
 kits::set_entry ihp signoff_kit      ihp-sg13g2
@@ -116,7 +124,41 @@ kits::set_entry ihp spice_init       {
     {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi'}
 }
 kits::set_entry ihp device_op        {@n.%s.n%s[%s]}   ;# PSP is an OSDI device, named n in ngspice
-kits::set_entry ihp layout           {}
+
+# SG13G2 LAYOUT RULES (um, from ihp-sg13g2-drc.tech; Magic's via types hold the via's M2.c enclosure)
+kits::set_entry ihp layout [dict create]
+kits::set_rule ihp grid              0.005   ;# the kit's 5 nm grid
+kits::set_rule ihp mag_unit          0.005   ;# magscale 1 2 in the device generator's .mag
+kits::set_rule ihp metal1_layers     {metal1 ndiffc pdiffc polycont} ;# Cont lands on Metal1, with no local interconnect
+kits::set_rule ihp gate_layers       {nmos pmos} ;# Magic's lv gate types, GatPoly over Activ
+kits::set_rule ihp device_library    sg13g2  ;# namespace of ihp-sg13g2-fet.tcl
+kits::set_rule ihp device_params     {viasrc 0 viadrn 0 viagate 0} ;# the generator's Via1 and Metal2 on every pad would short the metal2 tracks
+kits::set_rule ihp space             0.21    ;# M2.b; M1.b is 0.18
+kits::set_rule ihp metal1_area       0.09    ;# M1.d
+kits::set_rule ihp wire              0.2     ;# M2.a; M1.a is 0.16
+kits::set_rule ihp square_bends      1       ;# M1.a and M2.a measure across the notch at a bend, 0.141 um
+kits::set_rule ihp via1              {via1 metal1 metal2} ;# Magic's names of Via1, Metal1 and Metal2
+kits::set_rule ihp via1_size         0.2     ;# V1.a 0.19 with M2.c 0.005 on each side
+kits::set_rule ihp via1_pad          {0.3 0.21} ;# V1.c1 and M2.c1, 0.05 on two opposite sides; V1.c 0.01 on the others
+kits::set_rule ihp via2              {via2 metal2 metal3} ;# Magic's names of Via2, Metal2 and Metal3
+kits::set_rule ihp via2_size         0.2     ;# V2.a 0.19 with V2.c 0.005 on each side
+kits::set_rule ihp via2_pad          {0.38 0.38} ;# M2.d 0.144 um2, since the supply strap's Metal2 is this pad alone
+kits::set_rule ihp metal3_wire       0.3     ;# M3.a 0.2, and below the 0.39 um width of M3.e
+kits::set_rule ihp li                {}      ;# none: Cont joins Activ and GatPoly to Metal1
+kits::set_rule ihp mcon              {}      ;# none, as li
+kits::set_rule ihp contact           0.16    ;# Cnt.a
+kits::set_rule ihp li_rail           {}      ;# none, as li
+kits::set_rule ihp rail              0.3     ;# M1.e widens the spacing of Metal1 over 0.3 um
+kits::set_rule ihp tap_height        0.3     ;# Cnt.a with Cnt.c 0.07 on each side
+kits::set_rule ihp tap_contact_inset 0.07    ;# Cnt.c
+kits::set_rule ihp mcon_inset        {}      ;# none, as li
+kits::set_rule ihp psub_diff         psubdiff ;# p+ substrate tap; Magic's ptap is the ptap1 device
+kits::set_rule ihp psub_contact      psubdiffcont ;# Cont on the p+ tap
+kits::set_rule ihp nsub_diff         nsubdiff ;# n+ well tap; Magic's ntap is the ntap1 device
+kits::set_rule ihp nsub_contact      nsubdiffcont ;# Cont on the n+ tap
+kits::set_rule ihp nwell             nwell   ;# NWell
+kits::set_rule ihp nwell_enclosure   0.31    ;# NW.c over p+ diffusion; NW.e over an n+ tap is 0.24
+kits::set_rule ihp diff_to_tap       0.33    ;# pSD.j + pSD.c1 from an nFET to a p+ tap, pSD.i + pSD.d1 from a pFET to an n+ tap
 
 # SG13G2 HAND ANALYSIS (design/sizing.tcl)
 # Device law of a 0.15/0.13 um device, the kit's minimum, fitted as for SKY130. The cgg entries are ac

@@ -83,6 +83,13 @@ proc draw::vwire {layer x y1 y2 {width ""}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
+# The corner square at a wire's bend, where the kit's width rules measure across the notch
+proc draw::bend {layer x y} {
+    if {[rule square_bends]} {
+        pad $layer $x $y [rule wire]
+    }
+}
+
 # A pad of the given layer centred on a point
 proc draw::pad {layer x y width {height ""}} {
     if {$height eq ""} {set height $width}
@@ -92,12 +99,21 @@ proc draw::pad {layer x y width {height ""}} {
 }
 
 # Via from the lower to the upper metal of a pair, with both metals enclosing it
-proc draw::via {which x y} {
+proc draw::via {which x y {width ""}} {
     lassign [rule $which] cut lower upper
-    lassign [rule ${which}_pad] width height
+    lassign [rule ${which}_pad] pad_width height
+    if {$width eq ""} {set width $pad_width}
     pad $lower $x $y $width $height
     pad $upper $x $y $width $height
     pad $cut $x $y [rule ${which}_size]
+}
+
+# Width of a via1 pad whose metal1 has no other shape, to meet the metal1 area rule
+proc draw::lone_width {} {
+    lassign [rule via1_pad] width height
+    set grid [rule grid]
+    set least [expr {ceil([rule metal1_area] / $height / $grid - 1e-6) * $grid}]
+    return [expr {max($width, $least)}]
 }
 
 proc draw::label {name layer x y} {
@@ -258,14 +274,17 @@ proc draw::centre {box} {
 
 # TAPS AND RAILS
 
-# A tap strip with its rail: diffusion, contacts, local interconnect and metal1 over it
+# A tap strip with its rail: diffusion, contacts, local interconnect where the kit has
+# one, and metal1 over it
 proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
     set half_diff [expr {[rule tap_height] / 2.0}]
     set half_cont [expr {[rule contact] / 2.0}]
-    set half_li [expr {[rule li_rail] / 2.0}]
     set inset [rule tap_contact_inset]
     rect [rule ${kind}_diff] $x1 [expr {$y - $half_diff}] $x2 [expr {$y + $half_diff}]
-    rect [rule li] $x1 [expr {$y - $half_li}] $x2 [expr {$y + $half_li}]
+    if {[rule li] ne ""} {
+        set half_li [expr {[rule li_rail] / 2.0}]
+        rect [rule li] $x1 [expr {$y - $half_li}] $x2 [expr {$y + $half_li}]
+    }
     rect [rule ${kind}_contact] [expr {$x1 + $inset}] [expr {$y - $half_cont}] [expr {$x2 - $inset}] [expr {$y + $half_cont}]
     if {$metal_from eq ""} {
         set metal_from $x1
@@ -274,6 +293,7 @@ proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
     foreach {from to} [list $metal_from $metal_to] {
         set half_rail [expr {[rule rail] / 2.0}]
         rect metal1 $from [expr {$y - $half_rail}] $to [expr {$y + $half_rail}]
+        if {[rule mcon] eq ""} continue
         set mcon_inset [rule mcon_inset]
         set mcon_from [expr {max($from, $x1) + $mcon_inset}]
         set mcon_to [expr {min($to, $x2) - $mcon_inset}]
@@ -298,7 +318,10 @@ proc draw::window {x_in x_c offset run edge} {
     set after [expr {$x_c + $offset}]
     foreach half {1 -1} first [list $lower $upper] second [list $upper $lower] {
         half $half
-        via via1 $x_in $edge
+
+        # Both metals of an edge pad take the lone pad's width. In one half its metal1
+        # has no other shape, and the window must stay its own image with the metals exchanged.
+        via via1 $x_in $edge [lone_width]
         vwire $first $x_in $run $edge
         hwire $first $run $x_in $before
         via via1 $before $run
@@ -308,7 +331,11 @@ proc draw::window {x_in x_c offset run edge} {
         via via1 $after [expr {-$run}]
         hwire $first [expr {-$run}] $after $x_out
         vwire $first $x_out [expr {-$edge}] [expr {-$run}]
-        via via1 $x_out [expr {-$edge}]
+        via via1 $x_out [expr {-$edge}] [lone_width]
+        bend $first $x_in $run
+        bend $second $x_c $run
+        bend $second $x_c [expr {-$run}]
+        bend $first $x_out [expr {-$run}]
     }
     half $saved
 }
@@ -330,7 +357,14 @@ proc draw::window_size {} {
         set half_width [expr {$half_width - ($least - $edge)}]
         set edge $least
     }
-    if {$half_width < $offset} {
+
+    # the entry wire and the first via's pad either merge or keep their spacing
+    set notch [expr {$half_width - $offset - $via_w / 2.0 - $wire / 2.0}]
+    if {$notch > 1e-6 && $notch < $space - 1e-6} {
+        set half_width [snap [expr {$offset + $via_w / 2.0 + $wire / 2.0}]]
+        set edge [expr {2 * $offset + 2 * $run - $half_width}]
+    }
+    if {$half_width < $offset || $edge < $least - 1e-6} {
         error "no crossover window with equal metal lengths fits the rules of kit '$draw::kit'"
     }
     return [list $offset $run $edge $half_width]
@@ -344,8 +378,10 @@ proc draw::window_size {} {
 # reach vertical metal1 wires in the gaps between columns, and supply pads run
 # straight to the rails.
 
+# Track pitch, which also spaces a gap wire from a via pad beside it
 proc draw::pitch {} {
-    return [expr {[lindex [rule via1_pad] 1] + [rule space]}]
+    lassign [rule via1_pad] via_w via_h
+    return [expr {max($via_h, ($via_w + [rule wire]) / 2.0) + [rule space]}]
 }
 
 # The vertical levels of a half from its devices' geometries
@@ -370,9 +406,15 @@ proc draw::levels {nmos_list pmos_list window_top} {
     set half_rail [expr {[rule rail] / 2.0}]
     set vss [expr {$window_top + [rule space] + $half_rail}]
     set nmos_bottom [expr {$vss + max($half_rail + [rule space], [rule tap_height] / 2.0 + [rule diff_to_tap])}]
+    set pitch [pitch]
+    set via_h [lindex [rule via1_pad] 1]
+
+    # a metal2 track under the nMOS row, a pitch below t0 and clear of the ground rail
+    set least [expr {$vss + $half_rail + [rule space] + $via_h / 2.0 + $pitch - $n_gate_offset - $widest_n}]
+    set nmos_bottom [expr {max($nmos_bottom, $least)}]
     set n_top [expr {$nmos_bottom + $widest_n}]
     set t0 [expr {$n_top + $n_gate_offset}]
-    set pitch [pitch]
+    set under [expr {min($nmos_bottom + $via_h / 2.0, $t0 - $pitch)}]
     set t3 [expr {$t0 + 3 * $pitch}]
     set p_bottom [expr {$t3 + $p_gate_offset}]
     set p_top [expr {$p_bottom + $widest_p}]
@@ -388,7 +430,7 @@ proc draw::levels {nmos_list pmos_list window_top} {
             set well [expr {min($well, $p_bottom - $below)}]
         }
     }
-    return [dict create vss $vss n_bottom $nmos_bottom n_top $n_top \
+    return [dict create vss $vss n_bottom $nmos_bottom n_top $n_top under $under \
         p_bottom $p_bottom p_top $p_top vdd $vdd top $top well $well \
         t0 $t0 t1 [expr {$t0 + $pitch}] t2 [expr {$t0 + 2 * $pitch}] t3 $t3]
 }

@@ -89,6 +89,8 @@ proc topsal_arbiter {sizes} {
         # WINDOW ENTRY AND EXIT
         draw::vwire metal2 $x_in $edge $t2
         draw::vwire metal2 $x_out $edge $t1
+        draw::bend metal2 $x_in $t2
+        draw::bend metal2 $x_out $t1
 
         # SUPPLY STRAP AND PORTS
         draw::via via1 $strap $vdd

@@ -58,7 +58,7 @@ proc topsal_stage {sizes} {
     set t3 [dict get $levels t3]
     set vss [dict get $levels vss]
     set vdd [dict get $levels vdd]
-    set crossing [expr {[dict get $levels n_bottom] + $via_h / 2.0}]
+    set crossing [dict get $levels under]
 
     foreach sign {1 -1} suffix {t b} {
         draw::half $sign
@@ -87,12 +87,12 @@ proc topsal_stage {sizes} {
         draw::gap_wire $g4 [list [dict get $sa n_left] [dict get $sa p_left]] {}
 
         # GATES
-        draw::via via1 $straight $t0
+        draw::via via1 $straight $t0 [draw::lone_width]
         draw::vwire metal1 $straight $t2 [lindex [dict get $a p_gate] 3]
         draw::via via1 $straight $t2
         draw::vwire metal1 $crossed [lindex [dict get $b n_gate] 1] $t2
         draw::via via1 $crossed $t2
-        draw::via via1 $crossed $t3
+        draw::via via1 $crossed $t3 [draw::lone_width]
         foreach column [list $o $sb $sa] x [list $output $select_b $select_a] {
             draw::vwire metal1 $x [lindex [dict get $column n_gate] 1] [lindex [dict get $column p_gate] 3]
         }
@@ -118,6 +118,7 @@ proc topsal_stage {sizes} {
         draw::vwire metal2 $x_in $edge $t1
         draw::vwire metal2 $x_out $edge $crossing
         draw::hwire metal2 $crossing $x_out $g2
+        draw::bend metal2 $x_out $crossing
         draw::via via1 $g2 $crossing
 
         # SUPPLY STRAP AND PORTS
