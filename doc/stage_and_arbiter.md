@@ -1,6 +1,6 @@
 # Switch stage and arbiter
 
-`topsal_stage` and `topsal_arbiter` are the two cells that every path of the PUF passes through. Both are drawn by Magic Tcl generators in `layout/` from the kit table and `design/<kit>/sizes.tcl`, and their SPICE schematics are written apart from the layout by `netlist/cells.tcl`. This note covers SKY130.
+`topsal_stage` and `topsal_arbiter` are the two cells that every path of the PUF passes through. Both are drawn by Magic Tcl generators in `layout/` from the kit table and `design/<kit>/sizes.tcl`, and their SPICE schematics are written apart from the layout by `netlist/cells.tcl`. This note covers SKY130 and, in its last section, the first SG13G2 drawing.
 
 ## Circuits
 
@@ -66,3 +66,14 @@ The arbiter bench drives both inputs with ideal ramps of 142 ps and a skew of 10
 | the same run, ss without mismatch | `resolve_ns` 0.228 |
 
 A one-off bisection on the input skew of the extracted arbiter at ss (mismatch off) put its balance point at -0.07 ps (135 ps ramps), so the window's unequal load on the latch nodes leaves the arbiter no measurable bias. Before the latch got the shortest channel, the extracted 0.80/0.30 latch gave the wrong sense in one of the ten sign-off samples: both latch nodes hung near 0.8 V for a nanosecond and the losing output rose to 0.93 V.
+
+## SG13G2
+
+The same generators draw both cells for SG13G2 from the kit table's SG13G2 layout rules. SG13G2 has no local interconnect, so the taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks. `signoff run signoff/topsal_ihp.toml --only drc,lvs,pex` (2026-12-22, outside CI) passed both cells, and a one-off KLayout comparison found them mirror images outside the window and the window its own image with the metals exchanged (1.035 um2 of each metal).
+
+| Cell | Width x height (um) | Area (um2) |
+|---|---|---|
+| `topsal_stage` | 11.58 x 9.79 | 113.4 |
+| `topsal_arbiter` | 8.48 x 10.09 | 85.6 |
+
+With the first sizing (every device of minimum size) the extracted arbiter met `arbiter_resolve` at all five corners (0.20 to 0.76 ns) but gave the wrong sense in 6 of 10 slow-corner mismatch samples: the balance points of its samples spread from -31 to +25 ps. Latches of 0.60/0.13 and 1.20/0.13 um met the mismatch row and 0.45/0.13 um missed it by one sample at 1.40 ns, in runs of the same day. The hand sizing puts every latch of 0.60 um or more over its 3 ps aim, so the SG13G2 latch size and its bench ramp (a stage's edge into the arbiter is three times steeper on SG13G2's schematic than the ramp of 142 ps) are still open, and SG13G2 is not yet run in CI.
