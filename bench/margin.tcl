@@ -3,15 +3,17 @@ source [file join $root bench spice.tcl]
 source [file join $root netlist cells.tcl]
 
 namespace eval margin {
-    variable columns {a_t a_b r rb select d_t d_b e_t e_b}
+    variable columns {a_t a_b r rb select xstage8.s_t d_t d_b e_t e_b}
     variable races {10 1 0.1 0.03}          ;# ps, from the balance point
     variable budget_race 0.03               ;# ps
     variable bracket 20.0                   ;# ps either side of zero skew
-    variable bisection_steps 16
+    variable bisection_steps 12
     variable count_limit 40                 ;# largest inverter count tried
     variable settle_fraction 0.8            ;# outputs must settle before this part of the transient
+    variable race_stop 4e-9                 ;# s, first length of a race transient
+    variable lengthenings 2                 ;# times a race transient may be doubled
     variable settings {
-        coarse {tmax 1p options {reltol=1e-4}}
+        coarse {tmax 1p options {reltol=1e-5}}
         fine   {tmax 0.2p options {reltol=1e-6}}
         half   {tmax 0.1p options {reltol=1e-6}}
     }
@@ -88,6 +90,16 @@ proc margin::control {runs setting} {
 }
 
 # WAVE FILES
+proc margin::finite {value} {
+    if {![string is double -strict $value]} {
+        return 0
+    }
+    if {[catch {expr {$value * 0.0 == 0.0}} zero]} {
+        return 0
+    }
+    return $zero
+}
+
 proc margin::read_wave {path} {
     variable columns
     if {![file readable $path]} {
@@ -112,8 +124,8 @@ proc margin::read_wave {path} {
             error "$path: unparsed line: $line"
         }
         foreach name [concat time $columns] value $line {
-            if {![string is double -strict $value]} {
-                error "$path: '$value' is not a number"
+            if {![finite $value]} {
+                error "$path: '$value' is not a finite number"
             }
             dict lappend wave $name $value
         }
@@ -126,6 +138,14 @@ proc margin::read_wave {path} {
         error "$path holds fewer than two points"
     }
     return $wave
+}
+
+# A transient that stopped early still writes its wave
+proc margin::complete {wave stop path} {
+    set end [lindex [dict get $wave time] end]
+    if {$end < $stop * (1.0 - 1e-6)} {
+        error "$path ends at $end s, before the transient's stop time $stop s"
+    }
 }
 
 # CROSSINGS
@@ -158,7 +178,8 @@ proc margin::crossing {wave name level direction which {after -Inf}} {
     }
     if {![llength $found]} {
         set edge [expr {$direction > 0 ? "rising" : "falling"}]
-        error "$name has no $edge crossing of $level after $after"
+        set where [expr {$after == -Inf ? "" : " after [format %.6g $after] s"}]
+        error "$name has no $edge crossing of $level V$where"
     }
     return [expr {$which eq "first" ? [lindex $found 0] : [lindex $found end]}]
 }
@@ -182,7 +203,8 @@ proc margin::decision {wave vdd} {
         set sign -1
         lassign {rb r} winner loser
     } else {
-        error "the arbiter is undecided at the end of the transient (r $r V, rb $rb V)"
+        return -code error -errorcode {MARGIN SHORT} \
+            "the arbiter is undecided at the end of the transient (r $r V, rb $rb V)"
     }
     set settled [crossing $wave $winner $half 1 last]
     set peak [tcl::mathfunc::max {*}[dict get $wave $loser]]
@@ -190,7 +212,8 @@ proc margin::decision {wave vdd} {
         set settled [expr {max($settled, [crossing $wave $loser $half -1 last])}]
     }
     if {$settled > $settle_fraction * $stop} {
-        error "the arbiter settled at [format %.4g $settled] s, too near the end of the transient ($stop s)"
+        return -code error -errorcode {MARGIN SHORT} \
+            "the arbiter settled at [format %.4g $settled] s, too near the end of the transient ($stop s)"
     }
     set first [expr {min([crossing $wave a_t $half 1 first], [crossing $wave a_b $half 1 first])}]
     set race [expr {[crossing $wave a_b $half 1 first] - [crossing $wave a_t $half 1 first]}]
@@ -233,11 +256,28 @@ proc margin::bisect {decide low high steps} {
     return [list [expr {($low + $high) / 2.0}] [expr {$high - $low}]]
 }
 
+# LENGTHENING
+# Run a command prefix with a transient length, doubling the length a fixed count of times
+# while the arbiter has not settled well before the end.
+proc margin::lengthened {command stop count} {
+    for {set attempt 0} {1} {incr attempt} {
+        try {
+            return [{*}$command $stop]
+        } trap {MARGIN SHORT} message {
+            if {$attempt >= $count} {
+                error "$message, after $count doublings of the transient"
+            }
+            set stop [expr {2.0 * $stop}]
+            log "  $message: the transient is doubled to [format %.3g [expr {$stop * 1e9}]] ns"
+        }
+    }
+}
+
 # CONVERGENCE
 # Two results of the same quantity at a step and its half must agree within a tolerance.
 proc margin::converged {name value half tolerance} {
     foreach number [list $value $half $tolerance] {
-        if {![string is double -strict $number]} {
+        if {![finite $number]} {
             error "$name: '$number' is not a number"
         }
     }
@@ -304,8 +344,8 @@ proc margin::choose_count {right left} {
 # runs is a list of dictionaries (name skew bit fall stop); the result maps each name to its wave.
 proc margin::simulate {kit corner setting inverters runs folder} {
     variable settings
+    variable sizes
     lassign $corner process temp vdd
-    set sizes [netlist::load_sizes $kit]
     set options [dict get $settings $setting]
     set deck [deck $kit $sizes [spice::header $kit $process 1 $temp $vdd 0] $inverters]
     append deck \n ".option [dict get $options options]" \n [control $runs $options] \n
@@ -313,25 +353,33 @@ proc margin::simulate {kit corner setting inverters runs folder} {
     set waves [dict create]
     foreach run $runs {
         set path [file join $folder [dict get $run name].txt]
-        dict set waves [dict get $run name] [read_wave $path]
+        set wave [read_wave $path]
+        complete $wave [dict get $run stop] $path
+        dict set waves [dict get $run name] $wave
     }
     return $waves
 }
 
-proc margin::race_run {name skew {stop 5n}} {
-    return [dict create name $name skew $skew bit 0 fall 20n stop $stop]
+proc margin::race_run {name skew stop} {
+    return [dict create name $name skew $skew bit 0 fall 20e-9 stop $stop]
 }
 
 # The decision of one run at a skew, for the bisection
 proc margin::decide {kit corner setting folder skew} {
     variable step_count
+    variable race_stop
+    variable lengthenings
     set name step[format %02d [incr step_count]]
     set run_folder [file join $folder $name]
-    set waves [simulate $kit $corner $setting 2 [list [race_run $name $skew]] $run_folder]
-    set result [decision [dict get $waves $name] [lindex $corner 2]]
-    file delete [file join $run_folder $name.txt]
+    set result [lengthened [list decide_once $kit $corner $setting $run_folder $name $skew] $race_stop $lengthenings]
     log [format "  %s skew %+.5f ps: %s" $name $skew [expr {[dict get $result sign] > 0 ? "top" : "bottom"}]]
     return [dict get $result sign]
+}
+
+proc margin::decide_once {kit corner setting folder name skew stop} {
+    set waves [simulate $kit $corner $setting 2 [list [race_run $name $skew $stop]] $folder]
+    file delete [file join $folder $name.txt]
+    return [decision [dict get $waves $name] [lindex $corner 2]]
 }
 
 proc margin::log {text} {
@@ -361,11 +409,17 @@ proc margin::race_name {race} {
 
 # Resolve times at every race in both signs from the balance point
 proc margin::resolve {kit corner setting balance folder} {
+    variable race_stop
+    variable lengthenings
+    lengthened [list resolve_once $kit $corner $setting $balance $folder] $race_stop $lengthenings
+}
+
+proc margin::resolve_once {kit corner setting balance folder stop} {
     variable races
     set runs {}
     foreach race $races {
         foreach sign {1 -1} side {top bottom} {
-            lappend runs [race_run [race_name $race]_$side [expr {$balance + $sign * $race}]]
+            lappend runs [race_run [race_name $race]_$side [expr {$balance + $sign * $race}] $stop]
         }
     }
     set waves [simulate $kit $corner $setting 2 $runs $folder]
@@ -384,44 +438,262 @@ proc margin::resolve {kit corner setting balance folder} {
 }
 
 # Select path: from r's crossing to the select's, for both r edges and both challenge bits.
-# The launch falls at 6 ns, which resets the arbiter and returns r low.
+# The launch falls at 4 ns, which resets the arbiter and returns r low.
 proc margin::select_delays {kit corner balance folder} {
-    set half [expr {[lindex $corner 2] / 2.0}]
     set runs {}
     foreach bit {0 1} {
-        lappend runs [dict create name bit$bit skew [expr {$balance + 10}] bit $bit fall 6n stop 10n]
+        lappend runs [dict create name bit$bit skew [expr {$balance + 10}] bit $bit fall 4e-9 stop 7e-9]
     }
     set waves [simulate $kit $corner coarse 2 $runs $folder]
     set result {}
     foreach bit {0 1} {
-        set wave [dict get $waves bit$bit]
-        foreach edge {rise fall} direction {1 -1} {
-            set r_time [crossing $wave r $half $direction first [expr {$edge eq "rise" ? 0 : 6e-9}]]
-            set select_direction [expr {$bit ? -$direction : $direction}]
-            set select_time [crossing $wave select $half $select_direction first $r_time]
-            dict set result r_${edge}_bit$bit [expr {($select_time - $r_time) * 1e12}]
+        dict for {edge delay} [select_from_wave [dict get $waves bit$bit] [lindex $corner 2] $bit 4e-9] {
+            dict set result ${edge}_bit$bit $delay
         }
+    }
+    return $result
+}
+
+# With the bit low the select follows r, with it high the select is r inverted
+proc margin::select_from_wave {wave vdd bit fall} {
+    set half [expr {$vdd / 2.0}]
+    set result {}
+    foreach edge {rise fall} direction {1 -1} after [list 0 $fall] {
+        set r_time [crossing $wave r $half $direction first $after]
+        set select_time [crossing $wave select $half [expr {$bit ? -$direction : $direction}] first $r_time]
+        if {$edge eq "rise" && $select_time >= $fall} {
+            error "the select moves only after the launch falls"
+        }
+        set internal_time [crossing $wave xstage8.s_t $half [expr {$bit ? -$direction : $direction}] first $select_time]
+        dict set result $edge [expr {($select_time - $r_time) * 1e12}]
+        dict set result internal_$edge [expr {($internal_time - $r_time) * 1e12}]
     }
     return $result
 }
 
 # Right side of the budget for one inverter count: stage 7 and the matched delay on both
 # launch edges, from the first of the two stage 6 outputs to the first of the two stage 8 inputs
+# The launch falls later for longer chains, so the rising edge is through before it.
 proc margin::right_side {kit corner inverters folder} {
-    set half [expr {[lindex $corner 2] / 2.0}]
     set name right$inverters
+    set fall [expr {(2.0 + 0.2 * $inverters) * 1e-9}]
     set waves [simulate $kit $corner coarse $inverters \
-        [list [dict create name $name skew 0 bit 0 fall 6n stop 10n]] [file join $folder $name]]
-    set wave [dict get $waves $name]
+        [list [dict create name $name skew 0 bit 0 fall $fall stop [expr {$fall + 3e-9}]]] [file join $folder $name]]
+    return [right_from_wave [dict get $waves $name] [lindex $corner 2] $fall]
+}
+
+proc margin::right_from_wave {wave vdd fall} {
+    set half [expr {$vdd / 2.0}]
     set result {}
-    foreach edge {rise fall} direction {1 -1} after {0 6e-9} {
+    foreach edge {rise fall} direction {1 -1} after [list 0 $fall] {
         set times {}
         foreach node {a d e} sense [list $direction [expr {-$direction}] [expr {-$direction}]] {
             dict set times $node [expr {min([crossing $wave ${node}_t $half $sense first $after], \
                 [crossing $wave ${node}_b $half $sense first $after])}]
         }
+        if {$edge eq "rise" && [dict get $times e] >= $fall} {
+            error "the rising edge reaches stage 8 only after the launch falls"
+        }
         dict set result stage_$edge [expr {([dict get $times d] - [dict get $times a]) * 1e12}]
         dict set result delay_$edge [expr {([dict get $times e] - [dict get $times d]) * 1e12}]
     }
     return $result
+}
+
+# REPORT
+proc margin::report {name value} {
+    puts [format "%s = %.4g" $name $value]
+}
+
+proc margin::corner_study {kit name corner folder} {
+    variable races
+    variable budget_race
+    set result {}
+
+    # balance point at the step and at half the step
+    set balance [balance $kit $corner [file join $folder balance]]
+    dict set result balance [dict get $balance fine]
+    dict set result balance_half [dict get $balance half]
+    dict set result balance_width [dict get $balance width]
+    converged "$name balance skew" [dict get $balance fine] [dict get $balance half] 0.003
+
+    # resolve times
+    foreach setting {fine half} {
+        dict set result resolve_$setting [resolve $kit $corner $setting [dict get $balance $setting] \
+            [file join $folder resolve_$setting]]
+    }
+    set worst 0.0
+    dict for {run found} [dict get $result resolve_fine] {
+        set value [expr {[dict get $found resolve] * 1e12}]
+        set other [expr {[dict get $result resolve_half $run resolve] * 1e12}]
+        set worst [expr {max($worst, [converged "$name resolve time $run" $value $other \
+            [expr {max(2.0, 0.01 * $value)}]])}]
+    }
+    dict set result resolve_convergence $worst
+
+    # select path
+    dict set result select [select_delays $kit $corner [dict get $balance fine] [file join $folder select]]
+    return $result
+}
+
+# Right side from one sweep run: the shorter stage delay and the shorter matched delay
+proc margin::right_of {found} {
+    expr {[least [list [dict get $found stage_rise] [dict get $found stage_fall]]] \
+        + [least [list [dict get $found delay_rise] [dict get $found delay_fall]]]}
+}
+
+# The slowest select arc, to stage 8's c or to its own internal select
+proc margin::select_of {delays {which c}} {
+    set values {}
+    dict for {arc delay} $delays {
+        if {[string match internal_* $arc] == ($which eq "internal")} {
+            lappend values $delay
+        }
+    }
+    greatest $values
+}
+
+proc margin::main {arguments} {
+    variable races
+    variable budget_race
+    variable count_limit
+    set options [dict create --kit ""]
+    if {[llength $arguments] % 2} {
+        error "options come in pairs"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $options $key]} {
+            error "unknown option $key"
+        }
+        dict set options $key $value
+    }
+    set kit [dict get $options --kit]
+    if {$kit eq ""} {
+        error "--kit is required"
+    }
+    kits::get $kit
+    variable sizes [netlist::load_sizes $kit]
+    set folder [file join $::root build study margin $kit]
+    file mkdir $folder
+
+    # Sizes are read once and kept with the runs, so a run sees one set even if the sizing
+    # is rewritten meanwhile.
+    set channel [open [file join $folder sizes.txt] w]
+    puts $channel $sizes
+    close $channel
+
+    # ARBITER AND SELECT PATH
+    # The left side with the stage's own select buffer counted is kept beside the budget's.
+    set studies {}
+    set left {}
+    set left_internal {}
+    foreach {name corner} [corners $kit] {
+        log "$kit $name: [join $corner { }]"
+        set study [corner_study $kit $name $corner [file join $folder $name]]
+        dict set studies $name $study
+        foreach race $races {
+            set times [lmap side {top bottom} {
+                expr {[dict get $study resolve_fine [race_name $race]_$side resolve] * 1e12}
+            }]
+            dict set left $name $race [expr {[greatest $times] + [select_of [dict get $study select]]}]
+        }
+        dict set left_internal $name [expr {[dict get $left $name $budget_race] \
+            + [select_of [dict get $study select] internal] - [select_of [dict get $study select]]}]
+    }
+
+    # MATCHED DELAY
+    # Each corner is swept up to its own least count for both left sides, and then to the
+    # greatest count of all corners.
+    set right {}
+    set terms {}
+    set needed 0
+    foreach {name corner} [corners $kit] {
+        for {set count 2} {$count <= $count_limit} {incr count 2} {
+            set found [right_side $kit $corner $count [file join $folder $name sweep]]
+            dict set terms $name $count $found
+            dict set right $name $count [right_of $found]
+            log [format "  %s %d inverters: right side %.1f ps, left side %.1f ps, %.1f ps to the stage's select" \
+                $name $count [right_of $found] [dict get $left $name $budget_race] [dict get $left_internal $name]]
+            if {[right_of $found] > [dict get $left_internal $name]} {
+                break
+            }
+        }
+        set needed [expr {max($needed, min($count, $count_limit))}]
+    }
+    foreach {name corner} [corners $kit] {
+        for {set count 2} {$count <= $needed} {incr count 2} {
+            if {![dict exists $right $name $count]} {
+                set found [right_side $kit $corner $count [file join $folder $name sweep]]
+                dict set terms $name $count $found
+                dict set right $name $count [right_of $found]
+            }
+        }
+    }
+    set budget_left [dict map {name sides} $left {dict get $sides $budget_race}]
+    set count [choose_count $right $budget_left]
+    if {[catch {choose_count $right $left_internal} count_internal]} {
+        log "  $count_internal with the stage's own select buffer counted"
+        set count_internal none
+    }
+
+    # REPORT
+    variable settings
+    puts "kit = $kit"
+    dict for {setting values} $settings {
+        puts "${setting}_tmax = [dict get $values tmax]"
+        puts "${setting}_options = [dict get $values options]"
+    }
+    foreach {name corner} [corners $kit] {
+        lassign $corner process temp vdd
+        set study [dict get $studies $name]
+        puts "${name}_process = $process"
+        report ${name}_temp_c $temp
+        report ${name}_vdd_v $vdd
+        report ${name}_balance_skew_ps [dict get $study balance]
+        report ${name}_balance_skew_half_step_ps [dict get $study balance_half]
+        report ${name}_balance_bracket_ps [dict get $study balance_width]
+        foreach race $races {
+            set top [dict get $study resolve_fine [race_name $race]_top race]
+            set bottom [dict get $study resolve_fine [race_name $race]_bottom race]
+            report ${name}_input_race_[race_name $race]_ps [expr {($top - $bottom) / 2.0 * 1e12}]
+            foreach side {top bottom} {
+                set found [dict get $study resolve_fine [race_name $race]_$side]
+                report ${name}_resolve_[race_name $race]_${side}_ps [expr {[dict get $found resolve] * 1e12}]
+                report ${name}_loser_peak_[race_name $race]_${side}_v [dict get $found peak]
+            }
+        }
+        report ${name}_resolve_convergence_ps [dict get $study resolve_convergence]
+        dict for {arc delay} [dict get $study select] {
+            report ${name}_select_${arc}_ps $delay
+        }
+        report ${name}_select_ps [select_of [dict get $study select]]
+        report ${name}_select_internal_ps [select_of [dict get $study select] internal]
+        set found [dict get $terms $name $count]
+        foreach key {stage_rise stage_fall delay_rise delay_fall} {
+            report ${name}_${key}_ps [dict get $found $key]
+        }
+        report ${name}_stage_ps [least [list [dict get $found stage_rise] [dict get $found stage_fall]]]
+        report ${name}_delay_ps [least [list [dict get $found delay_rise] [dict get $found delay_fall]]]
+        report ${name}_right_ps [dict get $right $name $count]
+        foreach race $races {
+            set margin [expr {[dict get $right $name $count] - [dict get $left $name $race]}]
+            report ${name}_left_[race_name $race]_ps [dict get $left $name $race]
+            report ${name}_margin_[race_name $race]_ps $margin
+        }
+        set internal [expr {[select_of [dict get $study select] internal] - [select_of [dict get $study select]]}]
+        report ${name}_margin_internal_[race_name $budget_race]_ps \
+            [expr {[dict get $right $name $count] - [dict get $left $name $budget_race] - $internal}]
+        dict for {sweep value} [dict get $right $name] {
+            report ${name}_right_${sweep}_inverters_ps $value
+        }
+    }
+    puts "delay_inverters = $count"
+    puts "delay_inverters_to_stage_select = $count_internal"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {margin::main $argv} message]} {
+        puts stderr "bench/margin.tcl: $message"
+        exit 1
+    }
 }
