@@ -21,7 +21,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A margin held at a 10 ps race at the 6th stage is undercut by most races, so the 8th stage switches late.
      - serious
      - The margin is held at a 0.03 ps race and the matched delay is required. The bench trims the input skew until the race at the 6th stage is the one intended.
-     - step 5: ``ffblock`` at 10, 1, 0.1 and 0.03 ps, slow and slow-cold
+     - issue 3: the note *Feed-forward margin* measures the terms on the SKY130 schematics at 10, 1, 0.1 and 0.03 ps from the arbiter's balance point, slow and slow-cold, and takes 16 inverters a path (the SG13G2 run is not finished); step 5: ``ffblock`` on the extracted block
    * - 3
      - One delay inverter per path inverts every other block, whose arbiters then see falling edges and keep a stale decision.
      - serious
