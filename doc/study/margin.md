@@ -1,44 +1,113 @@
 # Feed-forward margin
 
-The select of a block's 8th stage must settle before the first edge reaches that stage. With both sides measured from the first edge at the 6th stage's outputs, the budget of *TOPSAL architecture*, section "Feed-forward timing budget", is
+The intermediate arbiter of a block judges the race at the outputs of its 6th stage. Its output `r`, XORed with the block's 8th challenge bit and buffered, drives the select `c` of the 8th stage, and that select must settle before the first edge reaches stage 8. The budget of *TOPSAL architecture*, section "Feed-forward timing budget", is
 
-t(intermediate arbiter, 0.03 ps race) + t(XOR) + t(select buffer) < t(stage 7) + t(matched delay).
+t(intermediate arbiter, 0.03 ps race) + t(XOR) + t(select buffer) < t(stage 7) + t(matched delay)
 
-`bench/margin.tcl` measures every term on the schematics with mismatch off and chooses the even number of inverters a path of the matched delay. The arbiter is `topsal_arbiter` (the intermediate arbiters use the same cell for now), driven by ideal ramps and loaded by the XOR. The XOR is a transmission-gate XOR of the challenge bit and the arbiter's `r`, drawn in the deck since `topsal_ffxor` is a later step, followed by a select buffer of two inverters that drives one `topsal_stage`'s `c`. The matched delay is a chain of the stage's output inverters, each loaded like a stage input.
+with both sides measured from the first edge at the 6th stage's outputs. We simulated every term on the schematics at the two slow corners and chose from them the number of inverters a path of the matched delay. The SKY130 run is complete and the SG13G2 run is not. The driver is `bench/margin.tcl`.
 
-Each race is applied from the arbiter's balance point, found first by bisection on the input skew with a fixed count of steps, because the latch's own offset would otherwise make a 0.03 ps race act as a larger one (second review of the plan, case 3). The select term is the worst of both values of the challenge bit, since the select rises through one arc of the XOR and falls through the other (case 5). Resolve times come from transients with a time step of at most 0.2 ps and a relative tolerance of 1e-6, and are checked against a run at half that step.
+## Testbench
+
+The deck holds one path slice of a block:
+
+- Two launch ramps (0 to VDD in 100 ps) with a skew between them drive stages 5 and 6 (`topsal_stage`, select low). The arbiter therefore sees real stage outputs at each corner, not ideal ramps.
+- Stage 6 drives `topsal_arbiter` and stage 7, as in the block. The intermediate arbiters use the same cell for now.
+- `r` drives the select path, drawn in the deck because `topsal_ffxor` is a later step of the order of work. A transmission-gate XOR passes `r` while the challenge bit is low and `r` inverted while it is high, and two inverters then drive `c` of stage 8. The gates have the stage's `tg` sizes and the inverters its `sel` sizes. `rb` is left unloaded, since only `r` feeds the XOR.
+- Stage 7 drives the matched delay, N inverters a path with the stage's output inverter sizes. Every inverter but the last also drives both inputs of a spare `topsal_stage`, so it carries the load of a stage input. The last one drives stage 8, which a further stage loads.
+- Mismatch is off (the kits' plain model sections).
+
+| Kit | Corner | Process | Temperature | VDD |
+|---|---|---|---|---|
+| SKY130 | slow | ss | 100 C | 1.62 V |
+| SKY130 | slow-cold | ss | -40 C | 1.62 V |
+| SG13G2 | slow | ss | 100 C | 1.08 V |
+| SG13G2 | slow-cold | ss | -40 C | 1.08 V |
+
+The sizes are those of the first sizing, as committed in `design/sky130/sizes.tcl` and `design/ihp/sizes.tcl`. Each run keeps the sizes it read in `build/study/margin/<kit>/sizes.txt`.
+
+| Device | SKY130 W/L (um) | SG13G2 W/L (um) |
+|---|---|---|
+| every stage device | 0.42/0.15 | 0.15/0.13 |
+| arbiter latch, n and p | 1.30/0.15 | 0.15/0.13 |
+| arbiter output inverter, n / p | 0.42/0.15 / 0.84/0.15 | 0.15/0.13 / 0.30/0.13 |
+
+## Measurement
+
+**Resolve time.** It runs from the first arbiter input crossing VDD/2 to the time both outputs hold their final levels, that is the deciding output's last rising crossing of VDD/2, or the other output's last falling crossing if it rose above VDD/2 and fell back later. Near the balance point both latch nodes hang below the output inverters' switching level, so the unloaded `rb` rises above VDD/2 while the latch is still undecided and falls back if the latch then decides for the top path. The first crossing of the deciding output would miss this.
+
+**Balance point.** The latch is not balanced at zero skew, because only `r` carries the XOR. A bisection on the skew between the two launch ramps finds the skew at which the decision flips, first with 10 steps over ±20 ps at a coarse setting, then with 12 steps over ±0.25 ps around that result, once at the fine setting and once at half its time step. Every race is applied from the balance point of its own setting, in both signs. "Top first" means `in_t` leads, which the arbiter reports by raising `r` and which moves the select. The race that reaches the arbiter inputs is printed as a check, for example 0.0298 ps for the 0.03 ps race at SKY130 slow.
+
+**Simulation settings.** Each transient steps at its maximum step throughout (20,000 points in 4 ns at the fine setting), so halving the maximum step halves the step.
+
+| Setting | Maximum step | Options | Used for |
+|---|---|---|---|
+| coarse | 1 ps | `reltol=1e-5` | first bisection, select path, right side |
+| fine | 0.2 ps | `reltol=1e-6` | balance point and resolve times |
+| half | 0.1 ps | `reltol=1e-6` | convergence check of the fine setting |
+
+The run fails when the balance points of the fine and half settings differ by more than 0.003 ps (a tenth of the budget's race), or when any resolve time differs by more than 2 ps or 1 %. A race transient is 4 ns long, and the arbiter must have settled in its first 80 %. If it has not, the transient is doubled, at most twice, and then the run fails.
+
+**Select path.** Two transients at a 10 ps race with the top path first, one for each value of the challenge bit. `r` rises after the launch and falls when the launch falls at 4 ns, which gives all four arcs of the XOR and buffer, from `r` crossing VDD/2 to `c` crossing it. The worst arc is the select term. We also record the time to the node `s` inside stage 8, after the stage's own select buffer of two inverters, since the transmission gates switch only then.
+
+**Right side.** One transient for each even count, with zero skew and both launch edges. Stage 7 runs from the first stage 6 output to the first stage 7 output, and the matched delay from there to the first stage 8 input. For each term we take the faster of the two edges.
 
 ## SKY130
 
-Run: `tclsh bench/margin.tcl --kit sky130`, finished 2026-12-23 00:48. Slow is ss at 100 C and 1.62 V, slow-cold ss at -40 C and 1.62 V.
+Run: `tclsh bench/margin.tcl --kit sky130`, started 2026-12-22 23:59 and finished 2026-12-23 00:48 UTC, ngspice-45, one thread. Every figure in this section comes from that run.
+
+| Race (ps) | Slow, top first (ps) | Slow, bottom first (ps) | Slow-cold, top first (ps) | Slow-cold, bottom first (ps) |
+|---|---|---|---|---|
+| 10 | 145.1 | 101.7 | 152.4 | 112.3 |
+| 1 | 213.1 | 120.8 | 394.0 | 251.5 |
+| 0.1 | 288.3 | 129.2 | 813.3 | 407.0 |
+| 0.03 | 325.4 | 130.2 | 1037 | 441.0 |
 
 | Figure | Slow | Slow-cold |
 |---|---|---|
-| Balance point of the input skew (ps) | -0.265 | -0.048 |
-| Resolve time at a 10 ps race, top first / bottom first (ps) | 145.1 / 101.7 | 152.4 / 112.3 |
-| at 1 ps | 213.1 / 120.8 | 394 / 251.5 |
-| at 0.1 ps | 288.3 / 129.2 | 813.3 / 407 |
-| at 0.03 ps | 325.4 / 130.2 | 1037 / 441 |
-| Change of the 0.03 ps resolve time at half the time step (ps) | 0.0009 | 0.014 |
-| XOR and select buffer, worst of both challenge-bit values (ps) | 205.8 | 238.7 |
-| the same to the stage's own transmission-gate select (ps) | 301.1 | 341.1 |
-| Stage 7, the faster edge (ps) | 96.9 | 104.1 |
+| Balance point of the launch skew (ps) | -0.265 | -0.048 |
+| Same at half the time step (ps) | -0.265 | -0.048 |
+| Largest change of a resolve time at half the time step (ps) | 0.0009 | 0.014 |
+| Peak of `rb` at a 0.03 ps race, top first (V) | 1.39 | 1.02 |
+| Peak of `r` at a 0.03 ps race, bottom first (V) | 0.42 | 0.24 |
+| XOR and buffer, `r` rising, bit 0 / bit 1 (ps) | 141.0 / 151.3 | 162.2 / 145.6 |
+| XOR and buffer, `r` falling, bit 0 / bit 1 (ps) | 129.4 / 205.8 | 129.6 / 238.7 |
+| Select term, worst arc (ps) | 205.8 | 238.7 |
+| Worst arc to `s` inside stage 8 (ps) | 301.1 | 341.1 |
+| Stage 7, rising / falling input (ps) | 116.6 / 96.9 | 142.2 / 104.1 |
+| Left side at a 0.03 ps race (ps) | 531.1 | 1275 |
+| Left side counted to `s` inside stage 8 (ps) | 626.5 | 1378 |
 
-The top-first race resolves more slowly at every size of race, and below 1 ps it is the one that sets the budget. Between races of 1 and 0.1 ps the top-first resolve time grows by 75 ps at the slow corner and by 419 ps at slow-cold. At 0.03 ps the losing output rises to 1.39 V at the slow corner and 1.02 V at slow-cold before it falls back, so an intermediate arbiter's select glitches for the sign that leaves it at rest, which the glitch figure of the `ffblock` bench must hold.
+The top-first sign sets the left side at every race, because it is the sign in which `r` moves. Below 1 ps its resolve time grows by about 75 ps a decade at the slow corner but by about 420 ps a decade at slow-cold, so slow-cold sets the length of the matched delay. The slowest arc of the select path is the one that passes `r` through the XOR's inverter, with the bit high and `r` falling.
+
+In the bottom-first sign at the slow corner `rb` rises within 100 to 130 ps whatever the race, so those times show `rb`'s early rise and not the latch's decision. In the top-first sign `rb` rises the same way and falls back when the latch decides, up to 1.39 V at a 0.03 ps race. `rb` drives nothing in the block, but anything later hung on it (the `ff` test outputs) will see that pulse. `r` rises to at most 0.42 V in the sign that leaves the select at rest.
 
 | Inverters a path | Right side, slow (ps) | Right side, slow-cold (ps) |
 |---|---|---|
-| 10 | 948 | 984 |
+| 2 | 226.5 | 240.4 |
+| 8 | 767.7 | 798.0 |
 | 12 | 1129 | 1170 |
 | 14 | 1309 | 1356 |
 | 16 | 1490 | 1542 |
 
-The left side for a 0.03 ps race is 531 ps at the slow corner and 1275 ps at slow-cold, so slow-cold sets the length. Fourteen inverters a path meet the budget with a margin of 778 ps (slow) and 81 ps (slow-cold). Counted to the stage's own transmission-gate select, after its internal buffer, the slow-cold margin with 14 inverters is -22 ps, so we take **16 inverters a path**, which leaves 164 ps at slow-cold by that stricter count. For the larger races the margin with 14 inverters is 965, 723 and 304 ps at slow-cold for 10, 1 and 0.1 ps.
+Each loaded inverter adds 90 to 93 ps. Fourteen inverters a path are the least even count that meets the budget as the architecture states it, at both corners:
+
+| Race (ps) | Margin with 14 inverters, slow (ps) | Margin with 14 inverters, slow-cold (ps) |
+|---|---|---|
+| 10 | 958.7 | 965.0 |
+| 1 | 890.7 | 723.4 |
+| 0.1 | 815.4 | 304.1 |
+| 0.03 | 778.4 | 80.7 |
+
+Counted to `s` inside stage 8, the slow-cold margin at 0.03 ps with 14 inverters is -21.7 ps, and 16 inverters are the least count that holds (the run prints `delay_inverters_to_stage_select = 16`). A select that switches the transmission gates after the first edge has reached stage 8 is the glitch that the budget is meant to prevent, so we propose 16 inverters a path for `topsal_delay`, which leaves about 164 ps at slow-cold by that count (1542 less 1378 ps).
 
 ## SG13G2
 
-The same run for SG13G2 (`tclsh bench/margin.tcl --kit ihp`) had not finished when this note was written: near balance its minimum latch stayed undecided at slow-cold for more than 4 ns, and the run lengthens the transient each time. Its figures and its inverter count are still open.
+The same run for SG13G2 (`tclsh bench/margin.tcl --kit ihp`, started 2026-12-22 23:59 UTC) had not finished when this note was committed. Near its balance point the minimum SG13G2 latch stays undecided past the end of the slow-cold transients, and the run doubles the transient each time. Its figures and its inverter count are still open.
 
 ## Not simulated
 
-Layout parasitics (the extracted stage is three times slower than its schematic, which lengthens both sides), the real `topsal_ffxor` and `topsal_delay` cells, and mismatch. Mismatch moves each intermediate arbiter's balance point by a few ps, but the bench measures every race from the balance point, so the margin is a property of the drawn cells and must be held again on the extracted block by the `ffblock` bench.
+- **Layout parasitics.** Everything here is schematic. The wiring makes the extracted stage three times slower than its schematic (note "Switch stage and arbiter", section "Extracted figures"), and it will slow the latch, the select path and the matched delay as well. Both sides grow, but not in proportion, so these margins say nothing about the drawn block. The `ffblock` bench must hold the margin again on the extracted `topsal_block`.
+- **The XOR cell.** The select path is a stand-in drawn in the deck. The real `topsal_ffxor` and its wire to stage 8 are a later step, and its slowest arc replaces the select term above.
+- **The matched delay cell.** Each inverter carried a spare stage input as its load. A `topsal_delay` drawn without that load has faster inverters and needs its count taken again.
+- **Mismatch.** It was off. Mismatch moves each arbiter's balance point by a few ps, but the budget is stated from the balance point, so that alone does not change the margin. It also spreads the delays of stage 7, the select path and the matched delay, and the latch's regeneration time, and none of that is in these figures.
+- **Other corners and the glitch.** Only the two slow corners were run. The select's excursion in the sign that leaves it at rest (`ffblock.select_glitch_v`) was not measured beyond the peak of `r` given above.
