@@ -218,28 +218,28 @@ test bisect-4.6 {a decision other than 1 or -1 fails} -body {
 
 # LENGTHENING
 proc needs {length stop} {
-    lappend ::stops $stop
+    lappend ::stops [format %.3g $stop]
     if {$stop < $length} {
         return -code error -errorcode {MARGIN SHORT} "settled too near the end"
     }
-    return "ran $stop"
+    return "ran [format %.3g $stop]"
 }
 
 test lengthen-4.7 {a short transient is doubled up to the count of doublings} -body {
     set ::stops {}
-    list [margin::lengthened {needs 16} 4 2] $::stops
-} -result {{ran 16.0} {4 8.0 16.0}}
+    list [margin::lengthened {needs 16e-9} 4e-9 2] $::stops
+} -result {{ran 1.6e-08} {4e-09 8e-09 1.6e-08}}
 
 test lengthen-4.8 {one doubling too few fails with the last message} -body {
     set ::stops {}
-    list [catch {margin::lengthened {needs 16} 4 1} message] $message $::stops
-} -result {1 {settled too near the end, after 1 doublings of the transient} {4 8.0}}
+    list [catch {margin::lengthened {needs 16e-9} 4e-9 1} message] $message $::stops
+} -result {1 {settled too near the end, after 1 doublings of the transient} {4e-09 8e-09}}
 
 test lengthen-4.9 {any other error is not retried} -body {
     set ::stops {}
-    list [catch {margin::lengthened {apply {stop {lappend ::stops $stop; error "ngspice failed"}}} 4 2} message] \
+    list [catch {margin::lengthened {apply {stop {lappend ::stops $stop; error "ngspice failed"}}} 4e-9 2} message] \
         $message $::stops
-} -result {1 {ngspice failed} 4}
+} -result {1 {ngspice failed} 4e-9}
 
 test lengthen-4.10 {an undecided or late arbiter is a short transient, a missing crossing is not} -body {
     set undecided [arbiter_wave 0 {0 0 1.2e-9 0 1.3e-9 1.0} {0 0 1.2e-9 0 1.3e-9 0.7}]
