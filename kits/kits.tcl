@@ -1,7 +1,7 @@
 namespace eval kits {
     variable table [dict create]
     variable required {signoff_kit nmos pmos vdd lmin wmin magicrc device_library device_prefix size_suffix
-        crossover_metals mismatch_off layout}
+        crossover_metals models model_section mismatch_section layout}
 }
 
 proc kits::set_entry {kit key value} {
@@ -27,9 +27,8 @@ kits::set_entry sky130 device_library   sky130
 kits::set_entry sky130 device_prefix    X
 kits::set_entry sky130 size_suffix      {}     ;# the models scale w and l to um
 kits::set_entry sky130 crossover_metals {met1 met2}
-kits::set_entry sky130 mismatch_off     {.param mc_mm_switch=0}
 kits::set_entry sky130 models           {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
-kits::set_entry sky130 model_section    {%s}
+kits::set_entry sky130 model_section    {%s}      ;# without mismatch, mc_mm_switch=0
 kits::set_entry sky130 mismatch_section {%s_mm}
 kits::set_entry sky130 spice_init       {{set ngbehavior=hsa}}
 kits::set_entry sky130 device_op        {@m.%s.m%s[%s]}   ;# ngspice vector of an op parameter: device instance, model, parameter
@@ -115,9 +114,8 @@ kits::set_entry ihp device_library   sg13g2
 kits::set_entry ihp device_prefix    X
 kits::set_entry ihp size_suffix      u      ;# the device subcircuits take w and l in m
 kits::set_entry ihp crossover_metals {metal1 metal2}
-kits::set_entry ihp mismatch_off     {the _mismatch sections of cornerMOSlv.lib read as their plain sections}
 kits::set_entry ihp models           {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
-kits::set_entry ihp model_section    {mos_%s}
+kits::set_entry ihp model_section    {mos_%s}  ;# without mismatch
 kits::set_entry ihp mismatch_section {mos_%s_mismatch}
 kits::set_entry ihp spice_init       {
     {osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'}

@@ -5,8 +5,9 @@ tcltest::configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kits kits.tcl]
 
-# Keys that every kit needs, from the kit table of the architecture
-set architecture_keys {signoff_kit nmos pmos vdd lmin wmin magicrc crossover_metals mismatch_off}
+# Keys that every kit needs, from the kit table of the architecture. Its mismatch_off is the choice
+# of model_section over mismatch_section, since every deck reads one of the two.
+set architecture_keys {signoff_kit nmos pmos vdd lmin wmin magicrc crossover_metals models model_section mismatch_section}
 
 # A kit table of its own, so an entry can be broken without touching kits/kits.tcl
 proc scratch_table {script} {
