@@ -20,6 +20,9 @@ proc scratch_table {script} {
     }
 }
 
+# A made-up kit folder, never created
+set nokit [file join [tcltest::temporaryDirectory] nokit]
+
 # Run body with PDK_ROOT set to value, or unset for an empty list
 proc with_pdk_root {value body} {
     set saved [array get ::env PDK_ROOT]
@@ -94,7 +97,7 @@ test kits-3.2 {every kit has every required key} -body {
 
 # Keys that a kit may leave empty until its layout is drawn are not among these.
 test kits-3.3 {no kit leaves a key of the architecture empty} -body {
-    with_pdk_root /opt/nokit {
+    with_pdk_root $nokit {
         set empty {}
         foreach kit [kits::names] {
             foreach key $architecture_keys {
@@ -129,16 +132,16 @@ test kits-3.5 {every kit names exactly two crossover metals} -body {
 
 # PDK_ROOT
 test kits-4.1 {PDK_ROOT is expanded} -body {
-    with_pdk_root /opt/nokit {
+    with_pdk_root $nokit {
         kits::value sky130 magicrc
     }
-} -result /opt/nokit/sky130A/libs.tech/magic/sky130A.magicrc
+} -result [file join $nokit sky130A/libs.tech/magic/sky130A.magicrc]
 
 test kits-4.2 {PDK_ROOT is expanded for the second kit} -body {
-    with_pdk_root /opt/nokit {
+    with_pdk_root $nokit {
         kits::value ihp magicrc
     }
-} -result /opt/nokit/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+} -result [file join $nokit ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc]
 
 test kits-4.3 {a key that needs PDK_ROOT fails when it is not set} -body {
     with_pdk_root {} {
