@@ -571,11 +571,18 @@ test sizing-2.6 {a device's op vector in each kit} -body {
     join [list [device_vector sky130 xdut0 out_t_n nmos vth] [device_vector ihp xdut0 out_t_p pmos vth]]
 } -result {@m.xdut0.xout_t_n.msky130_fd_pr__nfet_01v8[vth] @n.xdut0.xout_t_p.nsg13_lv_pmos[vth]}
 
+# The path model computes each view afresh, so the lookup is checked against an independent figure.
 test sizing-2.7 {the hand view follows the kit's schematic, with or without junctions} -body {
-    list [expr {[hand sky130 tpd_rise_ps] == [dict get $hand sky130 tpd_rise_ps]}] \
-        [expr {[hand ihp tpd_rise_ps] == [dict get $hand ihp drawn_tpd_rise_ps]}] \
-        [expr {[hand ihp arbiter_sigma_mv] == [dict get $hand ihp arbiter_sigma_mv]}]
-} -result {1 1 1}
+    set plain {}
+    foreach each $kits {
+        dict set plain $each [format %.4g [lindex [sizing::stage_delay $each tt [dict get $sizes $each]] 0]]
+    }
+    set drawn [format %.4g [lindex [sizing::stage_delay ihp tt [dict get $sizes ihp] drawn 1] 0]]
+    list [expr {[hand sky130 tpd_rise_ps] == [dict get $plain sky130]}] \
+        [expr {[hand ihp tpd_rise_ps] == $drawn}] \
+        [expr {$drawn > 1.1*[dict get $plain ihp]}] \
+        [expr {[hand ihp arbiter_sigma_mv] == [format %.4g [sizing::arbiter_sigma_mv ihp [dict get $sizes ihp]]]}]
+} -result {1 1 1 1}
 
 test sizing-2.8 {a garbled junction flag fails} -body {
     set saved [kits::value ihp schematic_junctions]
