@@ -8,7 +8,7 @@ source [file join $root design sizing.tcl]
 set cases [file join $root tests cases sizing]
 set kit sky130
 
-set run [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] topsal-sizing-[pid]]
+set run [file join [tcltest::temporaryDirectory] sizing_[pid]]
 file delete -force $run
 file mkdir $run
 
