@@ -1,7 +1,3 @@
-# Shared drawing procedures for the TOPSAL generators. They run inside Magic.
-# Coordinates are in um. A cell is drawn as its top half; draw::half -1 makes
-# every shape and device land as its mirror image about the x axis.
-
 namespace eval draw {
     variable kit ""
     variable rules {}
@@ -34,6 +30,7 @@ proc draw::new_cell {name} {
     ::magic::load $name
 }
 
+# After draw::half -1 every shape and device lands mirrored about the x axis.
 proc draw::half {value} {
     variable sign $value
 }
@@ -64,11 +61,6 @@ proc draw::setbox {x1 y1 x2 y2} {
 proc draw::rect {layer x1 y1 x2 y2} {
     setbox $x1 $y1 $x2 $y2
     paint $layer
-}
-
-proc draw::erase_rect {layer x1 y1 x2 y2} {
-    setbox $x1 $y1 $x2 $y2
-    erase $layer
 }
 
 proc draw::hwire {layer y x1 x2 {width ""}} {
