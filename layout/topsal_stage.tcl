@@ -1,15 +1,3 @@
-# Switch stage: two transmission-gate muxes with output inverters, one a half,
-# each half with its own select buffer. The path inputs cross in a window at the
-# left end, so a half receives its own input and, through the window, the other's.
-# The supply rails run along each half's outer edges, so the window lies in open field.
-#
-# Columns of a half, left to right, and the nets on their pads (gate; left, right):
-#   straight TG   n: sb; in, m       p: s;  in, m
-#   crossed TG    n: s;  m, inx      p: sb; m, inx
-#   output        n, p: m; supply, out
-#   select b      n, p: sb; s, supply
-#   select a      n, p: c; sb, supply
-
 proc topsal_stage {sizes} {
     set size [dict get $sizes stage]
     foreach device {sel_n sel_p tg_n tg_p out_n out_p} {
@@ -37,18 +25,19 @@ proc topsal_stage {sizes} {
 
     set half [draw::column_half [list $tg_n $tg_p $out_n $out_p $sel_n $sel_p]]
     set gap [draw::gap_offset $half]
-    set g0 [expr {$x_out + $via_w + $space}]
-    set straight [expr {$g0 + $gap}]
-    set g1 [expr {$straight + $gap}]
-    set crossed [expr {$g1 + $gap}]
-    set g2 [expr {$crossed + $gap}]
-    set output [expr {$g2 + $gap}]
-    set g3a [expr {$output + $gap}]
-    set g3b [expr {$g3a + $pitch}]
-    set select_b [expr {$g3b + $gap}]
-    set g4 [expr {$select_b + $gap}]
-    set select_a [expr {$g4 + $gap}]
-    set ground [expr {$select_a + $gap}]
+    # gaps are named by the net of their wire
+    set gap_in [expr {$x_out + $via_w + $space}]
+    set straight [expr {$gap_in + $gap}]
+    set gap_mux [expr {$straight + $gap}]
+    set crossed [expr {$gap_mux + $gap}]
+    set gap_crossed_in [expr {$crossed + $gap}]
+    set output [expr {$gap_crossed_in + $gap}]
+    set gap_out [expr {$output + $gap}]
+    set gap_select [expr {$gap_out + $pitch}]
+    set select_second [expr {$gap_select + $gap}]
+    set gap_select_bar [expr {$select_second + $gap}]
+    set select_first [expr {$gap_select_bar + $gap}]
+    set ground [expr {$select_first + $gap}]
     set strap [expr {$ground + $pitch}]
     set width [expr {$strap + [lindex [draw::rule via2_pad] 0] / 2.0 + $space + 0.1}]
 
@@ -64,62 +53,62 @@ proc topsal_stage {sizes} {
         draw::half $sign
         draw::frame $width $levels $clear
 
-        set a [draw::column $straight $levels $tg_n $tg_p]
-        set b [draw::column $crossed $levels $tg_n $tg_p]
-        set o [draw::column $output $levels $out_n $out_p]
-        set sb [draw::column $select_b $levels $sel_n $sel_p]
-        set sa [draw::column $select_a $levels $sel_n $sel_p]
+        set straight_pads [draw::column $straight $levels $tg_n $tg_p]            ;# in to m
+        set crossed_pads [draw::column $crossed $levels $tg_n $tg_p]              ;# m to the other input
+        set output_pads [draw::column $output $levels $out_n $out_p]              ;# m to out
+        set select_second_pads [draw::column $select_second $levels $sel_n $sel_p] ;# sb to s
+        set select_first_pads [draw::column $select_first $levels $sel_n $sel_p]   ;# c to sb
 
         # SUPPLIES
-        draw::to_rail [dict get $o n_left] $vss
-        draw::to_rail [dict get $o p_left] $vdd
-        draw::to_rail [dict get $sb n_right] $vss
-        draw::to_rail [dict get $sb p_right] $vdd
-        draw::to_rail [dict get $sa n_right] $vss
-        draw::to_rail [dict get $sa p_right] $vdd
+        draw::to_rail [dict get $output_pads n_left] $vss
+        draw::to_rail [dict get $output_pads p_left] $vdd
+        draw::to_rail [dict get $select_second_pads n_right] $vss
+        draw::to_rail [dict get $select_second_pads p_right] $vdd
+        draw::to_rail [dict get $select_first_pads n_right] $vss
+        draw::to_rail [dict get $select_first_pads p_right] $vdd
 
         # GAP WIRES
-        draw::gap_wire $g0 [list [dict get $a n_left] [dict get $a p_left]] {}
-        draw::gap_wire $g1 [list [dict get $a n_right] [dict get $a p_right] [dict get $b n_left] [dict get $b p_left]] {}
-        draw::gap_wire $g2 [list [dict get $b n_right] [dict get $b p_right]] $crossing
-        draw::gap_wire $g3a [list [dict get $o n_right] [dict get $o p_right]] {}
-        draw::gap_wire $g3b [list [dict get $sb n_left] [dict get $sb p_left]] {}
-        draw::gap_wire $g4 [list [dict get $sa n_left] [dict get $sa p_left]] {}
+        draw::gap_wire $gap_in [list [dict get $straight_pads n_left] [dict get $straight_pads p_left]] {}
+        draw::gap_wire $gap_mux [list [dict get $straight_pads n_right] [dict get $straight_pads p_right] [dict get $crossed_pads n_left] [dict get $crossed_pads p_left]] {}
+        draw::gap_wire $gap_crossed_in [list [dict get $crossed_pads n_right] [dict get $crossed_pads p_right]] $crossing
+        draw::gap_wire $gap_out [list [dict get $output_pads n_right] [dict get $output_pads p_right]] {}
+        draw::gap_wire $gap_select [list [dict get $select_second_pads n_left] [dict get $select_second_pads p_left]] {}
+        draw::gap_wire $gap_select_bar [list [dict get $select_first_pads n_left] [dict get $select_first_pads p_left]] {}
 
         # GATES
         draw::via via1 $straight $t0 [draw::lone_width]
-        draw::vwire metal1 $straight $t2 [lindex [dict get $a p_gate] 3]
+        draw::vwire metal1 $straight $t2 [lindex [dict get $straight_pads p_gate] 3]
         draw::via via1 $straight $t2
-        draw::vwire metal1 $crossed [lindex [dict get $b n_gate] 1] $t2
+        draw::vwire metal1 $crossed [lindex [dict get $crossed_pads n_gate] 1] $t2
         draw::via via1 $crossed $t2
         draw::via via1 $crossed $t3 [draw::lone_width]
-        foreach column [list $o $sb $sa] x [list $output $select_b $select_a] {
+        foreach column [list $output_pads $select_second_pads $select_first_pads] x [list $output $select_second $select_first] {
             draw::vwire metal1 $x [lindex [dict get $column n_gate] 1] [lindex [dict get $column p_gate] 3]
         }
         draw::via via1 $output $t1
-        draw::via via1 $select_b $t0
-        draw::via via1 $select_a $t0
+        draw::via via1 $select_second $t0
+        draw::via via1 $select_first $t0
 
         # TRACKS
-        draw::hwire metal2 $t1 0 $g0
-        draw::via via1 $g0 $t1
-        draw::hwire metal2 $t1 $g1 $output
-        draw::via via1 $g1 $t1
-        draw::hwire metal2 $t1 $g3a $width
-        draw::via via1 $g3a $t1
-        draw::hwire metal2 $t0 $straight $g4
-        draw::via via1 $g4 $t0
-        draw::hwire metal2 $t3 $crossed $g4
-        draw::via via1 $g4 $t3
-        draw::hwire metal2 $t2 $straight $g3b
-        draw::via via1 $g3b $t2
+        draw::hwire metal2 $t1 0 $gap_in
+        draw::via via1 $gap_in $t1
+        draw::hwire metal2 $t1 $gap_mux $output
+        draw::via via1 $gap_mux $t1
+        draw::hwire metal2 $t1 $gap_out $width
+        draw::via via1 $gap_out $t1
+        draw::hwire metal2 $t0 $straight $gap_select_bar
+        draw::via via1 $gap_select_bar $t0
+        draw::hwire metal2 $t3 $crossed $gap_select_bar
+        draw::via via1 $gap_select_bar $t3
+        draw::hwire metal2 $t2 $straight $gap_select
+        draw::via via1 $gap_select $t2
 
         # WINDOW ENTRY AND EXIT
         draw::vwire metal2 $x_in $edge $t1
         draw::vwire metal2 $x_out $edge $crossing
-        draw::hwire metal2 $crossing $x_out $g2
+        draw::hwire metal2 $crossing $x_out $gap_crossed_in
         draw::bend metal2 $x_out $crossing
-        draw::via via1 $g2 $crossing
+        draw::via via1 $gap_crossed_in $crossing
 
         # SUPPLY STRAP AND PORTS
         draw::via via1 $strap $vdd
@@ -132,8 +121,8 @@ proc topsal_stage {sizes} {
     draw::window $x_in $x_c $offset $run $edge
 
     # select input, shared by both halves
-    draw::vwire metal2 $select_a [expr {-$t0}] $t0
-    draw::label c metal2 $select_a 0
+    draw::vwire metal2 $select_first [expr {-$t0}] $t0
+    draw::label c metal2 $select_first 0
 
     draw::vwire metal1 $ground [expr {-$vss}] $vss
     draw::vwire metal3 $strap [expr {-$vdd}] $vdd [draw::rule metal3_wire]
