@@ -1,12 +1,3 @@
-# NAND-latch arbiter. Each half holds one NAND of the latch and its output inverter.
-# The latch nodes cross to the other half's feedback gates in a window at the left end,
-# which lies in open field between the two halves' supply rails.
-#
-# Columns of a half, left to right, and the nets on their pads (gate; left, right):
-#   feedback   n: qx; supply, x     p: qx; q, supply
-#   input      n: in; x, q          p: in; supply, q
-#   output     n, p: q; supply, out
-
 proc topsal_arbiter {sizes} {
     set size [dict get $sizes arbiter]
     foreach device {latch_n latch_p out_n out_p} {
