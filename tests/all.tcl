@@ -13,7 +13,7 @@ for {set index 0} {$index < [llength $argv]} {incr index} {
 set files [lsort [glob -nocomplain -directory $folder -- $pattern]]
 if {![llength $files]} {
     puts "no test files $pattern in $folder"
-    puts "0 passed, 0 failed"
+    puts "0 passed, 0 failed, 0 listed misses"
     exit 1
 }
 
@@ -30,7 +30,7 @@ if {[file exists $misses_file]} {
         if {[string trim $line] eq "" || [string match #* [string trimleft $line]]} continue
         if {![regexp {^(\S+)\s+(\S+\s+\S+\s+\S+.*)$} $line -> name reason]} {
             puts "$misses_file:$number: a miss needs its test name and a reason of three words or more"
-            puts "0 passed, 1 failed"
+            puts "0 passed, 1 failed, 0 listed misses"
             exit 1
         }
         dict set misses $name $reason
@@ -97,7 +97,7 @@ foreach test [dict keys $misses] {
 }
 # Skips pass only when a -match or -skip option asked for them.
 set filtered [expr {[lsearch -regexp $options {^-(match|skip)$}] >= 0}]
-set summary "$passed passed, $failed failed"
+set summary "$passed passed, $failed failed, [llength $missed] listed [expr {[llength $missed] == 1 ? "miss" : "misses"}]"
 if {$skipped} {
     append summary ", $skipped skipped"
     if {!$filtered} {
