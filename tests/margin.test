@@ -3,9 +3,9 @@ namespace import tcltest::*
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench margin.tcl]
+source [file join $root study margin.tcl]
 set cases [file join $root tests cases margin]
-set command [file join $root bench margin.tcl]
+set command [file join $root study margin.tcl]
 
 # HELPERS
 proc case {name} {
@@ -391,10 +391,10 @@ test deck-9.2 {an odd count or none fails} -body {
 # COMMAND LINE
 test command-10.1 {an unknown kit fails before any run} -body {
     command --kit nokit
-} -match glob -result {1 {bench/margin.tcl: unknown kit 'nokit'*}}
+} -match glob -result {1 {study/margin.tcl: unknown kit 'nokit'*}}
 
 test command-10.2 {no kit and an unknown option fail} -body {
     list [command] [command --kit sky130 --corner slow]
-} -result {{1 {bench/margin.tcl: --kit is required}} {1 {bench/margin.tcl: unknown option --corner}}}
+} -result {{1 {study/margin.tcl: --kit is required}} {1 {study/margin.tcl: unknown option --corner}}}
 
 cleanupTests

@@ -3,7 +3,7 @@ namespace import tcltest::*
 tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench stage_mc.tcl]
+source [file join $root study stage_mc.tcl]
 source [file join $root model additive.tcl]
 
 set scratch [file join [tcltest::temporaryDirectory] stage_mc_[pid]]

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench stage_mc.tcl]
+source [file join $root study stage_mc.tcl]
 source [file join $root model additive.tcl]
 
 # The planted fault widens one mux transistor of the stage next to the final arbiter.
@@ -86,7 +86,7 @@ proc widening::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {widening::main $argv} message]} {
-        puts stderr "bench/widening.tcl: $message"
+        puts stderr "study/widening.tcl: $message"
         exit 1
     }
 }

@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench spice.tcl]
+source [file join $root study spice.tcl]
 source [file join $root netlist cells.tcl]
 
 namespace eval stage_mc {
@@ -112,7 +112,7 @@ proc stage_mc::write {path kit process seed reference condition rows delays} {
     variable columns
     file mkdir [file dirname $path]
     set channel [open $path.new w]
-    puts $channel "# written by bench/stage_mc.tcl: delay differences (top minus bottom output) in ps"
+    puts $channel "# written by study/stage_mc.tcl: delay differences (top minus bottom output) in ps"
     puts $channel "# kit $kit"
     puts $channel "# corner $process"
     puts $channel "# seed $seed"
@@ -179,7 +179,7 @@ proc stage_mc::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {stage_mc::main $argv} message]} {
-        puts stderr "bench/stage_mc.tcl: $message"
+        puts stderr "study/stage_mc.tcl: $message"
         exit 1
     }
 }

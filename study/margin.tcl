@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench spice.tcl]
+source [file join $root study spice.tcl]
 source [file join $root netlist cells.tcl]
 
 namespace eval margin {
@@ -693,7 +693,7 @@ proc margin::main {arguments} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {margin::main $argv} message]} {
-        puts stderr "bench/margin.tcl: $message"
+        puts stderr "study/margin.tcl: $message"
         exit 1
     }
 }

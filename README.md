@@ -15,7 +15,7 @@ make test     # make, then our own tests (make check), then sign-off of every ki
 
 ## Studies
 
-The model study runs outside `make test`, since its stage tables take minutes. `tclsh bench/stage_mc.tcl` simulates mismatched copies of the stage and writes a table of their delay differences, `tclsh model/additive.tcl` draws chains from such a table and prints the PUF's figures, and `tclsh bench/widening.tcl` sizes the planted widening. Their notes, with the commands that made every figure, are in `doc/study/`.
+The model study runs outside `make test`, since its stage tables take minutes. `tclsh study/stage_mc.tcl` simulates mismatched copies of the stage and writes a table of their delay differences, `tclsh model/additive.tcl` draws chains from such a table and prints the PUF's figures, and `tclsh study/widening.tcl` sizes the planted widening. Their notes, with the commands that made every figure, are in `doc/study/`.
 
 ## Tools
 

@@ -8,7 +8,7 @@ Schematic stage, tt, reference 25 C and nominal supply, condition -40 C and 10 %
 
 | Run | SKY130 (s) | SG13G2 (s) |
 |---|---|---|
-| `tclsh bench/stage_mc.tcl --copies 32` (four chunks of eight) | 56.4 | 60.5 |
+| `tclsh study/stage_mc.tcl --copies 32` (four chunks of eight) | 56.4 | 60.5 |
 | `tclsh model/additive.tcl --instances 1000 --challenges 256` | 8.7 | 8.7 |
 
 A chunk of eight copies takes about 14 s. One ngspice process with 64 copies took 9 s a copy against 1.9 s a copy with eight, which is why the stage Monte Carlo runs in chunks.

@@ -4,12 +4,12 @@ The core is a chain of 32 switch stages in four blocks of eight. In each block a
 
 ## Method
 
-- Stage tables: `bench/stage_mc.tcl` simulates 64 copies of the `topsal_stage` schematic (minimum devices on both kits, from `design/<kit>/sizes.tcl`), each driven by its own inverter on both inputs and loaded by a further stage, in chunks of eight copies with a seed each. It takes a rising and a falling input edge in both select states at the reference (25 C, nominal supply) and at the point's condition in one ngspice process, and writes the delay differences of every copy. Process tt, seed 101.
+- Stage tables: `study/stage_mc.tcl` simulates 64 copies of the `topsal_stage` schematic (minimum devices on both kits, from `design/<kit>/sizes.tcl`), each driven by its own inverter on both inputs and loaded by a further stage, in chunks of eight copies with a seed each. It takes a rising and a falling input edge in both select states at the reference (25 C, nominal supply) and at the point's condition in one ngspice process, and writes the delay differences of every copy. Process tt, seed 101.
 - Model: `model/additive.tcl` fits a joint normal distribution to the table, draws 1000 instances of 32 stages from model seed 1, and evaluates them on 256 consecutive challenges of the controller's LFSR (x^32 + x^22 + x^2 + x + 1, seed 0x9E3779B9). Intermediate arbiters are comparators.
 - The condition for the BER figures is -40 C at 10 % low supply. Every figure below comes from runs of 2026-12-22 with these commands, where `TABLE` is the kit's table and `OPTIONS` the attempt's options:
 
 ```
-tclsh bench/stage_mc.tcl --kit KIT --corner tt --copies 64 --seed 101 --condition "-40 VDDLOW" \
+tclsh study/stage_mc.tcl --kit KIT --corner tt --copies 64 --seed 101 --condition "-40 VDDLOW" \
     --out build/study/KIT_tt_cold_low.csv --folder build/study/run_KIT_tt_cold_low
 tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 256 OPTIONS
 ```

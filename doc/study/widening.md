@@ -2,10 +2,10 @@
 
 The planted fault for the uniformity row widens one mux transistor of the stage next to the final arbiter. The earlier stages' systematic offsets are multiplied by challenge-dependent signs and average out over challenges, so only the last stage and the final arbiter bias the response. The fault must move the uniformity out of its band without any change to the design, so its width is sized here with the model.
 
-The widened device is the nMOS of the top half's straight transmission gate (`straight_n_t` in the schematic). `bench/widening.tcl` multiplies its width in the `topsal_stage` schematic, simulates the stage with mismatch off at tt and 25 C, and takes the delay differences on the falling input edge, which stage 32 sees. These become the systematic offsets of position 32 in the model, which then gives the uniformity of 1000 instances over 256 challenges, with feed-forward on, from the stage tables of the note *Feed-forward and uniqueness*. The runs of 2026-12-22:
+The widened device is the nMOS of the top half's straight transmission gate (`straight_n_t` in the schematic). `study/widening.tcl` multiplies its width in the `topsal_stage` schematic, simulates the stage with mismatch off at tt and 25 C, and takes the delay differences on the falling input edge, which stage 32 sees. These become the systematic offsets of position 32 in the model, which then gives the uniformity of 1000 instances over 256 challenges, with feed-forward on, from the stage tables of the note *Feed-forward and uniqueness*. The runs of 2026-12-22:
 
 ```
-tclsh bench/widening.tcl --kit KIT --table build/study/KIT_tt_cold_low.csv --folder build/study/widening_KIT \
+tclsh study/widening.tcl --kit KIT --table build/study/KIT_tt_cold_low.csv --folder build/study/widening_KIT \
     --factors "1 2 3 4 6 8" --instances 1000 --challenges 256
 ```
 
