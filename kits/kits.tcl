@@ -27,6 +27,7 @@ kits::set_entry sky130 device_library   sky130
 kits::set_entry sky130 device_prefix    X
 kits::set_entry sky130 size_suffix      {}     ;# the models scale w and l to um
 kits::set_entry sky130 crossover_metals {met1 met2}
+kits::set_entry sky130 crossover_gds    {68/20 69/20} ;# GDS layer/datatype of met1 and met2, from the kit's Magic cifoutput
 kits::set_entry sky130 models           {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
 kits::set_entry sky130 model_section    {%s}      ;# without mismatch, mc_mm_switch=0
 kits::set_entry sky130 mismatch_section {%s_mm}
@@ -114,6 +115,7 @@ kits::set_entry ihp device_library   sg13g2
 kits::set_entry ihp device_prefix    X
 kits::set_entry ihp size_suffix      u      ;# the device subcircuits take w and l in m
 kits::set_entry ihp crossover_metals {metal1 metal2}
+kits::set_entry ihp crossover_gds    {8/0 10/0}   ;# GDS layer/datatype of Metal1 and Metal2, from the kit's Magic cifoutput
 kits::set_entry ihp models           {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
 kits::set_entry ihp model_section    {mos_%s}  ;# without mismatch
 kits::set_entry ihp mismatch_section {mos_%s_mismatch}
