@@ -2,20 +2,37 @@
 
 TOPSAL (Tiled Open PUF Symmetric Array Library) is a delay-based device fingerprint that can be dropped into a die on SKY130 or on SG13G2 without redrawing it. Its centre is a 32-stage feed-forward arbiter PUF built only from symmetric layout primitives, which Magic Tcl generators draw for either kit from one kit table.
 
+## Flow
+
+The kit table `kits/kits.tcl` holds everything that differs between the kits: device names, supply, minimum sizes, model sections, layout rules and the parameters of the hand analysis. `design/sizing.tcl` sizes the stage and the arbiter by hand analysis from that table and writes the sizes with their hand figures to `design/KIT/sizes.tcl`, which is committed. From the table and the sizes, `netlist/cells.tcl` writes the SPICE schematics and the Magic generators in `layout/` draw the layouts, both into `build/KIT/`. The sign-off configuration of a kit, `signoff/topsal_KIT.toml`, names the cells, their views and our benches in `bench/`, and includes the kit's copy of the locked limits. Rows of the specification that are not met yet stand in `signoff/pending`, and rows met so far in `signoff/met`. Each `signoff run` writes its verdict, figures and checks to `build/signoff/NAME/report.json`.
+
+In file names, `ihp` is the short name of SG13G2.
+
 ## Building and testing
 
 ```
-make          # every view of every kit: SPICE schematics and layouts in build/KIT/
-make test     # make, then our own tests (make check), then sign-off of every kit
+make          # SPICE schematics and layouts of every kit in KITS, in build/KIT/
+make test     # make, then our own tests (make check), then sign-off of every kit in KITS
 ```
 
-`make sizes` regenerates the committed `design/KIT/sizes.tcl` from the hand analysis in `design/sizing.tcl`. It is not part of `make`. `make clean` removes `build/`.
+`KITS` is `sky130` for now, since SG13G2 is not run in CI yet. `make KITS="sky130 ihp"` builds both kits. `make sizes` regenerates the committed `design/KIT/sizes.tcl` from the hand analysis in `design/sizing.tcl`. It is not part of `make`. `make clean` removes `build/`.
 
 `make test` prints the wall time of each of its stages (`stage check: N s`). CI runs `.ci/run`, which installs the Debian packages it needs, runs `make test` and prints the pending list.
 
 ## Studies
 
-The model study runs outside `make test`, since its stage tables take minutes. `tclsh study/stage_mc.tcl` simulates mismatched copies of the stage and writes a table of their delay differences, `tclsh model/additive.tcl` draws chains from such a table and prints the PUF's figures, and `tclsh study/widening.tcl` sizes the planted widening. Their notes, with the commands that made every figure, are in `doc/study/`.
+The studies run outside `make test`, since their simulations take minutes. Their drivers are in `study/`, and their notes, with the command that made every figure, in `doc/study/`.
+
+```
+tclsh study/stage_mc.tcl --kit KIT --condition "TEMP VDD" --out TABLE --folder RUNS ?--corner tt? ?--copies 32? ?--seed 1?
+tclsh model/additive.tcl --table TABLE ?--instances 1000? ?--challenges 256? ?--feed-forward on|off? ?--seed 1?
+tclsh study/widening.tcl --kit KIT --table TABLE --folder RUNS ?--factors "1 2 4 8 16"? ?--instances 500? ?--challenges 256?
+tclsh study/margin.tcl --kit KIT
+```
+
+`study/stage_mc.tcl` simulates mismatched copies of the stage at 25 C and nominal supply and at the condition given, and writes a table of their delay differences whose header holds the mean delays, the sigma of the differences and their drift to the condition. `model/additive.tcl` draws chains from such a table and prints the PUF's figures. Its further options (`--offsets`, `--arbiter-sigma`, `--delay-sigma`, `--delay-drift-sigma`, `--tap-scale`) serve the model study's attempts. `study/widening.tcl` sizes the planted widening of a mux transistor, and `study/margin.tcl` the matched delay of the feed-forward tap, with its runs in `build/study/margin/KIT/`.
+
+`tclsh check/mirror.tcl KIT CELL ?CELL ...?` compares every layer of a built cell's GDS with its mirror image about the cell's axis, and measures the crossover window where the two metals are exchanged.
 
 ## Tools
 
@@ -36,10 +53,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 ## Open and met rows
 
-The rows of the specification that are not met yet are listed in `signoff/pending`, and the rows met so far in `signoff/met`. A met row must never return to the pending list. The check `check/met_guard.tcl` fails when a pending row equals or, as a glob, covers a met row, and `tests/met_guard.test` runs it on the project's own lists, so `make check` fails in that case.
+A met row must never return to the pending list. The check `check/met_guard.tcl` fails when a pending row equals or, as a glob, covers a met row, and `tests/met_guard.test` runs it on the project's own lists, so `make check` fails in that case.
 
 The limits files in `signoff/` are copies of the locked specification and are never edited here. The pending list may only drop or narrow the locked rows, or add a row whose reason starts with `tool:`.
 
 ## Own tests
 
-`tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed`. A file that stops before its totals, a file with no test, and a test skipped by a constraint all fail the run. A test that needs a missing tool fails. Inputs that we write are in `tests/cases/`, and files from elsewhere in `tests/fixtures/`.
+`tests/all.tcl` runs every `tests/*.test` file in its own tclsh and ends with the line `N passed, N failed, N listed misses`. A file that stops before its totals, a file with no test, and a test skipped by a constraint all fail the run. A test that needs a missing tool fails. Inputs that we write are in `tests/cases/`.
+
+A test case that fails and stays in is a listed miss. `tests/misses` names it on a line of its own with the reason, and the runner prints it as a miss without failing the run. A case leaves the list once it passes. The runner prints a listed miss that did not fail, so the list can be kept short.
