@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root study spice.tcl]
 source [file join $root netlist cells.tcl]
+source [file join $root model stats.tcl]
 
 namespace eval stage_mc {
     variable columns {s_rise_ref s_fall_ref c_rise_ref c_fall_ref s_rise_cond s_fall_cond c_rise_cond c_fall_cond}
@@ -108,8 +109,47 @@ proc stage_mc::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# SPREAD
+# For each edge, the sigma of the delay differences at the reference and the sigma of their change
+# to the condition as a fraction of it, both taken as the rms of straight and crossed
+proc stage_mc::spread {rows} {
+    variable columns
+    if {[llength $rows] < 3} {
+        error "a spread needs at least 3 copies, not [llength $rows]"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $columns] + 1} {
+            error "copy [lindex $row 0] has [expr {[llength $row] - 1}] values, expected [llength $columns]"
+        }
+        foreach value [lrange $row 1 end] {
+            if {![string is double -strict $value]} {
+                error "copy [lindex $row 0]: '$value' is not a number"
+            }
+        }
+    }
+    set figures [dict create]
+    foreach edge {rise fall} {
+        set reference 0.0
+        set drift 0.0
+        foreach select {s c} {
+            set at_reference [lmap row $rows {lindex $row [lsearch -exact $columns ${select}_${edge}_ref]+1}]
+            set at_condition [lmap row $rows {lindex $row [lsearch -exact $columns ${select}_${edge}_cond]+1}]
+            set changes [lmap before $at_reference after $at_condition {expr {$after - $before}}]
+            set reference [expr {$reference + [stats::stdev $at_reference] ** 2 / 2.0}]
+            set drift [expr {$drift + [stats::stdev $changes] ** 2 / 2.0}]
+        }
+        if {$reference <= 0} {
+            error "the differences on the $edge edge have no spread at the reference, so their drift is undefined"
+        }
+        dict set figures sigma_${edge}_ref_ps [expr {sqrt($reference)}]
+        dict set figures drift_$edge [expr {sqrt($drift / $reference)}]
+    }
+    return $figures
+}
+
 proc stage_mc::write {path kit process seed reference condition rows delays} {
     variable columns
+    set figures [spread $rows]
     file mkdir [file dirname $path]
     set channel [open $path.new w]
     puts $channel "# written by study/stage_mc.tcl: delay differences (top minus bottom output) in ps"
@@ -120,6 +160,9 @@ proc stage_mc::write {path kit process seed reference condition rows delays} {
     puts $channel "# condition $condition"
     foreach key [lsort [dict keys $delays]] {
         puts $channel "# delay_${key}_ps [format %.3f [mean [dict get $delays $key]]]"
+    }
+    dict for {key value} $figures {
+        puts $channel "# $key [format %.3f $value]"
     }
     puts $channel [join [concat copy $columns] ,]
     foreach row $rows {

@@ -9,13 +9,14 @@ source [file join $root model additive.tcl]
 set scratch [file join [tcltest::temporaryDirectory] stage_mc_[pid]]
 file delete -force $scratch
 
-# ngspice stand-in: crossing times for every copy, top output later by the given ps
-proc fake_output {copies later {leave ""}} {
+# ngspice stand-in: crossing times for every copy, top output later by the given ps and by
+# step ps more for each further copy
+proc fake_output {copies later {leave ""} {step 0}} {
     set lines {}
     for {set copy 0} {$copy < $copies} {incr copy} {
         foreach run {s_ref c_ref s_cond c_cond} {
             foreach edge {rise fall} base {300e-12 1800e-12} {
-                set top [expr {$base + 60e-12 + $later * 1e-12}]
+                set top [expr {$base + 60e-12 + ($later + $copy * $step) * 1e-12}]
                 set bottom [expr {$base + 60e-12}]
                 foreach side {in top bottom} value [list $base $top $bottom] {
                     set name ${run}_${edge}_${side}_$copy
@@ -113,13 +114,59 @@ test stage_mc-1.11 {each chunk gets a seed of its own} -body {
 
 # TABLE
 test stage_mc-2.1 {the written table is read back by the model} -body {
-    with_fake [fake_output 4 0.75] {
+    with_fake [fake_output 4 0.75 "" 0.5] {
         lassign [stage_mc::simulate sky130 tt 4 7 {25 1.8} {-40 1.62} $scratch] rows delays
     }
     stage_mc::write [file join $scratch table.csv] sky130 tt 7 {25 1.8} {-40 1.62} $rows $delays
     set table [additive::read_table [file join $scratch table.csv]]
-    llength [dict get $table rows]
-} -result 4
+    list [llength [dict get $table rows]] [dict get $table metadata sigma_rise_ref_ps] [dict get $table metadata drift_fall]
+} -result {4 0.645 0.000}
+
+# Rows of three copies: column values by name, the others zero
+proc rows {values} {
+    set rows {}
+    for {set copy 0} {$copy < 3} {incr copy} {
+        set row [list $copy]
+        foreach column $stage_mc::columns {
+            lappend row [expr {[dict exists $values $column] ? [lindex [dict get $values $column] $copy] : 0.0}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# SPREAD
+# Straight sigmas 1 and 3, crossed 2 and 1; the straight rising difference moves by 0, 0 and 3 ps.
+set spread_rows [rows {
+    s_rise_ref {0 1 2} c_rise_ref {0 2 4} s_rise_cond {0 1 5} c_rise_cond {0 2 4}
+    s_fall_ref {0 3 6} c_fall_ref {0 1 2} s_fall_cond {0 3 6} c_fall_cond {0 1 2}
+}]
+
+test stage_mc-5.1 {the reference sigma is the rms of straight and crossed} -body {
+    set spread [stage_mc::spread $spread_rows]
+    list [format %.4f [dict get $spread sigma_rise_ref_ps]] [format %.4f [dict get $spread sigma_fall_ref_ps]]
+} -result {1.5811 2.2361}
+
+test stage_mc-5.2 {the drift is the sigma of the change over the reference sigma} -body {
+    set spread [stage_mc::spread $spread_rows]
+    list [format %.4f [dict get $spread drift_rise]] [format %.4f [dict get $spread drift_fall]]
+} -result {0.7746 0.0000}
+
+test stage_mc-5.3 {no spread at the reference fails} -body {
+    stage_mc::spread [rows {s_rise_ref {1 1 1} c_rise_ref {2 2 2} s_fall_ref {0 1 2}}]
+} -returnCodes error -result {the differences on the rise edge have no spread at the reference, so their drift is undefined}
+
+test stage_mc-5.4 {two copies are too few for a spread} -body {
+    stage_mc::spread [lrange $spread_rows 0 1]
+} -returnCodes error -result {a spread needs at least 3 copies, not 2}
+
+test stage_mc-5.5 {a copy with a value missing fails} -body {
+    stage_mc::spread [lreplace $spread_rows 1 1 [lrange [lindex $spread_rows 1] 0 end-1]]
+} -returnCodes error -result {copy 1 has 7 values, expected 8}
+
+test stage_mc-5.6 {a garbled value fails} -body {
+    stage_mc::spread [lreplace $spread_rows 2 2 [lreplace [lindex $spread_rows 2] 1 1 x2]]
+} -returnCodes error -result {copy 2: 'x2' is not a number}
 
 # OPTIONS
 test stage_mc-3.1 {an unknown option fails} -body {
