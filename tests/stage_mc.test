@@ -186,10 +186,14 @@ test stage_mc-3.4 {a wrong kit fails} -body {
 } -returnCodes error -match glob -result {unknown kit 'nokit'*}
 
 # NGSPICE
-test stage_mc-4.1 {three copies of the schematic in ngspice give every column} -body {
+# Without mismatch every difference of the symmetric schematic is 0.0, and the spread fails. With it
+# the sigmas come near those of the sizing note (6.9 ps rising, 2.7 ps falling).
+test stage_mc-4.1 {three copies of the schematic in ngspice give every column, spread by mismatch} -body {
     lassign [stage_mc::simulate sky130 tt 3 5 {25 1.8} {-40 1.62} [file join $scratch ngspice]] rows delays
-    list [llength $rows] [llength [lindex $rows 0]] [expr {[stage_mc::mean [dict get $delays rise_ref]] > 20}]
-} -result {3 9 1}
+    set spread [stage_mc::spread $rows]
+    list [llength $rows] [llength [lindex $rows 0]] [expr {[stage_mc::mean [dict get $delays rise_ref]] > 20}] \
+        [expr {[dict get $spread sigma_rise_ref_ps] > 1.0}] [expr {[dict get $spread sigma_fall_ref_ps] > 0.5}]
+} -result {3 9 1 1 1}
 
 file delete -force $scratch
 cleanupTests
