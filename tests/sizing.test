@@ -341,6 +341,10 @@ echo figure slope $&mv_ps
 
 set steps 8
 set span_ps 30.0
+# The copies share one transient, whose time points follow every copy's skew. At ngspice's default
+# step of 10 ps, 2 of 32 SG13G2 latches repeated at their upper bound decided for in_b, so the step
+# is capped. Caps of 2, 1 and 0.5 ps all gave 32 of 32.
+set tmax_ps 1
 proc arbiter_copies {kit} {
     simulated arbiter_copies $kit
 }
@@ -355,7 +359,7 @@ proc arbiter_copies_deck {kit} {
     }
     set span [expr {$::span_ps*1e-12}]
     append deck ".control\nlet low = vector($::copies)*0 - $span\nlet high = vector($::copies)*0 + $span\nlet middle = vector($::copies)*0\n"
-    append deck "repeat $::steps\ntran 10p 1.2n\n"
+    append deck "repeat $::steps\ntran 10p 1.2n 0 ${::tmax_ps}p\n"
     for {set i 0} {$i < $::copies} {incr i} {
         append deck "let decision = v(r$i)\[length(v(r$i))-1\] - v(rb$i)\[length(v(rb$i))-1\]\n"
         append deck "if decision > 0\nlet const.high\[$i\] = const.middle\[$i\]\nelse\nlet const.low\[$i\] = const.middle\[$i\]\nend\n"
@@ -369,7 +373,7 @@ proc arbiter_copies_deck {kit} {
     for {set i 0} {$i < $::copies} {incr i} {
         append deck "let skew = const.high\[$i\]\nalterparam skew$i = \$&skew\n"
     }
-    append deck "reset\ntran 10p 1.2n\n"
+    append deck "reset\ntran 10p 1.2n 0 ${::tmax_ps}p\n"
     set wanted {}
     for {set i 0} {$i < $::copies} {incr i} {
         append deck "let offset = const.middle\[$i\]*1e12\necho figure offset_$i \$&offset\n"
@@ -380,7 +384,7 @@ proc arbiter_copies_deck {kit} {
     for {set i 0} {$i < $::copies} {incr i} {
         append deck "let skew = const.high\[$i\] + 1e-12\nalterparam skew$i = \$&skew\n"
     }
-    append deck "reset\ntran 10p 1.2n\n"
+    append deck "reset\ntran 10p 1.2n 0 ${::tmax_ps}p\n"
     for {set i 0} {$i < $::copies} {incr i} {
         append deck "let decision = v(r$i)\[length(v(r$i))-1\] - v(rb$i)\[length(v(rb$i))-1\]\necho figure past_$i \$&decision\n"
         lappend wanted past_$i
