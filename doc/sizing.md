@@ -38,9 +38,9 @@ The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22 (n
 | of which rising input (ps) | 6.87 | 8.88 | 1.29 | not compared alone |
 | of which falling input (ps) | 2.71 | 2.83 | 1.05 | not compared alone |
 | Slope into the arbiter at ss (mV/ps) | 15.4 | 11.4 | 0.74, a listed miss | a stage's rising output into the arbiter |
-| Arbiter voltage offset sigma at ss (mV) | 41.6 | 26.8 | 0.64, a listed miss | 32 arbiters, eight bisection steps on the skew of 105 ps ramps |
+| Arbiter voltage offset sigma at ss (mV) | 41.6 | 26.8 | 0.64, a listed miss | 32 arbiters, eight bisection steps on the skew of 105 ps ramps, time step at most 1 ps |
 
-The simulated voltage offset is the time offset sigma (1.74 ps) times the ramp's slope. The two arbiter comparisons fail their tolerance for the 1.30/0.15 latch and stay in as listed misses (`tests/misses`): the hand model was made with a 0.80/0.30 latch, where both ratios were 0.88, and it overestimates the short-channel latch's offset and the edge into it. Both errors lie on the safe side, so the hand time offset (2.70 ps) is above the simulated one (1.74 ps). The arbiter rows are judged by simulation of the extracted cell, below and in the note on the stage and the arbiter. A last transient at every arbiter's upper skew bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
+The simulated voltage offset is the time offset sigma (1.74 ps) times the ramp's slope, and it is the same with the arbiter runs' time step capped at 1 ps (2026-12-23). The two arbiter comparisons fail their tolerance for the 1.30/0.15 latch and stay in as listed misses (`tests/misses`): the hand model was made with a 0.80/0.30 latch, where both ratios were 0.88, and it overestimates the short-channel latch's offset and the edge into it. Both errors lie on the safe side, so the hand time offset (2.70 ps) is above the simulated one (1.74 ps). The arbiter rows are judged by simulation of the extracted cell, below and in the note on the stage and the arbiter. A last transient at every arbiter's upper skew bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
 
 Figures by hand only:
 
@@ -66,7 +66,13 @@ Figures by hand only:
 | the same, ss | `resolve_ns` 0.133 |
 | the same with `--corner ss --samples 10` | `resolve_ns` 0.135 to 0.144 |
 
-A copy of the ss deck with the arbiter's inputs exchanged, and one with `in_t` 25 ps late, each printed no `resolve_ns`.
+The bench prints no `resolve_ns` when a sense is wrong. Two altered copies of the ss deck that `signoff sim signoff/topsal_sky130.toml arbiter --schematic --corner ss` leaves in its run folder show this, one with the arbiter's inputs exchanged and one with `in_t` 25 ps late. Neither printed `resolve_ns` (2026-12-23):
+
+```
+cd build/signoff/topsal_sky130.sim.arbiter/spec/arbiter/ss
+sed 's/^Xarbiter in_t in_b /Xarbiter in_b in_t /' run.sp > swapped.sp && ngspice -b swapped.sp
+sed 's/{start} 0 {start+ramp}/{start+25p} 0 {start+25p+ramp}/' run.sp > late.sp && ngspice -b late.sp
+```
 
 ## Not simulated
 
@@ -125,11 +131,11 @@ The SG13G2 sizes come from the same generator and the kit table's SG13G2 hand pa
 
 By hand the least time offset at the slow corner (ss, 100 C, 1.08 V) is 2.25 ps without junctions and 2.79 ps with them, so the final arbiter meets 3 ps by hand in both views. The curve is flat. With junctions it lies between 2.76 and 2.82 ps for widths of 0.15 to 0.30 um, and its least value is at 0.20 um. A minimum latch comes out best here because the stage into it is fast (a 47 ps ramp at ss with junctions, against 132 ps on SKY130), so the slope it loses to a wider latch outweighs the lower voltage offset.
 
-Note that simulation puts the offset above 3 ps. With ideal ramps of the hand slope, 32 latches of 0.15/0.13 um gave a time offset sigma of 3.39 ps (table below). Copies of `tests/sizing.test` pointed at other latch widths gave 3.87 ps for 0.20/0.13 um and 3.41 ps for 0.30/0.13 um (2026-12-22, seed 11, 32 copies each). The differences are near the 13 % sampling error of 32 copies, and none of the three meets 3 ps. The arbiter rows must therefore be judged by the extracted cell on the sign-off bench.
+Note that simulation puts the offset above 3 ps. With ideal ramps of the hand slope, 32 latches of 0.15/0.13 um gave a time offset sigma of 3.33 ps (table below). Copies of `tests/sizing.test` pointed at other latch widths gave 3.87 ps for 0.20/0.13 um and 3.41 ps for 0.30/0.13 um (2026-12-22, seed 11, 32 copies each, at ngspice's default time step of 10 ps, where the 0.15/0.13 um latches gave 3.39 ps). The differences are near the 13 % sampling error of 32 copies, and none of the three meets 3 ps. The arbiter rows must therefore be judged by the extracted cell on the sign-off bench.
 
 ### Hand figures against simulation
 
-The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22 (ngspice-45 with PSP 103 from the kit's OSDI files, one thread). The stage runs used `mos_tt` at 25 C and 1.2 V, the arbiter runs `mos_ss` at 100 C and 1.08 V, and the mismatch runs `_mismatch` sections with seed 11 and 32 copies. The tolerances are those of SKY130, except for delay. The two SG13G2 delays differ by 13 % by hand and by 14 % in simulation, so the delay tolerance is t = 0.10, and a swapped edge then fails.
+The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22, and the arbiter's offset on 2026-12-23 after its time step was capped (ngspice-45 with PSP 103 from the kit's OSDI files, one thread). The stage runs used `mos_tt` at 25 C and 1.2 V, the arbiter runs `mos_ss` at 100 C and 1.08 V, and the mismatch runs `_mismatch` sections with seed 11 and 32 copies. The tolerances are those of SKY130, except for delay. The two SG13G2 delays differ by 13 % by hand and by 14 % in simulation, so the delay tolerance is t = 0.10, and a swapped edge then fails.
 
 | Figure | Hand | Simulated | Ratio | Simulated by |
 |---|---|---|---|---|
@@ -142,9 +148,9 @@ The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22 (n
 | of which rising input (ps) | 4.13 | 4.48 | 1.08 | not compared alone |
 | of which falling input (ps) | 2.48 | 2.93 | 1.18 | not compared alone |
 | Slope into the arbiter at ss (mV/ps) | 23.0 | 23.4 | 1.02 | a stage's rising output into the arbiter |
-| Arbiter voltage offset sigma at ss (mV) | 64.1 | 78.0 | 1.22 | 32 arbiters, eight bisection steps on the skew of 47 ps ramps |
+| Arbiter voltage offset sigma at ss (mV) | 64.1 | 76.7 | 1.20 | 32 arbiters, eight bisection steps on the skew of 47 ps ramps, time step at most 1 ps |
 
-The stage sigma with junctions is not among the written figures, so the test computes it with the generator's own procedure. The simulated voltage offset is the time offset sigma (3.39 ps) times the hand slope. Every comparison in the table passes its tolerance. The check that repeats every arbiter at its upper bound (`sizing-4.9`) failed for 2 of the 32 latches and is a listed miss. Those two bounds lie within the last 0.23 ps step, where the decision follows the time steps of the shared transient, and 1 ps past the bound all 32 decide for `in_t` (`sizing-4.11`). A separate run with three devices printed the same op currents before and after two rounds of `alterparam` and `reset`, so the kit's mismatch is kept.
+The stage sigma with junctions is not among the written figures, so the test computes it with the generator's own procedure. The simulated voltage offset is the time offset sigma (3.33 ps) times the hand slope. Every comparison in the table passes its tolerance. The 32 arbiters share one transient, whose time points follow every copy's skew, so the time step of the arbiter runs is capped at 1 ps. At ngspice's default of 10 ps, 2 of the 32 latches decided for `in_b` when repeated at their upper bound (`sizing-4.9`). With the cap all 32 repeat their decision, and 1 ps past the bound all 32 decide for `in_t` (`sizing-4.11`). A separate run with three devices printed the same op currents before and after two rounds of `alterparam` and `reset`, so the kit's mismatch is kept.
 
 Figures by hand only:
 
