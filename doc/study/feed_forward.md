@@ -6,15 +6,17 @@ The core is a chain of 32 switch stages in four blocks of eight. In each block a
 
 - Stage tables: `study/stage_mc.tcl` simulates 64 copies of the `topsal_stage` schematic (minimum devices on both kits, from `design/<kit>/sizes.tcl`), each driven by its own inverter on both inputs and loaded by a further stage, in chunks of eight copies with a seed each. It takes a rising and a falling input edge in both select states at the reference (25 C, nominal supply) and at the point's condition in one ngspice process, and writes the delay differences of every copy. Process tt, seed 101.
 - Model: `model/additive.tcl` fits a joint normal distribution to the table, draws 1000 instances of 32 stages from model seed 1, and evaluates them on 256 consecutive challenges of the controller's LFSR (x^32 + x^22 + x^2 + x + 1, seed 0x9E3779B9). Intermediate arbiters are comparators.
-- The condition for the BER figures is -40 C at 10 % low supply. Every figure below comes from runs of 2026-12-22 with these commands, where `TABLE` is the kit's table and `OPTIONS` the attempt's options:
+- The condition for the BER figures is -40 C at 10 % low supply (`VDDLOW` 1.62 V on SKY130, 1.08 V on SG13G2). The one BER figure at 100 C takes 10 % high supply (`VDDHIGH` 1.98 and 1.32 V). Every figure below comes from runs with these commands, where `TABLE` is the kit's table and `OPTIONS` the attempt's options:
 
 ```
 tclsh study/stage_mc.tcl --kit KIT --corner tt --copies 64 --seed 101 --condition "-40 VDDLOW" \
     --out build/study/KIT_tt_cold_low.csv --folder build/study/run_KIT_tt_cold_low
+tclsh study/stage_mc.tcl --kit KIT --corner tt --copies 64 --seed 101 --condition "100 VDDHIGH" \
+    --out build/study/KIT_tt_hot_high.csv --folder build/study/run_KIT_tt_hot_high
 tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 256 OPTIONS
 ```
 
-The tables gave these stage figures (rms of straight and crossed):
+The cold tables and the model runs are of 2026-12-22. The hot tables were run on 2026-12-23, together with the cold tables again, which gave the same delay differences. The header of each table gives its mean delays (`delay_rise_ref_ps`, `delay_fall_ref_ps`), the sigma of the delay differences as the rms of straight and crossed (`sigma_rise_ref_ps`, `sigma_fall_ref_ps`) and their drift to the condition (`drift_rise`, `drift_fall`). The drift is the sigma of each copy's change from the reference to the condition over the sigma at the reference. The cold tables gave these stage figures, where the stage sigma is the rms of the two edges and the race at the 6th stage has sqrt 6 times that sigma:
 
 | Kit | Stage delay, rising / falling input (ps) | Sigma of the delay difference, rising / falling (ps) | Stage sigma, rms (ps) | Sigma of the race at the 6th stage (ps) |
 |---|---|---|---|---|
@@ -65,7 +67,7 @@ The best figure of the attempts is 27.5 % on SKY130 and 27.8 % on SG13G2 (attemp
 
 Two more findings of this study bear on other rows:
 
-- The BER of the plain chain at -40 C and low supply is 5.8 % on SKY130 and 4.7 % on SG13G2, and feed-forward raises it to 8.0 and 6.9 %, against a limit of 5 %. At 100 C and high supply feed-forward gives 4.96 % on SKY130 and 7.15 % on SG13G2. Between 25 C and -40 C at low supply the delay difference of a stage drifts by 0.35 of its sigma on the rising input and 0.63 on the falling input on SKY130, and by about 0.48 on both on SG13G2.
+- The BER of the plain chain at -40 C and low supply is 5.8 % on SKY130 and 4.7 % on SG13G2, and feed-forward raises it to 8.0 and 6.9 %, against a limit of 5 %. At 100 C and high supply feed-forward gives 4.96 % on SKY130 and 7.15 % on SG13G2 (the hot tables with `--feed-forward on`). Between 25 C and -40 C at low supply the delay difference of a stage drifts by 0.35 of its sigma on the rising input and 0.63 on the falling input on SKY130, and by 0.48 on both on SG13G2 (`drift_rise` and `drift_fall` of the cold tables).
 - The uniformity figure, taken from the instances' own uniformity, is 39.5 to 42.6 % for the plain chain with 256 challenges, because the last stage gives every die a constant bias. It lies at the band's edge even before any attempt.
 
 Not simulated here: the extracted stage, mismatch of the matched delay and of the intermediate arbiters from their own cells (the attempts give them as sigmas), the systematic offsets of the layout, and any corner other than tt.
