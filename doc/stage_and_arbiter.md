@@ -31,7 +31,12 @@ The two path wires cross the axis in a window at the left end of each cell (the 
 - The bottom wire is its mirror image with the metals exchanged, so the two wires are on different metals wherever they meet, and their vias never coincide.
 - The window's height is chosen so that each wire holds the same length of metal1 and of metal2 and the same vias.
 
-Outside the window both cells are exact mirror images. A one-off comparison of the flattened GDS of both cells with its mirror image, made with KLayout's Python module on 2026-12-22, found no difference outside the window other than the port labels. Inside the window (x up to 1.95 um, |y| up to 0.78 um) metal1 equalled the mirror image of metal2 and via1 its own mirror image, and each metal covered 0.974 um2. That comparison is not part of the project. The geometric check of the architecture (`check/symmetry.tcl`) is not built yet.
+Outside the window the two halves of each cell are drawn as mirror images. `tclsh check/mirror.tcl sky130 topsal_stage topsal_arbiter` compares every layer of each cell's flattened GDS with its mirror image about the axis, and on 2026-12-23 it found three layers that differ, the same in both cells:
+
+- met1 (68/20) and met2 (69/20), within x 0.30 to 1.84 um and |y| up to 0.52 um, which is the window. There met1 is exactly the mirror image of met2, and each covers 0.641 um2.
+- The met1 pin (68/16) of the `vss` port, which is labelled in the top half only.
+
+Every other layer, via1 included, is its own mirror image. The geometric check of the architecture (`check/symmetry.tcl`), which also judges the guard ring and the dummy stages, is not built yet.
 
 The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t`, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). The window alone gives about 6 aF, from the part where one wire's metal2 lies over the other's metal1 and hides it from the substrate. Counting coupling to every other net, `in_b` carries 3.106 fF and `in_t` 3.082 fF, and the arbiter's latch nodes 5.187 and 5.167 fF. Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
 
@@ -69,7 +74,7 @@ A one-off bisection on the input skew of the extracted arbiter at ss (mismatch o
 
 ## SG13G2
 
-The same generators draw both cells for SG13G2 from the kit table's SG13G2 layout rules. SG13G2 has no local interconnect, so the taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks. `signoff run signoff/topsal_ihp.toml --only drc,lvs,pex` (2026-12-22, outside CI) passed both cells, and a one-off KLayout comparison found them mirror images outside the window and the window its own image with the metals exchanged (1.035 um2 of each metal).
+The same generators draw both cells for SG13G2 from the kit table's SG13G2 layout rules. SG13G2 has no local interconnect, so the taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks. `signoff run signoff/topsal_ihp.toml --only drc,lvs,pex` (2026-12-22, outside CI) passed both cells. After `make KITS=ihp`, `tclsh check/mirror.tcl ihp topsal_stage topsal_arbiter` finds the same three differences as on SKY130 (2026-12-23). Metal1 (8/0) and Metal2 (10/0) differ within x 0.36 to 2.00 um and |y| up to 0.635 um, where Metal1 is the mirror image of Metal2 with 0.674 um2 each, and the Metal1 pin (8/2) of `vss` differs.
 
 | Cell | Width x height (um) | Area (um2) |
 |---|---|---|
