@@ -223,7 +223,10 @@ proc margin::decision {wave vdd} {
 
 # BISECTION
 # Narrow a bracket of skews whose ends decide differently, for a fixed count of steps.
-# decide is a command prefix that returns 1 or -1 for a skew.
+# decide is a command prefix that returns 1 or -1 for a skew, or 0 where the latch is still
+# undecided at the end of its longest transient. Such a skew lies at the balance point within
+# the simulator's resolution, and the bisection stops there, since a finer step would only be
+# more undecided.
 proc margin::bisect {decide low high steps} {
     if {![string is integer -strict $steps] || $steps < 1} {
         error "bisection needs a count of steps of 1 or more, not '$steps'"
@@ -244,6 +247,9 @@ proc margin::bisect {decide low high steps} {
     for {set step 0} {$step < $steps} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         set value [{*}$decide $middle]
+        if {$value == 0 && [string is integer -strict $value]} {
+            return [list $middle [expr {$high - $low}]]
+        }
         if {$value ni {1 -1}} {
             error "a decision must be 1 or -1, not '$value'"
         }
@@ -265,7 +271,7 @@ proc margin::lengthened {command stop count} {
             return [{*}$command $stop]
         } trap {MARGIN SHORT} message {
             if {$attempt >= $count} {
-                error "$message, after $count doublings of the transient"
+                return -code error -errorcode {MARGIN UNDECIDED} "$message, after $count doublings of the transient"
             }
             set stop [expr {2.0 * $stop}]
             log "  $message: the transient is doubled to [format %.3g [expr {$stop * 1e9}]] ns"
@@ -371,7 +377,12 @@ proc margin::decide {kit corner setting folder skew} {
     variable lengthenings
     set name step[format %02d [incr step_count]]
     set run_folder [file join $folder $name]
-    set result [lengthened [list decide_once $kit $corner $setting $run_folder $name $skew] $race_stop $lengthenings]
+    try {
+        set result [lengthened [list decide_once $kit $corner $setting $run_folder $name $skew] $race_stop $lengthenings]
+    } trap {MARGIN UNDECIDED} message {
+        log [format "  %s skew %+.5f ps: undecided (%s)" $name $skew $message]
+        return 0
+    }
     log [format "  %s skew %+.5f ps: %s" $name $skew [expr {[dict get $result sign] > 0 ? "top" : "bottom"}]]
     return [dict get $result sign]
 }
@@ -557,7 +568,7 @@ proc margin::main {arguments} {
     variable races
     variable budget_race
     variable count_limit
-    set options [dict create --kit ""]
+    set options [dict create --kit "" --folder ""]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -573,7 +584,7 @@ proc margin::main {arguments} {
     }
     kits::get $kit
     variable sizes [netlist::load_sizes $kit]
-    set folder [file join $::root build study margin $kit]
+    set folder [expr {[dict get $options --folder] eq "" ? [file join $::root build study margin $kit] : [dict get $options --folder]}]
     file mkdir $folder
 
     # Sizes are read once and kept with the runs, so a run sees one set even if the sizing

@@ -216,6 +216,16 @@ test bisect-4.6 {a decision other than 1 or -1 fails} -body {
     margin::bisect {apply {skew {expr {$skew > 0 ? 1 : 0}}}} -20 20 8
 } -returnCodes error -result {a decision must be 1 or -1, not '0'}
 
+test bisect-4.7 {an undecided latch in the middle stops the bisection at that skew} -body {
+    set ::calls 0
+    lassign [margin::bisect {apply {skew {incr ::calls; expr {$skew < -5 ? -1 : ($skew > 5 ? 1 : 0)}}}} -20 20 8] skew width
+    list $skew $width $::calls
+} -result {0.0 40 3}
+
+test bisect-4.8 {an undecided latch at an end of the bracket fails} -body {
+    margin::bisect {apply {skew {expr {$skew > 0 ? 1 : ($skew < -19 ? 0 : -1)}}}} -20 20 8
+} -returnCodes error -result {a decision must be 1 or -1, not '0'}
+
 # LENGTHENING
 proc needs {length stop} {
     lappend ::stops [format %.3g $stop]
@@ -234,6 +244,12 @@ test lengthen-4.8 {one doubling too few fails with the last message} -body {
     set ::stops {}
     list [catch {margin::lengthened {needs 16e-9} 4e-9 1} message] $message $::stops
 } -result {1 {settled too near the end, after 1 doublings of the transient} {4e-09 8e-09}}
+
+test lengthen-4.10 {a transient still too short after every doubling is marked undecided} -body {
+    set ::stops {}
+    catch {margin::lengthened {needs 16e-9} 4e-9 1} message options
+    dict get $options -errorcode
+} -result {MARGIN UNDECIDED}
 
 test lengthen-4.9 {any other error is not retried} -body {
     set ::stops {}
