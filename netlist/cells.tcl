@@ -89,15 +89,18 @@ proc netlist::stage {kit sizes} {
 }
 
 # TOPSAL_ARBITER
-# NAND latch with the input device next to the output, so an input edge pulls its output
-# down at once, and an inverter on each latch output.
+# Each input passes a sense and a drive inverter, which turn the last stage's slow edge into a
+# sharp one, into a NAND latch with the input device next to the output, so an input edge pulls
+# its output down at once. An inverter on each latch output.
 proc netlist::arbiter {kit sizes} {
     set lines [list ".subckt topsal_arbiter in_t in_b r rb vdd vss"]
     foreach half {t b} other {b t} output {r rb} {
         lappend lines "* half $half"
-        lappend lines [mos $kit $sizes arbiter latch_in_p_$half pmos latch_p q_$half in_$half vdd]
+        lappend lines {*}[inverter $kit $sizes arbiter sense_$half sense_n sense_p in_$half sensed_$half]
+        lappend lines {*}[inverter $kit $sizes arbiter drive_$half drive_n drive_p sensed_$half driven_$half]
+        lappend lines [mos $kit $sizes arbiter latch_in_p_$half pmos latch_p q_$half driven_$half vdd]
         lappend lines [mos $kit $sizes arbiter latch_fb_p_$half pmos latch_p q_$half q_$other vdd]
-        lappend lines [mos $kit $sizes arbiter latch_in_n_$half nmos latch_n q_$half in_$half x_$half]
+        lappend lines [mos $kit $sizes arbiter latch_in_n_$half nmos latch_n q_$half driven_$half x_$half]
         lappend lines [mos $kit $sizes arbiter latch_fb_n_$half nmos latch_n x_$half q_$other vss]
         lappend lines {*}[inverter $kit $sizes arbiter out_$half out_n out_p q_$half $output]
     }

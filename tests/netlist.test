@@ -70,7 +70,7 @@ proc unmirrored {devices pairs} {
 }
 
 set stage_pairs {in_t in_b out_t out_b m_t m_b s_t s_b sb_t sb_b}
-set arbiter_pairs {in_t in_b q_t q_b x_t x_b r rb}
+set arbiter_pairs {in_t in_b sensed_t sensed_b driven_t driven_b q_t q_b x_t x_b r rb}
 
 # WRITER ON THE COMMITTED SIZES
 test netlist-1.1 {both cells are written} -body {
@@ -83,10 +83,10 @@ test netlist-1.2 {the stage has its ports and 20 devices} -body {
     list [dict get $stage cell] [dict get $stage ports] [llength [dict get $stage devices]]
 } -result {topsal_stage {in_t in_b c out_t out_b vdd vss} 20}
 
-test netlist-1.3 {the arbiter has its ports and 12 devices} -body {
+test netlist-1.3 {the arbiter has its ports and 20 devices} -body {
     set arbiter [read_cell [file join $scratch topsal_arbiter.spice]]
     list [dict get $arbiter cell] [dict get $arbiter ports] [llength [dict get $arbiter devices]]
-} -result {topsal_arbiter {in_t in_b r rb vdd vss} 12}
+} -result {topsal_arbiter {in_t in_b r rb vdd vss} 20}
 
 test netlist-1.4 {the devices are the kit's own} -body {
     set models {}

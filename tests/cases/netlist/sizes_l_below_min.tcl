@@ -8,6 +8,10 @@ set sizes {
         out_p {w 0.42 l 0.15}
     }
     arbiter {
+        sense_n {w 0.42 l 0.15}
+        sense_p {w 0.42 l 0.15}
+        drive_n {w 0.42 l 0.15}
+        drive_p {w 0.42 l 0.15}
         latch_n {w 0.42 l 0.145}
         latch_p {w 0.42 l 0.15}
         out_n   {w 0.42 l 0.15}
