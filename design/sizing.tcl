@@ -2,15 +2,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kits kits.tcl]
 
 namespace eval sizing {
-    variable arbiter_limit_ps 3.0  ;# final arbiter time offset at the slow corner, one sigma
+    variable arbiter_limit_ps 3.0  ;# aim for the final arbiter's time offset at the slow corner, one sigma
     variable stages           32
     variable ramp_ps          60.0 ;# launch ramp into the first stage of the path model
     variable step_ps          0.25
     variable shift_mv         20.0 ;# threshold step for the mismatch sensitivities
-    # The latch keeps the shortest channel. At the same area a longer one regenerates too
-    # slowly at the slow corner: a 0.80/0.30 latch, extracted, left both of its nodes near
-    # 0.8 V for a nanosecond in one of ten mismatch samples, where 1.60/0.15 took 0.2 ns.
-    variable arbiter_lengths  {1.0}                      ;# times lmin
 }
 
 # KIT PARAMETERS
@@ -81,7 +77,7 @@ proc sizing::gate {kit type w l} {
 # CAPACITANCES OF ONE PATH
 # Nodes of one path: the stage input (two gate terminals of the straight gate, overlaps of the
 # other half's crossed gate), the mux node m, and the output inverter's drain.
-proc sizing::path_caps {kit sizes drawn} {
+proc sizing::path_caps {kit sizes drawn {wired 0}} {
     foreach device {tg_n tg_p out_n out_p} {
         set $device [dict get $sizes stage $device w]
     }
@@ -94,7 +90,24 @@ proc sizing::path_caps {kit sizes drawn} {
         set mux [expr {$mux + $junction}]
         set drain [expr {$drain + [number $kit cj_n]*$out_n + [number $kit cj_p]*$out_p}]
     }
+    if {$wired} {
+        set wiring [wiring $kit]
+        set input [expr {$input + [dict get $wiring input]}]
+        set mux [expr {$mux + [dict get $wiring mux]}]
+        set drain [expr {$drain + [dict get $wiring output]}]
+    }
     return [dict create input $input mux $mux drain $drain]
+}
+
+# Extracted wiring of a cell's nodes, fF
+proc sizing::wiring {kit {entry stage_wiring} {keys {input mux output}}} {
+    set wiring [kits::value $kit $entry]
+    foreach key $keys {
+        if {[catch {dict get $wiring $key} value] || ![string is double -strict $value] || $value < 0} {
+            error "kit '$kit': '$entry' has no capacitance '$key'"
+        }
+    }
+    return $wiring
 }
 
 # DEVICE LAW
@@ -105,17 +118,32 @@ proc sizing::current {device w l vgs vds shift {vsb 0.0}} {
     if {$vds <= 0.0} {
         return 0.0
     }
-    set vt [expr {$law(vt) + $shift + $law(gamma)*(sqrt($law(phi) + $vsb) - sqrt($law(phi)))}]
+    lassign [length_terms $device $l] factor length_shift
+    set vt [expr {$law(vt) + $shift + $length_shift + $law(gamma)*(sqrt($law(phi) + $vsb) - sqrt($law(phi)))}]
     set u [expr {($vgs - $vt)/$law(swing)}]
     set overdrive [expr {$u > 30.0 ? $vgs - $vt : $law(swing)*log(1.0 + exp($u))}]
     set drive [expr {$overdrive/($law(vdd) - $law(vt))}]
-    set saturated [expr {$law(id0)*$w*$law(lmin)/$l*pow($drive, $law(alpha))*(1.0 + $law(lambda)*($vds - $law(vdd)))}]
+    set saturated [expr {$law(id0)*$w*$factor*pow($drive, $law(alpha))*(1.0 + $law(lambda)*($vds - $law(vdd)))}]
     set vdsat [expr {$law(vd0)*pow($drive, $law(alpha)/2.0)}]
     if {$vds >= $vdsat} {
         return $saturated
     }
     set x [expr {$vds/$vdsat}]
     return [expr {$saturated*(2.0 - $x)*$x}]
+}
+
+# The law is fitted at the shortest channel. A longer one scales the current by a measured
+# factor and shifts the threshold, both from the kit table, since neither follows 1/l.
+proc sizing::length_terms {device l} {
+    upvar #0 sizing::device_$device law
+    if {abs($l - $law(lmin)) < 1e-9} {
+        return {1.0 0.0}
+    }
+    set key [format %.2f $l]
+    if {![dict exists $law(lengths) $key]} {
+        error "the kit table has no length law of the $device device at l $key um"
+    }
+    return [list [dict get $law(lengths) $key factor] [dict get $law(lengths) $key shift]]
 }
 
 # Current from node a to node b through a transmission gate that is on
@@ -130,13 +158,36 @@ proc sizing::pass {wn wp l a b shift_n shift_p vdd} {
     return [expr {$sign*($n + $p)}]
 }
 
+# Length laws of a kit's device type: length -> {factor shift}
+proc sizing::lengths {kit type} {
+    if {[catch {kits::value $kit length_$type} table]} {
+        return {}
+    }
+    if {[catch {dict size $table}]} {
+        error "kit '$kit': 'length_$type' is not a dictionary"
+    }
+    set result {}
+    dict for {length terms} $table {
+        foreach key {factor shift} {
+            if {[catch {dict get $terms $key} value] || ![string is double -strict $value]} {
+                error "kit '$kit': 'length_$type' at $length has no number '$key'"
+            }
+        }
+        if {![string is double -strict $length] || [dict get $terms factor] <= 0} {
+            error "kit '$kit': 'length_$type' holds '$length $terms', not a length with a positive factor"
+        }
+        dict set result [format %.2f $length] $terms
+    }
+    return $result
+}
+
 proc sizing::use_law {kit corner} {
     set law [law $kit $corner]
     foreach type {n p} {
         array unset ::sizing::device_$type
         array set ::sizing::device_$type [dict get $law $type]
         array set ::sizing::device_$type [list vdd [dict get $law vdd] lmin [number $kit lmin] \
-            gamma [number $kit gamma_$type] phi [number $kit phi]]
+            gamma [number $kit gamma_$type] phi [number $kit phi] lengths [lengths $kit $type]]
     }
     return [dict get $law vdd]
 }
@@ -150,14 +201,14 @@ proc sizing::use_law {kit corner} {
 proc sizing::path {kit corner sizes args} {
     variable ramp_ps
     variable step_ps
-    set options [dict merge {shifts {} stages 4 load {} drawn 0 edges 2} $args]
+    set options [dict merge {shifts {} stages 4 load {} drawn 0 wired 0 edges 2 wave 0} $args]
     dict with options {}
     set vdd [use_law $kit $corner]
     foreach device {tg_n tg_p out_n out_p} {
         set w($device) [dict get $sizes stage $device w]
         set l($device) [dict get $sizes stage $device l]
     }
-    set caps [path_caps $kit $sizes $drawn]
+    set caps [path_caps $kit $sizes $drawn $wired]
     set c_mux [dict get $caps mux]
     set c_out [expr {[dict get $caps drain] + [dict get $caps input]}]
     set c_last [expr {$load eq "" ? $c_out : [dict get $caps drain] + $load}]
@@ -169,13 +220,14 @@ proc sizing::path {kit corner sizes args} {
         set m([expr {$k + 1}]) $a($k)
     }
     # long enough for every node to settle, slow corner and the largest arbiter load included
-    set settle [expr {$ramp_ps + $stages*150.0 + ($load eq "" ? 0.0 : 200.0*$load)}]
+    set settle [expr {$ramp_ps + $stages*($wired ? 400.0 : 150.0) + ($load eq "" ? 0.0 : 200.0*$load)}]
     set rise_at 20.0
     set fall_at [expr {$rise_at + $settle}]
     set end [expr {$edges == 2 ? $fall_at + $settle : $settle}]
     set half [expr {$vdd/2.0}]
     set crossings [dict create]
     set slope ""
+    set last {}
     set dt $step_ps
     set scale [expr {$dt*1e-3}]
 
@@ -216,6 +268,9 @@ proc sizing::path {kit corner sizes args} {
                 set slope [expr {abs($a($k) - $before($k))/$dt*1e3}]
             }
         }
+        if {$wave} {
+            lappend last $t $a($stages)
+        }
         for {set k 0} {$k <= $stages} {incr k} {
             if {($before($k) < $half && $a($k) >= $half) || ($before($k) > $half && $a($k) <= $half)} {
                 dict lappend crossings $k [expr {$t + $dt*($half - $before($k))/($a($k) - $before($k))}]
@@ -227,7 +282,7 @@ proc sizing::path {kit corner sizes args} {
             error "path model at $corner: node $k crossed half supply [expr {[dict exists $crossings $k] ? [llength [dict get $crossings $k]] : 0}] times, not $edges"
         }
     }
-    return [dict create crossings $crossings slope_mv_ps $slope]
+    return [dict create crossings $crossings slope_mv_ps $slope last $last]
 }
 
 # Delay of stage k for a rising and a falling input edge, in ps
@@ -266,9 +321,9 @@ proc sizing::stage_sigma {kit sizes args} {
 }
 
 # ARBITER
-# At the decision the inputs and both latch nodes sit near one switching threshold, so every
-# latch device's threshold error is referred to the input with unit weight.
-proc sizing::arbiter_sigma_mv {kit sizes} {
+# At the decision the latch's inputs and both latch nodes sit near one switching threshold, so
+# every latch device's threshold error is referred to the latch input with unit weight.
+proc sizing::latch_sigma_mv {kit sizes} {
     set sum 0.0
     foreach device {latch_n latch_n latch_p latch_p} type {n n p p} {
         set size [dict get $sizes arbiter $device]
@@ -279,7 +334,7 @@ proc sizing::arbiter_sigma_mv {kit sizes} {
 
 # The latch nodes hold still until the decision, so an input device carries no Miller charge. It
 # swings from off to on (n) or from on to off (p), and is taken at the mean of the two.
-proc sizing::arbiter_input_ff {kit sizes} {
+proc sizing::latch_input_ff {kit sizes} {
     set lmin [number $kit lmin]
     set total 0.0
     foreach device {latch_n latch_p} type {n p} {
@@ -292,43 +347,249 @@ proc sizing::arbiter_input_ff {kit sizes} {
     return $total
 }
 
-# Slope of the last stage's rising output into the arbiter at the slow corner, mV/ps
-proc sizing::arbiter_slope {kit sizes {drawn 0}} {
+proc sizing::buffered {sizes} {
+    return [dict exists $sizes arbiter sense_n]
+}
+
+# Load of the arbiter on the last stage: the sense inverter's gate, or the latch's input
+proc sizing::arbiter_input_ff {kit sizes} {
+    if {![buffered $sizes]} {
+        return [latch_input_ff $kit $sizes]
+    }
+    return [expr {[gate $kit n [dict get $sizes arbiter sense_n w] [dict get $sizes arbiter sense_n l]] \
+        + [gate $kit p [dict get $sizes arbiter sense_p w] [dict get $sizes arbiter sense_p l]]}]
+}
+
+# INPUT BUFFER
+# Sense and drive inverters driven by the last stage's output (a list of time and voltage),
+# integrated as the path is. shifts holds threshold shifts in V of sense_n, sense_p, drive_n
+# and drive_p. Returns the time at which the drive output crosses half the supply, where the
+# latch decides, and its slope there in mV/ps.
+proc sizing::buffer_timing {kit sizes wave drawn {shifts {0 0 0 0}} {wired 0}} {
+    variable step_ps
+    set vdd $::sizing::device_n(vdd)
+    set half [expr {$vdd/2.0}]
+    set arbiter [dict get $sizes arbiter]
+    foreach device {sense_n sense_p drive_n drive_p} shift $shifts {
+        set w($device) [dict get $arbiter $device w]
+        set l($device) [dict get $arbiter $device l]
+        set s($device) $shift
+    }
+    set c_sense [expr {2*([number $kit cmiller_n]*$w(sense_n) + [number $kit cmiller_p]*$w(sense_p)) \
+        + [gate $kit n $w(drive_n) $l(drive_n)] + [gate $kit p $w(drive_p) $l(drive_p)]}]
+    set c_drive [expr {2*([number $kit cmiller_n]*$w(drive_n) + [number $kit cmiller_p]*$w(drive_p)) \
+        + [latch_input_ff $kit $sizes]}]
+    if {$drawn} {
+        set c_sense [expr {$c_sense + [number $kit cj_n]*$w(sense_n) + [number $kit cj_p]*$w(sense_p)}]
+        set c_drive [expr {$c_drive + [number $kit cj_n]*$w(drive_n) + [number $kit cj_p]*$w(drive_p)}]
+    }
+    if {$wired} {
+        set c_sense [expr {$c_sense + [dict get [wiring $kit arbiter_wiring {input sensed driven}] sensed]}]
+        set c_drive [expr {$c_drive + [dict get [wiring $kit arbiter_wiring {input sensed driven}] driven]}]
+    }
+    set scale [expr {$step_ps*1e-3}]
+    set sense $vdd
+    set drive 0.0
+    foreach {t input} $wave {
+        set into_sense [expr {[current p $w(sense_p) $l(sense_p) [expr {$vdd - $input}] [expr {$vdd - $sense}] $s(sense_p)] \
+            - [current n $w(sense_n) $l(sense_n) $input $sense $s(sense_n)]}]
+        set into_drive [expr {[current p $w(drive_p) $l(drive_p) [expr {$vdd - $sense}] [expr {$vdd - $drive}] $s(drive_p)] \
+            - [current n $w(drive_n) $l(drive_n) $sense $drive $s(drive_n)]}]
+        set sense [expr {$sense + $into_sense*$scale/$c_sense}]
+        set next [expr {$drive + $into_drive*$scale/$c_drive}]
+        if {$drive < $half && $next >= $half} {
+            return [list [expr {$t + $step_ps*($half - $drive)/($next - $drive)}] [expr {($next - $drive)/$step_ps*1e3}]]
+        }
+        set drive $next
+    }
+    error "the arbiter's input buffer did not switch in the path model"
+}
+
+# TIME OFFSET
+# The last stage's rising output into the arbiter at the slow corner. Each buffer device's
+# threshold is shifted in turn, and the shift of the time at which the drive output crosses
+# half the supply times the device's threshold sigma gives its term. An inverter whose input
+# edge is fast against its own delay moves by its delay change, not by its switching point
+# over the input slope, so both are taken from the transient. The latch's voltage offset is
+# divided by the slope of the drive output. Each input has its own buffer, hence sqrt 2.
+proc sizing::arbiter_offset {kit sizes {drawn 0} {wired 0}} {
+    variable shift_mv
     set load [arbiter_input_ff $kit $sizes]
-    return [dict get [path $kit ss $sizes stages 4 load $load edges 1 drawn $drawn] slope_mv_ps]
+    if {$wired && [buffered $sizes]} {
+        set load [expr {$load + [dict get [wiring $kit arbiter_wiring {input sensed driven}] input]}]
+    }
+    set path [path $kit ss $sizes stages 4 load $load edges 1 drawn $drawn wired $wired wave 1]
+    set last [dict get $path last]
+    set result [dict create slope [dict get $path slope_mv_ps] rise [rise_time $last $::sizing::device_n(vdd)]]
+    set latch [latch_sigma_mv $kit $sizes]
+    if {![buffered $sizes]} {
+        dict set result offset [expr {$latch/[dict get $result slope]}]
+        return $result
+    }
+    lassign [buffer_timing $kit $sizes $last $drawn {0 0 0 0} $wired] time slope
+    set shift [expr {$shift_mv*1e-3}]
+    set parts {}
+    foreach inverter {sense drive} indices {{0 1} {2 3}} {
+        set sum 0.0
+        foreach device [list ${inverter}_n ${inverter}_p] type {n p} index $indices {
+            set shifts {0 0 0 0}
+            lset shifts $index $shift
+            set moved [lindex [buffer_timing $kit $sizes $last $drawn $shifts $wired] 0]
+            set size [dict get $sizes arbiter $device]
+            set sigma [sigma_vt $kit $type [dict get $size w] [dict get $size l]]
+            set sum [expr {$sum + pow(($moved - $time)/$shift_mv*$sigma, 2)}]
+        }
+        lappend parts [expr {sqrt(2.0*$sum)}]
+    }
+    lappend parts [expr {$latch/$slope}]
+
+    # The skew is taken where the inputs cross half the supply, but the buffer decides later on
+    # the edge, so a last-stage device that changes the edge's shape moves the balance point.
+    set half [lindex [dict get $path crossings 4] 0]
+    set sum 0.0
+    foreach device {out_n out_p} type {n p} index {2 3} {
+        set shifts {0 0 0 0}
+        lset shifts $index $shift
+        set moved_path [path $kit ss $sizes stages 4 load $load edges 1 drawn $drawn wired $wired wave 1 \
+            shifts [dict create 4 $shifts]]
+        set moved [lindex [buffer_timing $kit $sizes [dict get $moved_path last] $drawn {0 0 0 0} $wired] 0]
+        set moved_half [lindex [dict get $moved_path crossings 4] 0]
+        set size [dict get $sizes stage $device]
+        set sigma [sigma_vt $kit $type [dict get $size w] [dict get $size l]]
+        set sum [expr {$sum + pow((($moved - $moved_half) - ($time - $half))/$shift_mv*$sigma, 2)}]
+    }
+    lappend parts [expr {sqrt(2.0*$sum)}]
+    dict set result parts $parts
+    set total 0.0
+    foreach part $parts {
+        set total [expr {$total + $part**2}]
+    }
+    dict set result offset [expr {sqrt($total)}]
+    return $result
+}
+
+# 10 to 90 % time of the first rising edge of a wave, ps
+proc sizing::rise_time {wave vdd} {
+    set found {}
+    set previous {}
+    foreach level [list [expr {0.1*$vdd}] [expr {0.9*$vdd}]] {
+        foreach {t value} $wave {
+            if {$previous ne "" && [lindex $previous 1] < $level && $value >= $level} {
+                lassign $previous t0 v0
+                lappend found [expr {$t0 + ($level - $v0)*($t - $t0)/($value - $v0)}]
+                break
+            }
+            set previous [list $t $value]
+        }
+        set previous {}
+    }
+    if {[llength $found] != 2} {
+        error "the arbiter's input never rises from 10 to 90 % of the supply in the path model"
+    }
+    return [expr {[lindex $found 1] - [lindex $found 0]}]
 }
 
 # SIZES
+# Widths of the arbiter's input buffer that the search takes, in um
+proc sizing::widths {kit key} {
+    set widths [kits::value $kit $key]
+    set wmin [number $kit wmin]
+    if {[catch {llength $widths} count] || $count == 0} {
+        error "kit '$kit': '$key' is not a list of widths"
+    }
+    foreach width $widths {
+        if {![string is double -strict $width] || $width < $wmin - 1e-9} {
+            error "kit '$kit': '$key' holds '$width', not a width of $wmin um or more"
+        }
+    }
+    return $widths
+}
+
+proc sizing::size_entry {kit key} {
+    set size [kits::value $kit $key]
+    if {[catch {dict get $size w} w] || [catch {dict get $size l} l] \
+            || ![string is double -strict $w] || ![string is double -strict $l] \
+            || $w < [number $kit wmin] - 1e-9 || $l < [number $kit lmin] - 1e-9} {
+        error "kit '$kit': '$key' is not a size of w and l at the kit's minimum or more: $size"
+    }
+    return [list w $w l $l]
+}
+
+# The stage's mux and select buffer stay at the kit's minimum. Its output inverter drives the
+# path wiring, and its edge into the final arbiter sets most of the arbiter's time offset, so it
+# takes the least width of the kit table's list with which the arbiter meets its aim, or else
+# the width that comes closest. For each width the arbiter's sense nfet and drive inverter are
+# searched, and the least time offset with junctions and extracted wiring is taken. A wider
+# sense gate lowers the threshold error but slows the edge that the last stage drives into it.
+# The drive pfet raises the latch input, whose nfet stack then carries the latch's offset, so it
+# is the kit table's ratio times the drive nfet.
 proc sizing::choose {kit} {
     variable arbiter_limit_ps
-    variable arbiter_lengths
     set wmin [number $kit wmin]
     set lmin [number $kit lmin]
     set minimum [list w $wmin l $lmin]
-    set stage [dict create]
-    foreach device {sel_n sel_p tg_n tg_p out_n out_p} {
-        dict set stage $device $minimum
+    set fixed [dict create sense_p $minimum \
+        latch_n [size_entry $kit latch_n_size] latch_p [size_entry $kit latch_p_size] \
+        out_n $minimum out_p [list w [expr {2*$wmin}] l $lmin]]
+    set ratio [number $kit drive_ratio]
+    if {$ratio < 1.0} {
+        error "kit '$kit': 'drive_ratio' $ratio is below 1"
     }
-    set output [dict create out_n $minimum out_p [list w [expr {2*$wmin}] l $lmin]]
+    set length [number $kit sense_length]
+    if {$length < $lmin - 1e-9} {
+        error "kit '$kit': 'sense_length' $length is below the kit's minimum length $lmin"
+    }
 
-    # A larger latch lowers the voltage offset but slows the rising edge that a minimum stage
-    # drives into it, so the time offset has a flat minimum. The least one is taken.
-    set best {}
-    foreach length $arbiter_lengths {
-        foreach width [arbiter_widths $kit] {
-            set size [list w [format %.2f $width] l [format %.2f [expr {$length*$lmin}]]]
-            set sizes [dict create stage $stage arbiter [dict merge [dict create latch_n $size latch_p $size] $output]]
-            set offset [expr {[arbiter_sigma_mv $kit $sizes]/[arbiter_slope $kit $sizes]}]
-            set area [expr {[dict get $size w]*[dict get $size l]}]
-            if {$best eq "" || $offset < [lindex $best 0] - 1e-9 || (abs($offset - [lindex $best 0]) <= 1e-9 && $area < [lindex $best 1])} {
-                set best [list $offset $area $sizes]
+    set closest {}
+    foreach output [lsort -real [widths $kit stage_out_widths]] {
+        set stage [dict create]
+        foreach device {sel_n sel_p tg_n tg_p} {
+            dict set stage $device $minimum
+        }
+        foreach device {out_n out_p} {
+            dict set stage $device [list w [format %.2f $output] l $lmin]
+        }
+        set best {}
+        foreach width [widths $kit sense_widths] {
+            foreach drive [widths $kit drive_widths] {
+                set buffer [dict create sense_n [list w [format %.2f $width] l [format %.2f $length]] \
+                    drive_n [list w [format %.2f $drive] l $lmin] drive_p [list w [format %.2f [expr {$ratio*$drive}]] l $lmin]]
+                set arbiter [dict create]
+                foreach device {sense_n sense_p drive_n drive_p latch_n latch_p out_n out_p} {
+                    dict set arbiter $device [dict get [dict merge $buffer $fixed] $device]
+                }
+                set sizes [dict create stage $stage arbiter $arbiter]
+                set offset [dict get [arbiter_offset $kit $sizes 1 1] offset]
+                if {$best eq "" || $offset < [lindex $best 0] - 1e-9} {
+                    set best [list $offset $sizes]
+                }
             }
         }
+        if {[lindex $best 0] <= $arbiter_limit_ps} {
+            return [lindex $best 1]
+        }
+        if {$closest eq "" || [lindex $best 0] < [lindex $closest 0] - 1e-9} {
+            set closest $best
+        }
     }
-    if {[lindex $best 0] > $arbiter_limit_ps} {
-        error "kit '$kit': the least arbiter time offset in the search is [format %.2f [lindex $best 0]] ps, over $arbiter_limit_ps ps"
+    return [lindex $closest 1]
+}
+
+# The aim holds the worst of the three views of the final arbiter's time offset. A miss is
+# reported and the sizes are still written, so that the miss can be simulated and tracked.
+proc sizing::over_aim {figures} {
+    variable arbiter_limit_ps
+    set worst 0.0
+    foreach key {arbiter_offset_ps drawn_arbiter_offset_ps wired_arbiter_offset_ps} {
+        if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
+            error "the figures have no number '$key'"
+        }
+        set worst [expr {max($worst, [dict get $figures $key])}]
     }
-    return [lindex $best 2]
+    if {$worst > $arbiter_limit_ps} {
+        return "the least arbiter time offset in the search is [format %.2f $worst] ps, over the aim of $arbiter_limit_ps ps"
+    }
+    return ""
 }
 
 proc sizing::figures {kit sizes} {
@@ -354,19 +615,29 @@ proc sizing::figures {kit sizes} {
         dict set figures ${prefix}energy_stage_fj $energy
         dict set figures ${prefix}energy_chain_pj [expr {$stages*$energy*1e-3}]
     }
-    lassign [stage_delay $kit tt $sizes drawn 1] rise fall
-    dict set figures drawn_tpd_rise_ps $rise
-    dict set figures drawn_tpd_fall_ps $fall
+    foreach view {{1 0} {1 1}} prefix {drawn_ wired_} {
+        lassign [stage_delay $kit tt $sizes drawn [lindex $view 0] wired [lindex $view 1]] rise fall
+        dict set figures ${prefix}tpd_rise_ps $rise
+        dict set figures ${prefix}tpd_fall_ps $fall
+    }
 
+    # ARBITER AT THE SLOW CORNER
+    # The voltage offset is the time offset referred to the arbiter's input through its slope.
     set vdd_slow [dict get [law $kit ss] vdd]
-    set sigma_mv [arbiter_sigma_mv $kit $sizes]
     dict set figures arbiter_input_ff [arbiter_input_ff $kit $sizes]
-    dict set figures arbiter_sigma_mv $sigma_mv
-    foreach drawn {0 1} prefix {{} drawn_} {
-        set slope [arbiter_slope $kit $sizes $drawn]
+    foreach view {{0 0} {1 0} {1 1}} prefix {{} drawn_ wired_} {
+        set result [arbiter_offset $kit $sizes {*}$view]
+        set slope [dict get $result slope]
         dict set figures ${prefix}arbiter_slope_mv_ps $slope
         dict set figures ${prefix}arbiter_ramp_ps [expr {$vdd_slow/$slope*1e3}]
-        dict set figures ${prefix}arbiter_offset_ps [expr {$sigma_mv/$slope}]
+        dict set figures ${prefix}arbiter_rise_ps [dict get $result rise]
+        dict set figures ${prefix}arbiter_sigma_mv [expr {[dict get $result offset]*$slope}]
+        dict set figures ${prefix}arbiter_offset_ps [dict get $result offset]
+        if {[dict exists $result parts]} {
+            foreach part {sense drive latch edge} value [dict get $result parts] {
+                dict set figures ${prefix}arbiter_${part}_ps $value
+            }
+        }
     }
     dict for {key value} $figures {
         dict set figures $key [format %.4g $value]
@@ -413,6 +684,12 @@ proc sizing::report {kit sizes result} {
         slope $arbiter_slope_mv_ps mV/ps (ramp $arbiter_ramp_ps ps), time offset $arbiter_offset_ps ps"
     puts "with junctions, without wiring: delay $drawn_tpd_rise_ps / $drawn_tpd_fall_ps ps, stage energy $drawn_energy_stage_fj fJ,\
         arbiter offset $drawn_arbiter_offset_ps ps"
+    puts "with junctions and the stage's extracted wiring: delay $wired_tpd_rise_ps / $wired_tpd_fall_ps ps,\
+        arbiter input rise $wired_arbiter_rise_ps ps (10 to 90 %), arbiter offset $wired_arbiter_offset_ps ps"
+    if {[info exists wired_arbiter_sense_ps]} {
+        puts "  of which sense $wired_arbiter_sense_ps ps, drive $wired_arbiter_drive_ps ps, latch $wired_arbiter_latch_ps ps,\
+            last stage's edge $wired_arbiter_edge_ps ps"
+    }
     puts "sensitivity of the stage delay in ps/mV (rising, falling input), by stage and device:"
     dict for {offset devices} [dict get $result sensitivities] {
         dict for {device pair} $devices {
@@ -445,4 +722,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     sizing::report [lindex $argv 0] {*}$outcome
+    set miss [sizing::over_aim [dict get [lindex $outcome 1] figures]]
+    if {$miss ne ""} {
+        puts "kit '[lindex $argv 0]': $miss"
+    }
 }

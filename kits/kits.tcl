@@ -64,7 +64,16 @@ kits::set_entry sky130 avt_n            3.356  ;# mV um, one device, sw_mm_vth0_
 kits::set_entry sky130 avt_p            5.856  ;# mV um, one device, sw_mm_vth0_sky130_fd_pr__pfet_01v8
 kits::set_entry sky130 avt_shape_n      {0.064 0.992 0.245 0.965 0.056 0.999} ;# (a/l+b)(c/w+d)(e/wl+f) of the nfet's delvto, which scales its mismatch too
 kits::set_entry sky130 avt_shape_p      {0 1 0 1 0 1} ;# the pfet's mismatch term stands outside its delvto factors
-kits::set_entry sky130 arbiter_widths   {0.42 0.60 0.80 1.00 1.30 1.60 2.00} ;# um, latch widths that the sizing searches
+kits::set_entry sky130 stage_out_widths {0.42 0.84} ;# um, stage output inverter widths that the sizing takes in turn
+kits::set_entry sky130 sense_widths     {1.26 1.68 2.10} ;# um, sense nfet widths of the arbiter that the sizing searches
+kits::set_entry sky130 drive_widths     {0.42 0.84} ;# um, drive nfet widths that the sizing searches
+kits::set_entry sky130 drive_ratio      6      ;# drive pfet over drive nfet width
+kits::set_entry sky130 sense_length     0.30   ;# um, the sense nfet's length
+kits::set_entry sky130 length_n         {0.30 {factor 0.63 shift -0.010}} ;# study/length_law.tcl: 0.30 against 0.15 um nfets 2.1 um wide at ss, 100 C (sizing note)
+kits::set_entry sky130 latch_n_size     {w 2.00 l 0.15} ;# um; a longer channel regenerates too slowly at ss (sizing note)
+kits::set_entry sky130 latch_p_size     {w 1.30 l 0.15} ;# um
+kits::set_entry sky130 stage_wiring     {input 2.98 mux 2.24 output 1.91} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
+kits::set_entry sky130 arbiter_wiring   {input 1.13 sensed 2.00 driven 3.43} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry sky130 schematic_junctions 0 ;# the schematic gives no diffusion areas, so it simulates without junctions
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
@@ -189,7 +198,16 @@ kits::set_entry ihp avt_n            3.9    ;# mV um, one device, sg13g2_lv_nmos
 kits::set_entry ihp avt_p            2.2    ;# mV um, one device, sg13g2_lv_pmos_delvto_mm
 kits::set_entry ihp avt_shape_n      {0 1 0 1 0 1} ;# delvto is drawn with sigma avt/sqrt(wl) alone
 kits::set_entry ihp avt_shape_p      {0 1 0 1 0 1} ;# the same for the pmos
-kits::set_entry ihp arbiter_widths   {0.15 0.20 0.25 0.30 0.40 0.50 0.60 0.80} ;# um, latch widths that the sizing searches
+kits::set_entry ihp stage_out_widths {0.15 0.30 0.45} ;# um, stage output inverter widths that the sizing takes in turn
+kits::set_entry ihp sense_widths     {0.60 1.00} ;# um, sense nmos widths of the arbiter that the sizing searches
+kits::set_entry ihp drive_widths     {0.30 0.45} ;# um, drive nmos widths that the sizing searches
+kits::set_entry ihp drive_ratio      6      ;# drive pmos over drive nmos width
+kits::set_entry ihp sense_length     0.26   ;# um, the sense nmos's length
+kits::set_entry ihp length_n         {0.26 {factor 0.77 shift -0.070}} ;# study/length_law.tcl: 0.26 against 0.13 um nmos 1.0 um wide at ss, 100 C (sizing note)
+kits::set_entry ihp latch_n_size     {w 1.50 l 0.13} ;# um
+kits::set_entry ihp latch_p_size     {w 0.60 l 0.13} ;# um
+kits::set_entry ihp stage_wiring     {input 2.82 mux 2.18 output 1.78} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
+kits::set_entry ihp arbiter_wiring   {input 1.12 sensed 1.22 driven 2.17} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry ihp schematic_junctions 1 ;# a device without as and ad gets the models' own diffusion, so the schematic simulates with junctions
 
 proc kits::names {} {

@@ -448,36 +448,40 @@ test sizing-1.8 {a threshold at the supply fails} -body {
     scratch "[list dict set kits::table sky130 law_tt $law]\nsizing::law sky130 tt"
 } -returnCodes error -result {kit 'sky130': 'law_tt p' needs vt below vdd}
 
-# The least time offset wins in either order of the search, and one just over the limit fails.
+# The least time offset wins in either order of the search, and one just over the aim is reported.
 proc pick {offsets} {
     scratch [string map [list @offsets [list $offsets]] {
         set offsets @offsets
-        set sizing::arbiter_lengths {1.0}
-        dict set kits::table sky130 arbiter_widths {0.42 0.84}
-        proc sizing::arbiter_slope {kit sizes} { return 1.0 }
-        proc sizing::arbiter_sigma_mv {kit sizes} {
+        dict set kits::table sky130 sense_widths {0.84 1.26}
+        dict set kits::table sky130 drive_widths {0.42}
+        proc sizing::arbiter_offset {kit sizes {drawn 0} {wired 0}} {
             upvar #0 offsets offsets
-            return [dict get $offsets [dict get $sizes arbiter latch_n w]]
+            return [dict create offset [dict get $offsets [dict get $sizes arbiter sense_n w]]]
         }
-        dict get [sizing::choose sky130] arbiter latch_n w
+        dict get [sizing::choose sky130] arbiter sense_n w
     }]
 }
 
 test sizing-1.9 {the least offset is taken when it comes first} -body {
-    pick {0.42 2.5 0.84 2.6}
-} -result 0.42
-
-test sizing-1.10 {the least offset is taken when it comes last} -body {
-    pick {0.42 2.6 0.84 2.5}
+    pick {0.84 2.5 1.26 2.6}
 } -result 0.84
 
-test sizing-1.11 {an arbiter just over 3 ps fails} -body {
-    pick {0.42 3.01 0.84 3.02}
-} -returnCodes error -match glob -result {*least arbiter time offset in the search is 3.01 ps, over 3.0 ps}
+test sizing-1.10 {the least offset is taken when it comes last} -body {
+    pick {0.84 2.6 1.26 2.5}
+} -result 1.26
 
-test sizing-1.12 {an arbiter at 3 ps passes} -body {
-    pick {0.42 3.0 0.84 3.02}
-} -result 0.42
+test sizing-1.11 {an arbiter just over 3 ps in any view is over the aim, in either order} -body {
+    list [sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 3.01}] \
+        [sizing::over_aim {arbiter_offset_ps 3.01 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 2.0}]
+} -result [lrepeat 2 {the least arbiter time offset in the search is 3.01 ps, over the aim of 3.0 ps}]
+
+test sizing-1.12 {an arbiter at 3 ps meets the aim} -body {
+    sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 3.0}
+} -result {}
+
+test sizing-1.20 {figures without a view's offset fail the aim} -body {
+    sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps x}
+} -returnCodes error -result {the figures have no number 'drawn_arbiter_offset_ps'}
 
 test sizing-1.13 {the written sizes and figures read back unchanged} -body {
     set path [file join $run roundtrip.tcl]
@@ -532,23 +536,52 @@ test sizing-1.15 {the committed SG13G2 figures are what the generator computes} 
     stale ihp
 } -result {}
 
-test sizing-1.16 {SG13G2's arbiter time offset by hand is at or under 3 ps, with and without junctions} -body {
-    lmap key {arbiter_offset_ps drawn_arbiter_offset_ps} {
-        expr {[dict get $hand ihp $key] <= $sizing::arbiter_limit_ps}
+test sizing-1.16 {each kit's arbiter time offset by hand meets the 3 ps aim in every view} -body {
+    lmap each $kits {sizing::over_aim [dict get $hand $each]}
+} -result {{} {}}
+
+test sizing-1.17 {a sense width that is not a number fails} -body {
+    scratch "[list dict set kits::table sky130 sense_widths {0.84 wide}]\nsizing::widths sky130 sense_widths"
+} -returnCodes error -result {kit 'sky130': 'sense_widths' holds 'wide', not a width of 0.42 um or more}
+
+test sizing-1.18 {a drive width just under the kit's minimum fails} -body {
+    scratch "[list dict set kits::table ihp drive_widths {0.20 0.145}]\nsizing::widths ihp drive_widths"
+} -returnCodes error -result {kit 'ihp': 'drive_widths' holds '0.145', not a width of 0.15 um or more}
+
+test sizing-1.19 {an empty list of sense widths fails} -body {
+    scratch "[list dict set kits::table ihp sense_widths {}]\nsizing::widths ihp sense_widths"
+} -returnCodes error -result {kit 'ihp': 'sense_widths' is not a list of widths}
+
+# LENGTH LAW
+test sizing-1.21 {a longer channel scales the current by its factor, with no shift} -body {
+    scratch {
+        dict set kits::table sky130 length_n {0.30 {factor 0.5 shift 0.0}}
+        sizing::use_law sky130 ss
+        format %.6f [expr {[sizing::current n 1.0 0.30 1.2 1.0 0.0]/[sizing::current n 1.0 0.15 1.2 1.0 0.0]}]
     }
-} -result {1 1}
+} -result 0.500000
 
-test sizing-1.17 {a latch width that is not a number fails} -body {
-    scratch "[list dict set kits::table sky130 arbiter_widths {0.42 wide}]\nsizing::arbiter_widths sky130"
-} -returnCodes error -result {kit 'sky130': 'arbiter_widths' holds 'wide', not a width of 0.42 um or more}
+test sizing-1.22 {the shift of a longer channel acts as a threshold shift} -body {
+    scratch {
+        dict set kits::table sky130 length_n {0.30 {factor 1.0 shift 0.02}}
+        sizing::use_law sky130 ss
+        expr {[sizing::current n 1.0 0.30 1.2 1.0 0.0] == [sizing::current n 1.0 0.15 1.2 1.0 0.02]}
+    }
+} -result 1
 
-test sizing-1.18 {a latch width just under the kit's minimum fails} -body {
-    scratch "[list dict set kits::table ihp arbiter_widths {0.20 0.145}]\nsizing::arbiter_widths ihp"
-} -returnCodes error -result {kit 'ihp': 'arbiter_widths' holds '0.145', not a width of 0.15 um or more}
+test sizing-1.23 {a length with no law fails} -body {
+    scratch {
+        sizing::use_law sky130 ss
+        sizing::current n 1.0 0.50 1.2 1.0 0.0
+    }
+} -returnCodes error -result {the kit table has no length law of the n device at l 0.50 um}
 
-test sizing-1.19 {an empty list of latch widths fails} -body {
-    scratch "[list dict set kits::table ihp arbiter_widths {}]\nsizing::arbiter_widths ihp"
-} -returnCodes error -result {kit 'ihp': 'arbiter_widths' is not a list of widths}
+test sizing-1.24 {a garbled length law fails} -body {
+    scratch {
+        dict set kits::table sky130 length_n {0.30 {factor 0.6}}
+        sizing::use_law sky130 ss
+    }
+} -returnCodes error -result {kit 'sky130': 'length_n' at 0.30 has no number 'shift'}
 
 # CHECKS OF THE CHECK
 test sizing-2.1 {a failed measure voids a log} -body {
@@ -585,7 +618,7 @@ test sizing-2.7 {the hand view follows the kit's schematic, with or without junc
     list [expr {[hand sky130 tpd_rise_ps] == [dict get $plain sky130]}] \
         [expr {[hand ihp tpd_rise_ps] == $drawn}] \
         [expr {$drawn > 1.1*[dict get $plain ihp]}] \
-        [expr {[hand ihp arbiter_sigma_mv] == [format %.4g [sizing::arbiter_sigma_mv ihp [dict get $sizes ihp]]]}]
+        [expr {[hand ihp arbiter_offset_ps] == [format %.4g [dict get [sizing::arbiter_offset ihp [dict get $sizes ihp] 1] offset]]}]
 } -result {1 1 1 1}
 
 test sizing-2.8 {a garbled junction flag fails} -body {
@@ -676,7 +709,9 @@ test sizing-@M.10 {@N arbiter voltage offset sigma, slow corner} -body {
     }
     set slope [hand @K arbiter_slope_mv_ps]
     puts [format "sizing @K: arbiter time offset sigma, simulated: %.4g ps at a %.4g ps ramp" [sigma $offsets] [hand @K arbiter_ramp_ps]]
-    compare @K arbiter_sigma_mv [hand @K arbiter_sigma_mv] [expr {[sigma $offsets]*$slope}] sigma
+    # Ideal ramps have no last stage, so its edge term is left out of the hand figure here.
+    set own [expr {sqrt([hand @K arbiter_sense_ps]**2 + [hand @K arbiter_drive_ps]**2 + [hand @K arbiter_latch_ps]**2)}]
+    compare @K arbiter_sigma_mv [expr {$own*$slope}] [expr {[sigma $offsets]*$slope}] sigma
 } -match regexp -result {^[01]\.\d+$}
 }
     uplevel #0 [string map [list @M $major @K $kit @N $name] $body]

@@ -5,35 +5,61 @@ set sizes {
         sel_p    {w 0.15 l 0.13}
         tg_n     {w 0.15 l 0.13}
         tg_p     {w 0.15 l 0.13}
-        out_n    {w 0.15 l 0.13}
-        out_p    {w 0.15 l 0.13}
+        out_n    {w 0.30 l 0.13}
+        out_p    {w 0.30 l 0.13}
     }
     arbiter {
-        latch_n  {w 0.15 l 0.13}
-        latch_p  {w 0.15 l 0.13}
+        sense_n  {w 1.00 l 0.26}
+        sense_p  {w 0.15 l 0.13}
+        drive_n  {w 0.30 l 0.13}
+        drive_p  {w 1.80 l 0.13}
+        latch_n  {w 1.50 l 0.13}
+        latch_p  {w 0.60 l 0.13}
         out_n    {w 0.15 l 0.13}
         out_p    {w 0.3 l 0.13}
     }
 }
 set figures {
-    tpd_rise_ps              38.32
-    tpd_fall_ps              43.85
-    sigma_rise_ps            3.156
-    sigma_fall_ps            1.871
-    sigma_stage_ps           2.594
-    sigma_chain_ps           14.67
-    energy_stage_fj          5.096
-    energy_chain_pj          0.1631
-    drawn_energy_stage_fj    6.966
-    drawn_energy_chain_pj    0.2229
-    drawn_tpd_rise_ps        51.82
-    drawn_tpd_fall_ps        58.71
-    arbiter_input_ff         0.4531
-    arbiter_sigma_mv         64.13
-    arbiter_slope_mv_ps      28.56
-    arbiter_ramp_ps          37.82
-    arbiter_offset_ps        2.246
-    drawn_arbiter_slope_mv_ps 23.02
-    drawn_arbiter_ramp_ps    46.91
-    drawn_arbiter_offset_ps  2.785
+    tpd_rise_ps              36.27
+    tpd_fall_ps              39.26
+    sigma_rise_ps            2.553
+    sigma_fall_ps            1.578
+    sigma_stage_ps           2.122
+    sigma_chain_ps           12
+    energy_stage_fj          7.229
+    energy_chain_pj          0.2313
+    drawn_energy_stage_fj    9.474
+    drawn_energy_chain_pj    0.3032
+    drawn_tpd_rise_ps        46.07
+    drawn_tpd_fall_ps        49.31
+    wired_tpd_rise_ps        128
+    wired_tpd_fall_ps        134.6
+    arbiter_input_ff         4.242
+    arbiter_slope_mv_ps      9.168
+    arbiter_ramp_ps          117.8
+    arbiter_rise_ps          109.7
+    arbiter_sigma_mv         15.52
+    arbiter_offset_ps        1.693
+    arbiter_sense_ps         1.369
+    arbiter_drive_ps         0.281
+    arbiter_latch_ps         0.4294
+    arbiter_edge_ps          0.8542
+    drawn_arbiter_slope_mv_ps 8.628
+    drawn_arbiter_ramp_ps    125.2
+    drawn_arbiter_rise_ps    117.1
+    drawn_arbiter_sigma_mv   15.85
+    drawn_arbiter_offset_ps  1.837
+    drawn_arbiter_sense_ps   1.467
+    drawn_arbiter_drive_ps   0.3241
+    drawn_arbiter_latch_ps   0.5127
+    drawn_arbiter_edge_ps    0.9237
+    wired_arbiter_slope_mv_ps 5.211
+    wired_arbiter_ramp_ps    207.3
+    wired_arbiter_rise_ps    195.8
+    wired_arbiter_sigma_mv   14.29
+    wired_arbiter_offset_ps  2.743
+    wired_arbiter_sense_ps   2.284
+    wired_arbiter_drive_ps   0.4585
+    wired_arbiter_latch_ps   0.7311
+    wired_arbiter_edge_ps    1.25
 }

@@ -5,35 +5,61 @@ set sizes {
         sel_p    {w 0.42 l 0.15}
         tg_n     {w 0.42 l 0.15}
         tg_p     {w 0.42 l 0.15}
-        out_n    {w 0.42 l 0.15}
-        out_p    {w 0.42 l 0.15}
+        out_n    {w 0.84 l 0.15}
+        out_p    {w 0.84 l 0.15}
     }
     arbiter {
-        latch_n  {w 1.30 l 0.15}
+        sense_n  {w 2.10 l 0.30}
+        sense_p  {w 0.42 l 0.15}
+        drive_n  {w 0.84 l 0.15}
+        drive_p  {w 5.04 l 0.15}
+        latch_n  {w 2.00 l 0.15}
         latch_p  {w 1.30 l 0.15}
         out_n    {w 0.42 l 0.15}
         out_p    {w 0.84 l 0.15}
     }
 }
 set figures {
-    tpd_rise_ps              49.62
-    tpd_fall_ps              66.09
-    sigma_rise_ps            6.87
-    sigma_fall_ps            2.709
-    sigma_stage_ps           5.222
-    sigma_chain_ps           29.54
-    energy_stage_fj          19.22
-    energy_chain_pj          0.6151
-    drawn_energy_stage_fj    35.1
-    drawn_energy_chain_pj    1.123
-    drawn_tpd_rise_ps        90.41
-    drawn_tpd_fall_ps        116.6
-    arbiter_input_ff         2.059
-    arbiter_sigma_mv         41.56
-    arbiter_slope_mv_ps      15.42
-    arbiter_ramp_ps          105.1
-    arbiter_offset_ps        2.695
-    drawn_arbiter_slope_mv_ps 12.3
-    drawn_arbiter_ramp_ps    131.7
-    drawn_arbiter_offset_ps  3.38
+    tpd_rise_ps              49.35
+    tpd_fall_ps              60.39
+    sigma_rise_ps            4.705
+    sigma_fall_ps            2.315
+    sigma_stage_ps           3.708
+    sigma_chain_ps           20.97
+    energy_stage_fj          29.41
+    energy_chain_pj          0.9411
+    drawn_energy_stage_fj    48.47
+    drawn_energy_chain_pj    1.551
+    drawn_tpd_rise_ps        78.98
+    drawn_tpd_fall_ps        93.51
+    wired_tpd_rise_ps        148.6
+    wired_tpd_fall_ps        172.5
+    arbiter_input_ff         6.099
+    arbiter_slope_mv_ps      11.31
+    arbiter_ramp_ps          143.2
+    arbiter_rise_ps          143
+    arbiter_sigma_mv         18.51
+    arbiter_offset_ps        1.637
+    arbiter_sense_ps         1.079
+    arbiter_drive_ps         0.4391
+    arbiter_latch_ps         0.5576
+    arbiter_edge_ps          1.005
+    drawn_arbiter_slope_mv_ps 9.763
+    drawn_arbiter_ramp_ps    165.9
+    drawn_arbiter_rise_ps    166.3
+    drawn_arbiter_sigma_mv   19.22
+    drawn_arbiter_offset_ps  1.968
+    drawn_arbiter_sense_ps   1.267
+    drawn_arbiter_drive_ps   0.54
+    drawn_arbiter_latch_ps   0.797
+    drawn_arbiter_edge_ps    1.159
+    wired_arbiter_slope_mv_ps 6.919
+    wired_arbiter_ramp_ps    234.1
+    wired_arbiter_rise_ps    234.9
+    wired_arbiter_sigma_mv   17.98
+    wired_arbiter_offset_ps  2.598
+    wired_arbiter_sense_ps   1.691
+    wired_arbiter_drive_ps   0.6941
+    wired_arbiter_latch_ps   1.085
+    wired_arbiter_edge_ps    1.493
 }
