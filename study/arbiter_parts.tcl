@@ -4,78 +4,92 @@ source [file join $root design sizing.tcl]
 
 namespace eval parts {
     variable shift_mv 20.0
-    # Devices of the top half by drain, gate and type, as netlist/cells.tcl names the nets
+    # Devices of the top half by drain, gate, type, size and cell, as netlist/cells.tcl names
+    # the nets. The last stage's output devices shape the edge into the arbiter.
     variable devices {
-        sense_n    {sensed_t in_t n sense_n}
-        sense_p    {sensed_t in_t p sense_p}
-        drive_n    {driven_t sensed_t n drive_n}
-        drive_p    {driven_t sensed_t p drive_p}
-        latch_in_n {q_t driven_t n latch_n}
-        latch_in_p {q_t driven_t p latch_p}
-        latch_fb_n {x_t q_b n latch_n}
-        latch_fb_p {q_t q_b p latch_p}
+        sense_n    {sensed_t in_t n sense_n arbiter}
+        sense_p    {sensed_t in_t p sense_p arbiter}
+        drive_n    {driven_t sensed_t n drive_n arbiter}
+        drive_p    {driven_t sensed_t p drive_p arbiter}
+        latch_in_n {q_t driven_t n latch_n arbiter}
+        latch_in_p {q_t driven_t p latch_p arbiter}
+        latch_fb_n {x_t q_b n latch_n arbiter}
+        latch_fb_p {q_t q_b p latch_p arbiter}
+        last_out_n {out_t m_t n out_n stage}
+        last_out_p {out_t m_t p out_p stage}
     }
 }
 
 # VARIANTS
-# A copy of the arbiter's subcircuit in which one device's gate sits behind a source, which
-# shifts its threshold by shift volts (an nfet's gate is lowered, a pfet's raised).
-proc parts::variant {text name role shift} {
+# A copy of a cell's subcircuit in which one device's gate sits behind a source, which shifts
+# its threshold by shift volts (an nfet's gate is lowered, a pfet's raised).
+proc parts::variant {kit text name role shift} {
     variable devices
-    lassign [dict get $devices $role] drain gate type
+    lassign [dict get $devices $role] drain gate type size cell
+    set wanted [kits::value $kit [expr {$type eq "n" ? "nmos" : "pmos"}]]
     set lines {}
     set found 0
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\.subckt\s+topsal_arbiter(\s.*)$} $line -> rest]} {
+        if {[regexp -nocase "^\\.subckt\\s+topsal_$cell\(\\s.*\)\$" $line -> rest]} {
             set line ".subckt $name$rest"
         } elseif {[regexp {^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$} $line -> device d g s b model tail]} {
-            set matches [expr {$g eq $gate && ($d eq $drain || $s eq $drain) \
-                && [string match [expr {$type eq "n" ? "*nfet*" : "*pfet*"}] $model]}]
+            set matches [expr {$g eq $gate && ($d eq $drain || $s eq $drain) && $model eq $wanted}]
             if {$matches && !$found} {
                 set line "$device $d shifted_gate $s $b $model$tail"
                 set found 1
                 set sign [expr {$type eq "n" ? -1 : 1}]
                 lappend lines "Vshift shifted_gate $g [expr {$sign * $shift}]"
             } elseif {$matches} {
-                error "two devices of the arbiter match $role"
+                error "two devices of topsal_$cell match $role"
             }
         }
         lappend lines $line
     }
     if {!$found} {
-        error "no device of the arbiter matches $role (drain $drain, gate $gate)"
+        error "no device of topsal_$cell matches $role (drain $drain, gate $gate)"
     }
     return [join $lines \n]
 }
 
-# The arbiter's subcircuit out of an extracted netlist
-proc parts::arbiter_text {cells} {
-    if {![regexp -nocase {(\.subckt\s+topsal_arbiter\s.*?\n\.ends[^\n]*)} $cells -> text]} {
-        error "the netlist has no subcircuit topsal_arbiter"
+# A cell's subcircuit out of an extracted netlist, from its .subckt line to its .ends
+proc parts::cell_text {cells cell} {
+    set lines {}
+    set inside 0
+    foreach line [split $cells \n] {
+        if {!$inside && [regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\.ends} $line]} {
+                return [join $lines \n]
+            }
+        }
     }
-    return $text
+    error "the netlist has no subcircuit $cell"
 }
 
 # DECK
-# Copy 0 is the plain arbiter, copy k the variant of the k-th device. Mismatch is off, so each
-# copy's balance point moves only by its own shift.
+# Copy 0 is the plain chain end, copy k has the variant of the k-th device, in its arbiter or in
+# its last stage. Mismatch is off, so each copy's balance point moves only by its own shift.
 proc parts::deck {kit process temp vdd cells} {
     variable devices
     variable shift_mv
-    set arbiter [arbiter_text $cells]
     set text $cells
-    set names {topsal_arbiter}
+    set variants {{}}
     dict for {role entry} $devices {
-        append text \n [variant $arbiter topsal_arbiter_$role $role [expr {$shift_mv * 1e-3}]]
-        lappend names topsal_arbiter_$role
+        set cell [lindex $entry 4]
+        append text \n [variant $kit [cell_text $cells topsal_$cell] topsal_${cell}_$role $role [expr {$shift_mv * 1e-3}]]
+        lappend variants [list [dict get {arbiter Xarbiter stage Xlast} $cell] topsal_$cell topsal_${cell}_$role]
     }
-    set deck [balance::deck [llength $names] [spice::header $kit $process 1 $temp $vdd 0] $text]
-    for {set copy 1} {$copy < [llength $names]} {incr copy} {
-        if {![regsub "(\nXarbiter$copy \[^\n\]*) topsal_arbiter\n" $deck "\\1 [lindex $names $copy]\n" deck]} {
-            error "copy $copy of the deck has no arbiter instance"
+    set deck [balance::deck [llength $variants] [spice::header $kit $process 1 $temp $vdd 0] $text]
+    for {set copy 1} {$copy < [llength $variants]} {incr copy} {
+        lassign [lindex $variants $copy] instance plain name
+        if {![regsub "(\n$instance$copy \[^\n\]*) $plain\n" $deck "\\1 $name\n" deck]} {
+            error "copy $copy of the deck has no instance $instance$copy"
         }
     }
-    return [list $deck [llength $names]]
+    return [list $deck [llength $variants]]
 }
 
 # Sensitivities in ps/mV and each device's term of the balance sigma in ps. Each half has its
@@ -90,9 +104,9 @@ proc parts::terms {kit sizes points} {
     set result {}
     set index 1
     dict for {role entry} $devices {
-        lassign $entry drain gate type size
+        lassign $entry drain gate type size cell
         set per_mv [expr {([lindex $points $index] - $base) / $shift_mv}]
-        set sigma [sizing::sigma_vt $kit $type [dict get $sizes arbiter $size w] [dict get $sizes arbiter $size l]]
+        set sigma [sizing::sigma_vt $kit $type [dict get $sizes $cell $size w] [dict get $sizes $cell $size l]]
         dict set result $role [list $per_mv $sigma [expr {sqrt(2.0) * abs($per_mv) * $sigma}]]
         incr index
     }
@@ -100,7 +114,7 @@ proc parts::terms {kit sizes points} {
 }
 
 proc parts::main {arguments} {
-    set options [dict create --kit "" --process ss --temp 100 --vdd "" --folder ""]
+    set options [dict create --kit "" --process ss --temp 100 --vdd "" --folder "" --netlist "" --sizes ""]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -120,12 +134,19 @@ proc parts::main {arguments} {
     set folder [expr {${--folder} eq "" ? [file join $::root build study arbiter_parts $kit] : ${--folder}}]
     file delete -force $folder
     file mkdir $folder
-    set cells [balance::extracted $kit $folder]
+    # A netlist kept from an earlier extraction can be given instead
+    if {${--netlist} eq ""} {
+        set cells [balance::extracted $kit $folder]
+    } else {
+        set channel [open ${--netlist}]
+        set cells [read $channel]
+        close $channel
+    }
     lassign [deck $kit ${--process} ${--temp} $vdd $cells] deck copies
     set deck "$deck\n[balance::control $copies $vdd]\n"
     set values [spice::values [spice::run $kit $folder arbiter_parts $deck]]
     set points [balance::points $values $copies]
-    set sizes [netlist::load_sizes $kit]
+    set sizes [netlist::load_sizes $kit ${--sizes}]
     set total 0.0
     puts "kit = $kit"
     puts [format "balance_plain_ps = %.4f" [lindex $points 0]]
