@@ -1,4 +1,4 @@
-KITS = sky130
+KITS = sky130 ihp
 
 .PHONY: all sizes check signoff test clean
 
