@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first table holds the findings of the design review of the plan (*Design review of the TOPSAL plan*) and what we do about each. The last column names the test or run that covers a finding. Where that part is not built yet, it names the issue that will build it, or the step of the order of work in *TOPSAL architecture* for steps that have no issue yet. Issue 2 is the switch stage and arbiter on SKY130, issue 3 the model study and issue 4 the cells on SG13G2.
+The first table holds the findings of the design review of the plan (*Design review of the TOPSAL plan*) and what we do about each. The last column names the test or run that covers a finding. Where that part is not built yet, it names the issue that will build it, or the step of the order of work in *TOPSAL architecture* for steps that have no issue yet. Issue 2 is the switch stage and arbiter on SKY130, issue 3 the model study, issue 4 the cells on SG13G2 and issue 8 the arbiter judged with the extracted stage's edges.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A margin held at a 10 ps race at the 6th stage is undercut by most races, so the 8th stage switches late.
      - serious
      - The margin is held at a 0.03 ps race and the matched delay is required. The bench trims the input skew until the race at the 6th stage is the one intended.
-     - issue 3: the note *Feed-forward margin* measures the terms on the SKY130 schematics at 10, 1, 0.1 and 0.03 ps from the arbiter's balance point, slow and slow-cold, and takes 16 inverters a path (the SG13G2 run is not finished); step 5: ``ffblock`` on the extracted block
+     - issue 3: the note *Feed-forward margin* measures the terms on the schematics of both kits' first sizing at 10, 1, 0.1 and 0.03 ps from the arbiter's balance point, slow and slow-cold, and takes 16 inverters a path on SKY130 and 30 on SG13G2; issue 13: the count again with the drawn cells; step 5: ``ffblock`` on the extracted block
    * - 3
      - One delay inverter per path inverts every other block, whose arbiters then see falling edges and keep a stale decision.
      - serious
@@ -36,7 +36,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A minimum-size final arbiter gives the wrong sense at a 10 ps skew in a large share of slow-corner mismatch samples.
      - serious
      - The final arbiter is sized for an input offset of 3 ps or less.
-     - issue 2: ``arbiter`` bench rows ``arbiter_resolve`` and ``arbiter_resolve_mismatch``, met after extraction, and a 300-sample run of the extracted arbiter at the slow corner (300 of 300 right), recorded in the note on the switch stage and the arbiter
+     - issues 2, 4 and 8: the arbiter has a sense and a drive inverter on each input, and its bench is driven by two extracted stages with the skew trimmed at the arbiter's inputs; ``arbiter_resolve`` and ``arbiter_resolve_mismatch`` are met on both kits; 300-sample slow-corner runs gave 300 of 300 right senses on SKY130 and 297 of 300 on SG13G2, and the balance point's sigma over 50 samples is 2.25 ps and 4.70 ps against the 3 ps aim, recorded in the note *Switch stage and arbiter*
    * - 6
      - A worst systematic skew taken over sampled challenges misses the coherent worst case.
      - serious
@@ -72,6 +72,31 @@ The first table holds the findings of the design review of the plan (*Design rev
      - moderate
      - Rising and falling edges are both measured and fitted, and each stage of the chain uses its own edge.
      - issue 2: the stage bench measures rising and falling edges in both select states; issue 3: the stage Monte Carlo tabulates both edges, the model draws each stage's own edge, and a model test checks that stage 1 takes the rising edge; step 8: the chain check
+
+Findings on the first landed cells
+----------------------------------
+
+These come from *Design review of the TOPSAL plan*, section "Findings on the first landed cells".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Finding
+     - Fix
+     - State
+   * - Arbiter ramp
+     - The arbiter bench is driven by extracted stages, trims the skew at the arbiter's inputs, and the arbiter is sized for its extracted edge.
+     - done in issue 8, with an input buffer in the arbiter and wider stage output inverters; SG13G2's simulated sigma is over the 3 ps aim (note *Switch stage and arbiter*, section "Arbiter offset")
+   * - Crossover load
+     - Balance by geometry inside the window, with own rows at 0.05 ps a stage.
+     - not built yet: issue *Switch stage redrawn*
+   * - Reliability
+     - A study of the mechanism with three recorded designs before the stage is redrawn.
+     - not built yet: issue *Reliability over temperature and supply*
+   * - Select polarity
+     - The stage bench drives the inputs 50 ps apart, and a row of our own holds the sense of each select state.
+     - not built yet: issue *Switch stage redrawn*
 
 Second review of the plan
 -------------------------

@@ -15,7 +15,7 @@ make          # SPICE schematics and layouts of every kit in KITS, in build/KIT/
 make test     # make, then our own tests (make check), then sign-off of every kit in KITS
 ```
 
-`KITS` is `sky130` for now, since SG13G2 is not run in CI yet. `make KITS="sky130 ihp"` builds both kits. `make sizes` regenerates the committed `design/KIT/sizes.tcl` from the hand analysis in `design/sizing.tcl`. It is not part of `make`. `make clean` removes `build/`.
+`KITS` holds both kits, and `make KITS=ihp` builds and tests one. `make sizes` regenerates the committed `design/KIT/sizes.tcl` from the hand analysis in `design/sizing.tcl`. It is not part of `make`. `make clean` removes `build/`.
 
 `make test` prints the wall time of each of its stages (`stage check: N s`). CI runs `.ci/run`, which installs the Debian packages it needs, runs `make test` and prints the pending list.
 
@@ -27,10 +27,13 @@ The studies run outside `make test`, since their simulations take minutes. Their
 tclsh study/stage_mc.tcl --kit KIT --condition "TEMP VDD" --out TABLE --folder RUNS ?--corner tt? ?--copies 32? ?--seed 1?
 tclsh model/additive.tcl --table TABLE ?--instances 1000? ?--challenges 256? ?--feed-forward on|off? ?--seed 1?
 tclsh study/widening.tcl --kit KIT --table TABLE --folder RUNS ?--factors "1 2 4 8 16"? ?--instances 500? ?--challenges 256?
-tclsh study/margin.tcl --kit KIT
+tclsh study/margin.tcl --kit KIT ?--folder RUNS?
+tclsh study/balance.tcl --kit KIT ?--samples 50? ?--jobs 1? ?--netlist extracted|schematic|trial? ?--sizes SIZES? ?--folder RUNS?
+tclsh study/arbiter_parts.tcl --kit KIT ?--netlist NETLIST? ?--sizes SIZES? ?--folder RUNS?
+tclsh study/length_law.tcl --kit KIT --length L --gates "VGS ..." ?--type n|p? ?--width 1.0? ?--folder RUNS?
 ```
 
-`study/stage_mc.tcl` simulates mismatched copies of the stage at 25 C and nominal supply and at the condition given, and writes a table of their delay differences whose header holds the mean delays, the sigma of the differences and their drift to the condition. `model/additive.tcl` draws chains from such a table and prints the PUF's figures. Its further options (`--offsets`, `--arbiter-sigma`, `--delay-sigma`, `--delay-drift-sigma`, `--tap-scale`) serve the model study's attempts. `study/widening.tcl` sizes the planted widening of a mux transistor, and `study/margin.tcl` the matched delay of the feed-forward tap, with its runs in `build/study/margin/KIT/`.
+`study/stage_mc.tcl` simulates mismatched copies of the stage at 25 C and nominal supply and at the condition given, and writes a table of their delay differences whose header holds the mean delays, the sigma of the differences and their drift to the condition. `model/additive.tcl` draws chains from such a table and prints the PUF's figures. Its further options (`--offsets`, `--arbiter-sigma`, `--delay-sigma`, `--delay-drift-sigma`, `--tap-scale`) serve the model study's attempts. `study/widening.tcl` sizes the planted widening of a mux transistor, and `study/margin.tcl` the matched delay of the feed-forward tap, with its runs in `build/study/margin/KIT/`. `study/balance.tcl` finds the balance point of mismatched arbiters behind two extracted stages at the slow corner by bisection and prints their sigma, and `study/arbiter_parts.tcl` shifts the threshold of each device of the extracted arbiter and of the last stage's output pair in turn and prints its share of that sigma. `study/length_law.tcl` fits the kit table's length law of a device type to op currents of the kit's models.
 
 `tclsh check/mirror.tcl KIT CELL ?CELL ...?` compares every layer of a built cell's GDS with its mirror image about the cell's axis, and measures the crossover window where the two metals are exchanged.
 

@@ -1,87 +1,92 @@
 # Sizing of the switch stage and the arbiter
 
-A stage is two mirrored halves. Each half has a select buffer of two inverters (`c` to `sb` to `s`), a transmission-gate 2:1 mux into node `m` and an output inverter from `m` to the half's output, so the stage inverts and the edge direction alternates along the chain. The arbiter is a cross-coupled NAND latch with the input device next to the latch node and an inverter on each latch node (`r` high when `in_t` rose first). The sizes are chosen by `tclsh design/sizing.tcl sky130`, which writes `design/sky130/sizes.tcl` with the sizes and the hand figures below. The generator reads only the kit table, and `tclsh design/sizing.tcl ihp` writes `design/ihp/sizes.tcl` in the same way (see SG13G2 below).
+A stage is two mirrored halves. Each half has a select buffer of two inverters (`c` to `sb` to `s`), a transmission-gate 2:1 mux into node `m` and an output inverter from `m` to the half's output, so the stage inverts and the edge direction alternates along the chain. The arbiter takes each input through a sense inverter and a drive inverter into a cross-coupled NAND latch, whose input device sits next to the latch node, and an inverter on each latch node gives `r` (high when `in_t` rose first) and `rb`. The sizes are chosen by `tclsh design/sizing.tcl KIT`, which writes `design/KIT/sizes.tcl` with the sizes and the hand figures below. The generator reads only the kit table, so both kits are sized by one procedure.
 
 ## Sizes
 
-| Cell | Devices | W/L (um) | Reason |
-|---|---|---|---|
-| `topsal_stage` | `tg_n`, `tg_p` | 0.42/0.15 | The mux devices give about a fifth of the stage's mismatch variance. At minimum size their threshold sigma is largest (55 mV for the nfet, 23 mV for the pfet) and they load the path least. |
-| | `out_n` | 0.42/0.15 | The output nfet sets the rising-input edge and is its largest mismatch term (0.078 ps/mV in the hand model). |
-| | `out_p` | 0.42/0.15 | A minimum pfet keeps the mux node light and makes the falling-input edge slower than the rising one, which does no harm since both paths carry the same edge. Its rising output is the edge that reaches the arbiters. |
-| | `sel_n`, `sel_p` | 0.42/0.15 | The select buffer is static during a race and drives four gates. |
-| `topsal_arbiter` | `latch_n`, `latch_p` | 1.30/0.15 | Least time offset at the slow corner among latches of the shortest channel, see below. |
-| | `out_n`, `out_p` | 0.42/0.15, 0.84/0.15 | The decision is a rising edge on `r` or `rb`, so the pfet is the wider one. |
+| Cell | Devices | SKY130 W/L (um) | SG13G2 W/L (um) | Reason |
+|---|---|---|---|---|
+| `topsal_stage` | `tg_n`, `tg_p`, `sel_n`, `sel_p` | 0.42/0.15 | 0.15/0.13 | The mux devices load the path least at the kit's minimum. The select buffer is static during a race. |
+| | `out_n`, `out_p` | 0.84/0.15 | 0.30/0.13 | The output inverter drives the path wiring, and its edge into the final arbiter sets most of the arbiter's offset. It takes the least width of the kit table's `stage_out_widths` with which the arbiter meets its aim, see below. |
+| `topsal_arbiter` | `sense_n` | 2.10/0.30 | 1.00/0.26 | The sense nfet carries most of the arbiter's offset. Searched, see below. |
+| | `sense_p` | 0.42/0.15 | 0.15/0.13 | It only restores the sense output after the launch falls. |
+| | `drive_n`, `drive_p` | 0.84/0.15, 5.04/0.15 | 0.30/0.13, 1.80/0.13 | The drive pfet raises the latch input, so it is the kit table's `drive_ratio` (6) times the drive nfet, whose width is searched. |
+| | `latch_n`, `latch_p` | 2.00/0.15, 1.30/0.15 | 1.50/0.13, 0.60/0.13 | From the kit table. The latch's nfet stack takes the sharp edge of the drive inverter, so its threshold errors count in full, and it is the wider half. The shortest channel regenerates fastest. |
+| | `out_n`, `out_p` | 0.42/0.15, 0.84/0.15 | 0.15/0.13, 0.30/0.13 | The decision is a rising edge on `r` or `rb`, so the pfet is the wider one. |
 
-The arbiter's time offset is its voltage offset divided by the slope of the stage's rising output at half supply. A larger latch lowers the voltage offset, but its input capacitance slows the edge that a minimum stage drives into it at about the same rate. The hand time offset is therefore flat, between 2.6 and 2.9 ps for widths of 0.8 to 1.3 um at lengths of 0.15 to 0.30 um, and rises on both sides. The generator searches the kit table's latch widths (`arbiter_widths`, 0.42 to 2.0 um) at the shortest length with equal nfet and pfet sizes, and takes the least offset (2.70 ps at 1.30/0.15 um). It fails when the least one is over 3 ps. Longer channels are no longer searched. The hand model ranked 0.80/0.30 um first (2.59 ps), but that latch regenerates slowly: extracted at the slow corner it left both latch nodes near 0.8 V for about a nanosecond in one of ten mismatch samples of the sign-off bench, so the wrong output rose to 0.93 V and the bench printed no resolve time. A latch of the same area with the shortest channel (1.60/0.15 um) resolved in 0.2 ns in all ten.
+The arbiter's offset is judged as a time: the skew at its inputs, taken at half the supply, at which it balances. Its target is a sigma of 3 ps at the slow corner (ss, 100 C, supply 10 % low), the aim of *TOPSAL architecture*, section "Sizing". The stage's edge into the arbiter is slow, because the stage drives the extracted wiring of the path (about 4.5 fF a node against 1 to 2 fF of devices), so a latch fed by the stage directly could not reach the aim: a larger latch lowers the voltage offset, but its input capacitance slows that edge at about the same rate. The sense inverter refers the offset to a single well-matched nfet, and the drive inverter hands the latch a sharp edge, on which the latch's own errors shrink.
+
+For each width of the stage's output inverter in turn, the generator searches the sense nfet's width (`sense_widths`, at the length `sense_length`) and the drive nfet's width (`drive_widths`) and takes the least hand time offset with junctions and extracted wiring. It keeps the first output width whose worst view of the offset meets 3 ps. If none does, it takes the closest and prints the miss, and `sizing-1.16` fails. With the output inverter at the kit's minimum the search reaches 4.16 ps on SKY130 and 4.72 ps on SG13G2, both over the aim (the generator run with `stage_out_widths` set to the kit's `wmin`, 2026-12-23).
+
+| Hand time offset at ss (ps) | SKY130 | SG13G2 |
+|---|---|---|
+| schematic, no junctions (`arbiter_offset_ps`) | 1.64 | 1.69 |
+| with junctions (`drawn_arbiter_offset_ps`) | 1.97 | 1.84 |
+| with junctions and the extracted wiring (`wired_arbiter_offset_ps`) | 2.60 | 2.74 |
+| of which sense inverter | 1.69 | 2.28 |
+| of which drive inverter | 0.69 | 0.46 |
+| of which latch | 1.09 | 0.73 |
+| of which the last stage's edge | 1.49 | 1.25 |
 
 ## Hand model
 
 - **Delay.** One path of four stages and a load is integrated in 0.25 ps steps from a 60 ps launch ramp. Each device follows the alpha-power law of Sakurai and Newton, with the overdrive smoothed over the subthreshold swing and a body effect for the pass devices. Each node has one lumped capacitance. The mux node holds the output inverter's switching gate charge and the on transmission gate's terminal. The output node holds the inverter's gate-drain capacitance at twice the swing and the next stage's input. The delay is taken at the third stage.
-- **Mismatch.** Each device of the third stage and of its two neighbours is shifted by 20 mV in turn. The change of the third stage's delay times the device's threshold sigma gives its term, and the two paths are independent, which gives a factor of sqrt 2. The threshold sigma follows the kit's models: `avt/sqrt(wl)`, and for the nfet also the `delvto` factors that scale its mismatch. The per-stage sigma is the rms of the two edges, since the edges alternate along the chain.
+- **Channel length.** The law is fitted at the kit's shortest channel. A longer one scales the current by a factor and shifts the threshold, both fitted to op currents of the kit's models at the slow corner (`length_n` in the kit table, see the unit device runs). Neither follows 1/l: a 0.30 um SKY130 nfet carries 0.63 of a 0.15 um one's current, and a 0.26 um SG13G2 nmos has a threshold 70 mV lower than a 0.13 um one.
+- **Mismatch.** Each device of the third stage and of its two neighbours is shifted by 20 mV in turn. The change of the third stage's delay times the device's threshold sigma gives its term, and the two paths are independent, which gives a factor of sqrt 2. The threshold sigma follows the kit's models: `avt/sqrt(wl)`, and for the SKY130 nfet also the `delvto` factors that scale its mismatch. The per-stage sigma is the rms of the two edges, since the edges alternate along the chain.
 - **Energy.** Every node of both paths is charged once per launch and reset, so a stage takes `2 C vdd^2` with `C` the output, input and mux node capacitances of one path. The short-circuit current is left out.
-- **Arbiter.** At the decision the inputs and both latch nodes sit near one switching threshold, so each of the four latch devices of a half refers its threshold error to the input with unit weight. The input capacitance is the mean of each input device's on and off gate capacitance, since the latch nodes hold still until the decision. The slope comes from the path model at the slow corner with the arbiter as the last load.
-- **Drawn estimate.** The same figures with the zero-bias junction capacitance of a contacted diffusion added on every source and drain. Wiring is left out. The schematic has no diffusion areas, so it has no junction capacitance.
+- **Arbiter.** The path model runs at the slow corner with the sense inverter's gate as the last stage's load, and the last stage's output waveform drives the sense and drive inverters, integrated in the same way. Each of the four buffer devices is shifted by 20 mV in turn, and the shift of the time at which the drive output crosses half the supply, times the device's threshold sigma, gives its term. An inverter whose input edge is fast against its own delay moves by its delay change, not by its switching point over the input slope, so both come from the transient. The latch's inputs and nodes sit near one switching threshold at the decision, so each of its four devices refers its threshold error to the latch input with unit weight, and that voltage over the drive output's slope gives the latch term. The skew is taken where the inputs cross half the supply, while the buffer decides later on the edge, so the last stage's output devices, which change the edge's shape, add a term of their own. Each input has its own buffer and each path its own last stage, hence sqrt 2 on those terms. The terms add in quadrature.
+- **Views.** The schematic figures have no junctions. The drawn figures (`drawn_`) add the zero-bias junction capacitance of a contacted diffusion on every source and drain. The wired figures (`wired_`) also add the extracted wiring of the stage's path nodes (`stage_wiring`) and of the arbiter's input, sense and drive nets (`arbiter_wiring`), each summed over every capacitance of the net in the extracted cell with coupling counted to ground. The wiring is that of the cells as drawn with these sizes, so it is measured again whenever the sizes change the layout.
 
 ## Hand figures against simulation
 
-The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22 (ngspice-45, one thread). The stage runs used tt at 25 C and 1.8 V, the arbiter runs ss at 100 C and 1.62 V, and the mismatch runs seed 11 with 32 copies. The test fails when a ratio is outside 1/(1+t) to 1+t, with t = 0.20 for delay, energy and slope and t = 0.35 for the sigmas, which carry about 13 % of sampling error at 32 copies. The two delays differ by 33 % by hand and by 27 % in simulation, more than the delay tolerance, so a swapped edge fails.
+The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-23 (ngspice-45, one thread, and PSP 103 from the kit's OSDI files for SG13G2). The stage runs used tt at 25 C and nominal supply, the arbiter runs ss at 100 C and a supply 10 % low, and the mismatch runs seed 11 with 32 copies. SKY130's schematic has no junctions, and SG13G2's models give every device without `as` and `ad` a contacted diffusion of its own, so SG13G2 is compared with the hand figures with junctions. The test fails when a ratio is outside 1/(1+t) to 1+t, with t = 0.20 for delay, energy and slope (0.10 for SG13G2's delay, whose two edges differed by only 13 % with the first sizing) and t = 0.35 for the sigmas, which carry about 13 % of sampling error at 32 copies. The arbiter runs take ideal ramps of the hand slope, so they have no last stage, and their offset is compared with the hand figure without the last stage's edge term. The 32 arbiters share one transient, whose time step is capped at 1 ps, and a last transient at every arbiter's upper bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
 
-| Figure | Hand | Simulated | Ratio | Simulated by |
-|---|---|---|---|---|
-| Stage delay, rising input (ps) | 49.6 | 56.2 | 1.13 | source, driver, stage and load stages, both halves averaged |
-| Stage delay, falling input (ps) | 66.1 | 71.6 | 1.08 | the same run |
-| Energy per evaluation of a stage (fJ) | 19.2 | 21.1 | 1.10 | the stage's own supply over launch and reset |
-| Threshold sigma, 0.42/0.15 nfet (mV) | 55.4 | 51.7 | 0.93 | op `vth` of 32 output nfets, all different |
-| Threshold sigma, 0.42/0.15 pfet (mV) | 23.3 | 24.0 | 1.03 | the same for the pfets |
-| Per-stage sigma of the path difference (ps) | 5.22 | 6.59 | 1.26 | 32 copies of driver, stage and load |
-| of which rising input (ps) | 6.87 | 8.88 | 1.29 | not compared alone |
-| of which falling input (ps) | 2.71 | 2.83 | 1.05 | not compared alone |
-| Slope into the arbiter at ss (mV/ps) | 15.4 | 11.4 | 0.74, a listed miss | a stage's rising output into the arbiter |
-| Arbiter voltage offset sigma at ss (mV) | 41.6 | 26.8 | 0.64, a listed miss | 32 arbiters, eight bisection steps on the skew of 105 ps ramps, time step at most 1 ps |
+| Figure | SKY130 hand | SKY130 simulated | Ratio | SG13G2 hand | SG13G2 simulated | Ratio |
+|---|---|---|---|---|---|---|
+| Stage delay, rising input (ps) | 49.4 | 52.1 | 1.06 | 46.1 | 61.9 | 1.34, a listed miss |
+| Stage delay, falling input (ps) | 60.4 | 63.3 | 1.05 | 49.3 | 67.0 | 1.36, a listed miss |
+| Energy per evaluation of a stage (fJ) | 29.4 | 31.2 | 1.06 | 9.47 | 9.31 | 0.98 |
+| Threshold sigma of the output nfet (mV) | 24.3 | 22.7 | 0.93 | 19.8 | 19.8 | 1.00 |
+| Threshold sigma of the output pfet (mV) | 16.5 | 17.0 | 1.03 | 11.1 | 11.1 | 0.99 |
+| Per-stage sigma of the path difference (ps) | 3.71 | 4.73 | 1.28 | 2.54 | 3.24 | 1.27 |
+| Slope into the arbiter at ss (mV/ps) | 11.3 | 14.7 | 1.30, a listed miss | 8.63 | 7.80 | 0.90 |
+| Arbiter voltage offset sigma at ss, without the edge term (mV) | 14.6 | 13.4 | 0.92 | 13.7 | 15.3 | 1.12 |
 
-The simulated voltage offset is the time offset sigma (1.74 ps) times the ramp's slope, and it is the same with the arbiter runs' time step capped at 1 ps (2026-12-23). The two arbiter comparisons fail their tolerance for the 1.30/0.15 latch and stay in as listed misses (`tests/misses`): the hand model was made with a 0.80/0.30 latch, where both ratios were 0.88, and it overestimates the short-channel latch's offset and the edge into it. Both errors lie on the safe side, so the hand time offset (2.70 ps) is above the simulated one (1.74 ps). The arbiter rows are judged by simulation of the extracted cell, below and in the note on the stage and the arbiter. A last transient at every arbiter's upper skew bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
+The simulated voltage offset is the time offset sigma times the hand slope: 1.19 ps at a 143 ps ramp on SKY130 and 1.78 ps at a 125 ps ramp on SG13G2. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
 
-Figures by hand only:
+Three comparisons fail since the output inverters were widened and stay in as listed misses (`tests/misses`), with their causes not yet found. With the 0.42 um output inverter SKY130's slope was within its tolerance (6.17 against 7.39 mV/ps), and with the 0.15 um inverter SG13G2's delays were within 4 %. The SG13G2 edges now differ by only 7 to 8 %, so the check that a swapped edge fails no longer holds there either (`sizing-4.3`). The arbiter's offsets, which set the sizes, agree within both tolerances.
 
-| Figure | Hand |
-|---|---|
-| Chain sigma, sqrt(32) times the stage sigma (ps) | 29.5 |
-| Energy of a 32-stage chain per evaluation (pJ) | 0.615 |
-| Arbiter input capacitance (fF) | 2.06 |
-| Arbiter time offset at ss (ps) | 2.70 |
-| Drawn estimate: delay, rising and falling input (ps) | 90.4, 116.6 |
-| Drawn estimate: energy of a stage (fJ) | 35.1 |
-| Drawn estimate: arbiter time offset at ss (ps) | 3.38 |
+The hand offset of the extracted arbiter is compared with two simulations in the note *Switch stage and arbiter*, section "Arbiter offset".
+
+Figures by hand only, from `design/KIT/sizes.tcl`:
+
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| Chain sigma, sqrt(32) times the stage sigma, schematic (ps) | 21.0 | 12.0 |
+| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 1.55 | 0.303 |
+| Arbiter input capacitance (fF) | 6.10 | 4.24 |
+| Stage delay with junctions and wiring, rising and falling input (ps) | 149, 173 | 128, 135 |
+| Arbiter input rise at ss, 10 to 90 %, with junctions and wiring (ps) | 235 | 196 |
 
 ## Sign-off benches
 
-`bench/stage.sp` drives the stage from a stage with tied inputs and loads it with a third, and takes a rising and then a falling input edge in one transient for each select state. `bench/arbiter.sp` drives the arbiter with ideal ramps of 142 ps, the slope at half supply of a stage's rising output into this arbiter at ss (11.4 mV/ps in the run above, schematic), because driver transistors would add a mismatch skew of their own. Each output carries 5 fF, about one input of `sky130_fd_sc_hd__xor2_1` and a short wire. The bench prints `resolve_ns` only when both orders of the 10 ps skew give the right sense.
+`bench/stage.sp` drives the stage from a stage with tied inputs and loads it with a third, and takes a rising and then a falling input edge in one transient for each select state.
 
-| Run (schematic, 2026-12-22) | Figure |
-|---|---|
-| `signoff sim signoff/topsal_sky130.toml stage --schematic`, tt | `tpd_ps` 62.1, rising 56.0 to 56.1, falling 67.8 to 68.3, every skew 0 |
-| the same, ss | `tpd_ps` 100.6 |
-| `signoff sim signoff/topsal_sky130.toml arbiter --schematic`, tt | `resolve_ns` 0.091 |
-| the same, ss | `resolve_ns` 0.133 |
-| the same with `--corner ss --samples 10` | `resolve_ns` 0.135 to 0.144 |
+`bench/arbiter.sp` drives the arbiter from two stages, as the end of the chain does, so the arbiter sees the edges and loads that the last stage of the core gives it at every corner and mismatch sample. Launch ramps of 100 ps enter the first stage. In each order the injected skew is trimmed with `alterparam`, which keeps the sample's mismatch, until the skew at the arbiter's inputs at half the supply is 10 ps within 0.005 ps, for at most six transients, and the bench prints the skew reached (`skew_first_ps`, `skew_second_ps`), held by rows of our own at 9.9 to 10.1 ps. It also prints the 10 to 90 % rise time of the later input (`input_rise_ps`). `resolve_ns` runs from the later input's crossing of half the supply to the right output's, and is printed only when both senses are right. A sense is wrong when the losing output reaches half the supply at any time or the winning one is low at 4.9 ns. Each output carries 5 fF, a flip-flop input of the controller and a short wire. The transients step at most 1 ps. At 0.5 ps one of 300 SKY130 samples stopped at its last time point with ngspice's "timestep too small", and at 1 ps the same deck ran through.
 
-The bench prints no `resolve_ns` when a sense is wrong. Two altered copies of the ss deck that `signoff sim signoff/topsal_sky130.toml arbiter --schematic --corner ss` leaves in its run folder show this, one with the arbiter's inputs exchanged and one with `in_t` 25 ps late. Neither printed `resolve_ns` (2026-12-23):
-
-```
-cd build/signoff/topsal_sky130.sim.arbiter/spec/arbiter/ss
-sed 's/^Xarbiter in_t in_b /Xarbiter in_b in_t /' run.sp > swapped.sp && ngspice -b swapped.sp
-sed 's/{start} 0 {start+ramp}/{start+25p} 0 {start+25p+ramp}/' run.sp > late.sp && ngspice -b late.sp
-```
+The bench prints no `resolve_ns` when a sense is wrong. With the first, ideal-ramp bench this was shown on two altered copies of the ss deck (inputs exchanged, and `in_t` 25 ps late), each of which printed no `resolve_ns` (2026-12-23). The present bench's wrong senses are the mismatch samples listed in the note *Switch stage and arbiter*.
 
 ## Not simulated
 
-- The drawn estimates. The extracted views are simulated by the sign-off benches (see the note on the stage and the arbiter): their wiring makes the stage three times slower than the schematic at tt.
+- The sizing search itself. Besides the chosen sizes, a few arbiter designs on each kit were simulated behind the extracted stage (note *Switch stage and arbiter*, section "Arbiter offset"), not every point of the search.
 - A chain. The chain sigma and the chain energy are the stage figures times sqrt(32) and 32.
-- The arbiter driven by a real stage under mismatch. Its offset was simulated with ideal ramps only.
-- The sizing search itself. Of the latch sizes only 0.80/0.30, 1.60/0.15 and 1.30/0.15 um were simulated, and the hand time offset is too flat to rank nearby sizes.
+- The stage's reliability over temperature and supply with the wider output inverters. The model study's stage tables were made with the first sizing.
 
-## Unit device runs
+## History
+
+The first sizing had every stage device at the kit's minimum and a plain NAND latch: 1.30/0.15 um on SKY130, the least hand offset among latches of the shortest channel, and 0.15/0.13 um on SG13G2. Its bench drove the arbiter with ideal ramps of 142 ps, the schematic stage's edge at the slow corner. Driven by the extracted stage, whose edge is two to three times slower, that latch balanced with a sigma of 6.84 ps on SKY130 (50 samples, `tclsh study/balance.tcl --kit sky130 --samples 50`, 2026-12-23). A 0.80/0.30 um latch, ranked first by an earlier hand model, had left both latch nodes near 0.8 V for about a nanosecond in one of ten mismatch samples, so the latch keeps the shortest channel.
+
+## SKY130 unit device runs
 
 The hand parameters of the kit table come from these ngspice runs of 2026-12-22 with `sky130.lib.spice`, section tt at 25 C and 1.8 V unless named, and one 0.42/0.15 um device of each type unless named.
 
@@ -117,57 +122,11 @@ meas tran qt integ i(vt2) from=50p to=900p
 
 It gave 1.135, 0.858 and 1.014 fC, which are 1.50 and 1.135 fF/um for the nfet and pfet gates and 0.67 fF/um for each device of the gate. The mismatch constants and the junction capacitances are read from the models, as the kit table's comments say.
 
-## SG13G2
+- **Channel length** (`length_n`, 2026-12-23). `tclsh study/length_law.tcl --kit sky130 --length 0.30 --width 2.1 --gates "0.85 1.0 1.2 1.62"` takes the `op` drain current of a 0.30 and a 0.15 um nfet of the sense nfet's width at ss, 100 C, with the drain at half the supply. The long device carried 0.704, 0.647, 0.634 and 0.656 of the short one's current at those gate voltages. A least-squares fit of the log ratio with the hand law gave a factor of 0.63 and a threshold shift of -10 mV (rms error 2 %).
 
-The SG13G2 sizes come from the same generator and the kit table's SG13G2 hand parameters, measured as listed under the unit device runs below. The models give every device without `as` and `ad` a contacted diffusion of their own, so the SG13G2 schematic simulates with junction capacitance. Its hand figures are therefore the ones with junctions (the `drawn_` figures of `design/ihp/sizes.tcl`), while the generator still ranks latches by the figures without junctions, as for SKY130.
+## SG13G2 unit device runs
 
-### Sizes
-
-| Cell | Devices | W/L (um) | Reason |
-|---|---|---|---|
-| `topsal_stage` | all | 0.15/0.13 | The kit's minimum, as for SKY130. The threshold sigma is 27.9 mV for the nmos and 15.8 mV for the pmos. |
-| `topsal_arbiter` | `latch_n`, `latch_p` | 0.15/0.13 | Least hand time offset among the searched widths (0.15 to 0.80 um) at the shortest channel. |
-| | `out_n`, `out_p` | 0.15/0.13, 0.30/0.13 | As for SKY130, the pmos is the wider one. |
-
-By hand the least time offset at the slow corner (ss, 100 C, 1.08 V) is 2.25 ps without junctions and 2.79 ps with them, so the final arbiter meets 3 ps by hand in both views. The curve is flat. With junctions it lies between 2.76 and 2.82 ps for widths of 0.15 to 0.30 um, and its least value is at 0.20 um. A minimum latch comes out best here because the stage into it is fast (a 47 ps ramp at ss with junctions, against 132 ps on SKY130), so the slope it loses to a wider latch outweighs the lower voltage offset.
-
-Note that simulation puts the offset above 3 ps. With ideal ramps of the hand slope, 32 latches of 0.15/0.13 um gave a time offset sigma of 3.33 ps (table below). Copies of `tests/sizing.test` pointed at other latch widths gave 3.87 ps for 0.20/0.13 um and 3.41 ps for 0.30/0.13 um (2026-12-22, seed 11, 32 copies each, at ngspice's default time step of 10 ps, where the 0.15/0.13 um latches gave 3.39 ps). The differences are near the 13 % sampling error of 32 copies, and none of the three meets 3 ps. The arbiter rows must therefore be judged by the extracted cell on the sign-off bench.
-
-### Hand figures against simulation
-
-The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-22, and the arbiter's offset on 2026-12-23 after its time step was capped (ngspice-45 with PSP 103 from the kit's OSDI files, one thread). The stage runs used `mos_tt` at 25 C and 1.2 V, the arbiter runs `mos_ss` at 100 C and 1.08 V, and the mismatch runs `_mismatch` sections with seed 11 and 32 copies. The tolerances are those of SKY130, except for delay. The two SG13G2 delays differ by 13 % by hand and by 14 % in simulation, so the delay tolerance is t = 0.10, and a swapped edge then fails.
-
-| Figure | Hand | Simulated | Ratio | Simulated by |
-|---|---|---|---|---|
-| Stage delay, rising input (ps) | 51.8 | 49.6 | 0.96 | source, driver, stage and load stages, both halves averaged |
-| Stage delay, falling input (ps) | 58.7 | 56.5 | 0.96 | the same run |
-| Energy per evaluation of a stage (fJ) | 6.97 | 6.53 | 0.94 | the stage's own supply over launch and reset |
-| Threshold sigma, 0.15/0.13 nmos (mV) | 27.9 | 28.0 | 1.00 | op `vth` of 32 output nmos, all different |
-| Threshold sigma, 0.15/0.13 pmos (mV) | 15.8 | 15.9 | 1.01 | the same for the pmos |
-| Per-stage sigma of the path difference (ps) | 3.41 | 3.79 | 1.11 | 32 copies of driver, stage and load |
-| of which rising input (ps) | 4.13 | 4.48 | 1.08 | not compared alone |
-| of which falling input (ps) | 2.48 | 2.93 | 1.18 | not compared alone |
-| Slope into the arbiter at ss (mV/ps) | 23.0 | 23.4 | 1.02 | a stage's rising output into the arbiter |
-| Arbiter voltage offset sigma at ss (mV) | 64.1 | 76.7 | 1.20 | 32 arbiters, eight bisection steps on the skew of 47 ps ramps, time step at most 1 ps |
-
-The stage sigma with junctions is not among the written figures, so the test computes it with the generator's own procedure. The simulated voltage offset is the time offset sigma (3.33 ps) times the hand slope. Every comparison in the table passes its tolerance. The 32 arbiters share one transient, whose time points follow every copy's skew, so the time step of the arbiter runs is capped at 1 ps. At ngspice's default of 10 ps, 2 of the 32 latches decided for `in_b` when repeated at their upper bound (`sizing-4.9`). With the cap all 32 repeat their decision, and 1 ps past the bound all 32 decide for `in_t` (`sizing-4.11`). A separate run with three devices printed the same op currents before and after two rounds of `alterparam` and `reset`, so the kit's mismatch is kept.
-
-Figures by hand only:
-
-| Figure | Hand |
-|---|---|
-| Chain sigma, sqrt(32) times the stage sigma, with junctions (ps) | 19.3 |
-| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 0.223 |
-| Arbiter input capacitance (fF) | 0.453 |
-| Arbiter time offset at ss, with and without junctions (ps) | 2.79, 2.25 |
-| Without junctions: delay, rising and falling input (ps) | 38.3, 43.9 |
-| Without junctions: stage sigma (ps), stage energy (fJ) | 2.59, 5.10 |
-
-Wiring is left out of every SG13G2 figure, and none was simulated on an extracted view.
-
-### Unit device runs
-
-The SG13G2 hand parameters of the kit table come from these ngspice runs of 2026-12-22 with `cornerMOSlv.lib`, section `mos_tt` at 25 C and 1.2 V unless named, and one 0.15/0.13 um device of each type unless named. The unit is the kit's minimum width, as SKY130's 0.42 um is, because every stage device has that size.
+The SG13G2 hand parameters of the kit table come from these ngspice runs of 2026-12-22 with `cornerMOSlv.lib`, section `mos_tt` at 25 C and 1.2 V unless named, and one 0.15/0.13 um device of each type unless named. The unit is the kit's minimum width, as SKY130's 0.42 um is, because most stage devices have that size.
 
 - **Device law** (`law_tt`, `law_ss`, the latter with `mos_ss` at 100 C and 1.08 V). The same sweeps and fits as for SKY130, in 2.5 mV steps. `vt` and `alpha` are fitted to the log current through the point at vdd. Refitting the SKY130 sweeps in this way gives its table back within 3 mV in `vt` and 0.003 in `alpha`, and at the table's precision in the other entries.
 - **Body effect** (`gamma_n`, `gamma_p`). `op` `vth` at 0 and 0.6 V source-bulk: the nmos rises 0.065 V and the pmos 0.066 V. `phi` is 2 phiF for the nmos model's `nsubo` of 1.05e17 cm-3.
@@ -175,3 +134,4 @@ The SG13G2 hand parameters of the kit table come from these ngspice runs of 2026
 - **Switching charge** (`cgate`, `cpass`, `cmiller`). The SKY130 deck with devices `Xn y gn 0 0 sg13_lv_nmos w=0.15u l=0.13u` (and the like), a 0.30 fF load, `vdd` 1.2 V and `.lib` of `cornerMOSlv.lib mos_tt`. It gave 0.419, 0.315 and 0.424 fC, which are 2.327 and 1.749 fF/um for the nmos and pmos gates and 1.177 fF/um for each device of the transmission gate. `cmiller` is `cgate` less `cgg_on` for both devices, as for SKY130's nfet. A first table with the overlap alone (`op` `cgdol`, 0.618 and 0.457 fF/um) put the hand delays 11 to 12 % above simulation and the slope into the arbiter 17 % below it.
 - **Junctions** (`cj_n`, `cj_p`). `op` `cjs` of a device with the models' own diffusion (z1 = 0.34 um), from 0 to 1.2 V reverse bias in 0.15 V steps. Its mean is 0.431 fF/um for the nmos and 0.435 fF/um for the pmos, against 0.513 and 0.510 fF/um at 0 V. The mean is used because the SG13G2 schematic simulates with these junctions over the full swing.
 - **Mismatch** (`avt_n`, `avt_p`). Read from the models. `sg13g2_moslv_mod_mismatch.lib` draws `delvto` of each device with sigma `delvto_mm/sqrt(wl)`, and `sg13g2_moslv_mismatch.lib` sets `delvto_mm` to 3.9 mV um for the nmos and 2.2 mV um for the pmos. The shape is flat. The models also draw a mobility factor (0.5 % um over sqrt(wl)) and w and l offsets (4 and 2 nm, not scaled with area), which the hand model leaves out. A Monte Carlo of 200 devices of each type at each gate voltage (`mos_tt_mismatch`, seed 11) gave an `op` `vth` sigma of 26.2 mV for the nmos at vgs = vds = 1.2 V and 30.1 mV at vgs = 0.6 V, against 27.9 mV from `delvto` alone, and 14.3 and 15.1 mV for the pmos against 15.8 mV. The drain current sigma over `gm` at vgs = vdd was 32.6 mV and 20.4 mV.
+- **Channel length** (`length_n`, 2026-12-23). `tclsh study/length_law.tcl --kit ihp --length 0.26 --width 1.0 --gates "0.55 0.70 0.90 1.08"`, in the same way with `mos_ss`. The long device carried 2.15, 1.32, 0.96 and 0.84 of the short one's current, since the short one's threshold is higher. The fit gave a factor of 0.77 and a threshold shift of -70 mV (rms error 6 %).

@@ -1,12 +1,12 @@
 # Switch stage and arbiter
 
-`topsal_stage` and `topsal_arbiter` are the two cells that every path of the PUF passes through. Both are drawn by Magic Tcl generators in `layout/` from the kit table and `design/<kit>/sizes.tcl`, and their SPICE schematics are written apart from the layout by `netlist/cells.tcl`. This note covers SKY130 and, in its last section, the first SG13G2 drawing.
+`topsal_stage` and `topsal_arbiter` are the two cells that every path of the PUF passes through. Both are drawn by Magic Tcl generators in `layout/` from the kit table and `design/<kit>/sizes.tcl`, for SKY130 and SG13G2 alike, and their SPICE schematics are written apart from the layout by `netlist/cells.tcl`.
 
 ## Circuits
 
 The stage is two identical halves, one for each path. A half holds a transmission-gate 2:1 mux into node `m`, an inverter from `m` to the half's output, and its own select buffer of two inverters (`c` to `sb` to `s`). With `c` low the top half passes `in_t` and the bottom half `in_b`. With `c` high they pass the other path's input, which reaches them through the crossover window. The stage inverts, so the edge direction alternates along the chain. Each half has its own select buffer so that the two halves are exact mirror images, and `c` is loaded by two inverter gates only.
 
-The arbiter is a cross-coupled NAND latch. In each NAND the input transistor sits next to the output node, so the first input edge pulls its own latch node down at once, and the feedback transistor sits next to ground. An inverter on each latch node gives `r` (high when `in_t` rose first) and `rb`. At rest both inputs are low and both latch nodes high.
+The arbiter takes each input through a sense inverter and a drive inverter into a cross-coupled NAND latch. The sense inverter is the only load on the last stage, and its large nfet carries most of the arbiter's offset. The drive inverter gives the latch a sharp rising edge, on which the latch's own threshold errors count for little. In each NAND the input transistor sits next to the output node, so the first input edge pulls its own latch node down at once, and the feedback transistor sits next to ground. An inverter on each latch node gives `r` (high when `in_t` rose first) and `rb`. At rest both inputs are low, both drive outputs low and both latch nodes high.
 
 | Cell | Port | Direction | Meaning |
 |---|---|---|---|
@@ -23,7 +23,9 @@ The sizes and the hand analysis behind them are in the note *Sizing of the switc
 
 ## Layout
 
-Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included (the bottom half places the same device cells upside down). A half has a row of nMOS next to the axis and a row of pMOS above it. The nMOS gate contacts face up and the pMOS gate contacts face down, so every gate pad lies in the channel between the rows, where four horizontal metal2 tracks run. Source and drain pads reach vertical metal1 wires in the gaps between the columns, and supply pads run straight to their rails. The ground rail and its substrate tap run along the inner edge of each half, the supply rail and its well tap along the outer edge. A metal1 strap joins the two ground rails and a metal3 strap the two supply rails, so each cell is connected on its own.
+Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included (the bottom half places the same device cells upside down). A half has a row of nMOS next to the axis and a row of pMOS above it, in columns. The nMOS gate contacts face up and the pMOS gate contacts face down, so every gate pad lies in the channel between the rows, where four horizontal metal2 tracks run. Source and drain pads reach vertical metal1 wires in the gaps between the columns, and supply pads run straight to their rails. The ground rail and its substrate tap run along the inner edge of each half, the supply rail and its well tap along the outer edge. A metal1 strap joins the two ground rails and a metal3 strap the two supply rails, so each cell is connected on its own. SG13G2 has no local interconnect, so its taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks.
+
+The arbiter's columns are, from the left: sense inverter, drive inverter, the latch's feedback and input devices, and the output inverter. The input port runs on the top track to the sense gate, the sense output on the lowest track to the drive gate, and the drive output on the top track to the latch's input gate. The drive output and the latch node take two gap wires side by side left of the feedback column.
 
 The two path wires cross the axis in a window at the left end of each cell (the path inputs in the stage, the latch nodes in the arbiter). A Manhattan crossing that is a mirror image of itself is not possible, so the window is drawn to be its own image under the mirror combined with an exchange of metal1 and metal2:
 
@@ -31,54 +33,74 @@ The two path wires cross the axis in a window at the left end of each cell (the 
 - The bottom wire is its mirror image with the metals exchanged, so the two wires are on different metals wherever they meet, and their vias never coincide.
 - The window's height is chosen so that each wire holds the same length of metal1 and of metal2 and the same vias.
 
-Outside the window the two halves of each cell are drawn as mirror images. `tclsh check/mirror.tcl sky130 topsal_stage topsal_arbiter` compares every layer of each cell's flattened GDS with its mirror image about the axis, and on 2026-12-23 it found three layers that differ, the same in both cells:
+Outside the window the two halves of each cell are drawn as mirror images. `tclsh check/mirror.tcl KIT topsal_stage topsal_arbiter` compares every layer of each cell's flattened GDS with its mirror image about the axis. On 2026-12-23, with the sizes committed now, it found three differing layers in each cell of both kits:
 
-- met1 (68/20) and met2 (69/20), within x 0.30 to 1.84 um and |y| up to 0.52 um, which is the window. There met1 is exactly the mirror image of met2, and each covers 0.641 um2.
-- The met1 pin (68/16) of the `vss` port, which is labelled in the top half only.
+- the two crossover metals, within the window (SKY130: x 0.30 to 1.84 um, |y| up to 0.52 um; SG13G2: x 0.36 to 2.00 um, |y| up to 0.635 um), where each is exactly the mirror image of the other and covers 0.641 um2 on SKY130 and 0.674 um2 on SG13G2;
+- the first metal's pin of the `vss` port, which is labelled in the top half only.
 
 Every other layer, via1 included, is its own mirror image. The geometric check of the architecture (`check/symmetry.tcl`), which also judges the guard ring and the dummy stages, is not built yet.
 
-The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t`, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). The window alone gives about 6 aF, from the part where one wire's metal2 lies over the other's metal1 and hides it from the substrate. Counting coupling to every other net, `in_b` carries 3.106 fF and `in_t` 3.082 fF, and the arbiter's latch nodes 5.187 and 5.167 fF. Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
+The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t` on SKY130, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). Counting coupling to every other net, `in_b` now carries 23 aF more than `in_t` on SKY130 and 30 aF more on SG13G2, and the arbiter's latch nodes differ by 20 aF on SKY130 and 24 aF on SG13G2 (`signoff extract`, 2026-12-23). Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
 
-| Cell | Width x height (um) | Area (um2) | Devices |
+| Cell | SKY130 area (um2) | SG13G2 area (um2) | Devices |
 |---|---|---|---|
-| `topsal_stage` | 9.78 x 10.53 | 102.9 | 20 |
-| `topsal_arbiter` | 7.24 x 14.05 | 101.7 | 12 |
+| `topsal_stage` | 119.4 | 120.3 | 20 |
+| `topsal_arbiter` | 249.0 | 190.5 | 20 |
+
+The areas are the `area_um2` figures of `signoff run` (2026-12-23). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
 
 ## Sign-off checks
 
-`signoff run signoff/topsal_sky130.toml --only drc,lvs,pex` (2026-12-22) passed both cells: no error in the kit's KLayout deck or in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die.
+`signoff run signoff/topsal_sky130.toml` and `signoff run signoff/topsal_ihp.toml` (2026-12-23) passed drc, lvs and pex for both cells on both kits: no error in the kit's KLayout deck or, on SKY130, in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die. Both runs end `SIGNOFF OPEN`, with every failure on the pending list.
 
-## Extracted figures
+## Extracted stage
 
-The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage with tied inputs and loads it with a third. `signoff sim signoff/topsal_sky130.toml stage --corner tt` (2026-12-22) gave:
+The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage with tied inputs and loads it with a third. `signoff sim signoff/topsal_KIT.toml stage --corner tt`, with and without `--schematic` (2026-12-23), gave:
 
-| Figure | Extracted, tt | Schematic, tt |
+| Figure at tt | SKY130 extracted | SKY130 schematic | SG13G2 extracted | SG13G2 schematic |
+|---|---|---|---|---|
+| `tpd_ps`, mean of both edges and select states | 134.5 | 56.5 | 160.7 | 62.7 |
+| `skew_straight_rise_ps` | -0.16 | 0 | -0.33 | 0 |
+| `skew_straight_fall_ps` | -0.16 | 0 | -0.33 | 0 |
+| `skew_crossed_rise_ps` | -0.05 | 0 | -0.09 | 0 |
+| `skew_crossed_fall_ps` | -0.13 | 0 | -0.20 | 0 |
+
+The wiring makes the extracted stage two to three times slower than its schematic, because the mux devices are of minimum size and the path wires cross most of the cell. With the first sizing's minimum output inverters the extracted SKY130 stage took 191.5 ps at tt. The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps on SKY130 and 0.09 ps on SG13G2, where 32 equal stages would give 0.2 of the schematic chain sigma. In the sign-off runs above SKY130 missed two of them at ss and SG13G2 all four, and the stage's mean delay missed its SG13G2 stretch row at four corners. The balance of the window and the compaction of the stage are the issue *Switch stage redrawn*.
+
+## Arbiter bench
+
+`bench/arbiter.sp` feeds the arbiter from two extracted stages, as the end of the chain does, so the arbiter sees the edge and load that the core's last stage gives it at every corner and sample. In each order it trims the injected skew with `alterparam` until the skew at the arbiter's inputs, taken at half the supply, is 10 ps, and prints it. It prints the 10 to 90 % rise time of the later input, and `resolve_ns` from the later input's crossing to the right output's, only when both senses are right. Its deck holds nothing kit-specific. The note *Sizing of the switch stage and the arbiter*, section "Sign-off benches", gives its details.
+
+| Run (extracted, 2026-12-23) | SKY130 | SG13G2 |
 |---|---|---|
-| `tpd_ps`, mean of both edges and select states | 191.5 | 62.1 |
-| `skew_straight_rise_ps` | -0.27 | 0 |
-| `skew_straight_fall_ps` | -0.32 | 0 |
-| `skew_crossed_rise_ps` | -0.10 | 0 |
-| `skew_crossed_fall_ps` | -0.24 | 0 |
+| `signoff run`: `arbiter_resolve`, tt, ss, ff, sf, fs | met, 0.129 to 0.291 ns | met, 0.115 to 0.387 ns |
+| `signoff run`: `arbiter_resolve_mismatch`, ss, 10 samples | met, 0.290 to 0.322 ns | met, 0.386 to 0.586 ns |
+| `signoff sim signoff/topsal_KIT.toml arbiter --corner ss --samples 300`: right senses | 300 of 300 | 297 of 300 |
+| the same: `resolve_ns` of the right ones | 0.284 to 0.358 ns | 0.375 to 1.021 ns |
+| the same: `input_rise_ps` | 222 to 248 | 249 to 296 |
+| the same: trimmed skew, both orders | 9.995 to 10.005 ps | 9.995 to 10.005 ps |
 
-The wiring makes the extracted stage three times slower than its schematic, because every device is of minimum size and the path wires cross most of the cell. The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps, where 32 equal stages would give 0.2 of the schematic chain sigma. They are missed, and the compaction of the stage and the systematic skew row are left to the core's step, where the offsets are extracted position by position.
+The three wrong SG13G2 samples (77, 224 and 274) decided for the later input, so their balance points lie more than 10 ps from zero, and one right one resolved in 1.021 ns, over the row's 1 ns. The ten samples of the sign-off row are not among them.
 
-The arbiter bench drives both inputs with ideal ramps of 142 ps and a skew of 10 ps, in both orders on the same mismatch sample, and prints the worse resolve time when both senses are right. A run counts as wrong when the losing output reaches half the supply at any time.
+## Arbiter offset
 
-| Run (extracted, 2026-12-22) | Result |
-|---|---|
-| `signoff sim signoff/topsal_sky130.toml arbiter --corner ss --samples 300` | 300 of 300 samples gave the right sense in both orders, `resolve_ns` 0.220 to 0.364, losing output at most 0.094 V |
-| the same run, ss without mismatch | `resolve_ns` 0.228 |
+The arbiter's offset is the skew at its inputs, taken at half the supply, at which it balances. `tclsh study/balance.tcl --kit KIT --samples 50` bisects it for 50 mismatch samples of the extracted chain end of the bench at ss, 100 C and 10 % low supply (chunks of 10 copies, seed 1, bracket 0.15 ps). `tclsh study/arbiter_parts.tcl --kit KIT` switches mismatch off, shifts the threshold of one device at a time by 20 mV in the extracted netlist, and takes each device's share of the sigma from the shift of the balance point and the device's threshold sigma. It covers the arbiter's devices and the last stage's output pair, whose errors change the shape of the edge that the buffer decides on, and leaves out every other source of mismatch.
 
-A one-off bisection on the input skew of the extracted arbiter at ss (mismatch off) put its balance point at -0.07 ps (135 ps ramps), so the window's unequal load on the latch nodes leaves the arbiter no measurable bias. Before the latch got the shortest channel, the extracted 0.80/0.30 latch gave the wrong sense in one of the ten sign-off samples: both latch nodes hung near 0.8 V for a nanosecond and the losing output rose to 0.93 V.
-
-## SG13G2
-
-The same generators draw both cells for SG13G2 from the kit table's SG13G2 layout rules. SG13G2 has no local interconnect, so the taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks. `signoff run signoff/topsal_ihp.toml --only drc,lvs,pex` (2026-12-22, outside CI) passed both cells. After `make KITS=ihp`, `tclsh check/mirror.tcl ihp topsal_stage topsal_arbiter` finds the same three differences as on SKY130 (2026-12-23). Metal1 (8/0) and Metal2 (10/0) differ within x 0.36 to 2.00 um and |y| up to 0.635 um, where Metal1 is the mirror image of Metal2 with 0.674 um2 each, and the Metal1 pin (8/2) of `vss` differs.
-
-| Cell | Width x height (um) | Area (um2) |
+| Figure at ss (ps) | SKY130 | SG13G2 |
 |---|---|---|
-| `topsal_stage` | 11.58 x 9.79 | 113.4 |
-| `topsal_arbiter` | 8.48 x 10.09 | 85.6 |
+| Hand, with junctions and extracted wiring (`wired_arbiter_offset_ps`) | 2.60 | 2.74 |
+| Threshold shifts in the extracted netlist, all terms | 2.25 | 3.47 |
+| of which the sense nfet | 1.37 | 2.75 |
+| of which the drive pfet | 0.62 | 0.76 |
+| of which the latch's two nfets, each | 0.91 | 1.11 |
+| of which the last stage's output pfet | 1.05 | 1.20 |
+| Monte Carlo of the extracted chain end, 50 samples: sigma | 2.25 | 4.70 |
+| the same: mean, least and greatest balance point | -0.10, -4.64, 6.50 | 0.35, -8.21, 12.96 |
 
-With the first sizing (every device of minimum size) the extracted arbiter met `arbiter_resolve` at all five corners (0.20 to 0.76 ns) but gave the wrong sense in 6 of 10 slow-corner mismatch samples: the balance points of its samples spread from -31 to +25 ps. Latches of 0.60/0.13 and 1.20/0.13 um met the mismatch row and 0.45/0.13 um missed it by one sample at 1.40 ns, in runs of the same day. The hand sizing puts every latch of 0.60 um or more over its 3 ps aim, so the SG13G2 latch size and its bench ramp (a stage's edge into the arbiter is three times steeper on SG13G2's schematic than the ramp of 142 ps) are still open, and SG13G2 is not yet run in CI.
+The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (2.25 ps) lies 13 % under the hand figure and equals the sum of the threshold terms. On SG13G2 it is 1.7 times the hand figure and 1.35 times the sum of the threshold terms. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. So the SG13G2 arbiter meets its sign-off rows but not the 3 ps aim in simulation, and 1 % of its slow-corner samples sense a 10 ps skew wrongly. The sense nfet's term is set by the last stage's edge, so the compaction of the stage's wiring (issue *Switch stage redrawn*) is where it can be sharpened further.
+
+The buffer was chosen by these runs. The first sizing's plain 1.30/0.15 um SKY130 latch, driven by the extracted stage, balanced with a sigma of 6.84 ps (`tclsh study/balance.tcl --kit sky130 --samples 50` on the cells of that sizing, 2026-12-23). With the sense and drive inverters but the stage's 0.42 um output inverter (`study/arbiter_trials/sky130_output_0.42.tcl`) it was 3.83 ps, and in 300 samples one sensed wrongly and one stopped with ngspice's "timestep too small" at the bench's former 0.5 ps step. On SG13G2 the same buffer behind the stage's 0.15 um output inverter (`study/arbiter_trials/ihp_output_0.15.tcl`) gave the wrong sense in 1 of the 10 sign-off samples. A trial run copies such a file to `design/KIT/sizes.tcl` and runs `make` before the study or `signoff sim`.
+
+## History
+
+The first arbiter was a plain NAND latch, sized by hand for a stage's schematic edge, and its bench drove it with ideal ramps of 142 ps. It met both arbiter rows on SKY130, and 300 of 300 slow-corner samples sensed right. Driven by the extracted stage, whose edge is two to three times slower, the same latch was far off (above). The SG13G2 minimum latch gave the wrong sense in 6 of 10 slow-corner samples even with the ideal ramps. Before the latch got the shortest channel, the extracted 0.80/0.30 latch gave the wrong sense in one of the ten sign-off samples: both latch nodes hung near 0.8 V for a nanosecond and the losing output rose to 0.93 V.

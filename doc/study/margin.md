@@ -4,7 +4,7 @@ The intermediate arbiter of a block judges the race at the outputs of its 6th st
 
 t(intermediate arbiter, 0.03 ps race) + t(XOR) + t(select buffer) < t(stage 7) + t(matched delay)
 
-with both sides measured from the first edge at the 6th stage's outputs. We simulated every term on the schematics at the two slow corners and chose from them the number of inverters a path of the matched delay. The SKY130 run is complete and the SG13G2 run is not. The driver is `bench/margin.tcl`.
+with both sides measured from the first edge at the 6th stage's outputs. We simulated every term on the schematics at the two slow corners and chose from them the number of inverters a path of the matched delay, for both kits. The driver is `study/margin.tcl`, which lay in `bench/` when these runs were made.
 
 ## Testbench
 
@@ -23,7 +23,7 @@ The deck holds one path slice of a block:
 | SG13G2 | slow | ss | 100 C | 1.08 V |
 | SG13G2 | slow-cold | ss | -40 C | 1.08 V |
 
-The sizes are those of the first sizing, as committed in `design/sky130/sizes.tcl` and `design/ihp/sizes.tcl`. Each run keeps the sizes it read in `build/study/margin/<kit>/sizes.txt`.
+The sizes are those of the first sizing, with every stage device at the kit's minimum and a plain latch, as committed in `design/sky130/sizes.tcl` and `design/ihp/sizes.tcl` at the time. Each run keeps the sizes it read in `build/study/margin/<kit>/sizes.txt`. The sizes have changed since (wider stage output inverters and an arbiter with an input buffer, note *Sizing of the switch stage and the arbiter*), so these figures are those of the first sizing and not of the present cells.
 
 | Device | SKY130 W/L (um) | SG13G2 W/L (um) |
 |---|---|---|
@@ -35,7 +35,7 @@ The sizes are those of the first sizing, as committed in `design/sky130/sizes.tc
 
 **Resolve time.** It runs from the first arbiter input crossing VDD/2 to the time both outputs hold their final levels, that is the deciding output's last rising crossing of VDD/2, or the other output's last falling crossing if it rose above VDD/2 and fell back later. Near the balance point both latch nodes hang below the output inverters' switching level, so the unloaded `rb` rises above VDD/2 while the latch is still undecided and falls back if the latch then decides for the top path. The first crossing of the deciding output would miss this.
 
-**Balance point.** The latch is not balanced at zero skew, because only `r` carries the XOR. A bisection on the skew between the two launch ramps finds the skew at which the decision flips, first with 10 steps over ±20 ps at a coarse setting, then with 12 steps over ±0.25 ps around that result, once at the fine setting and once at half its time step. Every race is applied from the balance point of its own setting, in both signs. "Top first" means `in_t` leads, which the arbiter reports by raising `r` and which moves the select. The race that reaches the arbiter inputs is printed as a check, for example 0.0298 ps for the 0.03 ps race at SKY130 slow.
+**Balance point.** The latch is not balanced at zero skew, because only `r` carries the XOR. A bisection on the skew between the two launch ramps finds the skew at which the decision flips, first with 10 steps over ±20 ps at a coarse setting, then with 12 steps over ±0.25 ps around that result, once at the fine setting and once at half its time step. A step at which the latch is still undecided at the end of its longest transient lies at the balance point within the simulator's resolution, and the present driver stops the bisection there. In the runs below every step decided within its doublings, so the rule did not act. Every race is applied from the balance point of its own setting, in both signs. "Top first" means `in_t` leads, which the arbiter reports by raising `r` and which moves the select. The race that reaches the arbiter inputs is printed as a check, for example 0.0298 ps for the 0.03 ps race at SKY130 slow.
 
 **Simulation settings.** Each transient steps at its maximum step throughout (20,000 points in 4 ns at the fine setting), so halving the maximum step halves the step.
 
@@ -53,7 +53,7 @@ The run fails when the balance points of the fine and half settings differ by mo
 
 ## SKY130
 
-Run: `tclsh bench/margin.tcl --kit sky130`, started 2026-12-22 23:59 and finished 2026-12-23 00:48 UTC, ngspice-45, one thread. Every figure in this section comes from that run.
+Run: `tclsh study/margin.tcl --kit sky130`, started 2026-12-22 23:59 and finished 2026-12-23 00:48 UTC, ngspice-45, one thread. Every figure in this section comes from that run.
 
 | Race (ps) | Slow, top first (ps) | Slow, bottom first (ps) | Slow-cold, top first (ps) | Slow-cold, bottom first (ps) |
 |---|---|---|---|---|
@@ -102,7 +102,43 @@ Counted to `s` inside stage 8, the slow-cold margin at 0.03 ps with 14 inverters
 
 ## SG13G2
 
-The same run for SG13G2 (`tclsh bench/margin.tcl --kit ihp`, started 2026-12-22 23:59 UTC) had not finished when this note was committed. Near its balance point the minimum SG13G2 latch stays undecided past the end of the slow-cold transients, and the run doubles the transient each time. Its figures and its inverter count are still open.
+Run: `tclsh bench/margin.tcl --kit ihp`, started 2026-12-23 02:47 and finished 06:40 UTC, ngspice-45 with PSP 103, one thread, with the first sizing (every device 0.15/0.13 um but the arbiter's 0.30 um output pfet). Every figure in this section comes from that run. Near the balance point the latch stayed undecided for long at slow-cold, and twelve transients were doubled once, to 8 ns, before they settled. None needed a second doubling.
+
+| Race (ps) | Slow, top first (ps) | Slow, bottom first (ps) | Slow-cold, top first (ps) | Slow-cold, bottom first (ps) |
+|---|---|---|---|---|
+| 10 | 202.3 | 152.9 | 201.1 | 162.2 |
+| 1 | 402.9 | 272.2 | 586.3 | 461.4 |
+| 0.1 | 655.1 | 395.4 | 1500 | 1012 |
+| 0.03 | 783.2 | 441.1 | 2000 | 1286 |
+
+| Figure | Slow | Slow-cold |
+|---|---|---|
+| Balance point of the launch skew (ps) | -0.388 | -0.113 |
+| Same at half the time step (ps) | -0.388 | -0.113 |
+| Largest change of a resolve time at half the time step (ps) | 0.015 | 0.015 |
+| Race at the arbiter's inputs for a 0.03 ps launch race (ps) | 0.0289 | 0.0285 |
+| Peak of `rb` at a 0.03 ps race, top first (V) | 0.49 | 0.32 |
+| XOR and buffer, `r` rising, bit 0 / bit 1 (ps) | 129.5 / 144.8 | 127.5 / 137.0 |
+| XOR and buffer, `r` falling, bit 0 / bit 1 (ps) | 115.0 / 181.1 | 108.4 / 168.0 |
+| Select term, worst arc (ps) | 181.1 | 168.0 |
+| Worst arc to `s` inside stage 8 (ps) | 262.7 | 244.8 |
+| Stage 7, rising / falling input (ps) | 87.2 / 80.9 | 86.5 / 76.0 |
+| Left side at a 0.03 ps race (ps) | 964.3 | 2168 |
+
+As on SKY130 the top-first sign sets the left side at every race, and slow-cold sets the length of the matched delay. Below 1 ps the minimum SG13G2 latch's resolve time grows by about 250 ps a decade at the slow corner and by about 0.9 ns a decade at slow-cold, twice SKY130's rate there.
+
+| Inverters a path | Right side, slow (ps) | Right side, slow-cold (ps) |
+|---|---|---|
+| 2 | 205.1 | 188.0 |
+| 8 | 711.7 | 654.2 |
+| 16 | 1387 | 1276 |
+| 24 | 2063 | 1898 |
+| 28 | 2401 | 2209 |
+| 30 | 2570 | 2364 |
+
+Each loaded inverter adds 78 to 85 ps. Twenty-eight inverters a path are the least even count that meets the budget as the architecture states it, with 40.7 ps to spare at slow-cold and a 0.03 ps race (`delay_inverters = 28`). Counted to `s` inside stage 8 that margin is -36.1 ps, and 30 inverters are the least count that holds (`delay_inverters_to_stage_select = 30`). By the same reasoning as for SKY130 we propose 30 inverters a path for the first sizing, which leaves about 119 ps at slow-cold by that count (2364 less 2245 ps). The present arbiter with its input buffer and the wider stage outputs change every term, so the count is taken again with the drawn cells (issue *Feed-forward XOR, matched delay and launch buffer cells*).
+
+A second run of the present driver (`tclsh study/margin.tcl --kit ihp --folder build/study/margin/ihp_second`, started 04:06 UTC) gave the same balance points and left sides as far as it had run when this note was written.
 
 ## Not simulated
 
