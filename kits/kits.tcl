@@ -26,6 +26,8 @@ kits::set_entry sky130 magicrc          {$PDK_ROOT/sky130A/libs.tech/magic/sky13
 kits::set_entry sky130 device_library   sky130
 kits::set_entry sky130 device_prefix    X
 kits::set_entry sky130 size_suffix      {}     ;# the models scale w and l to um
+kits::set_entry sky130 area_suffix      {}     ;# and diffusion areas to um2
+kits::set_entry sky130 diffusion_length 0.29   ;# um of a contacted source or drain, as Magic extracts the drawn devices
 kits::set_entry sky130 crossover_metals {met1 met2}
 kits::set_entry sky130 crossover_gds    {68/20 69/20} ;# GDS layer/datatype of met1 and met2, from the kit's Magic cifoutput
 kits::set_entry sky130 models           {$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice}
@@ -74,7 +76,7 @@ kits::set_entry sky130 latch_n_size     {w 2.00 l 0.15} ;# um; a longer channel 
 kits::set_entry sky130 latch_p_size     {w 1.30 l 0.15} ;# um
 kits::set_entry sky130 stage_wiring     {input 2.98 mux 2.24 output 1.91} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
 kits::set_entry sky130 arbiter_wiring   {input 1.13 sensed 2.00 driven 3.43} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
-kits::set_entry sky130 schematic_junctions 0 ;# the schematic gives no diffusion areas, so it simulates without junctions
+kits::set_entry sky130 schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
 kits::set_entry sky130 layout [dict create \
@@ -123,6 +125,8 @@ kits::set_entry ihp magicrc          {$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-s
 kits::set_entry ihp device_library   sg13g2
 kits::set_entry ihp device_prefix    X
 kits::set_entry ihp size_suffix      u      ;# the device subcircuits take w and l in m
+kits::set_entry ihp area_suffix      p      ;# and diffusion areas in m2
+kits::set_entry ihp diffusion_length 0.34   ;# um of a contacted source or drain, as Magic extracts the drawn devices and the models assume
 kits::set_entry ihp crossover_metals {metal1 metal2}
 kits::set_entry ihp crossover_gds    {8/0 10/0}   ;# GDS layer/datatype of Metal1 and Metal2, from the kit's Magic cifoutput
 kits::set_entry ihp models           {$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib}
@@ -208,7 +212,7 @@ kits::set_entry ihp latch_n_size     {w 1.50 l 0.13} ;# um
 kits::set_entry ihp latch_p_size     {w 0.60 l 0.13} ;# um
 kits::set_entry ihp stage_wiring     {input 2.82 mux 2.18 output 1.78} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
 kits::set_entry ihp arbiter_wiring   {input 1.12 sensed 1.22 driven 2.17} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
-kits::set_entry ihp schematic_junctions 1 ;# a device without as and ad gets the models' own diffusion, so the schematic simulates with junctions
+kits::set_entry ihp schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
 
 proc kits::names {} {
     variable table

@@ -56,12 +56,19 @@ proc netlist::device_size {kit sizes cell device} {
     return [list $w $l]
 }
 
+# Every device has a contacted diffusion of its own on each side, as the generators draw it,
+# so the schematic carries the junctions of the layout.
 proc netlist::mos {kit sizes cell name type device drain gate source} {
     lassign [device_size $kit $sizes $cell $device] w l
     set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
     set prefix [kits::value $kit device_prefix]
     set unit [kits::value $kit size_suffix]
-    return "$prefix$name $drain $gate $source $bulk [kits::value $kit $type] w=$w$unit l=$l$unit"
+    set area_unit [kits::value $kit area_suffix]
+    set length [kits::value $kit diffusion_length]
+    set area [format %.6g [expr {$w * $length}]]
+    set perimeter [format %.6g [expr {2.0 * ($w + $length)}]]
+    return "$prefix$name $drain $gate $source $bulk [kits::value $kit $type] w=$w$unit l=$l$unit\
+ ad=$area$area_unit as=$area$area_unit pd=$perimeter$unit ps=$perimeter$unit"
 }
 
 proc netlist::inverter {kit sizes cell name device_n device_p in out} {

@@ -26,8 +26,8 @@ proc read_cell {path} {
             set cell $name
         } elseif {[regexp {^\.ends\s+(\S+)$} $line -> name] && [info exists cell] && $name eq $cell} {
             incr ends
-        } elseif {[regexp {^([A-Z])(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)$} $line -> prefix name drain gate source bulk model w l]} {
-            lappend devices [list $name $drain $gate $source $bulk $model $w $l]
+        } elseif {[regexp {^([A-Z])(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+w=(\S+)\s+l=(\S+)\s+ad=(\S+)\s+as=(\S+)\s+pd=(\S+)\s+ps=(\S+)$} $line -> prefix name drain gate source bulk model w l ad as pd ps]} {
+            lappend devices [list $name $drain $gate $source $bulk $model $w $l $ad $as $pd $ps]
         } else {
             error "$path: unparsed line: $line"
         }
@@ -37,6 +37,28 @@ proc read_cell {path} {
     }
     return [list cell $cell ports $ports devices $devices]
 }
+
+test netlist-1.5 {every device carries the junctions of a contacted diffusion on each side} -body {
+    set wrong {}
+    foreach each {sky130 ihp} {
+        netlist::write $each [file join $scratch $each]
+        set length [kits::value $each diffusion_length]
+        set unit [kits::value $each size_suffix]
+        set area_unit [kits::value $each area_suffix]
+        foreach cell {topsal_stage topsal_arbiter} {
+            foreach device [dict get [read_cell [file join $scratch $each $cell.spice]] devices] {
+                lassign $device name drain gate source bulk model w l ad as pd ps
+                set w [string map [list $unit {}] $w]
+                set area [format %.6g [expr {$w * $length}]]$area_unit
+                set perimeter [format %.6g [expr {2.0 * ($w + $length)}]]$unit
+                if {$ad ne $area || $as ne $area || $pd ne $perimeter || $ps ne $perimeter} {
+                    lappend wrong $each/$name
+                }
+            }
+        }
+    }
+    set wrong
+} -result {}
 
 # MIRROR IMAGES
 # Devices whose image, with t and b exchanged in the name and the paired nodes exchanged, is missing.

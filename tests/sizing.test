@@ -160,7 +160,7 @@ proc header {kit corner mismatch} {
 }
 
 # HAND FIGURES
-# The hand view that the kit's schematic simulates: with junctions when its models give every
+# The hand view that the kit's schematic simulates: with junctions when the schematic gives every
 # device a diffusion, and without them otherwise.
 proc junctions {kit} {
     set value [kits::value $kit schematic_junctions]
@@ -609,17 +609,17 @@ test sizing-2.6 {a device's op vector in each kit} -body {
 } -result {@m.xdut0.xout_t_n.msky130_fd_pr__nfet_01v8[vth] @n.xdut0.xout_t_p.nsg13_lv_pmos[vth]}
 
 # The path model computes each view afresh, so the lookup is checked against an independent figure.
-test sizing-2.7 {the hand view follows the kit's schematic, with or without junctions} -body {
-    set plain {}
+test sizing-2.7 {the hand view follows the kit's schematic, which carries junctions on both kits} -body {
+    set result {}
     foreach each $kits {
-        dict set plain $each [format %.4g [lindex [sizing::stage_delay $each tt [dict get $sizes $each]] 0]]
+        set plain [format %.4g [lindex [sizing::stage_delay $each tt [dict get $sizes $each]] 0]]
+        set drawn [format %.4g [lindex [sizing::stage_delay $each tt [dict get $sizes $each] drawn 1] 0]]
+        set offset [format %.4g [dict get [sizing::arbiter_offset $each [dict get $sizes $each] 1] offset]]
+        lappend result [expr {[hand $each tpd_rise_ps] == $drawn}] [expr {$drawn > 1.1*$plain}] \
+            [expr {[hand $each arbiter_offset_ps] == $offset}]
     }
-    set drawn [format %.4g [lindex [sizing::stage_delay ihp tt [dict get $sizes ihp] drawn 1] 0]]
-    list [expr {[hand sky130 tpd_rise_ps] == [dict get $plain sky130]}] \
-        [expr {[hand ihp tpd_rise_ps] == $drawn}] \
-        [expr {$drawn > 1.1*[dict get $plain ihp]}] \
-        [expr {[hand ihp arbiter_offset_ps] == [format %.4g [dict get [sizing::arbiter_offset ihp [dict get $sizes ihp] 1] offset]]}]
-} -result {1 1 1 1}
+    set result
+} -result {1 1 1 1 1 1}
 
 test sizing-2.8 {a garbled junction flag fails} -body {
     set saved [kits::value ihp schematic_junctions]
