@@ -39,22 +39,26 @@ For each width of the stage's output inverter in turn, the generator searches th
 
 ## Hand figures against simulation
 
-The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-23 (ngspice-45, one thread, and PSP 103 from the kit's OSDI files for SG13G2). The stage runs used tt at 25 C and nominal supply, the arbiter runs ss at 100 C and a supply 10 % low, and the mismatch runs seed 11 with 32 copies. SKY130's schematic has no junctions, and SG13G2's models give every device without `as` and `ad` a contacted diffusion of its own, so SG13G2 is compared with the hand figures with junctions. The test fails when a ratio is outside 1/(1+t) to 1+t, with t = 0.20 for delay, energy and slope (0.10 for SG13G2's delay, whose two edges differed by only 13 % with the first sizing) and t = 0.35 for the sigmas, which carry about 13 % of sampling error at 32 copies. The arbiter runs take ideal ramps of the hand slope, so they have no last stage, and their offset is compared with the hand figure without the last stage's edge term. The 32 arbiters share one transient, whose time step is capped at 1 ps, and a last transient at every arbiter's upper bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
+The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-23 (ngspice-45, one thread, and PSP 103 from the kit's OSDI files for SG13G2). The stage runs used tt at 25 C and nominal supply, the arbiter runs ss at 100 C and a supply 10 % low, and the mismatch runs seed 11 with 32 copies. The schematics of both kits give every device the diffusion areas of its drawn source and drain, so they simulate with junctions and are compared with the hand figures with junctions. The test fails when a ratio is outside 1/(1+t) to 1+t, with t = 0.20 for delay, energy and slope (0.10 for SG13G2's delay, whose two edges differed by 13 % with the first sizing) and t = 0.35 for the sigmas, which carry about 13 % of sampling error at 32 copies. The arbiter runs take ideal ramps of the hand slope, so they have no last stage, and their offset is compared with the hand figure without the last stage's edge term. The 32 arbiters share one transient, whose time step is capped at 1 ps, and a last transient at every arbiter's upper bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
 
 | Figure | SKY130 hand | SKY130 simulated | Ratio | SG13G2 hand | SG13G2 simulated | Ratio |
 |---|---|---|---|---|---|---|
-| Stage delay, rising input (ps) | 49.4 | 52.1 | 1.06 | 46.1 | 61.9 | 1.34, a listed miss |
-| Stage delay, falling input (ps) | 60.4 | 63.3 | 1.05 | 49.3 | 67.0 | 1.36, a listed miss |
-| Energy per evaluation of a stage (fJ) | 29.4 | 31.2 | 1.06 | 9.47 | 9.31 | 0.98 |
-| Threshold sigma of the output nfet (mV) | 24.3 | 22.7 | 0.93 | 19.8 | 19.8 | 1.00 |
-| Threshold sigma of the output pfet (mV) | 16.5 | 17.0 | 1.03 | 11.1 | 11.1 | 0.99 |
-| Per-stage sigma of the path difference (ps) | 3.71 | 4.73 | 1.28 | 2.54 | 3.24 | 1.27 |
-| Slope into the arbiter at ss (mV/ps) | 11.3 | 14.7 | 1.30, a listed miss | 8.63 | 7.80 | 0.90 |
-| Arbiter voltage offset sigma at ss, without the edge term (mV) | 14.6 | 13.4 | 0.92 | 13.7 | 15.3 | 1.12 |
+| Stage delay, rising input (ps) | 79.0 | 70.4 | 0.89 | 46.1 | 61.9 | 1.34, a listed miss |
+| Stage delay, falling input (ps) | 93.5 | 82.6 | 0.88 | 49.3 | 67.0 | 1.36, a listed miss |
+| Energy per evaluation of a stage (fJ) | 48.5 | 42.9 | 0.89 | 9.47 | 9.31 | 0.98 |
+| Threshold sigma of the output nfet (mV) | 24.3 | 22.7 | 0.93 | 19.8 | 19.9 | 1.01 |
+| Threshold sigma of the output pfet (mV) | 16.5 | 17.0 | 1.03 | 11.1 | 10.6 | 0.95 |
+| Per-stage sigma of the path difference (ps) | 5.37 | 5.80 | 1.08 | 2.54 | 3.97 | 1.56, a listed miss |
+| Slope into the arbiter at ss (mV/ps) | 9.76 | 13.0 | 1.33, a listed miss | 8.63 | 7.80 | 0.90 |
+| Arbiter voltage offset sigma at ss, without the edge term (mV) | 15.5 | 13.1 | 0.84 | 13.7 | 19.0 | 1.39, a listed miss |
 
-The simulated voltage offset is the time offset sigma times the hand slope: 1.19 ps at a 143 ps ramp on SKY130 and 1.78 ps at a 125 ps ramp on SG13G2. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
+The simulated voltage offset is the time offset sigma times the hand slope: 1.34 ps at a 166 ps ramp on SKY130 and 2.21 ps at a 125 ps ramp on SG13G2. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
 
-Three comparisons fail since the output inverters were widened and stay in as listed misses (`tests/misses`), with their causes not yet found. With the 0.42 um output inverter SKY130's slope was within its tolerance (6.17 against 7.39 mV/ps), and with the 0.15 um inverter SG13G2's delays were within 4 %. The SG13G2 edges now differ by only 7 to 8 %, so the check that a swapped edge fails no longer holds there either (`sizing-4.3`). The arbiter's offsets, which set the sizes, agree within both tolerances.
+Seven comparisons fail and stay in as listed misses (`tests/misses`):
+
+- SKY130's slope and SG13G2's delays since the output inverters were widened, with their causes not yet found. With the 0.42 um output inverter SKY130's slope was within its tolerance (6.17 against 7.39 mV/ps, without junctions), and with the 0.15 um inverter SG13G2's delays were within 4 %.
+- The check that a swapped edge fails, on both kits, since the two edges now differ by less than the delay tolerance (18 and 17 % on SKY130, 7 to 8 % on SG13G2).
+- SG13G2's stage sigma and arbiter offset. The hand model counts threshold mismatch alone, while the SG13G2 models also draw a mobility factor and width and length offsets. Before the schematic carried explicit diffusion areas, which the models otherwise compute to the same values, the same seed gave 3.24 ps and 15.3 mV, inside the tolerance.
 
 The hand offset of the extracted arbiter is compared with two simulations in the note *Switch stage and arbiter*, section "Arbiter offset".
 
