@@ -50,12 +50,12 @@ proc stage_mc::run_lines {run select temp vdd} {
 # A circuit of many copies slows ngspice more than in proportion (8 copies took 1.9 s a
 # copy, 64 took 9 s), so the copies run in chunks, each its own ngspice process with its
 # own seed. Each chunk keeps its mismatch across its four transients.
-proc stage_mc::simulate {kit process copies_count seed reference condition folder {header ""} {stage_text ""} {chunk 8}} {
+proc stage_mc::simulate {kit process copies_count seed reference condition folder {header ""} {stage_text ""} {chunk 8} {sizes_path ""}} {
     variable copies
     if {$copies_count < 3} {
         error "the stage Monte Carlo needs at least 3 copies, not $copies_count"
     }
-    set sizes [netlist::load_sizes $kit]
+    set sizes [netlist::load_sizes $kit $sizes_path]
     lassign $reference temp_ref vdd_ref
     lassign $condition temp_cond vdd_cond
     if {$stage_text eq ""} {
@@ -178,7 +178,7 @@ proc stage_mc::write {path kit process seed reference condition rows delays} {
 
 proc stage_mc::main {arguments} {
     set options [dict create --kit sky130 --corner tt --copies 32 --seed 1 \
-        --reference "" --condition "" --out "" --folder "" --header "" --netlist ""]
+        --reference "" --condition "" --out "" --folder "" --header "" --netlist "" --sizes ""]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -216,7 +216,7 @@ proc stage_mc::main {arguments} {
         set stage_text [read $channel]
         close $channel
     }
-    lassign [simulate $kit ${--corner} ${--copies} ${--seed} $reference $condition ${--folder} $header $stage_text] rows delays
+    lassign [simulate $kit ${--corner} ${--copies} ${--seed} $reference $condition ${--folder} $header $stage_text 8 ${--sizes}] rows delays
     write ${--out} $kit ${--corner} ${--seed} $reference $condition $rows $delays
 }
 

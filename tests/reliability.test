@@ -1,0 +1,64 @@
+package require tcltest
+namespace import tcltest::*
+tcltest::configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root study reliability.tcl]
+
+# POINTS
+test reliability-1.1 {the four points of the ber row at 10 % low and high supply} -body {
+    reliability::conditions sky130
+} -result {cold_low {-40 1.62} cold_high {-40 1.98} hot_low {100 1.62} hot_high {100 1.98}}
+
+test reliability-1.2 {the same on SG13G2} -body {
+    dict get [reliability::conditions ihp] hot_high
+} -result {100 1.32}
+
+# WORST
+test reliability-2.1 {the worst BER is found when it comes first} -body {
+    reliability::worst {cold_low 5.1 cold_high 3.0 hot_low 4.9 hot_high 2.0}
+} -result {cold_low 5.1}
+
+test reliability-2.2 {the worst BER is found when it comes last} -body {
+    reliability::worst {cold_low 3.0 cold_high 2.0 hot_low 4.9 hot_high 5.1}
+} -result {hot_high 5.1}
+
+test reliability-2.3 {a BER that is not a number fails} -body {
+    reliability::worst {cold_low 3.0 cold_high x}
+} -returnCodes error -result {BER at cold_high is not a number: 'x'}
+
+test reliability-2.4 {no BER figures fail} -body {
+    reliability::worst {}
+} -returnCodes error -result {no BER figures}
+
+# UNIFORMITY NOISE
+test reliability-3.1 {a quarter of the challenges doubles the binomial sigma} -body {
+    list [format %.4f [reliability::uniformity_binomial_pct 256]] [format %.4f [reliability::uniformity_binomial_pct 64]]
+} -result {3.1250 6.2500}
+
+test reliability-3.2 {no challenges fail} -body {
+    reliability::uniformity_binomial_pct 0
+} -returnCodes error -result {a challenge count of 1 or more is needed, not '0'}
+
+# MODEL OUTPUT
+test reliability-4.1 {a model run that prints no BER fails} -body {
+    set folder [file join [tcltest::temporaryDirectory] reliability_[pid]]
+    file mkdir $folder
+    set table [file join $folder missing.csv]
+    reliability::model $table {--instances 2 --challenges 4} on
+} -returnCodes error -match glob -result {the model on missing.csv failed: *}
+
+test reliability-4.2 {an unknown option fails} -body {
+    reliability::main {--kit sky130 --samples 3}
+} -returnCodes error -result {unknown option --samples}
+
+test reliability-4.3 {an unknown kit fails} -body {
+    reliability::main {--kit nokit}
+} -returnCodes error -match glob -result {unknown kit 'nokit'*}
+
+test reliability-4.4 {a count of no copies fails} -body {
+    reliability::main {--kit sky130 --copies 0}
+} -returnCodes error -result {--copies needs a whole number of 1 or more}
+
+file delete -force [file join [tcltest::temporaryDirectory] reliability_[pid]]
+cleanupTests
