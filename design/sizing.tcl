@@ -515,10 +515,12 @@ proc sizing::size_entry {kit key} {
     return [list w $w l $l]
 }
 
-# The stage's mux and select buffer stay at the kit's minimum. Its output inverter drives the
-# path wiring, and its edge into the final arbiter sets most of the arbiter's time offset, so it
-# takes the least width of the kit table's list with which the arbiter meets its aim, or else
-# the width that comes closest. For each width the arbiter's sense nfet and drive inverter are
+# The stage's mux and select buffer stay at the kit's minimum. The output nfet stays at the
+# minimum too and the output pfet is far wider, so that on both edges the stage's delay
+# difference comes from nfets, whose delay changes alike with temperature and supply. The pfet
+# also drives the rising edge into the final arbiter, which sets most of the arbiter's time
+# offset, so it takes the least width of the kit table's list with which the arbiter meets its
+# aim, or else the width that comes closest. For each width the arbiter's sense nfet and drive inverter are
 # searched, and the least time offset with junctions and extracted wiring is taken. A wider
 # sense gate lowers the threshold error but slows the edge that the last stage drives into it.
 # The drive pfet raises the latch input, whose nfet stack then carries the latch's offset, so it
@@ -541,14 +543,12 @@ proc sizing::choose {kit} {
     }
 
     set closest {}
-    foreach output [lsort -real [widths $kit stage_out_widths]] {
+    foreach output [lsort -real [widths $kit stage_out_p_widths]] {
         set stage [dict create]
-        foreach device {sel_n sel_p tg_n tg_p} {
+        foreach device {sel_n sel_p tg_n tg_p out_n} {
             dict set stage $device $minimum
         }
-        foreach device {out_n out_p} {
-            dict set stage $device [list w [format %.2f $output] l $lmin]
-        }
+        dict set stage out_p [list w [format %.2f $output] l $lmin]
         set best {}
         foreach width [widths $kit sense_widths] {
             foreach drive [widths $kit drive_widths] {

@@ -36,7 +36,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A minimum-size final arbiter gives the wrong sense at a 10 ps skew in a large share of slow-corner mismatch samples.
      - serious
      - The final arbiter is sized for an input offset of 3 ps or less.
-     - issues 2, 4 and 8: the arbiter has a sense and a drive inverter on each input, and its bench is driven by two extracted stages with the skew trimmed at the arbiter's inputs; ``arbiter_resolve`` and ``arbiter_resolve_mismatch`` are met on both kits; 300-sample slow-corner runs gave 300 of 300 right senses on SKY130 and 297 of 300 on SG13G2, and the balance point's sigma over 50 samples is 2.25 ps and 4.70 ps against the 3 ps aim, recorded in the note *Switch stage and arbiter*
+     - issues 2, 4 and 8: the arbiter has a sense and a drive inverter on each input, and its bench is driven by two extracted stages with the skew trimmed at the arbiter's inputs; ``arbiter_resolve`` and ``arbiter_resolve_mismatch`` are met on both kits; with the present stage's wide output pfet, 300-sample slow-corner runs gave 300 of 300 right senses on both kits, and the balance point's sigma over 50 samples is 1.78 ps on SKY130 and 3.31 ps on SG13G2 against the 3 ps aim (2.25 and 4.70 ps with the sizing before), recorded in the note *Switch stage and arbiter*
    * - 6
      - A worst systematic skew taken over sampled challenges misses the coherent worst case.
      - serious
@@ -87,13 +87,13 @@ These come from *Design review of the TOPSAL plan*, section "Findings on the fir
      - State
    * - Arbiter ramp
      - The arbiter bench is driven by extracted stages, trims the skew at the arbiter's inputs, and the arbiter is sized for its extracted edge.
-     - done in issue 8, with an input buffer in the arbiter and wider stage output inverters; SG13G2's simulated sigma is over the 3 ps aim (note *Switch stage and arbiter*, section "Arbiter offset")
+     - done in issue 8, with an input buffer in the arbiter and wider stage output inverters; SG13G2's simulated sigma, 3.31 ps, is over the 3 ps aim (note *Switch stage and arbiter*, section "Arbiter offset")
    * - Crossover load
      - Balance by geometry inside the window, with own rows at 0.05 ps a stage.
      - not built yet: issue *Switch stage redrawn*
    * - Reliability
      - A study of the mechanism with three recorded designs before the stage is redrawn.
-     - not built yet: issue *Reliability over temperature and supply*
+     - done in issue 9 (note *Reliability over temperature and supply*): the stage is sized so that nfets carry both edges, 5.4 % on SKY130 and 6.7 % on SG13G2 at schematic level, still over the 5 % of the ``ber`` row; a non-inverting stage reaches 3.6 % on SKY130 and waits on its review below
    * - Select polarity
      - The stage bench drives the inputs 50 ps apart, and a row of our own holds the sense of each select state.
      - not built yet: issue *Switch stage redrawn*
@@ -131,3 +131,52 @@ None of the parts below is built in issue 2. Each rule is kept here until the pa
      - The select margin is not required for both values of the challenge bit that is XORed with the decision.
      - ``ffblock`` runs both values of the 7th and of the 8th challenge bit of the block, and prints the smallest margin and the largest glitch of the four cases.
      - not built yet: ``topsal_sky130:spec:ff_select_margin``, ``topsal_ihp:spec:ff_select_margin``
+
+Review of the non-inverting stage
+---------------------------------
+
+The note *Reliability over temperature and supply*, attempt 4, puts an inverter at each input of the stage, so that the stage passes an edge without inverting it. The review on 2026-12-23 took the specification (*TOPSAL architecture* and the locked limits) and the changed plan alone and worked concrete cases through them. It ran no simulation. The stage is not drawn, and each finding must be settled before it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 46 50
+
+   * - No.
+     - Finding
+     - State
+   * - 1
+     - The plan has no SG13G2 sizes, and no stage studied meets the ``ber`` row there. Taking the stage on one kit only splits the generators and the model.
+     - open: the study found no SG13G2 design under 6 %; one topology for both kits is kept until it does
+   * - 2
+     - The chain sigma halves (49.7 to 25.2 ps on SKY130), so the 0.2 of ``skew_ratio`` allows about 5 ps, 0.16 ps a stage, and every stage carries the same edge, so per-stage offsets add coherently. The final arbiter's 3 ps aim and the stage's own skew rows must be restated against it.
+     - open
+   * - 3
+     - A smaller race sigma at the 6th stage with unchanged intermediate offsets pushes the intermediate decisions toward a constant of the die.
+     - the study's model runs use ideal intermediate arbiters, so the BER figures do not come from their offsets; the offsets' share must be recorded once they are drawn
+   * - 4
+     - The feed-forward budget gains one gate in stage 7, and stage 8's own input inverter counts only if the margin is taken at its node ``a``. The race now passes the mux nfet, whose gate is the select. The matched delay must be sized again and the ``ffblock`` bench must cover the select rising and falling.
+     - open: the end point of the margin must be decided before the block is built
+   * - 5
+     - Races under 0.03 ps at the 6th stage rise from about 0.11 to 0.22 % of blocks, over the specification's basis of fewer than 0.1 %.
+     - open: the BER share of late decisions must be recorded at the new fraction
+   * - 6
+     - Reset is slow: ``m`` rises through the mux nfet to about VDD less a threshold before the long mux pfet completes it, and the 12:1 output inverter then pulls down weakly, through 32 stages and four matched delays.
+     - open: a reset time at ss must fit the controller's launch-low time
+   * - 7
+     - Every ``a`` and ``m`` node rests high, while stage inputs and outputs rest low. ``topsal_dummy`` must tie its inputs to ``vss``.
+     - open
+   * - 8
+     - The 3.6 % rests on one seed and 64 copies at schematic level.
+     - a second seed is in the note; extracted figures over several seeds are needed before the choice
+   * - 9
+     - The planted uniformity fault must name the race-carrying mux nfet and be sized again, and the layout faults must be regenerated for the new geometry.
+     - open: the faults are not built yet
+   * - 10
+     - The matched delay keeps its even count, but its inverters carry both edges, and its random skew is now comparable to the stage sigma.
+     - open
+   * - 11
+     - The crossover window's mirror rule holds for ``a_t`` and ``a_b``, and its load balance must be redone for the new node.
+     - open: issue *Switch stage redrawn*
+   * - 12
+     - The model fits the rising-input columns alone, which the stage table now states. The stage gains two devices a half, so ``energy`` and ``core_area`` must be estimated again, and the arbiter rows need the new edges.
+     - the model and the stage Monte Carlo handle a non-inverting stage (tests ``stage_mc-6.1`` to ``6.5``); the rest is open

@@ -66,7 +66,7 @@ kits::set_entry sky130 avt_n            3.356  ;# mV um, one device, sw_mm_vth0_
 kits::set_entry sky130 avt_p            5.856  ;# mV um, one device, sw_mm_vth0_sky130_fd_pr__pfet_01v8
 kits::set_entry sky130 avt_shape_n      {0.064 0.992 0.245 0.965 0.056 0.999} ;# (a/l+b)(c/w+d)(e/wl+f) of the nfet's delvto, which scales its mismatch too
 kits::set_entry sky130 avt_shape_p      {0 1 0 1 0 1} ;# the pfet's mismatch term stands outside its delvto factors
-kits::set_entry sky130 stage_out_widths {0.42 0.84} ;# um, stage output inverter widths that the sizing takes in turn
+kits::set_entry sky130 stage_out_p_widths {2.52 4.20} ;# um, stage output pfet widths that the sizing takes in turn, 6 and 10 times the nfet (note Reliability over temperature and supply)
 kits::set_entry sky130 sense_widths     {1.26 1.68 2.10} ;# um, sense nfet widths of the arbiter that the sizing searches
 kits::set_entry sky130 drive_widths     {0.42 0.84} ;# um, drive nfet widths that the sizing searches
 kits::set_entry sky130 drive_ratio      6      ;# drive pfet over drive nfet width
@@ -202,7 +202,7 @@ kits::set_entry ihp avt_n            3.9    ;# mV um, one device, sg13g2_lv_nmos
 kits::set_entry ihp avt_p            2.2    ;# mV um, one device, sg13g2_lv_pmos_delvto_mm
 kits::set_entry ihp avt_shape_n      {0 1 0 1 0 1} ;# delvto is drawn with sigma avt/sqrt(wl) alone
 kits::set_entry ihp avt_shape_p      {0 1 0 1 0 1} ;# the same for the pmos
-kits::set_entry ihp stage_out_widths {0.15 0.30 0.45} ;# um, stage output inverter widths that the sizing takes in turn
+kits::set_entry ihp stage_out_p_widths {0.90 1.50} ;# um, stage output pfet widths that the sizing takes in turn, 6 and 10 times the nfet (note Reliability over temperature and supply)
 kits::set_entry ihp sense_widths     {0.60 1.00} ;# um, sense nmos widths of the arbiter that the sizing searches
 kits::set_entry ihp drive_widths     {0.30 0.45} ;# um, drive nmos widths that the sizing searches
 kits::set_entry ihp drive_ratio      6      ;# drive pmos over drive nmos width

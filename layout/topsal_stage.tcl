@@ -1,5 +1,8 @@
 proc topsal_stage {sizes} {
     set size [dict get $sizes stage]
+    if {[dict exists $size topology] && [dict get $size topology] ne "tg"} {
+        error "the stage generator draws the transmission-gate stage only, not '[dict get $size topology]'"
+    }
     foreach device {sel_n sel_p tg_n tg_p out_n out_p} {
         set $device [dict get $size $device]
     }

@@ -4,6 +4,7 @@ namespace eval additive {
     variable blocks 4
     variable columns {s_rise_ref s_fall_ref c_rise_ref c_fall_ref s_rise_cond s_fall_cond c_rise_cond c_fall_cond}
     variable metadata_keys {kit corner seed reference condition}
+    variable inverting 1
     variable offset_counts {s_rise 32 s_fall 32 c_rise 32 c_fall 32 arbiter 4 final 1}
     variable defaults {
         instances 1000 challenges 256 seed 1 lfsr-seed 0x9E3779B9 feed-forward on
@@ -28,9 +29,27 @@ proc additive::decide {delta offset} {
     expr {$delta + $offset < 0}
 }
 
-# Stages invert, so stage 1 sees the rising launch edge and stage 2 a falling one.
+# Stages invert, so stage 1 sees the rising launch edge and stage 2 a falling one. A table
+# of non-inverting stages says so, and then every stage sees the rising edge.
 proc additive::edge {stage} {
+    variable inverting
+    if {!$inverting} {
+        return rise
+    }
     expr {$stage % 2 ? "rise" : "fall"}
+}
+
+# A table says when its stage does not invert
+proc additive::polarity {table path} {
+    variable inverting 1
+    if {[dict exists $table metadata stage]} {
+        set stage [dict get $table metadata stage]
+        if {$stage ne "non-inverting"} {
+            error "stage table $path: stage '$stage' is not 'non-inverting'"
+        }
+        set inverting 0
+    }
+    return $inverting
 }
 
 # NUMBERS
@@ -554,6 +573,7 @@ proc additive::run {options} {
     set options [check_options $options]
     seed [dict get $options seed]
     set table [read_table [dict get $options table]]
+    polarity $table [dict get $options table]
     if {[dict get $options offsets] eq ""} {
         set offsets [zero_offsets]
     } else {

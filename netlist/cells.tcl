@@ -78,17 +78,51 @@ proc netlist::inverter {kit sizes cell name device_n device_p in out} {
 }
 
 # TOPSAL_STAGE
-# Each half has its own select buffer (c to sb to s), so the two halves are mirror images.
+# Each half has its own select buffer (c to sb to s), so the two halves are mirror images. The
+# mux is a transmission gate and an inverter, or with topology tristate in the sizes two
+# tristate inverters, whose input devices sit at the rails so that the idle path's input is
+# kept off the output by its open enable device.
+proc netlist::topology {sizes} {
+    if {![dict exists $sizes stage topology]} {
+        return tg
+    }
+    set topology [dict get $sizes stage topology]
+    if {$topology ni {tg tristate tg_buffered}} {
+        error "stage topology '$topology' is not one of tg, tristate and tg_buffered"
+    }
+    return $topology
+}
+
+# The buffered mux has an inverter at each input, so the stage passes an edge unchanged.
+proc netlist::inverting {sizes} {
+    expr {[topology $sizes] ne "tg_buffered"}
+}
+
 proc netlist::stage {kit sizes} {
+    set topology [topology $sizes]
     set lines [list ".subckt topsal_stage in_t in_b c out_t out_b vdd vss"]
     foreach half {t b} other {b t} {
         lappend lines "* half $half"
         lappend lines {*}[inverter $kit $sizes stage sela_$half sel_n sel_p c sb_$half]
         lappend lines {*}[inverter $kit $sizes stage selb_$half sel_n sel_p sb_$half s_$half]
-        lappend lines [mos $kit $sizes stage straight_n_$half nmos tg_n in_$half sb_$half m_$half]
-        lappend lines [mos $kit $sizes stage straight_p_$half pmos tg_p in_$half s_$half m_$half]
-        lappend lines [mos $kit $sizes stage cross_n_$half nmos tg_n in_$other s_$half m_$half]
-        lappend lines [mos $kit $sizes stage cross_p_$half pmos tg_p in_$other sb_$half m_$half]
+        if {$topology eq "tristate"} {
+            foreach path {straight cross} input [list in_$half in_$other] enable_n [list sb_$half s_$half] enable_p [list s_$half sb_$half] {
+                lappend lines [mos $kit $sizes stage ${path}_in_n_$half nmos in_n ${path}_xn_$half $input vss]
+                lappend lines [mos $kit $sizes stage ${path}_en_n_$half nmos en_n out_$half $enable_n ${path}_xn_$half]
+                lappend lines [mos $kit $sizes stage ${path}_in_p_$half pmos in_p ${path}_xp_$half $input vdd]
+                lappend lines [mos $kit $sizes stage ${path}_en_p_$half pmos en_p out_$half $enable_p ${path}_xp_$half]
+            }
+            continue
+        }
+        set source in
+        if {$topology eq "tg_buffered"} {
+            lappend lines {*}[inverter $kit $sizes stage in_$half in_n in_p in_$half a_$half]
+            set source a
+        }
+        lappend lines [mos $kit $sizes stage straight_n_$half nmos tg_n ${source}_$half sb_$half m_$half]
+        lappend lines [mos $kit $sizes stage straight_p_$half pmos tg_p ${source}_$half s_$half m_$half]
+        lappend lines [mos $kit $sizes stage cross_n_$half nmos tg_n ${source}_$other s_$half m_$half]
+        lappend lines [mos $kit $sizes stage cross_p_$half pmos tg_p ${source}_$other sb_$half m_$half]
         lappend lines {*}[inverter $kit $sizes stage out_$half out_n out_p m_$half out_$half]
     }
     lappend lines ".ends topsal_stage"

@@ -5,15 +5,25 @@ source [file join $root model stats.tcl]
 
 namespace eval stage_mc {
     variable columns {s_rise_ref s_fall_ref c_rise_ref c_fall_ref s_rise_cond s_fall_cond c_rise_cond c_fall_cond}
+    variable inverting 1
 }
 
 # TESTBENCH
-# Every copy has its own driver, an inverter of twice the output inverter's width, which
+# Every copy has its own driver, an inverter of twice the stage's output drive, which
 # drives both inputs of the copy, so both paths see one edge. A further stage loads the
 # copy's outputs. The launch source falls, so the stage inputs rise first, then rises.
+# A tristate stage drives through a stack of two devices, as one device of half the width.
 proc stage_mc::deck {kit sizes copies header stage_text} {
-    lassign [netlist::device_size $kit $sizes stage out_n] wn ln
-    lassign [netlist::device_size $kit $sizes stage out_p] wp lp
+    variable inverting [netlist::inverting $sizes]
+    if {[netlist::topology $sizes] eq "tristate"} {
+        lassign [netlist::device_size $kit $sizes stage in_n] wn ln
+        lassign [netlist::device_size $kit $sizes stage in_p] wp lp
+        set wn [expr {$wn / 2.0}]
+        set wp [expr {$wp / 2.0}]
+    } else {
+        lassign [netlist::device_size $kit $sizes stage out_n] wn ln
+        lassign [netlist::device_size $kit $sizes stage out_p] wp lp
+    }
     set prefix [kits::value $kit device_prefix]
     set unit [kits::value $kit size_suffix]
     set nmos [kits::value $kit nmos]
@@ -32,13 +42,16 @@ proc stage_mc::deck {kit sizes copies header stage_text} {
 }
 
 # One transient at one select state and condition, and the crossing of every copy's
-# input and outputs through half the supply on the rising and the falling input edge
+# input and outputs through half the supply on the rising and the falling input edge.
+# The edges are named by the input's edge.
 proc stage_mc::run_lines {run select temp vdd} {
     variable copies
+    variable inverting
     set half [expr {$vdd / 2.0}]
+    set out_edges [expr {$inverting ? {fall=1 rise=1} : {rise=1 fall=1}}]
     set lines [list "alterparam sel=$select" "alterparam supply=$vdd" "reset" "option temp=$temp" "tran 5p 3.2n"]
     for {set copy 0} {$copy < $copies} {incr copy} {
-        foreach edge {rise fall} in_edge {rise=1 fall=1} out_edge {fall=1 rise=1} {
+        foreach edge {rise fall} in_edge {rise=1 fall=1} out_edge $out_edges {
             lappend lines "meas tran ${run}_${edge}_in_$copy when v(d$copy)=$half $in_edge"
             lappend lines "meas tran ${run}_${edge}_top_$copy when v(top$copy)=$half $out_edge"
             lappend lines "meas tran ${run}_${edge}_bottom_$copy when v(bottom$copy)=$half $out_edge"
@@ -149,6 +162,7 @@ proc stage_mc::spread {rows} {
 
 proc stage_mc::write {path kit process seed reference condition rows delays} {
     variable columns
+    variable inverting
     set figures [spread $rows]
     file mkdir [file dirname $path]
     set channel [open $path.new w]
@@ -158,6 +172,9 @@ proc stage_mc::write {path kit process seed reference condition rows delays} {
     puts $channel "# seed $seed"
     puts $channel "# reference $reference"
     puts $channel "# condition $condition"
+    if {!$inverting} {
+        puts $channel "# stage non-inverting"
+    }
     foreach key [lsort [dict keys $delays]] {
         puts $channel "# delay_${key}_ps [format %.3f [mean [dict get $delays $key]]]"
     }

@@ -196,4 +196,42 @@ test netlist-4.2 {an unknown kit fails on the command line} -body {
 } -match glob -result {1 {*unknown kit 'nokit'*}}
 
 file delete -force $scratch
+# OTHER MUX TOPOLOGIES
+proc topology_stage {topology devices} {
+    set sizes [netlist::load_sizes sky130]
+    dict set sizes stage topology $topology
+    foreach device $devices {
+        dict set sizes stage $device {w 0.42 l 0.15}
+    }
+    netlist::stage sky130 $sizes
+}
+
+proc device_line {text name} {
+    lrange [lsearch -inline -regexp [split $text \n] "^X$name "] 0 4
+}
+
+test netlist-5.1 {a tristate stage keeps the input devices at the rails and the enable devices at the output} -body {
+    set text [topology_stage tristate {in_n en_n in_p en_p}]
+    list [regexp -all -line {^X} $text] [device_line $text straight_in_n_t] [device_line $text straight_en_n_t] \
+        [device_line $text cross_en_p_b]
+} -result {24 {Xstraight_in_n_t straight_xn_t in_t vss vss} {Xstraight_en_n_t out_t sb_t straight_xn_t vss} {Xcross_en_p_b out_b sb_b cross_xp_b vdd}}
+
+test netlist-5.2 {a buffered stage inverts each input, and the crossed mux takes the other half's inverted input} -body {
+    set text [topology_stage tg_buffered {in_n in_p}]
+    list [regexp -all -line {^X} $text] [device_line $text in_t_n] [device_line $text cross_n_t] [device_line $text straight_p_b]
+} -result {24 {Xin_t_n a_t in_t vss vss} {Xcross_n_t a_b s_t m_t vss} {Xstraight_p_b a_b s_b m_b vdd}}
+
+test netlist-5.3 {the buffered stage alone does not invert} -body {
+    lmap topology {tg tristate tg_buffered} {netlist::inverting [dict create stage [dict create topology $topology]]}
+} -result {1 1 0}
+
+test netlist-5.4 {a stage without a topology is the transmission-gate stage} -body {
+    netlist::topology [netlist::load_sizes sky130]
+} -result tg
+
+test netlist-5.5 {the stage's layout generator refuses a topology that it does not draw} -body {
+    source [file join $root layout topsal_stage.tcl]
+    topsal_stage {stage {topology tristate}}
+} -returnCodes error -result {the stage generator draws the transmission-gate stage only, not 'tristate'}
+
 cleanupTests

@@ -195,5 +195,52 @@ test stage_mc-4.1 {three copies of the schematic in ngspice give every column, s
         [expr {[dict get $spread sigma_rise_ref_ps] > 1.0}] [expr {[dict get $spread sigma_fall_ref_ps] > 0.5}]
 } -result {3 9 1 1 1}
 
+# EDGES OF A NON-INVERTING STAGE
+# The output is measured on the edge that the stage gives it: the opposite edge of an inverting
+# stage, the same edge of a buffered one.
+proc out_edges {topology} {
+    set sizes [netlist::load_sizes sky130]
+    dict set sizes stage topology $topology
+    foreach device {in_n in_p} {
+        dict set sizes stage $device {w 0.42 l 0.15}
+    }
+    stage_mc::deck sky130 $sizes 1 "" ""
+    set stage_mc::copies 1
+    set lines [stage_mc::run_lines s 0 25 1.8]
+    lmap edge {rise fall} {
+        lindex [lsearch -inline -regexp $lines "s_${edge}_top_0 when"] end
+    }
+}
+
+test stage_mc-6.1 {an inverting stage's output falls on the rising input} -body {
+    out_edges tg
+} -result {fall=1 rise=1}
+
+test stage_mc-6.2 {a buffered stage's output rises on the rising input} -body {
+    out_edges tg_buffered
+} -result {rise=1 fall=1}
+
+test stage_mc-6.3 {a table of buffered stages says so, and the model then gives every stage the rising edge} -body {
+    set sizes_path [file join $root tests cases stage_mc sky130_buffered.tcl]
+    with_fake [fake_output 4 0.75 "" 0.5] {
+        lassign [stage_mc::simulate sky130 tt 4 7 {25 1.8} {-40 1.62} $scratch "" "" 8 $sizes_path] rows delays
+    }
+    stage_mc::write [file join $scratch buffered.csv] sky130 tt 7 {25 1.8} {-40 1.62} $rows $delays
+    set table [additive::read_table [file join $scratch buffered.csv]]
+    set polarity [additive::polarity $table buffered.csv]
+    list [dict get $table metadata stage] $polarity [lmap stage {1 2 3} {additive::edge $stage}]
+} -cleanup {
+    set stage_mc::inverting 1
+    additive::polarity {metadata {}} none
+} -result {non-inverting 0 {rise rise rise}}
+
+test stage_mc-6.4 {a table without a stage line is of inverting stages} -body {
+    list [additive::polarity {metadata {kit sky130}} plain.csv] [lmap stage {1 2 3} {additive::edge $stage}]
+} -result {1 {rise fall rise}}
+
+test stage_mc-6.5 {a garbled stage line fails} -body {
+    additive::polarity {metadata {stage sideways}} garbled.csv
+} -returnCodes error -result {stage table garbled.csv: stage 'sideways' is not 'non-inverting'}
+
 file delete -force $scratch
 cleanupTests

@@ -5,8 +5,8 @@ set sizes {
         sel_p    {w 0.15 l 0.13}
         tg_n     {w 0.15 l 0.13}
         tg_p     {w 0.15 l 0.13}
-        out_n    {w 0.30 l 0.13}
-        out_p    {w 0.30 l 0.13}
+        out_n    {w 0.15 l 0.13}
+        out_p    {w 0.90 l 0.13}
     }
     arbiter {
         sense_n  {w 1.00 l 0.26}
@@ -20,46 +20,46 @@ set sizes {
     }
 }
 set figures {
-    tpd_rise_ps              36.27
-    tpd_fall_ps              39.26
-    sigma_rise_ps            2.553
-    sigma_fall_ps            1.578
-    sigma_stage_ps           2.122
-    sigma_chain_ps           12
-    energy_stage_fj          7.229
-    energy_chain_pj          0.2313
-    drawn_energy_stage_fj    9.474
-    drawn_energy_chain_pj    0.3032
-    drawn_tpd_rise_ps        46.07
-    drawn_tpd_fall_ps        49.31
-    wired_tpd_rise_ps        128
-    wired_tpd_fall_ps        134.6
+    tpd_rise_ps              54.9
+    tpd_fall_ps              42.54
+    sigma_rise_ps            3.997
+    sigma_fall_ps            1.784
+    sigma_stage_ps           3.095
+    sigma_chain_ps           17.51
+    energy_stage_fj          9.336
+    energy_chain_pj          0.2988
+    drawn_energy_stage_fj    12.15
+    drawn_energy_chain_pj    0.3887
+    drawn_tpd_rise_ps        68.98
+    drawn_tpd_fall_ps        51.68
+    wired_tpd_rise_ps        162.9
+    wired_tpd_fall_ps        117.2
     arbiter_input_ff         4.242
-    arbiter_slope_mv_ps      9.168
-    arbiter_ramp_ps          117.8
-    arbiter_rise_ps          109.7
-    arbiter_sigma_mv         15.52
-    arbiter_offset_ps        1.693
-    arbiter_sense_ps         1.369
-    arbiter_drive_ps         0.281
-    arbiter_latch_ps         0.4294
-    arbiter_edge_ps          0.8542
-    drawn_arbiter_slope_mv_ps 8.628
-    drawn_arbiter_ramp_ps    125.2
-    drawn_arbiter_rise_ps    117.1
-    drawn_arbiter_sigma_mv   15.85
-    drawn_arbiter_offset_ps  1.837
-    drawn_arbiter_sense_ps   1.467
-    drawn_arbiter_drive_ps   0.3241
-    drawn_arbiter_latch_ps   0.5127
-    drawn_arbiter_edge_ps    0.9237
-    wired_arbiter_slope_mv_ps 5.211
-    wired_arbiter_ramp_ps    207.3
-    wired_arbiter_rise_ps    195.8
-    wired_arbiter_sigma_mv   14.29
-    wired_arbiter_offset_ps  2.743
-    wired_arbiter_sense_ps   2.284
-    wired_arbiter_drive_ps   0.4585
-    wired_arbiter_latch_ps   0.7311
-    wired_arbiter_edge_ps    1.25
+    arbiter_slope_mv_ps      18.77
+    arbiter_ramp_ps          57.54
+    arbiter_rise_ps          55.17
+    arbiter_sigma_mv         16.86
+    arbiter_offset_ps        0.8982
+    arbiter_sense_ps         0.7373
+    arbiter_drive_ps         0.2434
+    arbiter_latch_ps         0.4039
+    arbiter_edge_ps          0.2016
+    drawn_arbiter_slope_mv_ps 16.81
+    drawn_arbiter_ramp_ps    64.25
+    drawn_arbiter_rise_ps    61.44
+    drawn_arbiter_sigma_mv   17.22
+    drawn_arbiter_offset_ps  1.025
+    drawn_arbiter_sense_ps   0.8228
+    drawn_arbiter_drive_ps   0.2875
+    drawn_arbiter_latch_ps   0.4892
+    drawn_arbiter_edge_ps    0.2262
+    wired_arbiter_slope_mv_ps 9.645
+    wired_arbiter_ramp_ps    112
+    wired_arbiter_rise_ps    106.2
+    wired_arbiter_sigma_mv   14.79
+    wired_arbiter_offset_ps  1.534
+    wired_arbiter_sense_ps   1.257
+    wired_arbiter_drive_ps   0.4053
+    wired_arbiter_latch_ps   0.6986
+    wired_arbiter_edge_ps    0.3445
 }

@@ -5,8 +5,8 @@ set sizes {
         sel_p    {w 0.42 l 0.15}
         tg_n     {w 0.42 l 0.15}
         tg_p     {w 0.42 l 0.15}
-        out_n    {w 0.84 l 0.15}
-        out_p    {w 0.84 l 0.15}
+        out_n    {w 0.42 l 0.15}
+        out_p    {w 2.52 l 0.15}
     }
     arbiter {
         sense_n  {w 2.10 l 0.30}
@@ -20,46 +20,46 @@ set sizes {
     }
 }
 set figures {
-    tpd_rise_ps              49.35
-    tpd_fall_ps              60.39
-    sigma_rise_ps            4.705
-    sigma_fall_ps            2.315
-    sigma_stage_ps           3.708
-    sigma_chain_ps           20.97
-    energy_stage_fj          29.41
-    energy_chain_pj          0.9411
-    drawn_energy_stage_fj    48.47
-    drawn_energy_chain_pj    1.551
-    drawn_tpd_rise_ps        78.98
-    drawn_tpd_fall_ps        93.51
-    wired_tpd_rise_ps        148.6
-    wired_tpd_fall_ps        172.5
+    tpd_rise_ps              72.46
+    tpd_fall_ps              62.37
+    sigma_rise_ps            8.254
+    sigma_fall_ps            2.671
+    sigma_stage_ps           6.134
+    sigma_chain_ps           34.7
+    energy_stage_fj          36.68
+    energy_chain_pj          1.174
+    drawn_energy_stage_fj    59.83
+    drawn_energy_chain_pj    1.915
+    drawn_tpd_rise_ps        112.4
+    drawn_tpd_fall_ps        88.96
+    wired_tpd_rise_ps        189
+    wired_tpd_fall_ps        144.3
     arbiter_input_ff         6.099
-    arbiter_slope_mv_ps      11.31
-    arbiter_ramp_ps          143.2
-    arbiter_rise_ps          143
-    arbiter_sigma_mv         18.51
-    arbiter_offset_ps        1.637
-    arbiter_sense_ps         1.079
-    arbiter_drive_ps         0.4391
-    arbiter_latch_ps         0.5576
-    arbiter_edge_ps          1.005
-    drawn_arbiter_slope_mv_ps 9.763
-    drawn_arbiter_ramp_ps    165.9
-    drawn_arbiter_rise_ps    166.3
-    drawn_arbiter_sigma_mv   19.22
-    drawn_arbiter_offset_ps  1.968
-    drawn_arbiter_sense_ps   1.267
-    drawn_arbiter_drive_ps   0.54
-    drawn_arbiter_latch_ps   0.797
-    drawn_arbiter_edge_ps    1.159
-    wired_arbiter_slope_mv_ps 6.919
-    wired_arbiter_ramp_ps    234.1
-    wired_arbiter_rise_ps    234.9
-    wired_arbiter_sigma_mv   17.98
-    wired_arbiter_offset_ps  2.598
-    wired_arbiter_sense_ps   1.691
-    wired_arbiter_drive_ps   0.6941
-    wired_arbiter_latch_ps   1.085
-    wired_arbiter_edge_ps    1.493
+    arbiter_slope_mv_ps      22.25
+    arbiter_ramp_ps          72.82
+    arbiter_rise_ps          71.71
+    arbiter_sigma_mv         20.41
+    arbiter_offset_ps        0.9175
+    arbiter_sense_ps         0.643
+    arbiter_drive_ps         0.3623
+    arbiter_latch_ps         0.5007
+    arbiter_edge_ps          0.2153
+    drawn_arbiter_slope_mv_ps 17.59
+    drawn_arbiter_ramp_ps    92.12
+    drawn_arbiter_rise_ps    90.15
+    drawn_arbiter_sigma_mv   21.44
+    drawn_arbiter_offset_ps  1.219
+    drawn_arbiter_sense_ps   0.7997
+    drawn_arbiter_drive_ps   0.4676
+    drawn_arbiter_latch_ps   0.743
+    drawn_arbiter_edge_ps    0.277
+    wired_arbiter_slope_mv_ps 12.34
+    wired_arbiter_ramp_ps    131.3
+    wired_arbiter_rise_ps    128
+    wired_arbiter_sigma_mv   19.96
+    wired_arbiter_offset_ps  1.618
+    wired_arbiter_sense_ps   1.043
+    wired_arbiter_drive_ps   0.6003
+    wired_arbiter_latch_ps   1.012
+    wired_arbiter_edge_ps    0.38
 }

@@ -7,7 +7,8 @@ A stage is two mirrored halves. Each half has a select buffer of two inverters (
 | Cell | Devices | SKY130 W/L (um) | SG13G2 W/L (um) | Reason |
 |---|---|---|---|---|
 | `topsal_stage` | `tg_n`, `tg_p`, `sel_n`, `sel_p` | 0.42/0.15 | 0.15/0.13 | The mux devices load the path least at the kit's minimum. The select buffer is static during a race. |
-| | `out_n`, `out_p` | 0.84/0.15 | 0.30/0.13 | The output inverter drives the path wiring, and its edge into the final arbiter sets most of the arbiter's offset. It takes the least width of the kit table's `stage_out_widths` with which the arbiter meets its aim, see below. |
+| | `out_n` | 0.42/0.15 | 0.15/0.13 | At the minimum, so that with the wide pfet the stage's delay difference is carried by nfets on both edges (note *Reliability over temperature and supply*). |
+| | `out_p` | 2.52/0.15 | 0.90/0.13 | Six times the nfet. It also drives the rising edge into the final arbiter, which sets most of the arbiter's offset, and it takes the least width of the kit table's `stage_out_p_widths` with which the arbiter meets its aim, see below. |
 | `topsal_arbiter` | `sense_n` | 2.10/0.30 | 1.00/0.26 | The sense nfet carries most of the arbiter's offset. Searched, see below. |
 | | `sense_p` | 0.42/0.15 | 0.15/0.13 | It only restores the sense output after the launch falls. |
 | | `drive_n`, `drive_p` | 0.84/0.15, 5.04/0.15 | 0.30/0.13, 1.80/0.13 | The drive pfet raises the latch input, so it is the kit table's `drive_ratio` (6) times the drive nfet, whose width is searched. |
@@ -16,17 +17,21 @@ A stage is two mirrored halves. Each half has a select buffer of two inverters (
 
 The arbiter's offset is judged as a time: the skew at its inputs, taken at half the supply, at which it balances. Its target is a sigma of 3 ps at the slow corner (ss, 100 C, supply 10 % low), the aim of *TOPSAL architecture*, section "Sizing". The stage's edge into the arbiter is slow, because the stage drives the extracted wiring of the path (about 4.5 fF a node against 1 to 2 fF of devices), so a latch fed by the stage directly could not reach the aim: a larger latch lowers the voltage offset, but its input capacitance slows that edge at about the same rate. The sense inverter refers the offset to a single well-matched nfet, and the drive inverter hands the latch a sharp edge, on which the latch's own errors shrink.
 
-For each width of the stage's output inverter in turn, the generator searches the sense nfet's width (`sense_widths`, at the length `sense_length`) and the drive nfet's width (`drive_widths`) and takes the least hand time offset with junctions and extracted wiring. It keeps the first output width whose worst view of the offset meets 3 ps. If none does, it takes the closest and prints the miss, and `sizing-1.16` fails. With the output inverter at the kit's minimum the search reaches 4.16 ps on SKY130 and 4.72 ps on SG13G2, both over the aim (the generator run with `stage_out_widths` set to the kit's `wmin`, 2026-12-23).
+For each width of the stage's output pfet in turn, the generator searches the sense nfet's width (`sense_widths`, at the length `sense_length`) and the drive nfet's width (`drive_widths`) and takes the least hand time offset with junctions and extracted wiring. It keeps the first output width whose worst view of the offset meets 3 ps. If none does, it takes the closest and prints the miss, and `sizing-1.16` fails. Both kits meet it with the first width. With the whole output inverter at the kit's minimum the search reached 4.16 ps on SKY130 and 4.72 ps on SG13G2, both over the aim (the generator run with its former list of inverter widths set to the kit's `wmin`, 2026-12-23).
 
 | Hand time offset at ss (ps) | SKY130 | SG13G2 |
 |---|---|---|
-| schematic, no junctions (`arbiter_offset_ps`) | 1.64 | 1.69 |
-| with junctions (`drawn_arbiter_offset_ps`) | 1.97 | 1.84 |
-| with junctions and the extracted wiring (`wired_arbiter_offset_ps`) | 2.60 | 2.74 |
-| of which sense inverter | 1.69 | 2.28 |
-| of which drive inverter | 0.69 | 0.46 |
-| of which latch | 1.09 | 0.73 |
-| of which the last stage's edge | 1.49 | 1.25 |
+| schematic, no junctions (`arbiter_offset_ps`) | 0.92 | 0.90 |
+| with junctions (`drawn_arbiter_offset_ps`) | 1.22 | 1.03 |
+| with junctions and the extracted wiring (`wired_arbiter_offset_ps`) | 1.62 | 1.53 |
+| of which sense inverter | 1.04 | 1.26 |
+| of which drive inverter | 0.60 | 0.41 |
+| of which latch | 1.01 | 0.70 |
+| of which the last stage's edge | 0.38 | 0.34 |
+
+The wiring in the last three rows is that extracted from the cells drawn with the previous output inverters (0.84 um on SKY130, 0.30 um on SG13G2), since the kit table's wiring entries have not been measured again on the redrawn stage.
+
+The note *Switch stage and arbiter*, section "Arbiter offset", sets these against threshold shifts in the extracted netlist and a 50-sample Monte Carlo of the extracted chain end at the same corner: 1.65 and 1.78 ps on SKY130, within 10 % of the hand figure, and 2.30 and 3.31 ps on SG13G2, where the hand model leaves out the mobility and size mismatch that the SG13G2 models draw.
 
 ## Hand model
 
@@ -43,22 +48,24 @@ The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-23 (n
 
 | Figure | SKY130 hand | SKY130 simulated | Ratio | SG13G2 hand | SG13G2 simulated | Ratio |
 |---|---|---|---|---|---|---|
-| Stage delay, rising input (ps) | 79.0 | 70.4 | 0.89 | 46.1 | 61.9 | 1.34, a listed miss |
-| Stage delay, falling input (ps) | 93.5 | 82.6 | 0.88 | 49.3 | 67.0 | 1.36, a listed miss |
-| Energy per evaluation of a stage (fJ) | 48.5 | 42.9 | 0.89 | 9.47 | 9.31 | 0.98 |
-| Threshold sigma of the output nfet (mV) | 24.3 | 22.7 | 0.93 | 19.8 | 19.9 | 1.01 |
-| Threshold sigma of the output pfet (mV) | 16.5 | 17.0 | 1.03 | 11.1 | 10.6 | 0.95 |
-| Per-stage sigma of the path difference (ps) | 5.37 | 5.80 | 1.08 | 2.54 | 3.97 | 1.56, a listed miss |
-| Slope into the arbiter at ss (mV/ps) | 9.76 | 13.0 | 1.33, a listed miss | 8.63 | 7.80 | 0.90 |
-| Arbiter voltage offset sigma at ss, without the edge term (mV) | 15.5 | 13.1 | 0.84 | 13.7 | 19.0 | 1.39, a listed miss |
+| Stage delay, rising input (ps) | 112.4 | 105.6 | 0.94 | 69.0 | 75.5 | 1.09 |
+| Stage delay, falling input (ps) | 89.0 | 79.8 | 0.90 | 51.7 | 61.1 | 1.18, a listed miss |
+| Energy per evaluation of a stage (fJ) | 59.8 | 55.0 | 0.92 | 12.2 | 12.7 | 1.05 |
+| Threshold sigma of the output nfet (mV) | 55.5 | 51.7 | 0.93 | 27.9 | 28.1 | 1.00 |
+| Threshold sigma of the output pfet (mV) | 9.53 | 9.81 | 1.03 | 6.43 | 6.11 | 0.95 |
+| Per-stage sigma of the path difference (ps) | 8.42 | 9.48 | 1.13 | 3.70 | 4.88 | 1.32 |
+| Slope into the arbiter at ss (mV/ps) | 17.6 | 19.6 | 1.11 | 16.8 | 13.4 | 0.80, a listed miss |
+| Arbiter voltage offset sigma at ss, without the edge term (mV) | 20.9 | 18.3 | 0.87 | 16.8 | 31.5 | 1.87, a listed miss |
 
-The simulated voltage offset is the time offset sigma times the hand slope: 1.34 ps at a 166 ps ramp on SKY130 and 2.21 ps at a 125 ps ramp on SG13G2. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
+The simulated voltage offset is the time offset sigma times the hand slope: 1.04 ps at a 92 ps ramp on SKY130 and 1.87 ps at a 64 ps ramp on SG13G2. The SKY130 output nfet is at the minimum width, where the `delvto` factors of its models more than double its threshold sigma against the 0.84 um device of the previous sizing. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
 
-Seven comparisons fail and stay in as listed misses (`tests/misses`):
+Five comparisons fail and stay in as listed misses (`tests/misses`):
 
-- SKY130's slope and SG13G2's delays since the output inverters were widened, with their causes not yet found. With the 0.42 um output inverter SKY130's slope was within its tolerance (6.17 against 7.39 mV/ps, without junctions), and with the 0.15 um inverter SG13G2's delays were within 4 %.
-- The check that a swapped edge fails, on both kits, since the two edges now differ by less than the delay tolerance (18 and 17 % on SKY130, 7 to 8 % on SG13G2).
-- SG13G2's stage sigma and arbiter offset. The hand model counts threshold mismatch alone, while the SG13G2 models also draw a mobility factor and width and length offsets. Before the schematic carried explicit diffusion areas, which the models otherwise compute to the same values, the same seed gave 3.24 ps and 15.3 mV, inside the tolerance.
+- SG13G2's falling-input delay and its slope into the arbiter, with causes not yet found.
+- The check that the two edges differ by the delay tolerance, on both kits. The case asks for a slower falling input, and with the wide output pfet the rising input is now the slower edge by more than the tolerance (32 % on SKY130 and 24 % on SG13G2 in simulation).
+- SG13G2's arbiter offset. The hand model counts threshold mismatch alone, while the SG13G2 models also draw a mobility factor and width and length offsets, and the simulated figure is taken through the hand slope, which is itself 25 % high.
+
+With the previous sizing SKY130's slope, SG13G2's rising-input delay and SG13G2's stage sigma were listed misses too, and they now pass.
 
 The hand offset of the extracted arbiter is compared with two simulations in the note *Switch stage and arbiter*, section "Arbiter offset".
 
@@ -66,11 +73,11 @@ Figures by hand only, from `design/KIT/sizes.tcl`:
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| Chain sigma, sqrt(32) times the stage sigma, schematic (ps) | 21.0 | 12.0 |
-| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 1.55 | 0.303 |
+| Chain sigma, sqrt(32) times the stage sigma, schematic (ps) | 34.7 | 17.5 |
+| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 1.92 | 0.389 |
 | Arbiter input capacitance (fF) | 6.10 | 4.24 |
-| Stage delay with junctions and wiring, rising and falling input (ps) | 149, 173 | 128, 135 |
-| Arbiter input rise at ss, 10 to 90 %, with junctions and wiring (ps) | 235 | 196 |
+| Stage delay with junctions and wiring, rising and falling input (ps) | 189, 144 | 163, 117 |
+| Arbiter input rise at ss, 10 to 90 %, with junctions and wiring (ps) | 128 | 106 |
 
 ## Sign-off benches
 
@@ -84,11 +91,11 @@ The bench prints no `resolve_ns` when a sense is wrong. With the first, ideal-ra
 
 - The sizing search itself. Besides the chosen sizes, a few arbiter designs on each kit were simulated behind the extracted stage (note *Switch stage and arbiter*, section "Arbiter offset"), not every point of the search.
 - A chain. The chain sigma and the chain energy are the stage figures times sqrt(32) and 32.
-- The stage's reliability over temperature and supply with the wider output inverters. The model study's stage tables were made with the first sizing.
+- The stage's reliability over temperature and supply is studied at schematic level in the note *Reliability over temperature and supply*, not by the hand model.
 
 ## History
 
-The first sizing had every stage device at the kit's minimum and a plain NAND latch: 1.30/0.15 um on SKY130, the least hand offset among latches of the shortest channel, and 0.15/0.13 um on SG13G2. Its bench drove the arbiter with ideal ramps of 142 ps, the schematic stage's edge at the slow corner. Driven by the extracted stage, whose edge is two to three times slower, that latch balanced with a sigma of 6.84 ps on SKY130 (50 samples, `tclsh study/balance.tcl --kit sky130 --samples 50`, 2026-12-23). A 0.80/0.30 um latch, ranked first by an earlier hand model, had left both latch nodes near 0.8 V for about a nanosecond in one of ten mismatch samples, so the latch keeps the shortest channel.
+Before the reliability study the stage's output inverter was 0.84/0.84 um on SKY130 and 0.30/0.30 um on SG13G2, the least equal widths with which the arbiter met its aim, and the hand time offsets with wiring were 2.60 and 2.74 ps. The first sizing had every stage device at the kit's minimum and a plain NAND latch: 1.30/0.15 um on SKY130, the least hand offset among latches of the shortest channel, and 0.15/0.13 um on SG13G2. Its bench drove the arbiter with ideal ramps of 142 ps, the schematic stage's edge at the slow corner. Driven by the extracted stage, whose edge is two to three times slower, that latch balanced with a sigma of 6.84 ps on SKY130 (50 samples, `tclsh study/balance.tcl --kit sky130 --samples 50`, 2026-12-23). A 0.80/0.30 um latch, ranked first by an earlier hand model, had left both latch nodes near 0.8 V for about a nanosecond in one of ten mismatch samples, so the latch keeps the shortest channel.
 
 ## SKY130 unit device runs
 

@@ -40,14 +40,14 @@ Outside the window the two halves of each cell are drawn as mirror images. `tcls
 
 Every other layer, via1 included, is its own mirror image. The geometric check of the architecture (`check/symmetry.tcl`), which also judges the guard ring and the dummy stages, is not built yet.
 
-The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t` on SKY130, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). Counting coupling to every other net, `in_b` now carries 23 aF more than `in_t` on SKY130 and 30 aF more on SG13G2, and the arbiter's latch nodes differ by 20 aF on SKY130 and 24 aF on SG13G2 (`signoff extract`, 2026-12-23). Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
+The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t` on SKY130, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). Counting coupling to every other net, `in_b` now carries 25 aF more than `in_t` on SKY130 and 31 aF more on SG13G2, and the arbiter's latch nodes differ by 19 aF on SKY130 and 24 aF on SG13G2 (`signoff extract` of the cells with the output pair of the reliability study, 2026-12-23). Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
 
 | Cell | SKY130 area (um2) | SG13G2 area (um2) | Devices |
 |---|---|---|---|
-| `topsal_stage` | 119.4 | 120.3 | 20 |
+| `topsal_stage` | 144.0 | 130.7 | 20 |
 | `topsal_arbiter` | 249.0 | 190.5 | 20 |
 
-The areas are the `area_um2` figures of `signoff run` (2026-12-23). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
+The areas are the `area_um2` figures of `signoff run` (2026-12-23). The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
 
 ## Sign-off checks
 
@@ -59,28 +59,28 @@ The sign-off benches simulate the extracted cells (Magic's extraction with coupl
 
 | Figure at tt | SKY130 extracted | SKY130 schematic | SG13G2 extracted | SG13G2 schematic |
 |---|---|---|---|---|
-| `tpd_ps`, mean of both edges and select states | 134.5 | 56.5 | 160.7 | 62.7 |
-| `skew_straight_rise_ps` | -0.16 | 0 | -0.33 | 0 |
-| `skew_straight_fall_ps` | -0.16 | 0 | -0.33 | 0 |
-| `skew_crossed_rise_ps` | -0.05 | 0 | -0.09 | 0 |
-| `skew_crossed_fall_ps` | -0.13 | 0 | -0.20 | 0 |
+| `tpd_ps`, mean of both edges and select states | 148.8 | 92.0 | 137.1 | 66.9 |
+| `skew_straight_rise_ps` | -0.18 | 0 | -0.29 | 0 |
+| `skew_straight_fall_ps` | -0.11 | 0 | -0.21 | 0 |
+| `skew_crossed_rise_ps` | -0.14 | 0 | -0.19 | 0 |
+| `skew_crossed_fall_ps` | -0.05 | 0 | -0.05 | 0 |
 
-The wiring makes the extracted stage two to three times slower than its schematic, because the mux devices are of minimum size and the path wires cross most of the cell. With the first sizing's minimum output inverters the extracted SKY130 stage took 191.5 ps at tt. The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps on SKY130 and 0.09 ps on SG13G2, where 32 equal stages would give 0.2 of the schematic chain sigma. In the sign-off runs above SKY130 missed two of them at ss and SG13G2 all four, and the stage's mean delay missed its SG13G2 stretch row at four corners. The balance of the window and the compaction of the stage are the issue *Switch stage redrawn*.
+The wiring makes the extracted stage 1.6 times slower than its schematic on SKY130 and 2 times on SG13G2, because the mux devices are of minimum size and the path wires cross most of the cell. With the first sizing's minimum output inverters the extracted SKY130 stage took 191.5 ps at tt, and with the 0.84/0.84 um inverters of the sizing before the reliability study 134.5 ps (SG13G2 160.7 ps with 0.30/0.30 um). The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps on SKY130 and 0.09 ps on SG13G2, where 32 equal stages would give 0.2 of the schematic chain sigma. In the sign-off runs of 2026-12-23 with the present sizes SKY130 missed two of them at ss and SG13G2 three, and the stage's mean delay met its SKY130 stretch row (247.0 ps at ss against 250 ps) and missed the SG13G2 one at four corners (246.2 ps at ss against 135 ps). The balance of the window and the compaction of the stage are the issue *Switch stage redrawn*.
 
 ## Arbiter bench
 
 `bench/arbiter.sp` feeds the arbiter from two extracted stages, as the end of the chain does, so the arbiter sees the edge and load that the core's last stage gives it at every corner and sample. In each order it trims the injected skew with `alterparam` until the skew at the arbiter's inputs, taken at half the supply, is 10 ps, and prints it. It prints the 10 to 90 % rise time of the later input, and `resolve_ns` from the later input's crossing to the right output's, only when both senses are right. Its deck holds nothing kit-specific. The note *Sizing of the switch stage and the arbiter*, section "Sign-off benches", gives its details.
 
-| Run (extracted, 2026-12-23) | SKY130 | SG13G2 |
+| Run (extracted, 2026-12-23, present sizes) | SKY130 | SG13G2 |
 |---|---|---|
-| `signoff run`: `arbiter_resolve`, tt, ss, ff, sf, fs | met, 0.129 to 0.291 ns | met, 0.115 to 0.387 ns |
-| `signoff run`: `arbiter_resolve_mismatch`, ss, 10 samples | met, 0.290 to 0.322 ns | met, 0.386 to 0.586 ns |
-| `signoff sim signoff/topsal_KIT.toml arbiter --corner ss --samples 300`: right senses | 300 of 300 | 297 of 300 |
-| the same: `resolve_ns` of the right ones | 0.284 to 0.358 ns | 0.375 to 1.021 ns |
-| the same: `input_rise_ps` | 222 to 248 | 249 to 296 |
-| the same: trimmed skew, both orders | 9.995 to 10.005 ps | 9.995 to 10.005 ps |
+| `signoff run`: `arbiter_resolve`, tt, ss, ff, sf, fs | met, 0.118 to 0.270 ns | met, 0.110 to 0.364 ns |
+| `signoff run`: `arbiter_resolve_mismatch`, ss, 10 samples | met, 0.268 to 0.295 ns | met, 0.369 to 0.485 ns |
+| `signoff sim signoff/topsal_KIT.toml arbiter --corner ss --samples 300`: right senses | 300 of 300 | 300 of 300 |
+| the same: `resolve_ns` | 0.266 to 0.323 ns | 0.353 to 0.624 ns |
+| the same: `input_rise_ps` | 118 to 145 | 127 to 147 |
+| the same: trimmed skew, both orders | 9.983 to 10.005 ps | 9.995 to 10.005 ps |
 
-The three wrong SG13G2 samples (77, 224 and 274) decided for the later input, so their balance points lie more than 10 ps from zero, and one right one resolved in 1.021 ns, over the row's 1 ns. The ten samples of the sign-off row are not among them.
+The wide output pfet of the present stage halves the edge into the arbiter. With the 0.84/0.84 um and 0.30/0.30 um output inverters of the sizing before, the same 300-sample runs gave 300 of 300 right senses on SKY130 (0.284 to 0.358 ns, input rise 222 to 248 ps) and 297 of 300 on SG13G2 (input rise 249 to 296 ps). The three wrong SG13G2 samples (77, 224 and 274) decided for the later input, and one right one resolved in 1.021 ns, over the row's 1 ns.
 
 ## Arbiter offset
 
@@ -88,16 +88,17 @@ The arbiter's offset is the skew at its inputs, taken at half the supply, at whi
 
 | Figure at ss (ps) | SKY130 | SG13G2 |
 |---|---|---|
-| Hand, with junctions and extracted wiring (`wired_arbiter_offset_ps`) | 2.60 | 2.74 |
-| Threshold shifts in the extracted netlist, all terms | 2.25 | 3.47 |
-| of which the sense nfet | 1.37 | 2.75 |
-| of which the drive pfet | 0.62 | 0.76 |
-| of which the latch's two nfets, each | 0.91 | 1.11 |
-| of which the last stage's output pfet | 1.05 | 1.20 |
-| Monte Carlo of the extracted chain end, 50 samples: sigma | 2.25 | 4.70 |
-| the same: mean, least and greatest balance point | -0.10, -4.64, 6.50 | 0.35, -8.21, 12.96 |
+| Hand, with junctions and extracted wiring (`wired_arbiter_offset_ps`) | 1.62 | 1.53 |
+| Threshold shifts in the extracted netlist, all terms | 1.65 | 2.30 |
+| of which the sense nfet | 0.90 | 1.54 |
+| of which the drive pfet | 0.52 | 0.65 |
+| of which the latch's two nfets, each | 0.86 | 1.08 |
+| of which the last stage's output pfet | 0.26 | 0.35 |
+| of which the last stage's output nfet | 0.24 | 0.00 |
+| Monte Carlo of the extracted chain end, 50 samples: sigma | 1.78 | 3.31 |
+| the same: mean, least and greatest balance point | 0.01, -3.22, 4.74 | 0.13, -6.86, 8.84 |
 
-The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (2.25 ps) lies 13 % under the hand figure and equals the sum of the threshold terms. On SG13G2 it is 1.7 times the hand figure and 1.35 times the sum of the threshold terms. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. So the SG13G2 arbiter meets its sign-off rows but not the 3 ps aim in simulation, and 1 % of its slow-corner samples sense a 10 ps skew wrongly. The sense nfet's term is set by the last stage's edge, so the compaction of the stage's wiring (issue *Switch stage redrawn*) is where it can be sharpened further.
+The runs are on the present sizes (stage output 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, 2026-12-23). The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (1.78 ps) lies 10 % over the hand figure and 8 % over the sum of the threshold terms. On SG13G2 it is 2.2 times the hand figure and 1.44 times the sum of the threshold terms, so SG13G2 misses the 3 ps aim in simulation by 0.31 ps. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. The wide output pfet cut the last stage's terms by a factor of four against the first sizing (1.05 to 0.26 ps on SKY130, 1.20 to 0.35 ps on SG13G2) and the sense nfet's by 1.5 and 1.8 times, since both follow the slope of the edge that the stage gives the buffer. The SG13G2 arbiter meets its sign-off rows with all 300 bench samples right (section "Arbiter bench"), but a sigma of 3.31 ps leaves a 10 ps skew at 3.0 sigma. The sense nfet's term is the largest on both kits, and the compaction of the stage's wiring (issue *Switch stage redrawn*) is where it can be sharpened further.
 
 The buffer was chosen by these runs. The first sizing's plain 1.30/0.15 um SKY130 latch, driven by the extracted stage, balanced with a sigma of 6.84 ps (`tclsh study/balance.tcl --kit sky130 --samples 50` on the cells of that sizing, 2026-12-23). With the sense and drive inverters but the stage's 0.42 um output inverter (`study/arbiter_trials/sky130_output_0.42.tcl`) it was 3.83 ps, and in 300 samples one sensed wrongly and one stopped with ngspice's "timestep too small" at the bench's former 0.5 ps step. On SG13G2 the same buffer behind the stage's 0.15 um output inverter (`study/arbiter_trials/ihp_output_0.15.tcl`) gave the wrong sense in 1 of the 10 sign-off samples. A trial run copies such a file to `design/KIT/sizes.tcl` and runs `make` before the study or `signoff sim`.
 

@@ -1,0 +1,121 @@
+# Reliability over temperature and supply
+
+The switch stage is now sized so that nfets carry its delay difference on both edges. The output inverter's nfet stays at the kit's minimum width and its pfet is six times as wide, 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, while the mux and select buffer stay at the minimum. This is the sizing that `design/sizing.tcl` now writes, and the cells are drawn with it. It lowers the worst BER of the four points of the `ber` row from 8.1 to 5.4 % on SKY130 and from 7.9 to 6.7 % on SG13G2. Neither kit meets the 5 % limit with it, and SG13G2 also misses the uniformity row. A non-inverting stage with an inverter at each input reaches 3.6 % on SKY130 at schematic level. Its review leaves open points that must be settled before it is drawn, and it does not help SG13G2 (section "Attempts").
+
+| Figure (schematic with junctions, tt) | SKY130 first sizing | SKY130 now | SG13G2 first sizing | SG13G2 now |
+|---|---|---|---|---|
+| output inverter n/p (um) | 0.84/0.84 | 0.42/2.52 | 0.30/0.30 | 0.15/0.90 |
+| BER, -40 C, VDD 10 % low (%) | 8.07 | 5.38 | 7.23 | 6.50 |
+| BER, -40 C, VDD 10 % high (%) | 5.31 | 3.88 | 3.41 | 5.55 |
+| BER, 100 C, VDD 10 % low (%) | 5.84 | 3.90 | 4.16 | 3.17 |
+| BER, 100 C, VDD 10 % high (%) | 4.64 | 4.42 | 7.92 | 6.69 |
+| uniformity figure (%) | 56.6 | 55.5 | 39.8 | 39.5 |
+| inter-die distance (%) | 14.4 | 14.6 | 15.1 | 15.3 |
+| chain sigma (ps) | 28.7 | 49.7 | 20.2 | 28.1 |
+| switched energy of a stage (fJ) | 33.4 | 45.8 | 5.8 | 8.4 |
+| device area of a stage (um2) | 7.4 | 9.2 | 2.9 | 3.7 |
+
+## Runs
+
+Every figure of the model comes from one command on both kits:
+
+```
+tclsh study/reliability.tcl --kit KIT --sizes study/stage_trials/NAME.tcl --folder RUNS
+```
+
+It runs `study/stage_mc.tcl` at each of the four points against 25 C and nominal supply (64 copies, seed 101, tt), and `model/additive.tcl` on each table with feed-forward on and off (1000 instances, 256 challenges, model seed 1). The BER is that of the feed-forward chain. The uniformity figure is the 5th or 95th percentile of the instances' own uniformity, whichever lies farther from 50 %, the inter-die distance is the mean over instance pairs, and both are taken at the reference conditions, which the four tables share, since one seed draws the same copies for each. Intermediate and final arbiters are ideal comparators in these runs. The trial sizes are in `study/stage_trials/`, and the first sizings are `sky130_first.tcl` and `ihp_first.tcl`. The chosen sizes are `sky130_output_0.42_2.52.tcl` and `ihp_output_0.15_0.90.tcl`, the same stage as `design/<kit>/sizes.tcl`. The runs were made on 2026-12-23.
+
+The energy is the stage's switched gate and junction capacitance times VDD squared, one charge and one discharge of every path node in an evaluation, and the area is the sum of w (l + 2 times the contacted diffusion) over the stage's devices. Both come from `tclsh study/stage_cost.tcl --kit KIT --sizes SIZES`. They leave out wiring and the mux's channel charge, so the sizing's own energy figure, which counts that charge, is higher (59.8 fJ for the present SKY130 stage with junctions). The drawn cell is 144.0 um2 on SKY130 and 130.7 um2 on SG13G2 (`signoff run`, 2026-12-23), against 119.4 and 120.3 um2 before.
+
+## Sampling noise
+
+A table of 64 copies gives each column's correlation between the two conditions with a standard error of (1 - rho^2)/8, about 0.0015 at rho 0.994. Through arccos(rho)/pi this moves the plain chain's BER by about 0.5 % and the feed-forward chain's by about 0.9 %, so two designs closer than 1 % are not told apart by these runs. A second seed of the chosen SKY130 stage and of the buffered stage is given at the end of section "Attempts".
+
+The uniformity figure carries the binomial noise of each instance's own uniformity, 0.5/sqrt(M), which is 3.1 % at 256 challenges and 1.6 % at 1024. As a 5th or 95th percentile it is widened by about 1.6 times that, 5.1 % at 256 challenges, which alone eats most of the 7 % between 50 % and the aim's edges of 43 and 57 %. The short form of the `puf_model` bench should therefore use 1024 challenges. A model run of 1000 instances on 1024 challenges took 22 s on one core (`tclsh model/additive.tcl --table TABLE --challenges 1024` on the chosen stages' cold tables), inside the budget's minute a run. With 1024 challenges the figure is 56.2 % on SKY130 and 40.6 % on SG13G2. On SG13G2 the spread is set by a constant of each die, not by the sampling: the 5th percentile lies 9.8 % below the mean, of which the binomial noise explains 2.6 %.
+
+## Mechanism
+
+`study/stage_parts.tcl` takes one stage copy without mismatch and one copy for each device of the top half and each mismatch source, shifted by a step: the threshold by 20 mV (a source in series with the gate) and the current factor by 1 % (the width, with the junctions kept). From the change of each delay difference it gets the sensitivity of the straight and crossed differences, on the rising and falling input, at the reference and at each point. With the mismatch sigma of every device from the kit's models (threshold from the kit table's Avt, current factor on SG13G2 from the mobility, width and length terms of its mismatch library) it predicts each column's sigma and its correlation between the reference and the point, and the part of 1 - rho^2 that each device and source gives. SKY130's library draws only threshold mismatch for these devices, since its oxide term is commented out in the combined models.
+
+```
+tclsh study/stage_parts.tcl --kit KIT --sizes SIZES --compare RUNS/POINT.csv
+```
+
+On the first SKY130 sizing at -40 C and 1.62 V the rising input's difference comes from the mux nfet's threshold (62 % of its variance) and the output nfet's (31 %), whose sensitivities grow by 1.37 and 1.30 times, and from the mux pfet's (6 %), whose sensitivity grows 2.78 times. The mux pfet alone gives 0.051 of the rising part's 1 - rho^2 of 0.055, so it decorrelates the stage although it carries little of its spread. On a rising input the mux nfet passes the edge's first part, and the pfet takes over as `m` nears the supply less an nfet threshold. At -40 C and low supply that point falls toward the inverter's switching threshold, and the pfet's share of the edge grows. The falling input's difference is carried by the mux nfet (76 %) and the output pfet (23 %), whose sensitivities grow alike, and correlates to 0.998.
+
+On SG13G2 at 100 C and 1.32 V the same pfet decorrelates the rising input through its current factor (0.025 of 1 - rho^2 of 0.051), and at -40 C and 1.08 V through its current factor and the mux nfet's threshold.
+
+The comparison with the stage Monte Carlo of the same sizes, at the point that limits the BER:
+
+| Sizes, point | Column | Predicted rho | Monte Carlo rho | Standard error |
+|---|---|---|---|---|
+| SKY130 first, -40 C 1.62 V | straight, rising | 0.9719 | 0.9722 | 0.0069 |
+| | crossed, rising | 0.9716 | 0.9794 | 0.0051 |
+| | straight, falling | 0.9984 | 0.9965 | 0.0009 |
+| SKY130 now, -40 C 1.62 V | straight, rising | 0.9915 | 0.9936 | 0.0016 |
+| | crossed, rising | 0.9914 | 0.9956 | 0.0011 |
+| | straight, falling | 0.9990 | 0.9985 | 0.0004 |
+| SG13G2 first, 100 C 1.32 V | straight, rising | 0.9744 | 0.9825 | 0.0043 |
+| | straight, falling | 0.9956 | 0.9909 | 0.0023 |
+| SG13G2 now, 100 C 1.32 V | straight, rising | 0.9906 | 0.9907 | 0.0023 |
+| | straight, falling | 0.9968 | 0.9931 | 0.0017 |
+
+The prediction tells 0.97 from 0.99 and 0.99 from 0.998 on both kits. On SKY130, whose library draws threshold mismatch alone, it agrees within two standard errors. On SG13G2 it puts the falling input 0.004 to 0.005 above the Monte Carlo. The tool models the length offset as a change of current only, while at 0.13 um a length offset also moves the threshold through the short-channel effects, whose size depends on the supply, so part of SG13G2's decorrelation is missing from the prediction.
+
+Two rules follow. A device that carries a small share of the spread but changes its sensitivity much more than the others (the mux pfet on a rising input) decorrelates the stage. And devices of the two types have unequal gains between the conditions (on SKY130 about 1.3 to 1.45 for an nfet-driven edge and 1.9 for a pfet-driven one at -40 C and low supply, and the reverse order at 100 C), so the chain decorrelates when one edge is carried by nfets and the other by pfets, even if each edge alone correlates well. The chosen sizing answers both on SKY130: with a wide output pfet and a narrow output nfet the falling input is 97 % the mux nfet, the rising input 74 % the output nfet and 22 % the mux nfet, and the mux pfet's share drops to 4 %.
+
+## Attempts
+
+Each attempt keeps the structure of the chain and the mirror pairing of the two paths. The BER columns are the four points in the order -40 C low, -40 C high, 100 C low, 100 C high supply. Uniformity and inter-die distance are at 256 challenges.
+
+| Kit | Sizes (`study/stage_trials/`) | BER (%) | Worst | Uniformity | Inter-die | Chain sigma (ps) | Energy (fJ) | Area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 | `sky130_first` | 8.07, 5.31, 5.84, 4.64 | 8.07 | 56.6 | 14.4 | 28.7 | 33.4 | 7.4 |
+| SKY130 | `sky130_mux_0.84` | 8.60, 4.67, 5.33, 5.40 | 8.60 | 42.6 | 14.5 | 21.6 | 46.1 | 9.8 |
+| SKY130 | `sky130_output_long` | 8.53, 4.81, 5.39, 6.18 | 8.53 | 40.2 | 14.6 | 46.1 | 45.9 | 7.9 |
+| SKY130 | `sky130_output_p_1.68` | 7.09, 4.76, 5.11, 3.93 | 7.09 | 56.6 | 14.4 | 29.9 | 42.5 | 8.6 |
+| SKY130 | `sky130_output_p_3.36` | 6.62, 4.68, 4.53, 4.41 | 6.62 | 56.6 | 14.4 | 37.7 | 60.7 | 11.0 |
+| SKY130 | `sky130_output_0.42_2.52` | 5.38, 3.88, 3.90, 4.42 | 5.38 | 55.5 | 14.6 | 49.7 | 45.8 | 9.2 |
+| SKY130 | `sky130_output_0.42_4.20` | 5.30, 3.84, 3.86, 4.90 | 5.30 | 55.5 | 14.5 | 63.4 | 63.9 | 11.7 |
+| SKY130 | `sky130_output_0.42_2.52_mux_n_0.84` | 5.58, 2.26, 2.70, 2.96 | 5.58 | 46.5 | 14.4 | 48.2 | 52.7 | 10.4 |
+| SKY130 | `sky130_tristate` | 8.25, 7.12, 7.00, 6.11 | 8.25 | 44.1 | 14.7 | 15.3 | 96.6 | 17.2 |
+| SKY130 | `sky130_buffered` | 2.70, 0.95, 1.69, 5.07 | 5.07 | 57.4 | 14.5 | 23.2 | 61.9 | 11.3 |
+| SKY130 | `sky130_buffered_long_out_n` | 2.18, 0.86, 1.60, 3.65 | 3.65 | 57.8 | 14.5 | 25.2 | 65.1 | 11.4 |
+| SG13G2 | `ihp_first` | 7.23, 3.41, 4.16, 7.92 | 7.92 | 39.8 | 15.1 | 20.2 | 5.8 | 2.9 |
+| SG13G2 | `ihp_mux_0.30` | 6.91, 2.09, 2.19, 6.66 | 6.91 | 39.5 | 15.1 | 21.0 | 7.3 | 3.9 |
+| SG13G2 | `ihp_output_p_0.60` | 6.83, 5.60, 3.67, 7.40 | 7.40 | 40.2 | 15.2 | 21.6 | 7.7 | 3.4 |
+| SG13G2 | `ihp_output_0.15_0.60` | 6.55, 4.83, 3.29, 6.72 | 6.72 | 39.5 | 15.2 | 23.6 | 6.5 | 3.2 |
+| SG13G2 | `ihp_output_0.15_0.90` | 6.50, 5.55, 3.17, 6.69 | 6.69 | 39.5 | 15.3 | 28.1 | 8.4 | 3.7 |
+| SG13G2 | `ihp_output_long_n` | 7.12, 4.31, 5.05, 7.48 | 7.48 | 41.0 | 15.2 | 30.0 | 9.1 | 3.8 |
+| SG13G2 | `ihp_tristate` | 6.95, 2.57, 3.17, 6.72 | 6.95 | 56.3 | 15.0 | 23.4 | 16.8 | 6.8 |
+| SG13G2 | `ihp_buffered` | 6.37, 3.95, 3.74, 6.47 | 6.47 | 44.1 | 14.8 | 19.6 | 8.6 | 3.7 |
+| SG13G2 | `ihp_buffered_long` | 6.38, 3.29, 3.13, 5.99 | 6.38 | 41.4 | 15.0 | 19.6 | 12.4 | 4.5 |
+| SG13G2 | `ihp_buffered_long_n` | 6.31, 3.94, 4.18, 6.73 | 6.73 | 40.6 | 15.1 | 15.4 | 13.8 | 4.7 |
+
+**Attempt 1, wider and longer devices.** Doubling the mux devices or the length of the output inverter gives the stage more area to average its mismatch over but keeps the same mix of devices, so the decorrelation stays. SKY130 moves from 8.1 to 8.5 and 8.6 %, SG13G2 from 7.9 to 6.9 %, within the noise of these runs. Longer mux and output nfets on SG13G2 (`ihp_output_long_n`) give 7.5 %.
+
+**Attempt 2, an nfet-dominated stage.** From the mechanism, the output pfet was widened and the output nfet narrowed, so that the mux nfet carries the falling input and the output nfet the rising one, and the rising edge at `m` needs less of the mux pfet. A wider pfet alone helps (7.1 and 6.6 % on SKY130), and with the nfet at the minimum the worst point falls to 5.4 % at 6 times and 5.3 % at 10 times the width. A wider mux nfet on top of it gives 5.6 %. On SG13G2 the same change gives 6.7 %, because its rising input is still decorrelated by the mux pfet's current factor and the mechanism's unmodelled length term. We chose 6 times, the least width that reaches the best figure within the noise, and it also sharpens the edge into the final arbiter (section "Choice").
+
+**Attempt 3, a tristate-inverter mux.** Each half's mux is two tristate inverters, the input devices at the rails and the enable devices next to the output, so no path device passes an edge through its channel. The stage still inverts. Each edge alone correlates to 0.998 at -40 C and 1.62 V on SKY130, but the rising input is carried by nfets with a gain of 1.32 and the falling input by pfets with a gain of 1.91, and the chain of alternating edges decorrelates to 8.3 % on SKY130 and 7.0 % on SG13G2. This is the rule of unequal gains in its plainest form.
+
+**Attempt 4, a non-inverting stage.** An inverter at each half's input turns the race edge around, so every mux passes a falling edge (nfet) and every output inverter pulls up, and all stages carry the same edge. The model then draws every stage from the rising-input columns of the table, which says `# stage non-inverting`. On SKY130 with a long mux pfet (0.42/0.30 um) it reaches 5.1 %, limited at 100 C and high supply by the output nfet, which is off during the race edge but still loads it. With that nfet at 0.42/0.30 um (`sky130_buffered_long_out_n`) it reaches 3.6 %, with 2.2 % at -40 C and low supply, which meets the 4 % aim. On SG13G2 three sizings give 6.0 to 6.7 % at 100 C and high supply, no better than attempt 2. This stage changes the topology. Its review is in the note *Design review findings*, section "Review of the non-inverting stage", and it is not drawn.
+
+A second seed (202, the same commands with `--seed 202`) checks the two SKY130 results that matter. The buffered stage gave 2.15, 0.85, 1.41 and 3.60 %, worst 3.60 % against 3.65 %. The chosen stage gave 4.99, 4.16, 4.05 and 4.33 %, worst 4.99 % against 5.38 %, so it lies at the limit and not clearly over it. The uniformity figure changed sides, from 55.5 to 44.1 % for the chosen stage and from 57.8 to 41.0 % for the buffered one, which are 5.5 and 5.9 % and 7.8 and 9.0 % from 50 %: the figure takes whichever percentile lies farther out, and with a spread nearly equal on both sides the side follows the sampling.
+
+## Choice
+
+`design/sizing.tcl` keeps the mux and select buffer at the minimum and the output nfet at the minimum, and takes the output pfet from the kit table's `stage_out_p_widths` (SKY130 2.52 and 4.20 um, SG13G2 0.90 and 1.50 um), the least with which the final arbiter meets its 3 ps aim. Both kits take the first width. The wider pfet drives the rising edge into the arbiter about 1.8 times faster by hand (10 to 90 % with wiring, 234.9 to 128.0 ps on SKY130 and 195.8 to 106.2 ps on SG13G2, at ss), so the arbiter's hand time offset with wiring fell from 2.60 to 1.62 ps on SKY130 and from 2.74 to 1.53 ps on SG13G2 with the same arbiter sizes, and `signoff run` meets the four arbiter rows on both kits with the redrawn stage.
+
+The chosen stage does not reach the `ber` row: its best figure at schematic level is 5.4 % on SKY130 (-40 C, 1.62 V) and 6.7 % on SG13G2 (100 C, 1.32 V), and the pending rows carry these figures. Runs of 256 copies (`tclsh study/reliability.tcl --kit KIT --copies 256`, seed 101, on the design's sizes) confirm them:
+
+| Figure, 256 copies | SKY130 | SG13G2 |
+|---|---|---|
+| BER at the four points (%) | 5.46, 4.29, 4.35, 4.44 | 6.68, 5.45, 3.41, 6.84 |
+| worst point | -40 C, 1.62 V | 100 C, 1.32 V |
+| uniformity figure (%) | 44.1 | 40.2 |
+| inter-die distance (%) | 14.9 | 15.1 |
+| chain sigma (ps) | 50.0 | 27.5 |
+
+On SKY130 the non-inverting stage of attempt 4 meets the aim at schematic level, and it is the stage we propose for the redraw once the points of its review are settled and `design/sizing.tcl` has a hand model of it, which it does not have yet. SG13G2 has no design that reaches 5 % yet. Its decorrelation lies in the rising input's current factor and length mismatch, which this study's tool does not fully model, so the next step there is a length-offset term in `study/stage_parts.tcl` and longer input devices.
+
+The uniformity figure meets its aim of 43 to 57 % on SKY130 (55.5 % at 256 challenges, 56.2 % at 1024) and misses it on SG13G2 (39.5 and 40.6 %). We expect the per-die constant to come mostly from the last stage, whose output inverter is shared by its straight and crossed paths and so adds a difference that no challenge changes, but no run here separates it. A last stage with a larger output pair, or a sized final arbiter, is the remaining candidate and was not tried.
