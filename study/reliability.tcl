@@ -34,18 +34,45 @@ proc reliability::finish {pipe log what} {
     return $text
 }
 
+# The stage Monte Carlo's command at one point
+proc reliability::stage_command {kit options folder name condition} {
+    set command [list [info nameofexecutable] [file join $::root study stage_mc.tcl] --kit $kit \
+        --corner [dict get $options --corner] --copies [dict get $options --copies] \
+        --seed [dict get $options --seed] --condition $condition --out [file join $folder $name.csv] \
+        --folder [file join $folder run_$name]]
+    foreach key {--sizes --netlist} {
+        if {[dict exists $options $key] && [dict get $options $key] ne ""} {
+            lappend command $key [dict get $options $key]
+        }
+    }
+    return $command
+}
+
+# A stage netlist given in place of the schematic, such as the extracted cell. It is checked
+# here, since four stage runs failing on it one by one would say less.
+proc reliability::netlist_file {path} {
+    if {![file exists $path]} {
+        error "netlist $path: no such file"
+    }
+    if {![file isfile $path]} {
+        error "netlist $path: not a file"
+    }
+    if {![file readable $path] || [catch {open $path} channel]} {
+        error "netlist $path: not readable"
+    }
+    set text [read $channel]
+    close $channel
+    if {![regexp -nocase -line {^\s*\.subckt\s+topsal_stage\s} $text]} {
+        error "netlist $path: no topsal_stage subcircuit"
+    }
+    return [file normalize $path]
+}
+
 proc reliability::tables {kit options folder} {
     set pending {}
     dict for {name condition} [conditions $kit] {
-        set table [file join $folder $name.csv]
-        set command [list [info nameofexecutable] [file join $::root study stage_mc.tcl] --kit $kit \
-            --corner [dict get $options --corner] --copies [dict get $options --copies] \
-            --seed [dict get $options --seed] --condition $condition --out $table \
-            --folder [file join $folder run_$name]]
-        if {[dict get $options --sizes] ne ""} {
-            lappend command --sizes [dict get $options --sizes]
-        }
-        lappend pending [list $name $command [file join $folder $name.log] $table]
+        set command [stage_command $kit $options $folder $name $condition]
+        lappend pending [list $name $command [file join $folder $name.log] [file join $folder $name.csv]]
     }
     set running {}
     set tables {}
@@ -108,8 +135,8 @@ proc reliability::uniformity_binomial_pct {challenges} {
 }
 
 proc reliability::main {arguments} {
-    set options [dict create --kit "" --sizes "" --corner tt --copies 64 --seed 101 --instances 1000 \
-        --challenges 256 --jobs 4 --folder ""]
+    set options [dict create --kit "" --sizes "" --netlist "" --corner tt --copies 64 --seed 101 \
+        --instances 1000 --challenges 256 --jobs 4 --folder ""]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -129,6 +156,9 @@ proc reliability::main {arguments} {
             error "$key needs a whole number of 1 or more"
         }
     }
+    if {[dict get $options --netlist] ne ""} {
+        dict set options --netlist [netlist_file [dict get $options --netlist]]
+    }
     set folder [dict get $options --folder]
     if {$folder eq ""} {
         set folder [file join $::root build study reliability $kit]
@@ -145,6 +175,7 @@ proc reliability::main {arguments} {
         set reference $values
     }
     puts "kit = $kit"
+    puts "netlist = [expr {[dict get $options --netlist] eq "" ? "schematic" : [dict get $options --netlist]}]"
     dict for {name value} $bers {
         puts [format "ber_%s_pct = %.3f" $name $value]
         puts [format "ber_%s_plain_pct = %.3f" $name [dict get $plain $name]]

@@ -160,7 +160,7 @@ proc stage_mc::spread {rows} {
     return $figures
 }
 
-proc stage_mc::write {path kit process seed reference condition rows delays} {
+proc stage_mc::write {path kit process seed reference condition rows delays {netlist ""}} {
     variable columns
     variable inverting
     set figures [spread $rows]
@@ -172,6 +172,9 @@ proc stage_mc::write {path kit process seed reference condition rows delays} {
     puts $channel "# seed $seed"
     puts $channel "# reference $reference"
     puts $channel "# condition $condition"
+    if {$netlist ne ""} {
+        puts $channel "# netlist $netlist"
+    }
     if {!$inverting} {
         puts $channel "# stage non-inverting"
     }
@@ -234,7 +237,7 @@ proc stage_mc::main {arguments} {
         close $channel
     }
     lassign [simulate $kit ${--corner} ${--copies} ${--seed} $reference $condition ${--folder} $header $stage_text 8 ${--sizes}] rows delays
-    write ${--out} $kit ${--corner} ${--seed} $reference $condition $rows $delays
+    write ${--out} $kit ${--corner} ${--seed} $reference $condition $rows $delays ${--netlist}
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -60,5 +60,32 @@ test reliability-4.4 {a count of no copies fails} -body {
     reliability::main {--kit sky130 --copies 0}
 } -returnCodes error -result {--copies needs a whole number of 1 or more}
 
+# STAGE NETLIST
+set cases [file join $root tests cases reliability]
+
+test reliability-5.1 {a netlist given reaches the stage Monte Carlo's command} -body {
+    set options [dict create --corner tt --copies 64 --seed 101 --sizes "" \
+        --netlist [reliability::netlist_file [file join $cases stage.spice]]]
+    set command [reliability::stage_command sky130 $options /runs cold_low {-40 1.62}]
+    list [lindex $command [lsearch -exact $command --netlist]+1] [lindex $command [lsearch -exact $command --condition]+1]
+} -result [list [file join $cases stage.spice] {-40 1.62}]
+
+test reliability-5.2 {without a netlist the command has none} -body {
+    set command [reliability::stage_command sky130 {--corner tt --copies 64 --seed 101 --sizes "" --netlist ""} /runs hot_high {100 1.98}]
+    lsearch -exact $command --netlist
+} -result -1
+
+test reliability-5.3 {a missing netlist fails before any run} -body {
+    reliability::main [list --kit sky130 --netlist [file join $cases missing.spice] --folder /nonexistent/runs]
+} -returnCodes error -result "netlist [file join $cases missing.spice]: no such file"
+
+test reliability-5.4 {a folder given as the netlist fails} -body {
+    reliability::main [list --kit sky130 --netlist $cases]
+} -returnCodes error -result "netlist $cases: not a file"
+
+test reliability-5.5 {a netlist without the stage subcircuit fails} -body {
+    reliability::netlist_file [file join $cases no_stage.spice]
+} -returnCodes error -result "netlist [file join $cases no_stage.spice]: no topsal_stage subcircuit"
+
 file delete -force [file join [tcltest::temporaryDirectory] reliability_[pid]]
 cleanupTests

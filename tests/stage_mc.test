@@ -122,6 +122,15 @@ test stage_mc-2.1 {the written table is read back by the model} -body {
     list [llength [dict get $table rows]] [dict get $table metadata sigma_rise_ref_ps] [dict get $table metadata drift_fall]
 } -result {4 0.645 0.000}
 
+test stage_mc-2.2 {a table of a given netlist names it, and the model still reads it} -body {
+    with_fake [fake_output 4 0.75 "" 0.5] {
+        lassign [stage_mc::simulate sky130 tt 4 7 {25 1.8} {-40 1.62} $scratch] rows delays
+    }
+    stage_mc::write [file join $scratch extracted.csv] sky130 tt 7 {25 1.8} {-40 1.62} $rows $delays /cells/stage.spice
+    set table [additive::read_table [file join $scratch extracted.csv]]
+    list [llength [dict get $table rows]] [dict get $table metadata netlist]
+} -result {4 /cells/stage.spice}
+
 # Rows of three copies: column values by name, the others zero
 proc rows {values} {
     set rows {}
@@ -194,6 +203,22 @@ test stage_mc-4.1 {three copies of the schematic in ngspice give every column, s
     list [llength $rows] [llength [lindex $rows 0]] [expr {[stage_mc::mean [dict get $delays rise_ref]] > 20}] \
         [expr {[dict get $spread sigma_rise_ref_ps] > 1.0}] [expr {[dict get $spread sigma_fall_ref_ps] > 0.5}]
 } -result {3 9 1 1 1}
+
+# The extracted devices are the kit's own models, so the seed draws their mismatch as on the
+# schematic. Without it the copies are alike to the last digit and keep the layout's own skew.
+test stage_mc-4.2 {the extracted stage is spread by mismatch and by nothing else} -body {
+    set channel [open [file join $root tests cases stage_mc sky130_extracted.spice]]
+    set cells [read $channel]
+    close $channel
+    set result {}
+    foreach mismatch {0 1} {
+        set header [spice::header sky130 tt 5 25 1.8 $mismatch]
+        lassign [stage_mc::simulate sky130 tt 3 5 {25 1.8} {-40 1.62} [file join $scratch extracted_$mismatch] $header $cells] rows
+        set column [lmap row $rows {lindex $row 1}]
+        lappend result [expr {[stats::stdev $column] > 1.0}] [llength [lsort -unique $column]]
+    }
+    set result
+} -result {0 1 1 3}
 
 # EDGES OF A NON-INVERTING STAGE
 # The output is measured on the edge that the stage gives it: the opposite edge of an inverting
