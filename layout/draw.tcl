@@ -5,6 +5,8 @@ namespace eval draw {
     variable folder ""
     variable devices {}
     variable cell ""
+    variable labels {}  ;# cell to its port labels {name layer x y}, as drawn
+    variable widths {}  ;# cell to its width, for cells that abut
 }
 
 proc draw::start {kit rules folder} {
@@ -27,7 +29,37 @@ proc draw::rule {key} {
 proc draw::new_cell {name} {
     variable cell $name
     variable sign 1
+    variable labels
+    dict set labels $name {}
     ::magic::load $name
+}
+
+# Width of a cell that abuts its neighbours, for the cells that place it
+proc draw::set_width {width} {
+    variable widths
+    dict set widths $draw::cell $width
+}
+
+proc draw::width_of {name} {
+    variable widths
+    if {![dict exists $widths $name]} {
+        error "cell $name is not drawn yet, or has no abutment width"
+    }
+    return [dict get $widths $name]
+}
+
+proc draw::labels_of {name} {
+    variable labels
+    if {![dict exists $labels $name]} {
+        error "cell $name is not drawn yet"
+    }
+    return [dict get $labels $name]
+}
+
+# An instance of a drawn cell with its origin at (x, 0)
+proc draw::place_cell {name x} {
+    box 0 0 0 0
+    getcell $name child 0 0 parent [um $x] 0um
 }
 
 # After draw::half -1 every shape and device lands mirrored about the x axis.
@@ -109,6 +141,10 @@ proc draw::lone_width {} {
 }
 
 proc draw::label {name layer x y} {
+    variable sign
+    variable cell
+    variable labels
+    dict lappend labels $cell [list $name $layer $x [expr {$sign * $y}]]
     set size 0.02
     setbox [expr {$x - $size}] [expr {$y - $size}] [expr {$x + $size}] [expr {$y + $size}]
     ::magic::label $name c $layer
@@ -300,7 +336,10 @@ proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
 # x_out and down to its exit at (x_out, -edge), again on both metals. The bottom wire is
 # its mirror image with the metals exchanged. Each wire so holds the same lengths of
 # each metal and the same vias, and the two never meet on one metal.
-proc draw::window {x_in x_c offset run edge} {
+# A trim of length trim (um) loads one wire alone: a metal1 stub along the window's edge from
+# its entry pad, on the top wire when trim is positive and on the bottom wire when negative.
+# Its length is set by extraction, to the difference of the two wires' loads.
+proc draw::window {x_in x_c offset run edge {trim 0}} {
     # x_in is the window's left entry; x_out mirrors it about the crossing
     variable sign
     set saved $sign
@@ -328,6 +367,18 @@ proc draw::window {x_in x_c offset run edge} {
         bend $second $x_c $run
         bend $second $x_c [expr {-$run}]
         bend $first $x_out [expr {-$run}]
+    }
+
+    # TRIM
+    if {abs($trim) > 1e-9} {
+        set from [expr {$x_in + [lone_width] / 2.0}]
+        set to [expr {$from + abs($trim)}]
+        set limit [expr {$x_out - [lone_width] / 2.0 - [rule space]}]
+        if {$to > $limit + 1e-9} {
+            error "a window trim of [format %.3f $trim] um is longer than the [format %.3f [expr {$limit - $from}]] um that the window holds"
+        }
+        half [expr {$trim > 0 ? 1 : -1}]
+        hwire metal1 $edge [expr {$from - [rule wire] / 2.0}] $to
     }
     half $saved
 }
@@ -503,14 +554,12 @@ proc draw::to_rail {box y} {
     rect metal1 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
 }
 
-# Supply rails, taps and well of one half, over x from 0 to width. The ground rail
-# starts at clear, to keep metal1 and the tap away from the crossover window: the
-# window's two wires meet a nearby conductor on different metals and would see
-# different capacitance (36 aF against 12 aF with the rail cleared, on SKY130).
-proc draw::frame {width levels clear} {
+# Supply rails, taps and well of one half, over x from 0 to width. Both rails run the whole
+# width, so abutted cells share them.
+proc draw::frame {width levels} {
     set inset [rule nwell_enclosure]
     set end [expr {$width - $inset}]
-    tap_strip psub [expr {max($inset, $clear)}] $end [dict get $levels vss] $clear $width
+    tap_strip psub $inset $end [dict get $levels vss] 0 $width
     tap_strip nsub $inset $end [dict get $levels vdd] 0 $width
     rect [rule nwell] 0 [dict get $levels well] $width [dict get $levels top]
 }

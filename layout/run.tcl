@@ -8,7 +8,7 @@ if {[llength $argv] < 1} {
 set kit [lindex $argv 0]
 set cells [lrange $argv 1 end]
 if {$cells eq ""} {
-    set cells {topsal_stage topsal_arbiter}
+    set cells {topsal_stage topsal_arbiter topsal_stage_pair}
 }
 if {[catch {kits::value $kit magicrc} magicrc]} {
     puts stderr "layout/run.tcl: $magicrc"

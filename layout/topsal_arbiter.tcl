@@ -48,7 +48,7 @@ proc topsal_arbiter {sizes} {
 
     foreach sign {1 -1} suffix {t b} output_port {r rb} {
         draw::half $sign
-        draw::frame $width $levels $clear
+        draw::frame $width $levels
 
         set s [draw::column $sense $levels $sense_n $sense_p]
         set d [draw::column $drive $levels $drive_n $drive_p]
@@ -110,7 +110,7 @@ proc topsal_arbiter {sizes} {
         draw::label vdd metal1 [expr {$width - 0.3}] $vdd
     }
     draw::half 1
-    draw::window $x_in $x_c $offset $run $edge
+    draw::window $x_in $x_c $offset $run $edge [draw::rule arbiter_trim]
 
     draw::vwire metal1 $ground [expr {-$vss}] $vss
     draw::vwire metal3 $strap [expr {-$vdd}] $vdd [draw::rule metal3_wire]

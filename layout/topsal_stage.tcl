@@ -54,7 +54,7 @@ proc topsal_stage {sizes} {
 
     foreach sign {1 -1} suffix {t b} {
         draw::half $sign
-        draw::frame $width $levels $clear
+        draw::frame $width $levels
 
         set straight_pads [draw::column $straight $levels $tg_n $tg_p]            ;# in to m
         set crossed_pads [draw::column $crossed $levels $tg_n $tg_p]              ;# m to the other input
@@ -121,7 +121,8 @@ proc topsal_stage {sizes} {
         draw::label vdd metal1 [expr {$width - 0.3}] $vdd
     }
     draw::half 1
-    draw::window $x_in $x_c $offset $run $edge
+    draw::set_width $width
+    draw::window $x_in $x_c $offset $run $edge [draw::rule stage_trim]
 
     # select input, shared by both halves
     draw::vwire metal2 $select_first [expr {-$t0}] $t0

@@ -149,8 +149,18 @@ proc netlist::arbiter {kit sizes} {
     return [join $lines \n]
 }
 
+# TOPSAL_STAGE_PAIR
+# Two abutted stages, for the rails that they share
+proc netlist::stage_pair {kit sizes} {
+    return [join [list \
+        ".subckt topsal_stage_pair in_t in_b c_first c_second out_t out_b vdd vss" \
+        "Xfirst in_t in_b c_first middle_t middle_b vdd vss topsal_stage" \
+        "Xsecond middle_t middle_b c_second out_t out_b vdd vss topsal_stage" \
+        ".ends topsal_stage_pair"] \n]
+}
+
 proc netlist::cells {} {
-    return {topsal_stage topsal_arbiter}
+    return {topsal_stage topsal_arbiter topsal_stage_pair}
 }
 
 proc netlist::write {kit {folder ""} {sizes_path ""}} {
