@@ -96,7 +96,7 @@ These come from *Design review of the TOPSAL plan*, section "Findings on the fir
      - done in issue 9 (note *Reliability over temperature and supply*): the stage is sized so that nfets carry both edges, 5.4 % on SKY130 and 6.7 % on SG13G2 at schematic level, still over the 5 % of the ``ber`` row; a non-inverting stage reaches 3.6 % on SKY130 and waits on its review below
    * - Select polarity
      - The stage bench drives the inputs 50 ps apart, and a row of our own holds the sense of each select state.
-     - not built yet: issue *Switch stage redrawn*
+     - done: rows ``stage_polarity_straight`` and ``stage_polarity_crossed``, met at every corner on both kits (note *Switch stage and arbiter*, section "Polarity and skew gain")
 
 Second review of the plan
 -------------------------

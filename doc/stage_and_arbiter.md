@@ -67,6 +67,27 @@ The sign-off benches simulate the extracted cells (Magic's extraction with coupl
 
 The wiring makes the extracted stage 1.6 times slower than its schematic on SKY130 and 2 times on SG13G2, because the mux devices are of minimum size and the path wires cross most of the cell. With the first sizing's minimum output inverters the extracted SKY130 stage took 191.5 ps at tt, and with the 0.84/0.84 um inverters of the sizing before the reliability study 134.5 ps (SG13G2 160.7 ps with 0.30/0.30 um). The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps on SKY130 and 0.09 ps on SG13G2, where 32 equal stages would give 0.2 of the schematic chain sigma. In the sign-off runs of 2026-12-23 with the present sizes SKY130 missed two of them at ss and SG13G2 three, and the stage's mean delay met its SKY130 stretch row (247.0 ps at ss against 250 ps) and missed the SG13G2 one at four corners (246.2 ps at ss against 135 ps). The balance of the window and the compaction of the stage are the issue *Switch stage redrawn*.
 
+## Polarity and skew gain
+
+The stage bench also races the two paths. The driver's inputs have their own launch sources, and the b path's launch is delayed by 1, 10 and 50 ps, then advanced by 50 ps, in each select state. With equal launches the deck is the bench above, and its figures are unchanged. A state's polarity figure (`follows_straight`, `follows_crossed`) is 1 when, for both orders and both edges, the stage's inputs are more than 25 ps apart and the output skew taken in the state's sense is more than half the input skew. It is 0 otherwise, and our own binding rows `stage_polarity_straight` and `stage_polarity_crossed` ask for 1. Every measure of a run starts at -1 and is counted, so a figure is not printed when a measure found no edge. An altered copy of the SKY130 tt deck with the select inverted printed 0 for both states.
+
+The skew gain is the change in output skew over the change in input skew, both taken at half the supply at the stage's own pins, against the run with equal launches of the same state. The stage's own path difference therefore drops out. The skew is not trimmed, so the gain rows are named by the launch skew. Because the driver is a real stage, a 1 ps launch gave 0.89 to 1.03 ps at the stage's inputs on SKY130 and 0.68 to 0.94 ps on SG13G2, and a 10 ps launch 8.9 to 10.2 ps and 6.8 to 9.4 ps, over corners, edges and states. Stretch rows at 0 to 2 carry the eight gains into the report. `signoff run` (2026-12-23) gave, over tt, ss, ff, sf and fs:
+
+| Skew gain | SKY130 | SG13G2 |
+|---|---|---|
+| straight, rising input, 1 ps | 1.026 to 1.069 | 1.019 to 1.055 |
+| straight, rising input, 10 ps | 1.024 to 1.067 | 1.010 to 1.054 |
+| straight, falling input, 1 ps | 0.945 to 0.961 | 0.933 to 0.947 |
+| straight, falling input, 10 ps | 0.948 to 0.961 | 0.937 to 0.948 |
+| crossed, rising input, 1 ps | 0.982 to 1.008 | 0.963 to 0.995 |
+| crossed, rising input, 10 ps | 0.978 to 1.007 | 0.954 to 0.994 |
+| crossed, falling input, 1 ps | 0.936 to 0.950 | 0.921 to 0.950 |
+| crossed, falling input, 10 ps | 0.936 to 0.952 | 0.924 to 0.950 |
+
+Both polarity rows are met at every corner on both kits. The gain is the same at 1 and 10 ps within 0.01, so the stage is linear in the skew over this range.
+
+We checked the size of the gain by hand on SKY130 at tt. The window couples `in_t` to `in_b` by 0.661 fF (`signoff extract`), and an AC run of the bench puts 15.3 fF in total on `in_t`. With current-source drivers the leading input alone charges the coupling capacitor until the later one starts, and during the overlap both move at the same slope. The skew at half the supply is then the uncoupled skew times C/(C + 2Cc) = 14.6/15.9 = 0.92. A second simulation without the 0.661 fF capacitor gave 0.90 to 0.92 for this ratio at the stage's inputs, over both edges and states. The stage's outputs are the load stage's inputs and are coupled in the same way, so the two compressions nearly cancel in the gain. Without the capacitor the gains rose by 1.6 to 3.9 %. The rest of the spread comes from the 0.355 fF and 0.185 fF between each input and the other half's and its own half's node `m`. With the two 0.355 fF capacitors removed the straight and crossed rising gains changed places (0.955 and 1.061 at tt). The gain is positive in every case, and lies between 0.92 and 1.07.
+
 ## Arbiter bench
 
 `bench/arbiter.sp` feeds the arbiter from two extracted stages, as the end of the chain does, so the arbiter sees the edge and load that the core's last stage gives it at every corner and sample. In each order it trims the injected skew with `alterparam` until the skew at the arbiter's inputs, taken at half the supply, is 10 ps, and prints it. It prints the 10 to 90 % rise time of the later input, and `resolve_ns` from the later input's crossing to the right output's, only when both senses are right. Its deck holds nothing kit-specific. The note *Sizing of the switch stage and the arbiter*, section "Sign-off benches", gives its details.
