@@ -90,7 +90,7 @@ These come from *Design review of the TOPSAL plan*, section "Findings on the fir
      - done in issue 8, with an input buffer in the arbiter and wider stage output inverters; SG13G2's simulated sigma, 3.31 ps, is over the 3 ps aim (note *Switch stage and arbiter*, section "Arbiter offset")
    * - Crossover load
      - Balance by geometry inside the window, with own rows at 0.05 ps a stage.
-     - not built yet: issue *Switch stage redrawn*
+     - done in issue 10 with a metal1 trim on the lighter wire inside the window, sized by extraction, in the stage and the arbiter of both kits; the four skew rows are binding at 0.05 ps and met at every corner (note *Switch stage and arbiter*, section "Extracted stage")
    * - Reliability
      - A study of the mechanism with three recorded designs before the stage is redrawn.
      - done in issue 9 (note *Reliability over temperature and supply*): the stage is sized so that nfets carry both edges, 5.4 % on SKY130 and 6.7 % on SG13G2 at schematic level, still over the 5 % of the ``ber`` row; a non-inverting stage reaches 3.6 % on SKY130 and waits on its review below

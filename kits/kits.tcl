@@ -113,8 +113,8 @@ kits::set_entry sky130 layout [dict create \
 ]
 kits::set_rule sky130 metal1_area  0.083 ;# met1.6, which a via1 pad alone (0.32 x 0.26) meets
 kits::set_rule sky130 square_bends 0     ;# the notch at a wire's bend is 0.141 um across, within met1.1 and met2.1
-kits::set_rule sky130 stage_trim   0.39
-kits::set_rule sky130 arbiter_trim 0.345
+kits::set_rule sky130 stage_trim   0.39  ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
+kits::set_rule sky130 arbiter_trim 0.345 ;# um, the same for the latch nodes q_t and q_b
 
 # SG13G2
 kits::set_entry ihp signoff_kit      ihp-sg13g2
@@ -173,8 +173,8 @@ kits::set_rule ihp nsub_diff         nsubdiff ;# n+ well tap; Magic's ntap is th
 kits::set_rule ihp nsub_contact      nsubdiffcont ;# Cont on the n+ tap
 kits::set_rule ihp nwell             nwell   ;# NWell
 kits::set_rule ihp nwell_enclosure   0.31    ;# NW.c over p+ diffusion; NW.e over an n+ tap is 0.24
-kits::set_rule ihp stage_trim        0.265
-kits::set_rule ihp arbiter_trim      0.23
+kits::set_rule ihp stage_trim        0.265   ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
+kits::set_rule ihp arbiter_trim      0.23    ;# um, the same for the latch nodes q_t and q_b
 kits::set_rule ihp diff_to_tap       0.33    ;# pSD.j + pSD.c1 from an nFET to a p+ tap, pSD.i + pSD.d1 from a pFET to an n+ tap
 
 # SG13G2 HAND ANALYSIS (design/sizing.tcl)

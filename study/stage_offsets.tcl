@@ -6,28 +6,22 @@ namespace eval stage_offsets {
 }
 
 # SKEWS FROM THE STAGE BENCH
-# signoff sim prints one line a corner, "stage CORNER: name=value, ...", of the extracted stage.
+# signoff sim prints a line a row and corner, "row NAME, met: VALUE ps (...) at CORNER". Its line of
+# figures is cut short once the bench prints many, so the skews are read from the rows.
 proc stage_offsets::skews {text corner} {
     variable figures
-    set lines [lsearch -all -inline -regexp [split $text \n] "^stage $corner: "]
-    if {[llength $lines] != 1} {
-        error "signoff sim printed [llength $lines] lines for the stage at $corner, expected one"
-    }
-    set values {}
-    foreach pair [split [string range [lindex $lines 0] [string length "stage $corner: "] end] ,] {
-        if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
-            error "stage at $corner: '[string trim $pair]' is not a name=value pair"
-        }
-        dict set values $name $value
-    }
     set skews {}
     dict for {key name} $figures {
-        if {![dict exists $values $name]} {
-            error "stage at $corner: no $name"
+        set row stage_[string range $name 0 end-3]
+        set lines [lsearch -all -inline -glob [split $text \n] "row $row,*at $corner"]
+        if {[llength $lines] != 1} {
+            error "signoff sim printed [llength $lines] lines for row $row at $corner, expected one"
         }
-        set value [dict get $values $name]
+        if {![regexp "^row $row, \\w+: (\\S+) ps \\(" [lindex $lines 0] -> value]} {
+            error "stage at $corner: '[lindex $lines 0]' does not parse"
+        }
         if {![string is double -strict $value]} {
-            error "stage at $corner: $name is '$value', not a number"
+            error "stage at $corner: $row is '$value', not a number"
         }
         dict set skews $key $value
     }

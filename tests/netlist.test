@@ -95,10 +95,20 @@ set stage_pairs {in_t in_b out_t out_b m_t m_b s_t s_b sb_t sb_b}
 set arbiter_pairs {in_t in_b sensed_t sensed_b driven_t driven_b q_t q_b x_t x_b r rb}
 
 # WRITER ON THE COMMITTED SIZES
-test netlist-1.1 {both cells are written} -body {
+test netlist-1.1 {every cell is written} -body {
     netlist::write sky130 $scratch
     lsort [glob -tails -directory $scratch *.spice]
-} -result {topsal_arbiter.spice topsal_stage.spice}
+} -result {topsal_arbiter.spice topsal_stage.spice topsal_stage_pair.spice}
+
+test netlist-1.6 {the pair chains two stages, the first's outputs into the second's inputs} -body {
+    set channel [open [file join $scratch topsal_stage_pair.spice]]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    join $lines \n
+} -result {.subckt topsal_stage_pair in_t in_b c_first c_second out_t out_b vdd vss
+Xfirst in_t in_b c_first middle_t middle_b vdd vss topsal_stage
+Xsecond middle_t middle_b c_second out_t out_b vdd vss topsal_stage
+.ends topsal_stage_pair}
 
 test netlist-1.2 {the stage has its ports and 20 devices} -body {
     set stage [read_cell [file join $scratch topsal_stage.spice]]

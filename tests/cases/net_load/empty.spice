@@ -1,0 +1,3 @@
+* a netlist without capacitors
+.subckt pair in_t in_b
+.ends pair

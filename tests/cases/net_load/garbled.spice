@@ -1,0 +1,8 @@
+* the pair with a capacitor line of five words
+.subckt pair in_t in_b vdd vss
+C0 in_t vss 10e-18
+C1 in_b vss 12e-18
+C2 in_t vdd 5e-18
+C3 in_b vdd 6e-18 1
+C4 in_t in_b 2e-18
+.ends pair

@@ -33,39 +33,59 @@ The two path wires cross the axis in a window at the left end of each cell (the 
 - The bottom wire is its mirror image with the metals exchanged, so the two wires are on different metals wherever they meet, and their vias never coincide.
 - The window's height is chosen so that each wire holds the same length of metal1 and of metal2 and the same vias.
 
-Outside the window the two halves of each cell are drawn as mirror images. `tclsh check/mirror.tcl KIT topsal_stage topsal_arbiter` compares every layer of each cell's flattened GDS with its mirror image about the axis. On 2026-12-23, with the sizes committed now, it found three differing layers in each cell of both kits:
+Both rails run the whole width of each cell, so abutted cells share `vdd` and `vss`, and the nwell runs on. `topsal_stage_pair` is two stages abutted by the generator, the first one's outputs into the second one's inputs, with ports `in_t`, `in_b`, `c_first`, `c_second`, `out_t`, `out_b`, `vdd` and `vss`. It is signed off like the other cells, and its LVS proves that the rails join, because only the second stage's rails are labelled in the pair.
 
-- the two crossover metals, within the window (SKY130: x 0.30 to 1.84 um, |y| up to 0.52 um; SG13G2: x 0.36 to 2.00 um, |y| up to 0.635 um), where each is exactly the mirror image of the other and covers 0.641 um2 on SKY130 and 0.674 um2 on SG13G2;
+A conductor near the window sees the two window wires on different metals, so it loads them unequally, and inside the window the metal2 of the top wire lies over the metal1 of the bottom wire and hides it from the substrate. The bottom wire extracts heavier, by 36.2 aF on SKY130 and 42.8 aF on SG13G2 in the stage with the ground rail over the whole width, and by 29.3 aF and 35.6 aF in the arbiter (`signoff extract`, then `tclsh study/net_load.tcl build/extracted/CELL.spice in_b in_t` or `q_b q_t`, 2026-12-23). A trim balances them. It is a metal1 stub that runs along the window's upper edge from the top wire's entry pad, inside the window, and its length is a layout entry of the kit table (`stage_trim`, `arbiter_trim`). The length was set by extraction in three or four steps, because the load is not linear in it (SKY130 stage: 0.30 um gave 14.3 aF left over and 0.495 um gave -17.6 aF). With the committed trims the differences are:
+
+| Trim and residual | SKY130 stage | SKY130 arbiter | SG13G2 stage | SG13G2 arbiter |
+|---|---|---|---|---|
+| trim length (um) | 0.390 | 0.345 | 0.265 | 0.230 |
+| load, bottom wire less top wire, untrimmed (aF) | 36.15 | 29.26 | 42.76 | 35.59 |
+| the same, trimmed (aF) | 0.05 | 0.11 | -0.05 | 0.44 |
+
+Every other mirrored pair of nets extracts to equal capacitance. The trim must be sized again whenever the window, the rails or the sizes near the window change.
+
+Outside the window the two halves of each cell are drawn as mirror images. `tclsh check/mirror.tcl KIT topsal_stage topsal_arbiter topsal_stage_pair` compares every layer of each cell's flattened GDS with its mirror image about the axis. On 2026-12-23, with the trims, it found three differing layers in the stage and the arbiter of both kits:
+
+- the two crossover metals, within the window (SKY130: x 0.30 to 1.84 um, |y| up to 0.75 um; SG13G2: x 0.36 to 2.00 um, |y| up to 0.84 um), where the first metal differs from the image of the second by exactly the trim's area (0.078 and 0.069 um2 on SKY130, 0.053 and 0.046 um2 on SG13G2);
 - the first metal's pin of the `vss` port, which is labelled in the top half only.
 
-Every other layer, via1 included, is its own mirror image. The geometric check of the architecture (`check/symmetry.tcl`), which also judges the guard ring and the dummy stages, is not built yet.
-
-The ground rail and its tap start to the right of the window. A nearby conductor sees the two window wires on different metals, so it loads them differently: with the rail passing 0.14 um above the window the extracted capacitance of `in_b` to ground was 36 aF above that of `in_t` on SKY130, and with the rail cleared it is 12 aF above (`signoff extract`, extraction with coupling, 2026-12-22). Counting coupling to every other net, `in_b` now carries 25 aF more than `in_t` on SKY130 and 31 aF more on SG13G2, and the arbiter's latch nodes differ by 19 aF on SKY130 and 24 aF on SG13G2 (`signoff extract` of the cells with the output pair of the reliability study, 2026-12-23). Every other mirrored pair of nets extracts to equal capacitance. The stage bench below shows what this leaves as a systematic skew. Because the ground rail stops short of the window, the rails of abutted stages do not join: the block must connect `vss` of each stage, for instance through a metal3 rail over the row.
+Every other layer, via1 included, is its own mirror image. For the pair the tool takes the bounding box of both stages' windows as one window, so its exchange figure covers the cell between them and means nothing. The geometric check of the architecture (`check/symmetry.tcl`), which judges each window, the guard ring and the dummy stages, is not built yet.
 
 | Cell | SKY130 area (um2) | SG13G2 area (um2) | Devices |
 |---|---|---|---|
 | `topsal_stage` | 144.0 | 130.7 | 20 |
 | `topsal_arbiter` | 249.0 | 190.5 | 20 |
+| `topsal_stage_pair` | 288.0 | 261.5 | 40 |
 
 The areas are the `area_um2` figures of `signoff run` (2026-12-23). The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
 
 ## Sign-off checks
 
-`signoff run signoff/topsal_sky130.toml` and `signoff run signoff/topsal_ihp.toml` (2026-12-23) passed drc, lvs and pex for both cells on both kits: no error in the kit's KLayout deck or, on SKY130, in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die. Both runs end `SIGNOFF OPEN`, with every failure on the pending list.
+`signoff run signoff/topsal_sky130.toml` and `signoff run signoff/topsal_ihp.toml` (2026-12-23) passed drc, lvs and pex for the three cells on both kits: no error in the kit's KLayout deck or, on SKY130, in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die. Both runs end `SIGNOFF OPEN`, with every failure on the pending list.
 
 ## Extracted stage
 
-The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage with tied inputs and loads it with a third. `signoff sim signoff/topsal_KIT.toml stage --corner tt`, with and without `--schematic` (2026-12-23), gave:
+The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage and loads it with a third. `signoff sim signoff/topsal_KIT.toml stage --corner CORNER`, with the trimmed window and the rails over the whole width (2026-12-23), gave:
 
-| Figure at tt | SKY130 extracted | SKY130 schematic | SG13G2 extracted | SG13G2 schematic |
-|---|---|---|---|---|
-| `tpd_ps`, mean of both edges and select states | 148.8 | 92.0 | 137.1 | 66.9 |
-| `skew_straight_rise_ps` | -0.18 | 0 | -0.29 | 0 |
-| `skew_straight_fall_ps` | -0.11 | 0 | -0.21 | 0 |
-| `skew_crossed_rise_ps` | -0.14 | 0 | -0.19 | 0 |
-| `skew_crossed_fall_ps` | -0.05 | 0 | -0.05 | 0 |
+| Figure | SKY130 | SG13G2 |
+|---|---|---|
+| `tpd_ps` at tt, mean of both edges and select states, extracted | 150.6 | 139.4 |
+| the same, schematic with junctions (`--schematic`) | 92.0 | 66.9 |
+| `tpd_ps` at ss, extracted | 249.8 | 250.2 |
+| the four skews, every corner (ps) | -0.001 to 0.000 | -0.001 to 0.001 |
+| the four skews at tt before the trim (ps) | -0.18 to -0.05 | -0.29 to -0.05 |
 
-The wiring makes the extracted stage 1.6 times slower than its schematic on SKY130 and 2 times on SG13G2, because the mux devices are of minimum size and the path wires cross most of the cell. With the first sizing's minimum output inverters the extracted SKY130 stage took 191.5 ps at tt, and with the 0.84/0.84 um inverters of the sizing before the reliability study 134.5 ps (SG13G2 160.7 ps with 0.30/0.30 um). The negative skews are the window's extra load on `in_b`, which delays the bottom path. Our own stretch rows hold each skew to 0.18 ps on SKY130 and 0.09 ps on SG13G2, where 32 equal stages would give 0.2 of the schematic chain sigma. In the sign-off runs of 2026-12-23 with the present sizes SKY130 missed two of them at ss and SG13G2 three, and the stage's mean delay met its SKY130 stretch row (247.0 ps at ss against 250 ps) and missed the SG13G2 one at four corners (246.2 ps at ss against 135 ps). The balance of the window and the compaction of the stage are the issue *Switch stage redrawn*.
+The skews before the trim were the window's extra load on `in_b`, which delayed the bottom path. With the loads equal they are under the bench's resolution at every corner. Our own skew rows hold each of them to 0.05 ps at every corner, where 32 stages give 1.6 ps, under 0.05 of the extracted chain sigma. They are binding rows and are met on both kits.
+
+The aims of the redraw are not met yet:
+
+| Aim | SKY130 | SG13G2 |
+|---|---|---|
+| extracted area at most 60 um2 | 144.0 | 130.7 |
+| extracted delay at tt at most 1.5 times the schematic with junctions | 1.64 | 2.08 |
+
+The rails over the whole width added 1.8 ps at tt on SKY130 and 2.3 ps on SG13G2 against the cells with the ground rail cleared from the window (148.8 and 137.1 ps), and left the area unchanged. The cell is as large as before because the compaction was not done in this step. The pMOS row takes the height of the 2.52 um output pfet (0.90 um on SG13G2) across every column, and the window, its entry wires and the five columns each take their own width. A folded output pfet, a shorter window and shared diffusion between the select buffer's devices are the next steps, and each needs the trims sized again. The delay ratio is set by the wiring of the path nodes, which the same compaction shortens. SKY130's stage delay stretch row is met at ss (249.8 ps against 250 ps), and SG13G2's is missed at four corners (250.2 ps at ss against 135 ps).
 
 ## Polarity and skew gain
 
@@ -94,12 +114,14 @@ We checked the size of the gain by hand on SKY130 at tt. The window couples `in_
 
 | Run (extracted, 2026-12-23, present sizes) | SKY130 | SG13G2 |
 |---|---|---|
-| `signoff run`: `arbiter_resolve`, tt, ss, ff, sf, fs | met, 0.118 to 0.270 ns | met, 0.110 to 0.364 ns |
-| `signoff run`: `arbiter_resolve_mismatch`, ss, 10 samples | met, 0.268 to 0.295 ns | met, 0.369 to 0.485 ns |
+| `signoff run`: `arbiter_resolve`, tt, ss, ff, sf, fs | met, 0.119 to 0.272 ns | met, 0.110 to 0.366 ns |
+| `signoff run`: `arbiter_resolve_mismatch`, ss, 10 samples | met, 0.269 to 0.297 ns | met, 0.370 to 0.490 ns |
 | `signoff sim signoff/topsal_KIT.toml arbiter --corner ss --samples 300`: right senses | 300 of 300 | 300 of 300 |
 | the same: `resolve_ns` | 0.266 to 0.323 ns | 0.353 to 0.624 ns |
 | the same: `input_rise_ps` | 118 to 145 | 127 to 147 |
 | the same: trimmed skew, both orders | 9.983 to 10.005 ps | 9.995 to 10.005 ps |
+
+The `signoff run` rows are those of the cells with the window trims and the rails over the whole width. The 300-sample runs, and the balance-point runs of section "Arbiter offset", were made on the cells just before those changes and have not been repeated on them.
 
 The wide output pfet of the present stage halves the edge into the arbiter. With the 0.84/0.84 um and 0.30/0.30 um output inverters of the sizing before, the same 300-sample runs gave 300 of 300 right senses on SKY130 (0.284 to 0.358 ns, input rise 222 to 248 ps) and 297 of 300 on SG13G2 (input rise 249 to 296 ps). The three wrong SG13G2 samples (77, 224 and 274) decided for the later input, and one right one resolved in 1.021 ns, over the row's 1 ns.
 

@@ -122,52 +122,40 @@ The uniformity figure meets its aim of 43 to 57 % on SKY130 (55.5 % at 256 chall
 
 ## Extracted stage
 
-We ran the same study on the extracted stage of today's layout (commit 5b252e1) on both kits. The stage will be redrawn with the balanced window and shared rails, so these figures hold only for today's cell, and every run below must be repeated on the redrawn one. The extracted netlist takes the place of the schematic stage in `study/stage_mc.tcl` (`--netlist`), so the copy under test and its load are extracted, and the driving inverter is not. The extracted devices are the kit's own models, so the deck's `.option seed` draws their mismatch as on the schematic. Eight extracted copies at -40 C and 10 % low supply without mismatch (the kit's plain model section) were alike to the last printed digit in every column and kept the layout's own skew of -0.07 to -0.27 ps, while with mismatch the columns spread by 4.5 to 21.7 ps on SKY130 and 2.4 to 17.7 ps on SG13G2. Test stage_mc-4.2 repeats this check on three SKY130 copies.
+We ran the study on the extracted stage of both kits, first on the cell of commit 5b252e1 and then on the cell with the window trims and the rails over the whole width (note *Switch stage and arbiter*, section "Layout"). The extracted netlist takes the place of the schematic stage in `study/stage_mc.tcl` (`--netlist`), so the copy under test and its load are extracted, and the driving inverter is not. The extracted devices are the kit's own models, so the deck's `.option seed` draws their mismatch as on the schematic. Eight extracted copies at -40 C and 10 % low supply without mismatch (the kit's plain model section) were alike to the last printed digit in every column and kept the layout's own skew of -0.07 to -0.27 ps of the untrimmed cell, while with mismatch the columns spread by 4.5 to 21.7 ps on SKY130 and 2.4 to 17.7 ps on SG13G2. Test stage_mc-4.2 repeats this check on three SKY130 copies.
 
-| Figure (tt, 64 copies, seed 101, 1000 instances, 1024 challenges) | Run | SKY130 schematic | SKY130 extracted | SG13G2 schematic | SG13G2 extracted |
-|---|---|---|---|---|---|
-| stage delay at 25 C, rising / falling input (ps) | A, B | 103.9 / 72.4 | 168.5 / 115.3 | 72.5 / 66.8 | 147.4 / 134.3 |
-| stage sigma at 25 C, rising / falling input (ps) | A, B | 11.3 / 5.2 | 14.9 / 6.2 | 5.0 / 4.9 | 8.3 / 5.5 |
-| BER, -40 C, VDD 10 % low (%) | A, B | 5.51 | 5.78 | 6.47 | 7.84 |
-| BER, -40 C, VDD 10 % high (%) | A, B | 3.97 | 3.18 | 5.53 | 5.91 |
-| BER, 100 C, VDD 10 % low (%) | A, B | 4.00 | 3.38 | 3.14 | 4.56 |
-| BER, 100 C, VDD 10 % high (%) | A, B | 4.50 | 4.32 | 6.68 | 7.82 |
-| worst BER (%) | A, B | 5.51 | 5.78 | 6.68 | 7.84 |
-| uniformity figure (%) | A, B | 56.2 | 55.1 | 40.6 | 57.4 |
-| inter-die distance (%) | A, B | 14.8 | 14.9 | 15.2 | 15.1 |
-| chain sigma (ps) | A, B | 49.4 | 64.3 | 28.1 | 39.6 |
-| worst systematic skew, tt (ps) | C | | 4.63 | | 7.96 |
-| skew_ratio, tt | C, D | | 0.072 | | 0.201 |
-| worst systematic skew, ss (ps) | C | | 7.18 | | 13.46 |
-| chain sigma, ss (ps) | E | | 85.2 | | 56.6 |
-| skew_ratio, ss | C, E | | 0.084 | | 0.238 |
+| Figure (tt, 64 copies, seed 101, 1000 instances, 1024 challenges) | Run | SKY130 schematic | SKY130 untrimmed | SKY130 trimmed | SG13G2 schematic | SG13G2 untrimmed | SG13G2 trimmed |
+|---|---|---|---|---|---|---|---|
+| stage delay at 25 C, rising / falling input (ps) | A, B | 103.9 / 72.4 | 168.5 / 115.3 | | 72.5 / 66.8 | 147.4 / 134.3 | |
+| stage sigma at 25 C, rising / falling input (ps) | A, B | 11.3 / 5.2 | 14.9 / 6.2 | | 5.0 / 4.9 | 8.3 / 5.5 | |
+| BER, -40 C, VDD 10 % low (%) | A, B, F | 5.51 | 5.78 | 5.76 | 6.47 | 7.84 | 7.85 |
+| BER, -40 C, VDD 10 % high (%) | A, B, F | 3.97 | 3.18 | 3.19 | 5.53 | 5.91 | 5.87 |
+| BER, 100 C, VDD 10 % low (%) | A, B, F | 4.00 | 3.38 | 3.41 | 3.14 | 4.56 | 4.60 |
+| BER, 100 C, VDD 10 % high (%) | A, B, F | 4.50 | 4.32 | 4.29 | 6.68 | 7.82 | 7.83 |
+| worst BER (%) | A, B, F | 5.51 | 5.78 | 5.76 | 6.68 | 7.84 | 7.85 |
+| uniformity figure (%) | A, B, F | 56.2 | 55.1 | 55.1 | 40.6 | 57.4 | 57.3 |
+| inter-die distance (%) | A, B, F | 14.8 | 14.9 | 15.0 | 15.2 | 15.1 | 15.2 |
+| chain sigma (ps) | A, B, F | 49.4 | 64.3 | 65.0 | 28.1 | 39.6 | 40.2 |
+| worst systematic skew, tt (ps) | C, G | | 4.63 | 0.01 | | 7.96 | 0.01 |
+| skew_ratio, tt | C, D, G | | 0.072 | 0.0001 | | 0.201 | 0.0003 |
+| worst systematic skew, ss (ps) | C, G | | 7.18 | 0.01 | | 13.46 | 0.03 |
+| chain sigma, ss (ps) | E | | 85.2 | 86.1 | | 56.6 | 57.4 |
+| skew_ratio, ss | C, E, G | | 0.084 | 0.0001 | | 0.238 | 0.0005 |
 
 The runs, all made on 2026-12-23 with the netlist of `signoff extract signoff/topsal_KIT.toml topsal_stage` copied to EXTRACTED at once:
 
 - A: `tclsh study/reliability.tcl --kit KIT --copies 64 --challenges 1024 --jobs 3 --folder RUNS`, the schematic repeated at the extracted runs' settings.
-- B: the same with `--netlist EXTRACTED`. It took 324 s on SKY130 and 340 s on SG13G2.
+- B: the same with `--netlist EXTRACTED`, on the cell of commit 5b252e1. It took 324 s on SKY130 and 340 s on SG13G2.
 - C: `tclsh study/stage_offsets.tcl --kit KIT --corner tt` and `--corner ss`, which run `signoff sim signoff/topsal_KIT.toml stage --corner CORNER` on the extracted stage and write its four skews (out_t delay less out_b delay, straight and crossed, rising and falling input) to every stage of an offsets file in `study/extracted_offsets/`, with the arbiters at zero.
 - D: `tclsh model/additive.tcl --table RUNS/cold_low.csv --instances 1000 --challenges 1024 --offsets study/extracted_offsets/KIT_tt.txt` on the table of run B.
 - E: `tclsh study/stage_mc.tcl --kit KIT --corner ss --copies 64 --seed 101 --condition "-40 VLOW" --netlist EXTRACTED --out TABLE --folder RUNS` (VLOW 1.62 V on SKY130, 1.08 V on SG13G2), then run D on that table with the ss offsets.
+- F: run B on the trimmed cell (`make all`, then the extract of each kit in turn).
+- G: runs C, D and E on the trimmed cell. The offsets files in `study/extracted_offsets/` are those of the trimmed cell. The worst systematic skew is skew_ratio times the chain sigma, as the model prints the ratio to four places.
 
 Run A agrees with the schematic figures at the top of this note within their noise: the worst BER is 5.51 % against 5.38 % on SKY130 and 6.68 % against 6.69 % on SG13G2, the uniformity figures are those of section "Sampling noise" at 1024 challenges, and the chain sigmas differ by less than 1 %.
 
 The worst systematic skew is that of `model/additive.tcl`, the largest delta that the offsets alone reach at the final arbiter over every challenge, and skew_ratio divides it by the chain sigma of the same run. The Monte Carlo copies are extracted, so their mean already holds the stage's skew, and runs D and E add it a second time. Only their skew_ratio and chain sigma are used, and a constant offset leaves the chain sigma unchanged (64.34 ps in runs B and D on SKY130).
 
-The extracted stage is 1.6 times slower than the schematic on SKY130 and 2.0 times on SG13G2, and its mismatch sigma grows less than its delay, by 1.3 and 1.7 times on the rising input. On SKY130 the worst BER moves from 5.5 to 5.8 %, within the 1 % that these runs can tell apart (section "Sampling noise"), and the other figures stay close. The extracted stage's skew adds 4.6 ps at tt and 7.2 ps at ss over a chain, so skew_ratio is 0.07 and 0.08, well under its limit of 0.2.
+The extracted stage is 1.6 times slower than the schematic on SKY130 and 2.0 times on SG13G2, and its mismatch sigma grows less than its delay, by 1.3 and 1.7 times on the rising input. On SKY130 the worst BER moves from 5.5 to 5.8 %, within the 1 % that these runs can tell apart (section "Sampling noise"), and the other figures stay close. On SG13G2 the extracted stage is worse. The worst BER rises from 6.7 to 7.8 %, and both points at -40 C and low supply and 100 C and high supply now lie near it.
 
-On SG13G2 the extracted stage is worse. The worst BER rises from 6.7 to 7.8 %, and both points at -40 C and low supply and 100 C and high supply now lie near it. The stage's own skews are -0.05 to -0.29 ps at tt and up to -0.49 ps at ss, against the 0.09 ps of the stage skew rows, and all share one sign, so 32 stages add them to 8.0 ps at tt and 13.5 ps at ss. skew_ratio is 0.201 at tt and 0.238 at ss, both over 0.2. Taken against the tt chain sigma, as a bench at tt alone would, the ss skews would give 0.34. The uniformity figure moved from 40.6 to 57.4 % with a mean of 51.2 %, so it lies 0.4 % outside the aim on the high side instead of 2.4 % outside on the low side. No run here tells whether the stage's skew or the sampling moved it.
-
-The balanced window of the redraw is meant to remove the one-signed stage skew that sets SG13G2's skew_ratio. To repeat the study on the redrawn cell, from the worktree's root, on each kit in turn (the extract's output folder is shared, so one extract at a time):
-
-```
-make all
-signoff extract signoff/topsal_KIT.toml topsal_stage
-cp build/extracted/topsal_stage.spice RUNS/KIT_stage.spice
-tclsh study/reliability.tcl --kit KIT --netlist RUNS/KIT_stage.spice --copies 64 --challenges 1024 --jobs 3 --folder RUNS/KIT
-tclsh study/stage_offsets.tcl --kit KIT --corner tt
-tclsh study/stage_offsets.tcl --kit KIT --corner ss
-tclsh model/additive.tcl --table RUNS/KIT/cold_low.csv --challenges 1024 --offsets study/extracted_offsets/KIT_tt.txt
-tclsh study/stage_mc.tcl --kit KIT --corner ss --copies 64 --seed 101 --condition "-40 VLOW" --netlist RUNS/KIT_stage.spice --out RUNS/KIT/ss.csv --folder RUNS/KIT/ss
-tclsh model/additive.tcl --table RUNS/KIT/ss.csv --challenges 1024 --offsets study/extracted_offsets/KIT_ss.txt
-```
+Before the trim, the stage's own skews were one-signed (-0.05 to -0.29 ps at tt on SG13G2 and up to -0.49 ps at ss), so 32 stages added them to 8.0 ps at tt and 13.5 ps at ss, and SG13G2's skew_ratio was 0.201 and 0.238, over 0.2. With the trim the skews are 0.001 ps or less at every corner, the worst systematic skew over a chain is 0.03 ps or less, and skew_ratio is under 0.001 on both kits. The trim changed none of the other figures beyond the noise of these runs, and SG13G2's uniformity figure stays at 57.3 % (mean 51.1 %), so the stage's skew did not set it. At 1024 challenges the schematic gave 40.6 % and the extracted stage 57.4 %: the figure lies about 7 % from 50 % on either side, whichever side the extraction puts it, and it misses the aim on SG13G2 in both.
