@@ -121,7 +121,7 @@ We checked the size of the gain by hand on SKY130 at tt. The window couples `in_
 | the same: `input_rise_ps` | 118 to 145 | 127 to 147 |
 | the same: trimmed skew, both orders | 9.983 to 10.005 ps | 9.995 to 10.005 ps |
 
-The `signoff run` rows are those of the cells with the window trims and the rails over the whole width. The 300-sample runs, and the balance-point runs of section "Arbiter offset", were made on the cells just before those changes and have not been repeated on them.
+The `signoff run` rows are those of the cells with the window trims and the rails over the whole width. The 300-sample runs were made on the cells just before those changes and have not been repeated on them.
 
 The wide output pfet of the present stage halves the edge into the arbiter. With the 0.84/0.84 um and 0.30/0.30 um output inverters of the sizing before, the same 300-sample runs gave 300 of 300 right senses on SKY130 (0.284 to 0.358 ns, input rise 222 to 248 ps) and 297 of 300 on SG13G2 (input rise 249 to 296 ps). The three wrong SG13G2 samples (77, 224 and 274) decided for the later input, and one right one resolved in 1.021 ns, over the row's 1 ns.
 
@@ -141,7 +141,7 @@ The arbiter's offset is the skew at its inputs, taken at half the supply, at whi
 | Monte Carlo of the extracted chain end, 50 samples: sigma | 1.78 | 3.31 |
 | the same: mean, least and greatest balance point | 0.01, -3.22, 4.74 | 0.13, -6.86, 8.84 |
 
-The runs are on the present sizes (stage output 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, 2026-12-23). The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (1.78 ps) lies 10 % over the hand figure and 8 % over the sum of the threshold terms. On SG13G2 it is 2.2 times the hand figure and 1.44 times the sum of the threshold terms, so SG13G2 misses the 3 ps aim in simulation by 0.31 ps. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. The wide output pfet cut the last stage's terms by a factor of four against the first sizing (1.05 to 0.26 ps on SKY130, 1.20 to 0.35 ps on SG13G2) and the sense nfet's by 1.5 and 1.8 times, since both follow the slope of the edge that the stage gives the buffer. The SG13G2 arbiter meets its sign-off rows with all 300 bench samples right (section "Arbiter bench"), but a sigma of 3.31 ps leaves a 10 ps skew at 3.0 sigma. The sense nfet's term is the largest on both kits, and the compaction of the stage's wiring (issue *Switch stage redrawn*) is where it can be sharpened further.
+The runs are on the present sizes (stage output 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, 2026-12-23), before the window trims and the rails over the whole width. With them, the same Monte Carlo (`tclsh study/balance.tcl --kit KIT --samples 50 --jobs 3`) gave a sigma of 1.79 ps on SKY130 (mean 0.06, least -3.17, greatest 4.91 ps) and 3.31 ps on SG13G2 (mean 0.21, least -6.82, greatest 8.93 ps), so the trims moved neither figure beyond the runs' noise. The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (1.78 ps) lies 10 % over the hand figure and 8 % over the sum of the threshold terms. On SG13G2 it is 2.2 times the hand figure and 1.44 times the sum of the threshold terms, so SG13G2 misses the 3 ps aim in simulation by 0.31 ps. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. The wide output pfet cut the last stage's terms by a factor of four against the first sizing (1.05 to 0.26 ps on SKY130, 1.20 to 0.35 ps on SG13G2) and the sense nfet's by 1.5 and 1.8 times, since both follow the slope of the edge that the stage gives the buffer. The SG13G2 arbiter meets its sign-off rows with all 300 bench samples right (section "Arbiter bench"), but a sigma of 3.31 ps leaves a 10 ps skew at 3.0 sigma. The sense nfet's term is the largest on both kits, and the compaction of the stage's wiring (issue *Switch stage redrawn*) is where it can be sharpened further.
 
 The buffer was chosen by these runs. The first sizing's plain 1.30/0.15 um SKY130 latch, driven by the extracted stage, balanced with a sigma of 6.84 ps (`tclsh study/balance.tcl --kit sky130 --samples 50` on the cells of that sizing, 2026-12-23). With the sense and drive inverters but the stage's 0.42 um output inverter (`study/arbiter_trials/sky130_output_0.42.tcl`) it was 3.83 ps, and in 300 samples one sensed wrongly and one stopped with ngspice's "timestep too small" at the bench's former 0.5 ps step. On SG13G2 the same buffer behind the stage's 0.15 um output inverter (`study/arbiter_trials/ihp_output_0.15.tcl`) gave the wrong sense in 1 of the 10 sign-off samples. A trial run copies such a file to `design/KIT/sizes.tcl` and runs `make` before the study or `signoff sim`.
 
