@@ -23,7 +23,6 @@ proc topsal_stage {sizes} {
     set x_in [expr {$via_w / 2.0 + $space + 0.1}]
     set x_c [expr {$x_in + $window_half}]
     set x_out [expr {$x_c + $window_half}]
-    set clear [expr {$x_out + $via_w / 2.0 + $space + 0.3}]
     set levels [draw::levels [list $tg_n $out_n $sel_n] [list $tg_p $out_p $sel_p] [expr {$edge + $via_h / 2.0}]]
 
     set half [draw::column_half [list $tg_n $tg_p $out_n $out_p $sel_n $sel_p]]
