@@ -67,6 +67,7 @@ kits::set_entry sky130 avt_p            5.856  ;# mV um, one device, sw_mm_vth0_
 kits::set_entry sky130 avt_shape_n      {0.064 0.992 0.245 0.965 0.056 0.999} ;# (a/l+b)(c/w+d)(e/wl+f) of the nfet's delvto, which scales its mismatch too
 kits::set_entry sky130 avt_shape_p      {0 1 0 1 0 1} ;# the pfet's mismatch term stands outside its delvto factors
 kits::set_entry sky130 stage_out_p_widths {2.52 4.20} ;# um, stage output pfet widths that the sizing takes in turn, 6 and 10 times the nfet (note Reliability over temperature and supply)
+kits::set_entry sky130 stage_out_fingers 2   ;# the stage's output pfet is drawn as this many fingers sharing their drain (1 or 2; note Switch stage and arbiter)
 kits::set_entry sky130 sense_widths     {1.26 1.68 2.10} ;# um, sense nfet widths of the arbiter that the sizing searches
 kits::set_entry sky130 drive_widths     {0.42 0.84} ;# um, drive nfet widths that the sizing searches
 kits::set_entry sky130 drive_ratio      6      ;# drive pfet over drive nfet width
@@ -111,6 +112,8 @@ kits::set_entry sky130 layout [dict create \
     nwell_enclosure    0.18 \
     diff_to_tap        0.27 \
 ]
+kits::set_rule sky130 poly         poly     ;# Magic's names of poly and its contact, in the device generator's cells
+kits::set_rule sky130 poly_contact polycont
 kits::set_rule sky130 metal1_area  0.083 ;# met1.6, which a via1 pad alone (0.32 x 0.26) meets
 kits::set_rule sky130 square_bends 0     ;# the notch at a wire's bend is 0.141 um across, within met1.1 and met2.1
 kits::set_rule sky130 stage_trim   0.39  ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
@@ -148,6 +151,8 @@ kits::set_rule ihp metal1_layers     {metal1 ndiffc pdiffc polycont} ;# Cont lan
 kits::set_rule ihp gate_layers       {nmos pmos} ;# Magic's lv gate types, GatPoly over Activ
 kits::set_rule ihp device_library    sg13g2  ;# namespace of ihp-sg13g2-fet.tcl
 kits::set_rule ihp device_params     {viasrc 0 viadrn 0 viagate 0} ;# the generator's Via1 and Metal2 on every pad would short the metal2 tracks
+kits::set_rule ihp poly              poly     ;# Magic's names of GatPoly and its Cont, in the device generator's cells
+kits::set_rule ihp poly_contact      polycont
 kits::set_rule ihp space             0.21    ;# M2.b; M1.b is 0.18
 kits::set_rule ihp metal1_area       0.09    ;# M1.d
 kits::set_rule ihp wire              0.2     ;# M2.a; M1.a is 0.16
@@ -207,6 +212,7 @@ kits::set_entry ihp avt_p            2.2    ;# mV um, one device, sg13g2_lv_pmos
 kits::set_entry ihp avt_shape_n      {0 1 0 1 0 1} ;# delvto is drawn with sigma avt/sqrt(wl) alone
 kits::set_entry ihp avt_shape_p      {0 1 0 1 0 1} ;# the same for the pmos
 kits::set_entry ihp stage_out_p_widths {0.90 1.50} ;# um, stage output pfet widths that the sizing takes in turn, 6 and 10 times the nfet (note Reliability over temperature and supply)
+kits::set_entry ihp stage_out_fingers 1      ;# the stage's output pfet in one finger: two fingers of 0.45 um saved 4.2 um2 and cost 2.3 ps at tt (note Switch stage and arbiter)
 kits::set_entry ihp sense_widths     {0.60 1.00} ;# um, sense nmos widths of the arbiter that the sizing searches
 kits::set_entry ihp drive_widths     {0.30 0.45} ;# um, drive nmos widths that the sizing searches
 kits::set_entry ihp drive_ratio      6      ;# drive pmos over drive nmos width

@@ -123,10 +123,11 @@ proc draw::pad {layer x y width {height ""}} {
 }
 
 # Via from the lower to the upper metal of a pair, with both metals enclosing it
-proc draw::via {which x y {width ""}} {
+proc draw::via {which x y {width ""} {height ""}} {
     lassign [rule $which] cut lower upper
-    lassign [rule ${which}_pad] pad_width height
+    lassign [rule ${which}_pad] pad_width pad_height
     if {$width eq ""} {set width $pad_width}
+    if {$height eq ""} {set height $pad_height}
     pad $lower $x $y $width $height
     pad $upper $x $y $width $height
     pad $cut $x $y [rule ${which}_size]
@@ -138,6 +139,14 @@ proc draw::lone_width {} {
     set grid [rule grid]
     set least [expr {ceil([rule metal1_area] / $height / $grid - 1e-6) * $grid}]
     return [expr {max($width, $least)}]
+}
+
+# Height of a via1 pad of the usual width that meets the metal1 area rule alone
+proc draw::lone_height {} {
+    lassign [rule via1_pad] width height
+    set grid [rule grid]
+    set least [expr {ceil([rule metal1_area] / $width / $grid - 1e-6) * $grid}]
+    return [expr {max($height, $least)}]
 }
 
 proc draw::label {name layer x y} {
@@ -162,6 +171,8 @@ proc draw::device_geometry {path} {
     set pads {}
     set gate {}
     set wells {}
+    set contacts {}
+    set polys {}
     set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -174,19 +185,44 @@ proc draw::device_geometry {path} {
         } elseif {$layer eq [rule nwell]} {
             lappend wells $box
         }
+        if {$layer eq [rule poly_contact]} {
+            lappend contacts $box
+        } elseif {$layer eq [rule poly]} {
+            lappend polys $box
+        }
     }
     if {[llength $gate] != 1} {
         error "$path: expected one gate region, found [llength $gate]"
     }
+    # a device drawn without a gate contact has its source and drain pads alone
+    set contacted [expr {[llength $contacts] > 0}]
     set merged [merge_boxes $pads]
-    if {[llength $merged] != 3} {
-        error "$path: expected three metal1 pads (gate, source, drain), found [llength $merged]"
+    if {[llength $merged] != 2 + $contacted} {
+        error "$path: expected [expr {2 + $contacted}] metal1 pads, found [llength $merged]"
     }
     lassign [lindex $gate 0] gx1 gy1 gx2 gy2
     set geometry [dict create channel [lindex $gate 0] \
         x [expr {($gx1 + $gx2) / 2.0}] y [expr {($gy1 + $gy2) / 2.0}]]
     if {[llength $wells] > 0} {
         dict set geometry well [lindex [merge_boxes $wells] 0]
+    }
+    set contacts [merge_boxes $contacts]
+    if {[llength $contacts] > 1} {
+        error "$path: expected one gate contact, found [llength $contacts]"
+    }
+    if {$contacted} {
+        dict set geometry gate_contact [lindex $contacts 0]
+
+        # the poly pad under the gate contact: the poly boxes level with the contact
+        lassign [lindex $contacts 0] cx1 cy1 cx2 cy2
+        set pad {}
+        foreach box $polys {
+            lassign $box x1 y1 x2 y2
+            if {$y1 <= $cy2 && $y2 >= $cy1} {
+                lappend pad $box
+            }
+        }
+        dict set geometry gate_poly [lindex [merge_boxes $pad] 0]
     }
     foreach box $merged {
         lassign $box x1 y1 x2 y2
@@ -204,7 +240,7 @@ proc draw::device_geometry {path} {
             error "$path: a metal1 pad over the channel"
         }
     }
-    foreach key {gate left right} {
+    foreach key [expr {$contacted ? {gate left right} : {left right}}] {
         if {![dict exists $geometry $key]} {
             error "$path: no $key pad"
         }
@@ -253,8 +289,12 @@ proc draw::device {type w l side} {
     }
     set parent $draw::cell
     box 0 0 0 0
+    if {$side ni {top bottom none}} {
+        error "a device's gate contact is on side top, bottom or none, not '$side'"
+    }
     set top [expr {$side eq "top" ? 1 : 0}]
-    set params [list w $w l $l nf 1 guard 0 full_metal 1 topc $top botc [expr {1 - $top}]]
+    set bottom [expr {$side eq "bottom" ? 1 : 0}]
+    set params [list w $w l $l nf 1 guard 0 full_metal 1 topc $top botc $bottom]
     set params [concat $params [rule device_params]]
     set model [dict get [kits::get $kit] $type]
     magic::gencell [rule device_library]::$model topsal_device {*}$params
@@ -506,11 +546,43 @@ proc draw::column {x levels nmos pmos} {
     place $nmos $x $n_y
     place $pmos $x $p_y
     set pads {}
-    foreach which {gate left right} {
+    foreach which {gate left right gate_contact gate_poly} {
         dict set pads n_$which [pad_box $nmos $which $x $n_y]
         dict set pads p_$which [pad_box $pmos $which $x $p_y]
     }
     return $pads
+}
+
+# Distance between a device's two diffusion pads: a second finger placed this far to the left
+# of a device has its right pad exactly on the device's left pad, and the two share that diffusion
+proc draw::finger_shift {geometry} {
+    set left [lindex [centre [dict get $geometry left]] 0]
+    set right [lindex [centre [dict get $geometry right]] 0]
+    return [expr {$right - $left}]
+}
+
+# A second pMOS finger of the column at x, to its right and sharing its right pad, with its
+# pads and channel returned in cell coordinates. The finger is drawn without a gate contact
+# (bare, a device of side none), and finger_gate joins its gate to the column's gate contact.
+proc draw::finger {x levels pmos bare} {
+    set x [expr {$x + [finger_shift $pmos]}]
+    lassign [dict get $bare channel] x1 y1 x2 y2
+    set p_y [expr {[dict get $levels p_bottom] + ($y2 - $y1) / 2.0}]
+    place $bare $x $p_y
+    set pads {}
+    foreach which {left right channel} {
+        dict set pads p_$which [pad_box $bare $which $x $p_y]
+    }
+    return $pads
+}
+
+# Poly from the column's gate contact pad along under the shared diffusion and up into the
+# bare finger's gate, for the pMOS whose gate contact faces the channel between the rows
+proc draw::finger_gate {column finger} {
+    lassign [dict get $column p_gate_poly] x1 y1 x2 y2
+    lassign [dict get $finger p_channel] a1 b1 a2 b2
+    rect [rule poly] $x1 $y1 $a2 $y2
+    rect [rule poly] $a1 $y1 $a2 $b1
 }
 
 # Metal1 from a source or drain pad sideways to the gap wire at x

@@ -9,7 +9,15 @@ proc topsal_stage {sizes} {
     set tg_n [draw::device nmos [dict get $tg_n w] [dict get $tg_n l] top]
     set tg_p [draw::device pmos [dict get $tg_p w] [dict get $tg_p l] bottom]
     set out_n [draw::device nmos [dict get $out_n w] [dict get $out_n l] top]
-    set out_p [draw::device pmos [dict get $out_p w] [dict get $out_p l] bottom]
+    # the output pfet is drawn as one device or as two fingers of half its width, which share
+    # their drain (the kit table's stage_out_fingers, which the schematic follows)
+    set fingers [kits::value $draw::kit stage_out_fingers]
+    if {$fingers ni {1 2}} {
+        error "the stage generator draws the output pfet in 1 or 2 fingers, not '$fingers'"
+    }
+    set finger_w [expr {[dict get $out_p w] / $fingers}]
+    set out_bare [draw::device pmos $finger_w [dict get $out_p l] none]
+    set out_p [draw::device pmos $finger_w [dict get $out_p l] bottom]
     set sel_n [draw::device nmos [dict get $sel_n w] [dict get $sel_n l] top]
     set sel_p [draw::device pmos [dict get $sel_p w] [dict get $sel_p l] bottom]
 
@@ -34,14 +42,18 @@ proc topsal_stage {sizes} {
     set crossed [expr {$gap_mux + $gap}]
     set gap_crossed_in [expr {$crossed + $gap}]
     set output [expr {$gap_crossed_in + $gap}]
-    set gap_out [expr {$output + $gap}]
+    set gap_out [expr {$output + ($fingers - 1) * [draw::finger_shift $out_p] + $gap}]
     set gap_select [expr {$gap_out + $pitch}]
     set select_second [expr {$gap_select + $gap}]
     set gap_select_bar [expr {$select_second + $gap}]
     set select_first [expr {$gap_select_bar + $gap}]
-    set ground [expr {$select_first + $gap}]
-    set strap [expr {$ground + $pitch}]
-    set width [expr {$strap + [lindex [draw::rule via2_pad] 0] / 2.0 + $space + 0.1}]
+    # The ground wire and the supply strap take no column of their own: the ground wire joins
+    # the two ground rails across the axis beside the window, where only the select wire runs,
+    # and the strap's vias land on the supply rails above the last column.
+    # The strap stands clear of the select wire, which runs on metal2 at the last column.
+    set ground $select_second
+    set strap [expr {$select_first + ($wire + [draw::rule metal3_wire]) / 2.0 + 0.05}]
+    set width [expr {max($select_first + $half + $space, $strap + [lindex [draw::rule via2_pad] 0] / 2.0 + $space)}]
 
     set t0 [dict get $levels t0]
     set t1 [dict get $levels t1]
@@ -58,12 +70,20 @@ proc topsal_stage {sizes} {
         set straight_pads [draw::column $straight $levels $tg_n $tg_p]            ;# in to m
         set crossed_pads [draw::column $crossed $levels $tg_n $tg_p]              ;# m to the other input
         set output_pads [draw::column $output $levels $out_n $out_p]              ;# m to out
+        if {$fingers == 2} {
+            set finger_pads [draw::finger $output $levels $out_p $out_bare]                ;# its second pfet finger
+        }
         set select_second_pads [draw::column $select_second $levels $sel_n $sel_p] ;# sb to s
         set select_first_pads [draw::column $select_first $levels $sel_n $sel_p]   ;# c to sb
 
         # SUPPLIES
         draw::to_rail [dict get $output_pads n_left] $vss
-        draw::to_rail [dict get $output_pads p_left] $vdd
+        if {$fingers == 1} {
+            draw::to_rail [dict get $output_pads p_left] $vdd
+        } else {
+            draw::to_rail [dict get $output_pads p_left] $vdd                    ;# the fingers' outer sources
+            draw::to_rail [dict get $finger_pads p_right] $vdd
+        }
         draw::to_rail [dict get $select_second_pads n_right] $vss
         draw::to_rail [dict get $select_second_pads p_right] $vdd
         draw::to_rail [dict get $select_first_pads n_right] $vss
@@ -73,7 +93,16 @@ proc topsal_stage {sizes} {
         draw::gap_wire $gap_in [list [dict get $straight_pads n_left] [dict get $straight_pads p_left]] {}
         draw::gap_wire $gap_mux [list [dict get $straight_pads n_right] [dict get $straight_pads p_right] [dict get $crossed_pads n_left] [dict get $crossed_pads p_left]] {}
         draw::gap_wire $gap_crossed_in [list [dict get $crossed_pads n_right] [dict get $crossed_pads p_right]] $crossing
-        draw::gap_wire $gap_out [list [dict get $output_pads n_right] [dict get $output_pads p_right]] {}
+        if {$fingers == 1} {
+            draw::gap_wire $gap_out [list [dict get $output_pads n_right] [dict get $output_pads p_right]] {}
+        } else {
+            # the fingers' shared drain reaches the gap wire on metal2, over the outer source
+            set drain [draw::centre [dict get $output_pads p_right]]
+            draw::via via1 {*}$drain "" [draw::lone_height]
+            draw::hwire metal2 [lindex $drain 1] [lindex $drain 0] $gap_out
+            draw::via via1 $gap_out [lindex $drain 1]
+            draw::gap_wire $gap_out [list [dict get $output_pads n_right]] [lindex $drain 1]
+        }
         draw::gap_wire $gap_select [list [dict get $select_second_pads n_left] [dict get $select_second_pads p_left]] {}
         draw::gap_wire $gap_select_bar [list [dict get $select_first_pads n_left] [dict get $select_first_pads p_left]] {}
 
@@ -88,6 +117,9 @@ proc topsal_stage {sizes} {
             draw::vwire metal1 $x [lindex [dict get $column n_gate] 1] [lindex [dict get $column p_gate] 3]
         }
         draw::via via1 $output $t1
+        if {$fingers == 2} {
+            draw::finger_gate $output_pads $finger_pads
+        }
         draw::via via1 $select_second $t0
         draw::via via1 $select_first $t0
 

@@ -58,23 +58,43 @@ proc netlist::device_size {kit sizes cell device} {
 
 # Every device has a contacted diffusion of its own on each side, as the generators draw it,
 # so the schematic carries the junctions of the layout.
-proc netlist::mos {kit sizes cell name type device drain gate source} {
+# A device of two fingers is written as two devices of half the width, named NAME_f1 and NAME_f2,
+# that share their drain: each takes half of its area and perimeter, as Magic extracts them.
+proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1}} {
     lassign [device_size $kit $sizes $cell $device] w l
+    if {$fingers ni {1 2}} {
+        error "device '$name' of '$cell': $fingers fingers, not 1 or 2"
+    }
     set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
     set prefix [kits::value $kit device_prefix]
     set unit [kits::value $kit size_suffix]
     set area_unit [kits::value $kit area_suffix]
     set length [kits::value $kit diffusion_length]
+    set w [format %.6g [expr {$w / $fingers}]]
+    if {$w < [kits::value $kit wmin] - 1e-9} {
+        error "sizes of '$cell' '$device': $fingers fingers of w $w are below the kit's minimum [kits::value $kit wmin]"
+    }
     set area [format %.6g [expr {$w * $length}]]
     set perimeter [format %.6g [expr {2.0 * ($w + $length)}]]
-    return "$prefix$name $drain $gate $source $bulk [kits::value $kit $type] w=$w$unit l=$l$unit\
+    set model [kits::value $kit $type]
+    if {$fingers == 1} {
+        return "$prefix$name $drain $gate $source $bulk $model w=$w$unit l=$l$unit\
  ad=$area$area_unit as=$area$area_unit pd=$perimeter$unit ps=$perimeter$unit"
+    }
+    set shared [format %.6g [expr {$area / 2.0}]]
+    set shared_perimeter [format %.6g [expr {$perimeter / 2.0}]]
+    set lines {}
+    foreach finger {f1 f2} {
+        lappend lines "$prefix${name}_$finger $drain $gate $source $bulk $model w=$w$unit l=$l$unit\
+ ad=$shared$area_unit as=$area$area_unit pd=$shared_perimeter$unit ps=$perimeter$unit"
+    }
+    return [join $lines \n]
 }
 
-proc netlist::inverter {kit sizes cell name device_n device_p in out} {
+proc netlist::inverter {kit sizes cell name device_n device_p in out {p_fingers 1}} {
     return [list \
         [mos $kit $sizes $cell ${name}_n nmos $device_n $out $in vss] \
-        [mos $kit $sizes $cell ${name}_p pmos $device_p $out $in vdd]]
+        [mos $kit $sizes $cell ${name}_p pmos $device_p $out $in vdd $p_fingers]]
 }
 
 # TOPSAL_STAGE
@@ -123,7 +143,7 @@ proc netlist::stage {kit sizes} {
         lappend lines [mos $kit $sizes stage straight_p_$half pmos tg_p ${source}_$half s_$half m_$half]
         lappend lines [mos $kit $sizes stage cross_n_$half nmos tg_n ${source}_$other s_$half m_$half]
         lappend lines [mos $kit $sizes stage cross_p_$half pmos tg_p ${source}_$other sb_$half m_$half]
-        lappend lines {*}[inverter $kit $sizes stage out_$half out_n out_p m_$half out_$half]
+        lappend lines {*}[inverter $kit $sizes stage out_$half out_n out_p m_$half out_$half [kits::value $kit stage_out_fingers]]
     }
     lappend lines ".ends topsal_stage"
     return [join $lines \n]

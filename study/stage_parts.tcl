@@ -79,6 +79,7 @@ proc stage_parts::variant {kit text name role source} {
     set prefix [kits::value $kit device_prefix]
     set lines {}
     set found 0
+    set fingers 0
     set renamed 0
     foreach line [split $text \n] {
         if {[regexp -nocase {^\.subckt\s+topsal_stage(\s.*)$} $line -> rest]} {
@@ -87,10 +88,16 @@ proc stage_parts::variant {kit text name role source} {
         } elseif {[regexp "^(\[$prefix\]\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)(.*)\$" $line -> device d g s b model tail]} {
             if {$g eq $gate && [lsort [list $d $s]] eq [lsort $channel] && $model eq $wanted} {
                 incr found
+                # the fingers of a folded device (NAME_f1, NAME_f2) are shifted together
+                if {[regexp {_f[12]$} $device]} {
+                    incr fingers
+                }
                 switch -- $source {
                     threshold {
                         set sign [expr {$type eq "n" ? -1 : 1}]
-                        lappend lines "Vshift shifted_gate $g [expr {$sign * $shift_mv * 1e-3}]"
+                        if {$found == 1} {
+                            lappend lines "Vshift shifted_gate $g [expr {$sign * $shift_mv * 1e-3}]"
+                        }
                         set line "$device $d shifted_gate $s $b $model$tail"
                     }
                     current {
@@ -114,7 +121,7 @@ proc stage_parts::variant {kit text name role source} {
     if {$found == 0} {
         error "no device of topsal_stage matches $role (gate $gate, channel [join $channel { to }])"
     }
-    if {$found > 1} {
+    if {$found > 1 && !($found == 2 && $fingers == 2)} {
         error "$found devices of topsal_stage match $role"
     }
     return [join $lines \n]

@@ -392,7 +392,7 @@ test right-8.8 {a rising edge that reaches stage 8 only after the launch falls f
 
 # DECK
 test deck-9.1 {the deck has two delay inverters a path for each count step and a stage load on all but the last} -body {
-    set sizes [netlist::load_sizes sky130 [file join $root tests cases netlist sizes_at_min.tcl]]
+    set sizes [netlist::load_sizes sky130 [file join $root tests cases netlist sizes_fingers_at_min.tcl]]
     set deck [margin::deck sky130 $sizes "* header" 4]
     list [llength [regexp -all -inline -line {^Xdelay\d_[tb]_n } $deck]] \
         [llength [regexp -all -inline -line {^xload\d } $deck]] \
@@ -400,7 +400,7 @@ test deck-9.1 {the deck has two delay inverters a path for each count step and a
 } -result {8 3 1 1}
 
 test deck-9.2 {an odd count or none fails} -body {
-    set sizes [netlist::load_sizes sky130 [file join $root tests cases netlist sizes_at_min.tcl]]
+    set sizes [netlist::load_sizes sky130 [file join $root tests cases netlist sizes_fingers_at_min.tcl]]
     list [catch {margin::deck sky130 $sizes "* header" 3} one] $one [catch {margin::deck sky130 $sizes "* header" 0} two]
 } -result {1 {the matched delay needs an even count of 2 or more inverters, not '3'} 1}
 

@@ -38,7 +38,7 @@ proc read_cell {path} {
     return [list cell $cell ports $ports devices $devices]
 }
 
-test netlist-1.5 {every device carries the junctions of a contacted diffusion on each side} -body {
+test netlist-1.5 {every device carries the junctions of a contacted diffusion on each side, and a finger half of its shared drain} -body {
     set wrong {}
     foreach each {sky130 ihp} {
         netlist::write $each [file join $scratch $each]
@@ -51,7 +51,13 @@ test netlist-1.5 {every device carries the junctions of a contacted diffusion on
                 set w [string map [list $unit {}] $w]
                 set area [format %.6g [expr {$w * $length}]]$area_unit
                 set perimeter [format %.6g [expr {2.0 * ($w + $length)}]]$unit
-                if {$ad ne $area || $as ne $area || $pd ne $perimeter || $ps ne $perimeter} {
+                set drain_area $area
+                set drain_perimeter $perimeter
+                if {[regexp {_f[12]$} $name]} {
+                    set drain_area [format %.6g [expr {$w * $length / 2.0}]]$area_unit
+                    set drain_perimeter [format %.6g [expr {$w + $length}]]$unit
+                }
+                if {$ad ne $drain_area || $as ne $area || $pd ne $drain_perimeter || $ps ne $perimeter} {
                     lappend wrong $each/$name
                 }
             }
@@ -110,10 +116,17 @@ Xfirst in_t in_b c_first middle_t middle_b vdd vss topsal_stage
 Xsecond middle_t middle_b c_second out_t out_b vdd vss topsal_stage
 .ends topsal_stage_pair}
 
-test netlist-1.2 {the stage has its ports and 20 devices} -body {
+test netlist-1.2 {the stage has its ports and 22 devices, each output pfet in two fingers} -body {
     set stage [read_cell [file join $scratch topsal_stage.spice]]
     list [dict get $stage cell] [dict get $stage ports] [llength [dict get $stage devices]]
-} -result {topsal_stage {in_t in_b c out_t out_b vdd vss} 20}
+} -result {topsal_stage {in_t in_b c out_t out_b vdd vss} 22}
+
+test netlist-1.7 {the output pfet's two fingers have half its width and share the drain out_t} -body {
+    lmap device [dict get [read_cell [file join $scratch topsal_stage.spice]] devices] {
+        if {![string match out_t_p* [lindex $device 0]]} continue
+        lrange $device 0 6
+    }
+} -result {{out_t_p_f1 out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 1.26} {out_t_p_f2 out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 1.26}}
 
 test netlist-1.3 {the arbiter has its ports and 20 devices} -body {
     set arbiter [read_cell [file join $scratch topsal_arbiter.spice]]
@@ -135,13 +148,13 @@ test netlist-2.1 {the stage's two halves are mirror images} -body {
     unmirrored [dict get [read_cell [file join $scratch topsal_stage.spice]] devices] $stage_pairs
 } -result {}
 
-test netlist-2.2 {the stage has ten devices in each half} -body {
+test netlist-2.2 {the stage has eleven devices in each half} -body {
     set halves {}
     foreach device [dict get [read_cell [file join $scratch topsal_stage.spice]] devices] {
         dict incr halves [expr {"t" in [split [lindex $device 0] _] ? "t" : "b"}]
     }
     set halves
-} -result {t 10 b 10}
+} -result {t 11 b 11}
 
 test netlist-2.3 {the arbiter's two halves are mirror images} -body {
     unmirrored [dict get [read_cell [file join $scratch topsal_arbiter.spice]] devices] $arbiter_pairs
@@ -160,10 +173,18 @@ test netlist-2.6 {a garbled device line fails} -body {
 } -returnCodes error -match glob -result {*unparsed line: Xout_b_p out_b m_b}
 
 # SIZES AT AND PAST THE LIMITS
-test netlist-3.1 {sizes exactly at the kit's minimum are accepted} -body {
-    netlist::write sky130 [file join $scratch at_min] [file join $cases sizes_at_min.tcl]
+test netlist-3.1 {sizes exactly at the kit's minimum are accepted, the output pfet's fingers too} -body {
+    netlist::write sky130 [file join $scratch at_min] [file join $cases sizes_fingers_at_min.tcl]
     llength [dict get [read_cell [file join $scratch at_min topsal_stage.spice]] devices]
-} -result 20
+} -result 22
+
+test netlist-3.9 {an output pfet at the minimum fails, since its two fingers fall below it} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_at_min.tcl]
+} -returnCodes error -result {sizes of 'stage' 'out_p': 2 fingers of w 0.21 are below the kit's minimum 0.42}
+
+test netlist-3.10 {an output pfet one grid step below twice the minimum fails} -body {
+    netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_fingers_below_min.tcl]
+} -returnCodes error -result {sizes of 'stage' 'out_p': 2 fingers of w 0.415 are below the kit's minimum 0.42}
 
 test netlist-3.2 {a missing device fails} -body {
     netlist::write sky130 [file join $scratch garbled] [file join $cases sizes_missing_device.tcl]
@@ -226,10 +247,10 @@ test netlist-5.1 {a tristate stage keeps the input devices at the rails and the 
         [device_line $text cross_en_p_b]
 } -result {24 {Xstraight_in_n_t straight_xn_t in_t vss vss} {Xstraight_en_n_t out_t sb_t straight_xn_t vss} {Xcross_en_p_b out_b sb_b cross_xp_b vdd}}
 
-test netlist-5.2 {a buffered stage inverts each input, and the crossed mux takes the other half's inverted input} -body {
+test netlist-5.2 {a buffered stage inverts each input, and the crossed mux takes the other half's inverted input, with the output pfets in two fingers} -body {
     set text [topology_stage tg_buffered {in_n in_p}]
     list [regexp -all -line {^X} $text] [device_line $text in_t_n] [device_line $text cross_n_t] [device_line $text straight_p_b]
-} -result {24 {Xin_t_n a_t in_t vss vss} {Xcross_n_t a_b s_t m_t vss} {Xstraight_p_b a_b s_b m_b vdd}}
+} -result {26 {Xin_t_n a_t in_t vss vss} {Xcross_n_t a_b s_t m_t vss} {Xstraight_p_b a_b s_b m_b vdd}}
 
 test netlist-5.3 {the buffered stage alone does not invert} -body {
     lmap topology {tg tristate tg_buffered} {netlist::inverting [dict create stage [dict create topology $topology]]}

@@ -275,7 +275,8 @@ Vlaunch a 0 pwl(0 0 100p 0 150p {vdd} 1.1n {vdd} 1.15n 0)
     append deck ".control\nop\n"
     set wanted {}
     for {set i 0} {$i < $::copies} {incr i} {
-        foreach device {out_t_n out_t_p} type {nmos pmos} {
+        # the output pfet is drawn in fingers (kit table stage_out_fingers); its first is read
+        foreach device {out_t_n out_t_p_f1} type {nmos pmos} {
             append deck "let vth = [device_vector $kit xdut$i $device $type vth]\necho figure vth_${device}_$i \$&vth\n"
             lappend wanted vth_${device}_$i
         }
@@ -662,9 +663,10 @@ test sizing-@M.5 {@N energy per evaluation of a stage} -body {
 
 test sizing-@M.6 {@N: mismatch draws every instance apart, at the kit's sigma} -body {
     set result {}
-    foreach device {out_t_n out_t_p} type {n p} size {out_n out_p} {
+    foreach device {out_t_n out_t_p_f1} type {n p} size {out_n out_p} fingers [list 1 [kits::value @K stage_out_fingers]] {
         set values [values [stage_copies @K] vth_${device}_*]
-        set expected [sizing::sigma_vt @K $type [dict get $sizes @K stage $size w] [dict get $sizes @K stage $size l]]
+        set w [expr {[dict get $sizes @K stage $size w] / $fingers}]
+        set expected [sizing::sigma_vt @K $type $w [dict get $sizes @K stage $size l]]
         lappend result [llength $values] [llength [lsort -unique -real $values]] \
             [compare @K sigma_vt_$type $expected [expr {1e3*[sigma $values]}] sigma]
     }

@@ -95,6 +95,30 @@ test stage_parts-1.8 {two devices that match one role fail} -body {
     stage_parts::variant sky130 [case stage_two_straight_n.spice] a straight_n threshold
 } -returnCodes error -result {2 devices of topsal_stage match straight_n}
 
+# the committed stage's output pfet in two fingers, as netlist/cells.tcl writes it
+proc fingered {} {
+    string map [list \
+        "Xout_t_p out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26" \
+        "Xout_t_p_f1 out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42\nXout_t_p_f2 out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.1218 pd=0.71 ps=1.42"] \
+        [case stage_sky130.spice]
+}
+
+test stage_parts-1.12 {the two fingers of a folded device shift together, from one source} -body {
+    set text [stage_parts::variant sky130 [fingered] a out_p threshold]
+    list [regexp -all {\nVshift } $text] [regexp -all {\nXout_t_p_f[12] out_t shifted_gate vdd vdd } $text] \
+        [regexp -all {\nXout_b_p out_b m_b vdd vdd } $text]
+} -result {1 2 1}
+
+test stage_parts-1.13 {the two fingers of a folded device both widen by 1 %} -body {
+    set text [stage_parts::variant sky130 [fingered] a out_p current]
+    regexp -all {\nXout_t_p_f[12] out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.4242 } $text
+} -result 2
+
+test stage_parts-1.14 {a second device beside two fingers fails} -body {
+    set text [string map [list "\nXout_t_n " "\nXout_t_p out_t m_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26\nXout_t_n "] [fingered]]
+    stage_parts::variant sky130 $text a out_p threshold
+} -returnCodes error -result {3 devices of topsal_stage match out_p}
+
 test stage_parts-1.9 {a device without a width fails its current factor} -body {
     stage_parts::variant sky130 [case stage_no_w.spice] a out_n current
 } -returnCodes error -match glob -result {device Xout_t_n of topsal_stage has no single w=: *}

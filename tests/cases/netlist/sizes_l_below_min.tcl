@@ -5,7 +5,7 @@ set sizes {
         tg_n  {w 0.42 l 0.15}
         tg_p  {w 0.42 l 0.15}
         out_n {w 0.42 l 0.15}
-        out_p {w 0.42 l 0.15}
+        out_p {w 0.84 l 0.15}
     }
     arbiter {
         sense_n {w 0.42 l 0.15}

@@ -1,0 +1,21 @@
+# Every device at the kit's minimum, and the stage's output pfet at twice it, so that each of its two fingers is at the minimum
+set sizes {
+    stage {
+        sel_n {w 0.42 l 0.15}
+        sel_p {w 0.42 l 0.15}
+        tg_n  {w 0.42 l 0.15}
+        tg_p  {w 0.42 l 0.15}
+        out_n {w 0.42 l 0.15}
+        out_p {w 0.84 l 0.15}
+    }
+    arbiter {
+        sense_n {w 0.42 l 0.15}
+        sense_p {w 0.42 l 0.15}
+        drive_n {w 0.42 l 0.15}
+        drive_p {w 0.42 l 0.15}
+        latch_n {w 0.42 l 0.15}
+        latch_p {w 0.42 l 0.15}
+        out_n   {w 0.42 l 0.15}
+        out_p   {w 0.42 l 0.15}
+    }
+}

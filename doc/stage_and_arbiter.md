@@ -23,7 +23,9 @@ The sizes and the hand analysis behind them are in the note *Sizing of the switc
 
 ## Layout
 
-Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included (the bottom half places the same device cells upside down). A half has a row of nMOS next to the axis and a row of pMOS above it, in columns. The nMOS gate contacts face up and the pMOS gate contacts face down, so every gate pad lies in the channel between the rows, where four horizontal metal2 tracks run. Source and drain pads reach vertical metal1 wires in the gaps between the columns, and supply pads run straight to their rails. The ground rail and its substrate tap run along the inner edge of each half, the supply rail and its well tap along the outer edge. A metal1 strap joins the two ground rails and a metal3 strap the two supply rails, so each cell is connected on its own. SG13G2 has no local interconnect, so its taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks.
+Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included (the bottom half places the same device cells upside down). A half has a row of nMOS next to the axis and a row of pMOS above it, in columns. The nMOS gate contacts face up and the pMOS gate contacts face down, so every gate pad lies in the channel between the rows, where four horizontal metal2 tracks run. Source and drain pads reach vertical metal1 wires in the gaps between the columns, and supply pads run straight to their rails. The ground rail and its substrate tap run along the inner edge of each half, the supply rail and its well tap along the outer edge. A metal1 wire joins the two ground rails across the axis and a metal3 strap the two supply rails, so each cell is connected on its own. In the stage neither takes a column of its own: the ground wire crosses the axis at the select buffer's second column, where nothing else lies between the ground rails, and the strap's vias land on the supply rails just right of the select wire of the last column, clear of it. SG13G2 has no local interconnect, so its taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks.
+
+On SKY130 the stage's 2.52 um output pfet is drawn as two fingers of 1.26 um that share their drain. The second finger is the same device drawn without a gate contact, placed so that its left diffusion lies exactly on the first finger's right one, and a poly strap under the shared drain joins its gate to the first finger's contact. The outer sources run straight to the supply rail, and the shared drain reaches the output's gap wire on metal2 over the second finger's source. The kit table's `stage_out_fingers` sets the number of fingers (1 or 2), and the schematic follows it with two devices of half the width, `out_t_p_f1` and `out_t_p_f2`, each carrying half of the shared drain's area and perimeter, as Magic extracts them. LVS merges the two fingers on both sides. On SG13G2 the pfet is 0.90 um and stays one finger (section "Extracted stage").
 
 The arbiter's columns are, from the left: sense inverter, drive inverter, the latch's feedback and input devices, and the output inverter. The input port runs on the top track to the sense gate, the sense output on the lowest track to the drive gate, and the drive output on the top track to the latch's input gate. The drive output and the latch node take two gap wires side by side left of the feedback column.
 
@@ -42,6 +44,9 @@ A conductor near the window sees the two window wires on different metals, so it
 | trim length (um) | 0.390 | 0.345 | 0.265 | 0.230 |
 | load, bottom wire less top wire, untrimmed (aF) | 36.15 | 29.26 | 42.76 | 35.59 |
 | the same, trimmed (aF) | 0.05 | 0.11 | -0.05 | 0.44 |
+| the same, trimmed, compacted stage (aF) | 0.46 | | 0.19 | |
+
+The last row is the compacted stage of section "Extracted stage" with the trims unchanged. Its residuals are under the load of one grid step of trim (about 0.8 aF on SKY130), so the trims were not sized again.
 
 Every other mirrored pair of nets extracts to equal capacitance. The trim must be sized again whenever the window, the rails or the sizes near the window change.
 
@@ -54,11 +59,11 @@ Every other layer, via1 included, is its own mirror image. For the pair the tool
 
 | Cell | SKY130 area (um2) | SG13G2 area (um2) | Devices |
 |---|---|---|---|
-| `topsal_stage` | 144.0 | 130.7 | 20 |
+| `topsal_stage` | 114.5 | 119.6 | 20 (22 drawn on SKY130) |
 | `topsal_arbiter` | 249.0 | 190.5 | 20 |
-| `topsal_stage_pair` | 288.0 | 261.5 | 40 |
+| `topsal_stage_pair` | 229.1 | 238.6 | 40 (44 drawn on SKY130) |
 
-The areas are the `area_um2` figures of `signoff run` (2026-12-23). The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
+The areas are the `area_um2` figures of `signoff run` (2026-12-23, compacted stage). Before the compaction the stage was 144.0 and 130.7 um2. The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
 
 ## Sign-off checks
 
@@ -66,26 +71,40 @@ The areas are the `area_um2` figures of `signoff run` (2026-12-23). The stage gr
 
 ## Extracted stage
 
-The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage and loads it with a third. `signoff sim signoff/topsal_KIT.toml stage --corner CORNER`, with the trimmed window and the rails over the whole width (2026-12-23), gave:
+The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage and loads it with a third. `signoff sim signoff/topsal_KIT.toml stage --corner CORNER` and `signoff run` (2026-12-23) gave, on the trimmed cell with the rails over the whole width before the compaction below, and on the compacted cell:
 
-| Figure | SKY130 | SG13G2 |
-|---|---|---|
-| `tpd_ps` at tt, mean of both edges and select states, extracted | 150.6 | 139.4 |
-| the same, schematic with junctions (`--schematic`) | 92.0 | 66.9 |
-| `tpd_ps` at ss, extracted | 249.8 | 250.2 |
-| the four skews, every corner (ps) | -0.001 to 0.000 | -0.001 to 0.001 |
-| the four skews at tt before the trim (ps) | -0.18 to -0.05 | -0.29 to -0.05 |
+| Figure | SKY130 | SKY130 compacted | SG13G2 | SG13G2 compacted |
+|---|---|---|---|---|
+| `tpd_ps` at tt, mean of both edges and select states, extracted | 150.6 | 149.4 | 139.4 | 138.8 |
+| the same, schematic with junctions (`--schematic`) | 92.0 | 89.9 | 66.9 | 66.9 |
+| `tpd_ps` at ss, extracted | 249.8 | 247.6 | 250.2 | 249.1 |
+| the four skews, every corner (ps) | -0.001 to 0.000 | -0.005 to 0.000 | -0.001 to 0.001 | -0.003 to 0.001 |
+| the four skews at tt before the trim (ps) | -0.18 to -0.05 | | -0.29 to -0.05 | |
 
 The skews before the trim were the window's extra load on `in_b`, which delayed the bottom path. With the loads equal they are under the bench's resolution at every corner. Our own skew rows hold each of them to 0.05 ps at every corner, where 32 stages give 1.6 ps, under 0.05 of the extracted chain sigma. They are binding rows and are met on both kits.
 
-The aims of the redraw are not met yet:
+The rails over the whole width added 1.8 ps at tt on SKY130 and 2.3 ps on SG13G2 against the cells with the ground rail cleared from the window (148.8 and 137.1 ps), and left the area unchanged.
+
+The compaction took two steps. First the ground wire and the supply strap lost their own columns (section "Layout"), which took 13.5 um2 from the SKY130 stage and 11.1 um2 from the SG13G2 one. Then the output pfet was folded, which on SKY130 takes the pMOS row from 2.52 to 1.26 um in each half and a further 16.0 um2 from the cell. We tried the fold in four forms on SKY130 and measured each at tt (stage bench, extracted):
+
+| Fold of the SKY130 output pfet | `m_t` (fF) | `out_t` (fF) | `tpd_ps` at tt |
+|---|---|---|---|
+| none, before the compaction | 2.31 | 2.27 | 150.6 |
+| shared source, second finger left, contacted, gates joined on poly, local interconnect and metal1 | 2.61 | 2.44 | 158.1 |
+| shared drain, second finger left, contacted | 2.61 | 2.25 | 153.6 |
+| shared drain, second finger right, contacted | 2.50 | 2.31 | 152.0 |
+| shared drain, second finger right, without a contact, joined on poly (drawn) | 2.39 | 2.27 | 149.4 |
+
+The loads are wiring alone (`tclsh study/net_load.tcl` on the extracted stage); the junctions are in the devices. The shared drain halves the output's drain junction, and the schematic with junctions gains 2.1 ps by it (92.0 to 89.9 ps). The second finger's own gate contact and its bridge load `m`, the node that the transmission gate drives, and cost more than the fold saved, so the drawn fold has none. On SG13G2 the fold of the 0.90 um pfet saved 4.2 um2 but gave 141.0 ps at tt and 253.4 ps at ss against 138.8 and 249.1 ps: the metal2 from the shared drain added 0.22 fF to `out_t`, more than the narrow drain removed. So SG13G2 keeps one finger (`stage_out_fingers` 1).
+
+The aims of the redraw are still missed:
 
 | Aim | SKY130 | SG13G2 |
 |---|---|---|
-| extracted area at most 60 um2 | 144.0 | 130.7 |
-| extracted delay at tt at most 1.5 times the schematic with junctions | 1.64 | 2.08 |
+| extracted area at most 60 um2 | 114.5 | 119.6 |
+| extracted delay at tt at most 1.5 times the schematic with junctions | 1.66 | 2.07 |
 
-The rails over the whole width added 1.8 ps at tt on SKY130 and 2.3 ps on SG13G2 against the cells with the ground rail cleared from the window (148.8 and 137.1 ps), and left the area unchanged. The cell is as large as before because the compaction was not done in this step. The pMOS row takes the height of the 2.52 um output pfet (0.90 um on SG13G2) across every column, and the window, its entry wires and the five columns each take their own width. A folded output pfet, a shorter window and shared diffusion between the select buffer's devices are the next steps, and each needs the trims sized again. The delay ratio is set by the wiring of the path nodes, which the same compaction shortens. SKY130's stage delay stretch row is met at ss (249.8 ps against 250 ps), and SG13G2's is missed at four corners (250.2 ps at ss against 135 ps).
+The cell keeps the floorplan of two rows in each half with the window at the left end, and that floorplan does not reach 60 um2. The pMOS row is still as tall as the widest pfet, 1.26 um on SKY130 and 0.90 um on SG13G2, over every column, the four metal2 tracks take 1.6 um of each half, the space between the two ground rails holds only the window, and each of the five columns takes two gap pitches. Halving the area needs a new floorplan: one ground rail on the axis shared by both halves with the window beside it, and the mux's two transmission gates sharing their diffusion on `m`. Both change the declared crossover window and the rails that abut, so they wait for the geometric check (`check/symmetry.tcl`, not built yet), which is to prove such a layout's symmetry. The delay ratio stays over 1.5 because the extracted nodes carry 2.2 to 3.3 fF of wiring each against a few fF of devices. SKY130's stage delay stretch row is met at ss (247.6 ps against 250 ps), and SG13G2's is missed at four corners (249.1 ps at ss against 135 ps).
 
 ## Polarity and skew gain
 
