@@ -261,6 +261,12 @@ proc stage_copies {kit} {
     simulated stage_copies $kit
 }
 
+# The stage's output pfet as the schematic names it: out_t_p, or its first finger out_t_p_f1
+# where the kit table draws it in two (stage_out_fingers)
+proc out_pfet {kit} {
+    expr {[kits::value $kit stage_out_fingers] == 1 ? "out_t_p" : "out_t_p_f1"}
+}
+
 proc stage_copies_deck {kit} {
     set deck [header $kit tt 1]
     append deck {
@@ -275,8 +281,7 @@ Vlaunch a 0 pwl(0 0 100p 0 150p {vdd} 1.1n {vdd} 1.15n 0)
     append deck ".control\nop\n"
     set wanted {}
     for {set i 0} {$i < $::copies} {incr i} {
-        # the output pfet is drawn in fingers (kit table stage_out_fingers); its first is read
-        foreach device {out_t_n out_t_p_f1} type {nmos pmos} {
+        foreach device [list out_t_n [out_pfet $kit]] type {nmos pmos} {
             append deck "let vth = [device_vector $kit xdut$i $device $type vth]\necho figure vth_${device}_$i \$&vth\n"
             lappend wanted vth_${device}_$i
         }
@@ -663,7 +668,7 @@ test sizing-@M.5 {@N energy per evaluation of a stage} -body {
 
 test sizing-@M.6 {@N: mismatch draws every instance apart, at the kit's sigma} -body {
     set result {}
-    foreach device {out_t_n out_t_p_f1} type {n p} size {out_n out_p} fingers [list 1 [kits::value @K stage_out_fingers]] {
+    foreach device [list out_t_n [out_pfet @K]] type {n p} size {out_n out_p} fingers [list 1 [kits::value @K stage_out_fingers]] {
         set values [values [stage_copies @K] vth_${device}_*]
         set w [expr {[dict get $sizes @K stage $size w] / $fingers}]
         set expected [sizing::sigma_vt @K $type $w [dict get $sizes @K stage $size l]]

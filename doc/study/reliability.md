@@ -152,6 +152,25 @@ The runs, all made on 2026-12-23 with the netlist of `signoff extract signoff/to
 - F: run B on the trimmed cell (`make all`, then the extract of each kit in turn).
 - G: runs C, D and E on the trimmed cell. The offsets files in `study/extracted_offsets/` are those of the trimmed cell. The worst systematic skew is skew_ratio times the chain sigma, as the model prints the ratio to four places.
 
+The compaction of the stage (note *Switch stage and arbiter*, section "Extracted stage": the SKY130 output pfet in two fingers, the ground wire and the supply strap without columns of their own, the trims unchanged) was run again as run H: runs B, C, D and E on the compacted cell of commit c41404e, with the same settings.
+
+| Figure (tt, 64 copies, seed 101, 1000 instances, 1024 challenges) | Run | SKY130 trimmed | SKY130 compacted | SG13G2 trimmed | SG13G2 compacted |
+|---|---|---|---|---|---|
+| BER, -40 C, VDD 10 % low (%) | F, H | 5.76 | 5.75 | 7.85 | 7.84 |
+| BER, -40 C, VDD 10 % high (%) | F, H | 3.19 | 3.64 | 5.87 | 5.86 |
+| BER, 100 C, VDD 10 % low (%) | F, H | 3.41 | 3.74 | 4.60 | 4.58 |
+| BER, 100 C, VDD 10 % high (%) | F, H | 4.29 | 4.45 | 7.83 | 7.83 |
+| worst BER (%) | F, H | 5.76 | 5.75 | 7.85 | 7.84 |
+| uniformity figure (%) | F, H | 55.1 | 56.8 | 57.3 | 57.4 |
+| inter-die distance (%) | F, H | 15.0 | 14.8 | 15.2 | 15.2 |
+| chain sigma (ps) | F, H | 65.0 | 65.5 | 40.2 | 40.1 |
+| worst systematic skew, tt (ps) | G, H | 0.01 | 0.09 | 0.01 | 0.04 |
+| skew_ratio, tt | G, H | 0.0001 | 0.0013 | 0.0003 | 0.0011 |
+| chain sigma, ss (ps) | G, H | 86.1 | 86.9 | 57.4 | 57.3 |
+| skew_ratio, ss | G, H | 0.0001 | 0.0017 | 0.0005 | 0.0011 |
+
+The SG13G2 cell changed only in its ground wire and strap, and every figure stayed within the runs' noise. On SKY130 the worst BER and the chain sigma are unchanged, and the other three points moved by up to 0.5 %, within the 1 % that these runs can tell apart. The stage's own skews are now -0.005 to 0.000 ps on SKY130 and -0.003 to 0.001 ps on SG13G2 (residual loads of 0.46 and 0.19 aF with the trims unchanged), so skew_ratio rose from under 0.001 to 0.0011 to 0.0017, still far under the limit of 0.2.
+
 Run A agrees with the schematic figures at the top of this note within their noise: the worst BER is 5.51 % against 5.38 % on SKY130 and 6.68 % against 6.69 % on SG13G2, the uniformity figures are those of section "Sampling noise" at 1024 challenges, and the chain sigmas differ by less than 1 %.
 
 The worst systematic skew is that of `model/additive.tcl`, the largest delta that the offsets alone reach at the final arbiter over every challenge, and skew_ratio divides it by the chain sigma of the same run. The Monte Carlo copies are extracted, so their mean already holds the stage's skew, and runs D and E add it a second time. Only their skew_ratio and chain sigma are used, and a constant offset leaves the chain sigma unchanged (64.34 ps in runs B and D on SKY130).
