@@ -1,6 +1,6 @@
 KITS = sky130 ihp
 
-.PHONY: all sizes check signoff test clean
+.PHONY: all sizes check signoff test clean $(addprefix geometry-,$(KITS))
 
 # VIEWS
 all: $(addprefix views-,$(KITS))
@@ -15,9 +15,15 @@ sizes: $(addprefix sizes-,$(KITS))
 sizes-%:
 	tclsh design/sizing.tcl $*
 
-# OWN TESTS
-check:
+# OWN CHECKS AND TESTS
+# The geometric check covers every drawn cell; the bare-cell check stands in for lvs on the
+# cells that hold no device.
+check: $(addprefix geometry-,$(KITS))
 	tclsh tests/all.tcl
+
+geometry-%:
+	tclsh check/symmetry.tcl $*
+	tclsh check/bare_cells.tcl $*
 
 # SIGN-OFF
 # Every kit is run even after one fails, so each report is complete.

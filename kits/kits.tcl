@@ -112,12 +112,15 @@ kits::set_entry sky130 layout [dict create \
     nwell_enclosure    0.18 \
     diff_to_tap        0.27 \
 ]
+kits::set_rule sky130 crossover_layers {metal1 metal2} ;# Magic's names of crossover_metals
 kits::set_rule sky130 poly         poly     ;# Magic's names of poly and its contact, in the device generator's cells
 kits::set_rule sky130 poly_contact polycont
 kits::set_rule sky130 metal1_area  0.083 ;# met1.6, which a via1 pad alone (0.32 x 0.26) meets
 kits::set_rule sky130 square_bends 0     ;# the notch at a wire's bend is 0.141 um across, within met1.1 and met2.1
-kits::set_rule sky130 stage_trim   0.39  ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
-kits::set_rule sky130 arbiter_trim 0.345 ;# um, the same for the latch nodes q_t and q_b
+kits::set_rule sky130 stage_trim   0.545 ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
+kits::set_rule sky130 arbiter_trim 0.52  ;# um, the same for the latch nodes q_t and q_b
+kits::set_rule sky130 ring_gap     0.5   ;# um from the wells of an array to its guard ring's p+ diffusion
+kits::set_rule sky130 contact_space 0.19 ;# mcon.2, the larger of it and licon.2 (0.17): a tap column's contacts stop this short of a crossing strip's
 
 # SG13G2
 kits::set_entry ihp signoff_kit      ihp-sg13g2
@@ -167,6 +170,8 @@ kits::set_rule ihp metal3_wire       0.3     ;# M3.a 0.2, and below the 0.39 um 
 kits::set_rule ihp li                {}      ;# none: Cont joins Activ and GatPoly to Metal1
 kits::set_rule ihp mcon              {}      ;# none, as li
 kits::set_rule ihp contact           0.16    ;# Cnt.a
+kits::set_rule ihp crossover_layers  {metal1 metal2} ;# Magic's names of crossover_metals
+kits::set_rule ihp contact_space     0.18    ;# Cnt.b
 kits::set_rule ihp li_rail           {}      ;# none, as li
 kits::set_rule ihp rail              0.3     ;# M1.e widens the spacing of Metal1 over 0.3 um
 kits::set_rule ihp tap_height        0.3     ;# Cnt.a with Cnt.c 0.07 on each side
@@ -178,8 +183,9 @@ kits::set_rule ihp nsub_diff         nsubdiff ;# n+ well tap; Magic's ntap is th
 kits::set_rule ihp nsub_contact      nsubdiffcont ;# Cont on the n+ tap
 kits::set_rule ihp nwell             nwell   ;# NWell
 kits::set_rule ihp nwell_enclosure   0.31    ;# NW.c over p+ diffusion; NW.e over an n+ tap is 0.24
-kits::set_rule ihp stage_trim        0.265   ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
-kits::set_rule ihp arbiter_trim      0.23    ;# um, the same for the latch nodes q_t and q_b
+kits::set_rule ihp stage_trim        0.295   ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
+kits::set_rule ihp arbiter_trim      0.265   ;# um, the same for the latch nodes q_t and q_b
+kits::set_rule ihp ring_gap          0.5     ;# um from the wells of an array to its guard ring's p+ diffusion
 kits::set_rule ihp diff_to_tap       0.33    ;# pSD.j + pSD.c1 from an nFET to a p+ tap, pSD.i + pSD.d1 from a pFET to an n+ tap
 
 # SG13G2 HAND ANALYSIS (design/sizing.tcl)

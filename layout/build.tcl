@@ -27,6 +27,7 @@ set status [catch {
     foreach cell $cells {
         draw::new_cell $cell
         $cell $sizes
+        draw::declare
         select top cell
         save $cell
         gds write [file join $folder gds $cell.gds]

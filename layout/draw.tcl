@@ -7,6 +7,9 @@ namespace eval draw {
     variable cell ""
     variable labels {}  ;# cell to its port labels {name layer x y}, as drawn
     variable widths {}  ;# cell to its width, for cells that abut
+    variable levels {}  ;# cell to its vertical levels, for cells that share its rails
+    variable windows {} ;# crossover windows of the cell being drawn, in um
+    variable array 0    ;# the cell being drawn is an array, closed by a guard ring
 }
 
 proc draw::start {kit rules folder} {
@@ -29,6 +32,8 @@ proc draw::rule {key} {
 proc draw::new_cell {name} {
     variable cell $name
     variable sign 1
+    variable windows {}
+    variable array 0
     variable labels
     dict set labels $name {}
     ::magic::load $name
@@ -38,6 +43,37 @@ proc draw::new_cell {name} {
 proc draw::set_width {width} {
     variable widths
     dict set widths $draw::cell $width
+}
+
+proc draw::set_levels {value} {
+    variable levels
+    dict set levels $draw::cell $value
+}
+
+proc draw::levels_of {name} {
+    variable levels
+    if {![dict exists $levels $name]} {
+        error "cell $name is not drawn yet, or has no rails to share"
+    }
+    return [dict get $levels $name]
+}
+
+proc draw::set_array {} {
+    variable array 1
+}
+
+# Declarations that check/symmetry.tcl reads from the cell: every cell is drawn about the
+# axis y = 0, and the crossover windows and the array flag are the cell's own
+proc draw::declare {} {
+    variable windows
+    variable array
+    property topsal_axis 0
+    if {[llength $windows] > 0} {
+        property topsal_windows [join [lmap value [concat {*}$windows] {format %.3f $value}]]
+    }
+    if {$array} {
+        property topsal_array 1
+    }
 }
 
 proc draw::width_of {name} {
@@ -369,6 +405,51 @@ proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
     }
 }
 
+# A tap column: the vertical form of tap_strip, with its metal1 over the whole column. Where
+# an end meets a tap strip, its contacts stop short of the strip's by the contact spacing, so
+# that the two contact areas never meet (ends lists the ends that do: low, high or both).
+proc draw::tap_column {kind x y1 y2 {ends {}}} {
+    set half_diff [expr {[rule tap_height] / 2.0}]
+    set half_cont [expr {[rule contact] / 2.0}]
+    set inset [rule tap_contact_inset]
+    set mcon_inset [rule mcon_inset]
+    set clear [expr {$half_cont + [rule contact_space]}]
+    set low [expr {"low" in $ends ? $clear : 0}]
+    set high [expr {"high" in $ends ? $clear : 0}]
+    rect [rule ${kind}_diff] [expr {$x - $half_diff}] $y1 [expr {$x + $half_diff}] $y2
+    if {[rule li] ne ""} {
+        set half_li [expr {[rule li_rail] / 2.0}]
+        rect [rule li] [expr {$x - $half_li}] $y1 [expr {$x + $half_li}] $y2
+    }
+    rect [rule ${kind}_contact] [expr {$x - $half_cont}] [expr {$y1 + max($inset, $low)}] \
+        [expr {$x + $half_cont}] [expr {$y2 - max($inset, $high)}]
+    set half_rail [expr {[rule rail] / 2.0}]
+    rect metal1 [expr {$x - $half_rail}] $y1 [expr {$x + $half_rail}] $y2
+    if {[rule mcon] ne ""} {
+        rect [rule mcon] [expr {$x - $half_cont}] [expr {$y1 + max($mcon_inset, $low)}] \
+            [expr {$x + $half_cont}] [expr {$y2 - max($mcon_inset, $high)}]
+    }
+}
+
+# GUARD RING
+# A closed p+ ring with its metal1, around a box from (0, -half_height) to (width, half_height)
+# and clear of it by the kit's ring gap. It is drawn in the coordinates of the cell it encloses.
+proc draw::ring {width half_height} {
+    set tap [rule tap_height]
+    set offset [expr {[rule ring_gap] + $tap / 2.0}]
+    set left [expr {-$offset}]
+    set right [expr {$width + $offset}]
+    set top [expr {$half_height + $offset}]
+    foreach sign {1 -1} {
+        half $sign
+        tap_strip psub [expr {$left - $tap / 2.0}] [expr {$right + $tap / 2.0}] $top
+    }
+    half 1
+    tap_column psub $left [expr {-$top}] $top {low high}
+    tap_column psub $right [expr {-$top}] $top {low high}
+    return [list $left $right $top]
+}
+
 # CROSSOVER WINDOW
 # Two wires cross the axis at x_c. The top wire enters at (x_in, +edge) on both metals,
 # runs on the lower metal down to +run and along it to a via before x_c, crosses the
@@ -376,9 +457,11 @@ proc draw::tap_strip {kind x1 x2 y {metal_from ""} {metal_to ""}} {
 # x_out and down to its exit at (x_out, -edge), again on both metals. The bottom wire is
 # its mirror image with the metals exchanged. Each wire so holds the same lengths of
 # each metal and the same vias, and the two never meet on one metal.
-# A trim of length trim (um) loads one wire alone: a metal1 stub along the window's edge from
-# its entry pad, on the top wire when trim is positive and on the bottom wire when negative.
-# Its length is set by extraction, to the difference of the two wires' loads.
+# A trim of length trim (um) is a pair of stubs along the window's edges from the entry pads,
+# each the other's image with the metals exchanged: the lower metal on the top wire when trim
+# is positive (on the bottom wire when negative) and the upper metal on the other. The lower
+# metal lies nearer the substrate and loads its wire more, so the pair moves load to that
+# wire and the window stays its own image. The length is set by extraction.
 proc draw::window {x_in x_c offset run edge {trim 0}} {
     # x_in is the window's left entry; x_out mirrors it about the crossing
     variable sign
@@ -417,10 +500,20 @@ proc draw::window {x_in x_c offset run edge {trim 0}} {
         if {$to > $limit + 1e-9} {
             error "a window trim of [format %.3f $trim] um is longer than the [format %.3f [expr {$limit - $from}]] um that the window holds"
         }
-        half [expr {$trim > 0 ? 1 : -1}]
-        hwire metal1 $edge [expr {$from - [rule wire] / 2.0}] $to
+        set side [expr {$trim > 0 ? 1 : -1}]
+        half $side
+        hwire $lower $edge [expr {$from - [rule wire] / 2.0}] $to
+        half [expr {-$side}]
+        hwire $upper $edge [expr {$from - [rule wire] / 2.0}] $to
     }
     half $saved
+
+    # declared window: both edge pads, whose two metals are strapped, lie on its border
+    variable windows
+    set half_pad [expr {[lone_width] / 2.0}]
+    set top [expr {$edge + [lindex [rule via1_pad] 1] / 2.0}]
+    lappend windows [list [snap [expr {$x_in - $half_pad}]] [snap [expr {-$top}]] \
+        [snap [expr {$x_out + $half_pad}]] [snap $top]]
 }
 
 # The window's dimensions from the kit's rules: offset of the vias from the crossing,

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kits kits.tcl]
+source [file join $root layout cells.tcl]
 
 if {[llength $argv] < 1} {
     puts stderr "usage: tclsh layout/run.tcl KIT ?CELL ...?"
@@ -8,7 +9,7 @@ if {[llength $argv] < 1} {
 set kit [lindex $argv 0]
 set cells [lrange $argv 1 end]
 if {$cells eq ""} {
-    set cells {topsal_stage topsal_arbiter topsal_stage_pair}
+    set cells $layout_cells
 }
 if {[catch {kits::value $kit magicrc} magicrc]} {
     puts stderr "layout/run.tcl: $magicrc"

@@ -1,4 +1,11 @@
-proc topsal_stage {sizes} {
+# The dummy is the stage with its inputs and select tied to ground, no ports but the supplies,
+# and its path wires pulled back from both cell edges, so that it abuts a stage on either side
+# without joining it.
+proc topsal_stage {sizes {kind stage}} {
+    if {$kind ni {stage dummy}} {
+        error "the stage generator draws a stage or a dummy, not '$kind'"
+    }
+    set dummy [expr {$kind eq "dummy"}]
     set size [dict get $sizes stage]
     if {[dict exists $size topology] && [dict get $size topology] ne "tg"} {
         error "the stage generator draws the transmission-gate stage only, not '[dict get $size topology]'"
@@ -90,7 +97,7 @@ proc topsal_stage {sizes} {
         draw::to_rail [dict get $select_first_pads p_right] $vdd
 
         # GAP WIRES
-        draw::gap_wire $gap_in [list [dict get $straight_pads n_left] [dict get $straight_pads p_left]] {}
+        draw::gap_wire $gap_in [list [dict get $straight_pads n_left] [dict get $straight_pads p_left]] [expr {$dummy ? $vss : ""}]
         draw::gap_wire $gap_mux [list [dict get $straight_pads n_right] [dict get $straight_pads p_right] [dict get $crossed_pads n_left] [dict get $crossed_pads p_left]] {}
         draw::gap_wire $gap_crossed_in [list [dict get $crossed_pads n_right] [dict get $crossed_pads p_right]] $crossing
         if {$fingers == 1} {
@@ -124,11 +131,12 @@ proc topsal_stage {sizes} {
         draw::via via1 $select_first $t0
 
         # TRACKS
-        draw::hwire metal2 $t1 0 $gap_in
+        set pullback [expr {$dummy ? $space : 0}]
+        draw::hwire metal2 $t1 $pullback $gap_in
         draw::via via1 $gap_in $t1
         draw::hwire metal2 $t1 $gap_mux $output
         draw::via via1 $gap_mux $t1
-        draw::hwire metal2 $t1 $gap_out $width
+        draw::hwire metal2 $t1 $gap_out [expr {$width - $pullback}]
         draw::via via1 $gap_out $t1
         draw::hwire metal2 $t0 $straight $gap_select_bar
         draw::via via1 $gap_select_bar $t0
@@ -147,17 +155,25 @@ proc topsal_stage {sizes} {
         # SUPPLY STRAP AND PORTS
         draw::via via1 $strap $vdd
         draw::via via2 $strap $vdd
-        draw::label in_$suffix metal2 0.1 $t1
-        draw::label out_$suffix metal2 [expr {$width - 0.1}] $t1
+        if {!$dummy} {
+            draw::label in_$suffix metal2 0.1 $t1
+            draw::label out_$suffix metal2 [expr {$width - 0.1}] $t1
+        }
         draw::label vdd metal1 [expr {$width - 0.3}] $vdd
     }
     draw::half 1
     draw::set_width $width
+    draw::set_levels $levels
     draw::window $x_in $x_c $offset $run $edge [draw::rule stage_trim]
 
     # select input, shared by both halves
     draw::vwire metal2 $select_first [expr {-$t0}] $t0
-    draw::label c metal2 $select_first 0
+    if {$dummy} {
+        draw::hwire metal1 0 $ground $select_first
+        draw::via via1 $select_first 0
+    } else {
+        draw::label c metal2 $select_first 0
+    }
 
     draw::vwire metal1 $ground [expr {-$vss}] $vss
     draw::vwire metal3 $strap [expr {-$vdd}] $vdd [draw::rule metal3_wire]

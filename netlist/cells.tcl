@@ -179,8 +179,38 @@ proc netlist::stage_pair {kit sizes} {
         ".ends topsal_stage_pair"] \n]
 }
 
+# TOPSAL_DUMMY, TOPSAL_TAP, TOPSAL_RING AND TOPSAL_ROW
+# The dummy is a stage with its inputs and select on ground. The tap and the ring hold no device.
+proc netlist::dummy {kit sizes} {
+    return [join [list \
+        ".subckt topsal_dummy vdd vss" \
+        "Xstage vss vss vss dummy_t dummy_b vdd vss topsal_stage" \
+        ".ends topsal_dummy"] \n]
+}
+
+proc netlist::tap {kit sizes} {
+    return ".subckt topsal_tap vdd vss\n.ends topsal_tap"
+}
+
+proc netlist::ring {kit sizes} {
+    return ".subckt topsal_ring vss\n.ends topsal_ring"
+}
+
+proc netlist::row {kit sizes} {
+    return [join [list \
+        ".subckt topsal_row in_t in_b c_first c_second out_t out_b vdd vss" \
+        "Xtap_first vdd vss topsal_tap" \
+        "Xdummy_first vdd vss topsal_dummy" \
+        "Xfirst in_t in_b c_first middle_t middle_b vdd vss topsal_stage" \
+        "Xsecond middle_t middle_b c_second out_t out_b vdd vss topsal_stage" \
+        "Xdummy_last vdd vss topsal_dummy" \
+        "Xtap_last vdd vss topsal_tap" \
+        "Xring vss topsal_ring" \
+        ".ends topsal_row"] \n]
+}
+
 proc netlist::cells {} {
-    return {topsal_stage topsal_arbiter topsal_stage_pair}
+    return {topsal_stage topsal_arbiter topsal_stage_pair topsal_dummy topsal_tap topsal_ring topsal_row}
 }
 
 proc netlist::write {kit {folder ""} {sizes_path ""}} {

@@ -104,7 +104,7 @@ set arbiter_pairs {in_t in_b sensed_t sensed_b driven_t driven_b q_t q_b x_t x_b
 test netlist-1.1 {every cell is written} -body {
     netlist::write sky130 $scratch
     lsort [glob -tails -directory $scratch *.spice]
-} -result {topsal_arbiter.spice topsal_stage.spice topsal_stage_pair.spice}
+} -result {topsal_arbiter.spice topsal_dummy.spice topsal_ring.spice topsal_row.spice topsal_stage.spice topsal_stage_pair.spice topsal_tap.spice}
 
 test netlist-1.6 {the pair chains two stages, the first's outputs into the second's inputs} -body {
     set channel [open [file join $scratch topsal_stage_pair.spice]]

@@ -1,0 +1,2 @@
+.subckt bare_cut_short vss
+.ends bare_cut_short

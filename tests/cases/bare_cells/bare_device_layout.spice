@@ -1,0 +1,2 @@
+.subckt bare_device_layout vss
+.ends bare_device_layout

@@ -1,0 +1,2 @@
+.subckt bare_floating vss
+.ends bare_floating

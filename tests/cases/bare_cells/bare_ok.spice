@@ -1,0 +1,2 @@
+.subckt bare_ok vss
+.ends bare_ok

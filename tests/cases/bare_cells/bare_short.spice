@@ -1,0 +1,2 @@
+.subckt bare_short vdd vss
+.ends bare_short

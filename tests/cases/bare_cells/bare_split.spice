@@ -1,0 +1,2 @@
+.subckt bare_split vdd
+.ends bare_split

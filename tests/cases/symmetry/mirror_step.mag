@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 10 100 30
+rect 0 -30 101 -10
+<< properties >>
+string topsal_axis 0
+<< end >>

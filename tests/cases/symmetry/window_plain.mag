@@ -1,0 +1,13 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 10 10 90 30
+rect 10 -30 90 -10
+rect 200 10 300 30
+rect 200 -30 300 -10
+<< properties >>
+string topsal_axis 0
+string topsal_windows 0.000 -0.200 0.500 0.200
+<< end >>
