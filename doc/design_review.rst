@@ -56,7 +56,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A crossover drawn as the plan described either shorts the two wires on the axis or fails its own symmetry rule at the window's edge.
      - moderate
      - The vias sit off the axis as images of each other, and both wires carry both metals, strapped, where they cross the window's edges. The window is Manhattan: each wire runs on one metal, crosses the axis on the other between two vias, and returns to the first, so each holds equal lengths of both metals. Dummies are read from the unflattened hierarchy.
-     - issue 2: the stage's crossover window drawn in ``layout/``; step 4: the geometric check and its two planted faults
+     - issue 2: the stage's crossover window drawn in ``layout/``; issue 12: ``check/symmetry.tcl`` compares each flattened layer with its image, with the crossover metals exchanged inside each declared window, and reads the dummies from the unflattened hierarchy (``tests/symmetry.test``: a grid step off, a window not exchanged, a ring gap of one grid step, a row without its last dummy); ``make check`` passes it on every cell of both kits, and the ``faults`` check of ``signoff run`` on commit 43294f1 caught ``ring_removed`` and ``wire_lengthened`` on both kits
    * - 10
      - For the race sign that leaves the select at rest, ``ffblock`` has no crossing to measure a margin from.
      - moderate
@@ -180,3 +180,38 @@ The note *Reliability over temperature and supply*, attempt 4, puts an inverter 
    * - 12
      - The model fits the rising-input columns alone, which the stage table now states. The stage gains two devices a half, so ``energy`` and ``core_area`` must be estimated again, and the arbiter rows need the new edges.
      - the model and the stage Monte Carlo handle a non-inverting stage (tests ``stage_mc-6.1`` to ``6.5``); the rest is open
+
+Review of the window trim
+-------------------------
+
+The plan for the geometric check first kept the stage's and the arbiter's window trim as a single metal1 stub on the top wire, with no image, and let the check remove it as a declared exception (a property ``topsal_trims``). The review on 2026-12-23 took the specification (*TOPSAL architecture*, the two issues' texts and finding 9 above) and that plan alone, and worked cases through them by reading. It ran no simulation and read no code. Its findings and what we did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 50
+
+   * - No.
+     - Finding
+     - Severity
+     - State
+   * - 1
+     - A stub with no image breaks the rule that the window equals its image with the two crossover metals exchanged. The text that allows non-mirror shapes in the window does not allow a shape with no image at all.
+     - serious
+     - fixed: the trim is a pair of stubs, metal1 on the top wire and its exchanged image, metal2 on the bottom wire, and the check has no exception; it passes every cell of both kits (note *Switch stage and arbiter*, section "Layout")
+   * - 2
+     - The exchanged pair was rejected on a rough estimate of its load per um.
+     - moderate
+     - fixed: extraction puts the pair at 0.545 and 0.520 um on SKY130 and 0.295 and 0.265 um on SG13G2 (stage and arbiter), with residuals of 0.31 aF or less
+   * - 3 to 6
+     - A declared exception could hide a trim of any size, on any net or layer, or touching other shapes, and a grid step added to it through the generator would pass.
+     - moderate
+     - no longer apply: no shape is exempt from the comparison
+   * - 7
+     - A window carried into a parent must be its own image about the parent's axis. Copies placed as images of each other (two blocks about the core's axis) must be compared plainly, and the exchanged comparison would fail a clean core there.
+     - moderate
+     - partly fixed: the check fails when the union of the carried windows is not its own image; the comparison of copies that are images of each other waits for the block and the core
+   * - 8
+     - Routing of a parent over a window reaches the top wire on metal2 and the bottom wire on metal1, so it loads them differently, and a trim sized on the bare stage can be off in a row.
+     - moderate
+     - open: a keep-out over each window, proved by the check, or a lid drawn in the cell, and the trim sized by extracting a row, before the block is routed
+

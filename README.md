@@ -12,7 +12,14 @@ In file names, `ihp` is the short name of SG13G2.
 
 ```
 make          # SPICE schematics and layouts of every kit in KITS, in build/KIT/
-make test     # make, then our own tests (make check), then sign-off of every kit in KITS
+make test     # make, then our own checks and tests (make check), then sign-off of every kit in KITS
+```
+
+`make check` runs the geometric check `check/symmetry.tcl` on every drawn cell of each kit and the bare-cell check `check/bare_cells.tcl` on the tap strap and the guard ring, then the tests. The geometric check flattens each cell in Magic and compares every layer with its mirror image about the cell's axis, exactly outside the crossover windows and with the two crossover metals exchanged inside them. In an array cell it also proves that the guard ring encloses every gate, closed, and that each row of stages starts and ends with `topsal_dummy`. The bare-cell check stands in for lvs on the two cells that hold no device, which sign-off does not judge (the `tool:` rows of the pending list). Both print a line for each cell and exit non-zero on any failure.
+
+```
+tclsh check/symmetry.tcl KIT ?-mag FOLDER? ?CELL ...?
+tclsh check/bare_cells.tcl KIT ?-mag FOLDER? ?-spice FOLDER? ?CELL ...?
 ```
 
 `KITS` holds both kits, and `make KITS=ihp` builds and tests one. `make sizes` regenerates the committed `design/KIT/sizes.tcl` from the hand analysis in `design/sizing.tcl`. It is not part of `make`. `make clean` removes `build/`.
@@ -40,7 +47,6 @@ tclsh study/stage_offsets.tcl --kit KIT ?--corner tt?
 
 `study/stage_mc.tcl` simulates mismatched copies of the stage at 25 C and nominal supply and at the condition given, and writes a table of their delay differences whose header holds the mean delays, the sigma of the differences and their drift to the condition. `model/additive.tcl` draws chains from such a table and prints the PUF's figures. Its further options (`--offsets`, `--arbiter-sigma`, `--delay-sigma`, `--delay-drift-sigma`, `--tap-scale`) serve the model study's attempts. `study/widening.tcl` sizes the planted widening of a mux transistor, and `study/margin.tcl` the matched delay of the feed-forward tap, with its runs in `build/study/margin/KIT/`. `study/balance.tcl` finds the balance point of mismatched arbiters behind two extracted stages at the slow corner by bisection and prints their sigma, and `study/arbiter_parts.tcl` shifts the threshold of each device of the extracted arbiter and of the last stage's output pair in turn and prints its share of that sigma. `study/length_law.tcl` fits the kit table's length law of a device type to op currents of the kit's models. `study/reliability.tcl` makes a stage table at each of the four points of the `ber` row (-40 and 100 C, supply 10 % low and high) and prints the model's BER at each, with and without feed-forward, and the other figures of the chain. `study/stage_parts.tcl` shifts the threshold and current factor of each device of the stage in turn, at the reference and at those points, and predicts from the kit's mismatch sigmas how each delay difference correlates between them, and `study/stage_cost.tcl` sums a stage's switched capacitance, energy and device area from its netlist. `study/net_load.tcl` sums the capacitance of each net of an extracted netlist and prints the difference of each pair of nets given, by which the window trims are sized. `study/stage_offsets.tcl` writes the extracted stage's own skews from the stage bench at a corner to every stage of an offsets file for the model, in `study/extracted_offsets/`. The trial sizes of the reliability study are in `study/stage_trials/`, and a sizes file may set the stage's `topology` to `tg` (the drawn stage), `tristate` or `tg_buffered` for the study.
 
-`tclsh check/mirror.tcl KIT CELL ?CELL ...?` compares every layer of a built cell's GDS with its mirror image about the cell's axis, and measures the crossover window where the two metals are exchanged.
 
 ## Tools
 

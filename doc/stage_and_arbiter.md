@@ -37,25 +37,22 @@ The two path wires cross the axis in a window at the left end of each cell (the 
 
 Both rails run the whole width of each cell, so abutted cells share `vdd` and `vss`, and the nwell runs on. `topsal_stage_pair` is two stages abutted by the generator, the first one's outputs into the second one's inputs, with ports `in_t`, `in_b`, `c_first`, `c_second`, `out_t`, `out_b`, `vdd` and `vss`. It is signed off like the other cells, and its LVS proves that the rails join, because only the second stage's rails are labelled in the pair.
 
-A conductor near the window sees the two window wires on different metals, so it loads them unequally, and inside the window the metal2 of the top wire lies over the metal1 of the bottom wire and hides it from the substrate. The bottom wire extracts heavier, by 36.2 aF on SKY130 and 42.8 aF on SG13G2 in the stage with the ground rail over the whole width, and by 29.3 aF and 35.6 aF in the arbiter (`signoff extract`, then `tclsh study/net_load.tcl build/extracted/CELL.spice in_b in_t` or `q_b q_t`, 2026-12-23). A trim balances them. It is a metal1 stub that runs along the window's upper edge from the top wire's entry pad, inside the window, and its length is a layout entry of the kit table (`stage_trim`, `arbiter_trim`). The length was set by extraction in three or four steps, because the load is not linear in it (SKY130 stage: 0.30 um gave 14.3 aF left over and 0.495 um gave -17.6 aF). With the committed trims the differences are:
+A conductor near the window sees the two window wires on different metals, so it loads them unequally, and inside the window the metal2 of the top wire lies over the metal1 of the bottom wire and hides it from the substrate. Untrimmed, the bottom wire extracts heavier by 36.6 aF on SKY130 and 43.0 aF on SG13G2 in the compacted stage, and by 29.3 aF and 35.6 aF in the arbiter.
+
+A trim balances them. It is a pair of stubs along the window's edges, one from each wire's entry pad, drawn as each other's image with the metals exchanged: metal1 on the top wire along the upper edge, and metal2 on the bottom wire along the lower edge. Metal1 lies nearer the substrate, so its stub loads the top wire more than the metal2 stub loads the bottom wire, and the window stays its own image under the mirror with the metals exchanged, as the geometric check requires. The stub length is a layout entry of the kit table (`stage_trim`, `arbiter_trim`). It was set by extraction, since the load is not linear in it (SKY130 stage: 0.39 um left 15.4 aF, 0.53 um 1.7 aF, 0.56 um -1.4 aF and 0.88 um -33.8 aF). Each step was `make all` with the entry set, `signoff extract signoff/topsal_KIT.toml CELL` and `tclsh study/net_load.tcl build/extracted/CELL.spice in_b in_t` (`q_b q_t` for the arbiter), 2026-12-23. The committed lengths were extracted again from commit 43294f1.
 
 | Trim and residual | SKY130 stage | SKY130 arbiter | SG13G2 stage | SG13G2 arbiter |
 |---|---|---|---|---|
-| trim length (um) | 0.390 | 0.345 | 0.265 | 0.230 |
-| load, bottom wire less top wire, untrimmed (aF) | 36.15 | 29.26 | 42.76 | 35.59 |
-| the same, trimmed (aF) | 0.05 | 0.11 | -0.05 | 0.44 |
-| the same, trimmed, compacted stage (aF) | 0.46 | | 0.19 | |
+| stub length (um) | 0.545 | 0.520 | 0.295 | 0.265 |
+| load, bottom wire less top wire, untrimmed (aF) | 36.55 | 29.26 | 43.00 | 35.59 |
+| the same, trimmed (aF) | 0.16 | 0.08 | 0.14 | -0.31 |
+| the same, one metal1 stub of the earlier drawing (aF) | 0.46 | 0.11 | 0.19 | 0.44 |
 
-The last row is the compacted stage of section "Extracted stage" with the trims unchanged. Its residuals are under the load of one grid step of trim (about 0.8 aF on SKY130), so the trims were not sized again.
+The earlier drawing had a single metal1 stub on the top wire (0.390, 0.345, 0.265 and 0.230 um), which had no image at all, so the window was not its own image with the metals exchanged. The review of that plan (*Design review findings*, section "Review of the window trim") rejected it, and the pair replaced it. The pair adds about 50 aF to each path input of the stage on SKY130 (3.34 fF in all).
 
 Every other mirrored pair of nets extracts to equal capacitance. The trim must be sized again whenever the window, the rails or the sizes near the window change.
 
-Outside the window the two halves of each cell are drawn as mirror images. `tclsh check/mirror.tcl KIT topsal_stage topsal_arbiter topsal_stage_pair` compares every layer of each cell's flattened GDS with its mirror image about the axis. On 2026-12-23, with the trims, it found three differing layers in the stage and the arbiter of both kits:
-
-- the two crossover metals, within the window (SKY130: x 0.30 to 1.84 um, |y| up to 0.75 um; SG13G2: x 0.36 to 2.00 um, |y| up to 0.84 um), where the first metal differs from the image of the second by exactly the trim's area (0.078 and 0.069 um2 on SKY130, 0.053 and 0.046 um2 on SG13G2);
-- the first metal's pin of the `vss` port, which is labelled in the top half only.
-
-Every other layer, via1 included, is its own mirror image. For the pair the tool takes the bounding box of both stages' windows as one window, so its exchange figure covers the cell between them and means nothing. The geometric check of the architecture (`check/symmetry.tcl`), which judges each window, the guard ring and the dummy stages, is not built yet.
+Outside the window the two halves of each cell are drawn as mirror images. The geometric check (`tclsh check/symmetry.tcl KIT`, run by `make check`) flattens every cell in Magic and compares each layer with its image about the axis, exactly outside the declared windows and with metal1 and metal2 exchanged inside them. On commit 43294f1 it passed every cell of both kits with no difference on any layer, the stage, the arbiter and the pair included. The note *Dummy, tap strap, guard ring and the geometric check* describes it.
 
 | Cell | SKY130 area (um2) | SG13G2 area (um2) | Devices |
 |---|---|---|---|
@@ -63,11 +60,11 @@ Every other layer, via1 included, is its own mirror image. For the pair the tool
 | `topsal_arbiter` | 249.0 | 190.5 | 20 |
 | `topsal_stage_pair` | 229.1 | 238.6 | 40 (44 drawn on SKY130) |
 
-The areas are the `area_um2` figures of `signoff run` (2026-12-23, compacted stage). Before the compaction the stage was 144.0 and 130.7 um2. The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
+The areas are the `area_um2` figures of `signoff run` (2026-12-23, compacted stage, and unchanged by the trim pair on commit 43294f1). Before the compaction the stage was 144.0 and 130.7 um2. The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
 
 ## Sign-off checks
 
-`signoff run signoff/topsal_sky130.toml` and `signoff run signoff/topsal_ihp.toml` (2026-12-23) passed drc, lvs and pex for the three cells on both kits: no error in the kit's KLayout deck or, on SKY130, in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die. Both runs end `SIGNOFF OPEN`, with every failure on the pending list.
+`signoff run signoff/topsal_sky130.toml` and `signoff run signoff/topsal_ihp.toml` (2026-12-23, commit 43294f1) passed drc, lvs and pex for the three cells on both kits: no error in the kit's KLayout deck or, on SKY130, in Magic's full rules, layout and schematic match in netgen, and the extracted netlists are written. Density rules are not run on the cells, since they are placed into a user's die. Both runs end `SIGNOFF OPEN`, with every failure on the pending list.
 
 ## Extracted stage
 
@@ -81,7 +78,11 @@ The sign-off benches simulate the extracted cells (Magic's extraction with coupl
 | the four skews, every corner (ps) | -0.001 to 0.000 | -0.005 to 0.000 | -0.001 to 0.001 | -0.003 to 0.001 |
 | the four skews at tt before the trim (ps) | -0.18 to -0.05 | | -0.29 to -0.05 | |
 
+The trim of these columns is the single metal1 stub of the earlier drawing. With the trim pair (section "Layout"), `signoff run` on commit 43294f1 and `signoff sim signoff/topsal_sky130.toml stage --corner tt` gave 149.5 ps at tt on SKY130 and 138.8 ps on SG13G2, 247.8 and 249.1 ps at ss, and the four skews from -0.002 to 0.000 ps at every corner on both kits.
+
 The skews before the trim were the window's extra load on `in_b`, which delayed the bottom path. With the loads equal they are under the bench's resolution at every corner. Our own skew rows hold each of them to 0.05 ps at every corner, where 32 stages give 1.6 ps, under 0.05 of the extracted chain sigma. They are binding rows and are met on both kits.
+
+The model's figures on the extracted stage (BER at the four points, uniformity, inter-die distance and skew_ratio) are in the note *Reliability over temperature and supply*, runs F to I, run I being the cell with the trim pair.
 
 The rails over the whole width added 1.8 ps at tt on SKY130 and 2.3 ps on SG13G2 against the cells with the ground rail cleared from the window (148.8 and 137.1 ps), and left the area unchanged.
 
@@ -104,7 +105,7 @@ The aims of the redraw are still missed:
 | extracted area at most 60 um2 | 114.5 | 119.6 |
 | extracted delay at tt at most 1.5 times the schematic with junctions | 1.66 | 2.07 |
 
-The cell keeps the floorplan of two rows in each half with the window at the left end, and that floorplan does not reach 60 um2. The pMOS row is still as tall as the widest pfet, 1.26 um on SKY130 and 0.90 um on SG13G2, over every column, the four metal2 tracks take 1.6 um of each half, the space between the two ground rails holds only the window, and each of the five columns takes two gap pitches. Halving the area needs a new floorplan: one ground rail on the axis shared by both halves with the window beside it, and the mux's two transmission gates sharing their diffusion on `m`. Both change the declared crossover window and the rails that abut, so they wait for the geometric check (`check/symmetry.tcl`, not built yet), which is to prove such a layout's symmetry. The delay ratio stays over 1.5 because the extracted nodes carry 2.2 to 3.3 fF of wiring each against a few fF of devices. SKY130's stage delay stretch row is met at ss (247.6 ps against 250 ps), and SG13G2's is missed at four corners (249.1 ps at ss against 135 ps).
+The cell keeps the floorplan of two rows in each half with the window at the left end, and that floorplan does not reach 60 um2. The pMOS row is still as tall as the widest pfet, 1.26 um on SKY130 and 0.90 um on SG13G2, over every column, the four metal2 tracks take 1.6 um of each half, the space between the two ground rails holds only the window, and each of the five columns takes two gap pitches. Halving the area needs a new floorplan: one ground rail on the axis shared by both halves with the window beside it, and the mux's two transmission gates sharing their diffusion on `m`. Both change the declared crossover window and the rails that abut. The geometric check (`check/symmetry.tcl`) can now prove such a layout's symmetry, and the new floorplan is not drawn yet. The delay ratio stays over 1.5 because the extracted nodes carry 2.2 to 3.3 fF of wiring each against a few fF of devices. SKY130's stage delay stretch row is met at ss (247.8 ps against 250 ps with the trim pair), and SG13G2's is missed at four corners (249.1 ps at ss against 135 ps).
 
 ## Polarity and skew gain
 
@@ -123,7 +124,7 @@ The skew gain is the change in output skew over the change in input skew, both t
 | crossed, falling input, 1 ps | 0.936 to 0.950 | 0.921 to 0.950 |
 | crossed, falling input, 10 ps | 0.936 to 0.952 | 0.924 to 0.950 |
 
-Both polarity rows are met at every corner on both kits. The gain is the same at 1 and 10 ps within 0.01, so the stage is linear in the skew over this range.
+The run on commit 43294f1, with the trim pair, gave the same ranges within 0.002. Both polarity rows are met at every corner on both kits. The gain is the same at 1 and 10 ps within 0.01, so the stage is linear in the skew over this range.
 
 We checked the size of the gain by hand on SKY130 at tt. The window couples `in_t` to `in_b` by 0.661 fF (`signoff extract`), and an AC run of the bench puts 15.3 fF in total on `in_t`. With current-source drivers the leading input alone charges the coupling capacitor until the later one starts, and during the overlap both move at the same slope. The skew at half the supply is then the uncoupled skew times C/(C + 2Cc) = 14.6/15.9 = 0.92. A second simulation without the 0.661 fF capacitor gave 0.90 to 0.92 for this ratio at the stage's inputs, over both edges and states. The stage's outputs are the load stage's inputs and are coupled in the same way, so the two compressions nearly cancel in the gain. Without the capacitor the gains rose by 1.6 to 3.9 %. The rest of the spread comes from the 0.355 fF and 0.185 fF between each input and the other half's and its own half's node `m`. With the two 0.355 fF capacitors removed the straight and crossed rising gains changed places (0.955 and 1.061 at tt). The gain is positive in every case, and lies between 0.92 and 1.07.
 

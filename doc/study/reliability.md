@@ -171,6 +171,21 @@ The compaction of the stage (note *Switch stage and arbiter*, section "Extracted
 
 The SG13G2 cell changed only in its ground wire and strap, and every figure stayed within the runs' noise. On SKY130 the worst BER and the chain sigma are unchanged, and the other three points moved by up to 0.5 %, within the 1 % that these runs can tell apart. The stage's own skews are now -0.005 to 0.000 ps on SKY130 and -0.003 to 0.001 ps on SG13G2 (residual loads of 0.46 and 0.19 aF with the trims unchanged), so skew_ratio rose from under 0.001 to 0.0011 to 0.0017, still far under the limit of 0.2.
 
+The window trim was then redrawn as a pair of stubs, each the other's image with the metals exchanged (note *Switch stage and arbiter*, section "Layout"), which adds about 50 aF to each path input. Run I repeats runs B, C, D and E on the cell of commit 43294f1 with the same settings (run B took 476 s on SKY130 and 445 s on SG13G2 with 3 jobs).
+
+| Figure (tt, 64 copies, seed 101, 1000 instances, 1024 challenges) | Run | SKY130 | SG13G2 |
+|---|---|---|---|
+| worst BER (%), at -40 C and VDD 10 % low | I | 5.75 | 7.84 |
+| BER at the other three points (%) | I | 3.64, 3.73, 4.45 | 5.86, 4.58, 7.83 |
+| uniformity figure (%) | I | 56.8 | 57.4 |
+| inter-die distance (%) | I | 14.8 | 15.2 |
+| chain sigma (ps) | I | 65.2 | 40.1 |
+| skew_ratio, tt | I | 0.0005 | 0.0010 |
+| chain sigma, ss (ps) | I | 86.4 | 57.2 |
+| skew_ratio, ss | I | 0.0007 | 0.0012 |
+
+Every figure is within the runs' noise of run H. The stage's own skews are now -0.002 to 0.000 ps on both kits at tt and ss, and the offsets files in `study/extracted_offsets/` are those of commit 43294f1.
+
 Run A agrees with the schematic figures at the top of this note within their noise: the worst BER is 5.51 % against 5.38 % on SKY130 and 6.68 % against 6.69 % on SG13G2, the uniformity figures are those of section "Sampling noise" at 1024 challenges, and the chain sigmas differ by less than 1 %.
 
 The worst systematic skew is that of `model/additive.tcl`, the largest delta that the offsets alone reach at the final arbiter over every challenge, and skew_ratio divides it by the chain sigma of the same run. The Monte Carlo copies are extracted, so their mean already holds the stage's skew, and runs D and E add it a second time. Only their skew_ratio and chain sigma are used, and a constant offset leaves the chain sigma unchanged (64.34 ps in runs B and D on SKY130).
