@@ -1,16 +1,17 @@
 TOPSAL stage: delay, path difference, polarity and skew gain for both edges and both select states
 
 * DRIVER, STAGE UNDER TEST, LOAD
-* Each input of the driver has its own launch, and skew delays the b path's launch. At skew 0
-* both inputs of the stage see one real edge. The launch starts high, so the stage's inputs rise
-* first and fall later.
+* The stage under test is the second stage of the extracted topsal_row, and the row's first
+* stage drives it, so it has its drawn neighbours on both sides (the first stage and the end
+* dummy) and its inputs are the row's nets middle_t and middle_b. Each input of the driver has
+* its own launch, and skew delays the b path's launch. At skew 0 both inputs of the stage see
+* one real edge. The launch starts high, so the stage's inputs rise first and fall later.
 .param csel=0 skew=0 start=100p ramp=50p back=1.5n
 Vdd vdd 0 {vdd}
 Vc c 0 {csel*vdd}
 Vlaunch_t launch_t 0 pwl(0 {vdd} {start} {vdd} {start+ramp} 0 {back} 0 {back+ramp} {vdd})
 Vlaunch_b launch_b 0 pwl(0 {vdd} {start+skew} {vdd} {start+ramp+skew} 0 {back+skew} 0 {back+ramp+skew} {vdd})
-Xdriver launch_t launch_b 0 in_t in_b vdd 0 topsal_stage
-Xdut in_t in_b c out_t out_b vdd 0 topsal_stage
+Xrow launch_t launch_b 0 c out_t out_b vdd 0 topsal_row
 Xload out_t out_b 0 load_t load_b vdd 0 topsal_stage
 
 .control
@@ -34,10 +35,10 @@ tran 1p 3n
 foreach name $straight_names
   let $name = -1
 end
-meas tran st_in_t_rise when v(in_t)={vdd/2} rise=1
-meas tran st_in_b_rise when v(in_b)={vdd/2} rise=1
-meas tran st_in_t_fall when v(in_t)={vdd/2} fall=1
-meas tran st_in_b_fall when v(in_b)={vdd/2} fall=1
+meas tran st_in_t_rise when v(xrow.middle_t)={vdd/2} rise=1
+meas tran st_in_b_rise when v(xrow.middle_b)={vdd/2} rise=1
+meas tran st_in_t_fall when v(xrow.middle_t)={vdd/2} fall=1
+meas tran st_in_b_fall when v(xrow.middle_b)={vdd/2} fall=1
 meas tran st_out_t_fall when v(out_t)={vdd/2} fall=1
 meas tran st_out_b_fall when v(out_b)={vdd/2} fall=1
 meas tran st_out_t_rise when v(out_t)={vdd/2} rise=1
@@ -64,10 +65,10 @@ tran 1p 3n
 foreach name $crossed_names
   let $name = -1
 end
-meas tran cr_in_t_rise when v(in_t)={vdd/2} rise=1
-meas tran cr_in_b_rise when v(in_b)={vdd/2} rise=1
-meas tran cr_in_t_fall when v(in_t)={vdd/2} fall=1
-meas tran cr_in_b_fall when v(in_b)={vdd/2} fall=1
+meas tran cr_in_t_rise when v(xrow.middle_t)={vdd/2} rise=1
+meas tran cr_in_b_rise when v(xrow.middle_b)={vdd/2} rise=1
+meas tran cr_in_t_fall when v(xrow.middle_t)={vdd/2} fall=1
+meas tran cr_in_b_fall when v(xrow.middle_b)={vdd/2} fall=1
 meas tran cr_out_t_fall when v(out_t)={vdd/2} fall=1
 meas tran cr_out_b_fall when v(out_b)={vdd/2} fall=1
 meas tran cr_out_t_rise when v(out_t)={vdd/2} rise=1
@@ -100,10 +101,10 @@ foreach select 0 1
     foreach name $race_names
       let $name = -1
     end
-    meas tran race_in_t_rise when v(in_t)={vdd/2} rise=1
-    meas tran race_in_b_rise when v(in_b)={vdd/2} rise=1
-    meas tran race_in_t_fall when v(in_t)={vdd/2} fall=1
-    meas tran race_in_b_fall when v(in_b)={vdd/2} fall=1
+    meas tran race_in_t_rise when v(xrow.middle_t)={vdd/2} rise=1
+    meas tran race_in_b_rise when v(xrow.middle_b)={vdd/2} rise=1
+    meas tran race_in_t_fall when v(xrow.middle_t)={vdd/2} fall=1
+    meas tran race_in_b_fall when v(xrow.middle_b)={vdd/2} fall=1
     meas tran race_out_t_fall when v(out_t)={vdd/2} fall=1
     meas tran race_out_b_fall when v(out_b)={vdd/2} fall=1
     meas tran race_out_t_rise when v(out_t)={vdd/2} rise=1
