@@ -49,6 +49,7 @@ The two planted faults are `[[fault]]` entries of both configurations. `tests/fa
 
 ## Open points
 
-- The row's window wires are not quite balanced by their neighbours. In the extracted row (`signoff extract signoff/topsal_KIT.toml topsal_row`, then `tclsh study/net_load.tcl build/extracted/topsal_row.spice in_b in_t middle_b middle_t`, commit 43294f1) `in_b` carries 2.1 aF more than `in_t` on SKY130 and 4.4 aF more on SG13G2, and the second stage's inputs 1.7 and 4.4 aF, against 0.2 and 0.1 aF in the bare stage. The left neighbour's shapes at the shared edge see the two window wires on different metals. Scaled from the untrimmed stage (about 36 and 43 aF for up to 0.18 and 0.29 ps at tt), this is up to about 0.01 ps on SKY130 and 0.03 ps on SG13G2 a stage, within the skew rows' 0.05 ps. The stage bench drives separate extracted cells, so it does not see it. The trims should be sized in the row, or the bench should run on the extracted row, before the block is drawn.
+- The row's window wires are not quite balanced by their neighbours. In the extracted row `in_b` carries 2.1 aF more than `in_t` on SKY130 and 4.4 aF more on SG13G2, and the second stage's inputs 1.7 and 4.4 aF, against 0.2 and 0.1 aF in the lone stage, because the left neighbour's shapes at the shared edge see the two window wires on different metals. The stage bench now measures the second stage of this row, and its skews are -0.005 to 0.003 ps on SKY130 and -0.022 to 0.022 ps on SG13G2 over the corners, within the skew rows' 0.05 ps (note *Switch stage and arbiter*, section "Extracted stage").
 - Copies placed as images of each other about a parent's axis (two blocks about the core's axis) must be compared plainly, without the exchange inside their windows. The check does not handle that case yet (*Design review findings*, section "Review of the window trim").
 - The ring rule counts every p+ tap shape of the flattened cell as ring, the stages' own ground taps included. It proves that no gate can be reached from outside, which is the ring's purpose, and not that the ring cell alone is closed.
+- The arbiter bench still feeds a lone extracted arbiter from two lone extracted stages. The arbiter's place at the end of a row, and its neighbours there, are not drawn yet.

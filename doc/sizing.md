@@ -81,7 +81,7 @@ Figures by hand only, from `design/KIT/sizes.tcl`:
 
 ## Sign-off benches
 
-`bench/stage.sp` drives the stage from a stage and loads it with a third, and takes a rising and then a falling input edge in one transient. Each input of the driver has its own launch source. With equal launches it prints the delays and path differences for each select state, and with the b path's launch moved by 1, 10, 50 and -50 ps it prints the polarity of each state and the skew gain (note *Switch stage and arbiter*, section "Polarity and skew gain"). The transients step at most 1 ps. Against a run at 0.1 ps and a relative tolerance of 1e-5, the gains at tt differed by at most 0.001.
+`bench/stage.sp` measures the second stage of the extracted `topsal_row`, which the row's first stage drives and whose neighbours are the first stage and the end dummy as drawn, and loads it with a further stage. It takes a rising and then a falling input edge in one transient. Each input of the driver has its own launch source. With equal launches it prints the delays and path differences for each select state, and with the b path's launch moved by 1, 10, 50 and -50 ps it prints the polarity of each state and the skew gain (note *Switch stage and arbiter*, section "Polarity and skew gain"). The transients step at most 1 ps. Against a run at 0.1 ps and a relative tolerance of 1e-5, the gains at tt differed by at most 0.001.
 
 `bench/arbiter.sp` drives the arbiter from two stages, as the end of the chain does, so the arbiter sees the edges and loads that the last stage of the core gives it at every corner and mismatch sample. Launch ramps of 100 ps enter the first stage. In each order the injected skew is trimmed with `alterparam`, which keeps the sample's mismatch, until the skew at the arbiter's inputs at half the supply is 10 ps within 0.005 ps, for at most six transients, and the bench prints the skew reached (`skew_first_ps`, `skew_second_ps`), held by rows of our own at 9.9 to 10.1 ps. It also prints the 10 to 90 % rise time of the later input (`input_rise_ps`). `resolve_ns` runs from the later input's crossing of half the supply to the right output's, and is printed only when both senses are right. A sense is wrong when the losing output reaches half the supply at any time or the winning one is low at 4.9 ns. Each output carries 5 fF, a flip-flop input of the controller and a short wire. The transients step at most 1 ps. At 0.5 ps one of 300 SKY130 samples stopped at its last time point with ngspice's "timestep too small", and at 1 ps the same deck ran through.
 

@@ -68,7 +68,7 @@ The areas are the `area_um2` figures of `signoff run` (2026-12-23, compacted sta
 
 ## Extracted stage
 
-The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench drives the stage from a stage and loads it with a third. `signoff sim signoff/topsal_KIT.toml stage --corner CORNER` and `signoff run` (2026-12-23) gave, on the trimmed cell with the rails over the whole width before the compaction below, and on the compacted cell:
+The sign-off benches simulate the extracted cells (Magic's extraction with coupling capacitance). The stage bench measures the second stage of the extracted `topsal_row`, so the stage under test is driven by the row's first stage, has the first stage and the end dummy as its drawn neighbours, and is loaded by a further stage. Up to commit 43294f1 the bench drove a lone extracted stage from a second one and loaded it with a third, and the table below comes from that bench. `signoff sim signoff/topsal_KIT.toml stage --corner CORNER` and `signoff run` (2026-12-23) gave, on the trimmed cell with the rails over the whole width before the compaction below, and on the compacted cell:
 
 | Figure | SKY130 | SKY130 compacted | SG13G2 | SG13G2 compacted |
 |---|---|---|---|---|
@@ -79,6 +79,16 @@ The sign-off benches simulate the extracted cells (Magic's extraction with coupl
 | the four skews at tt before the trim (ps) | -0.18 to -0.05 | | -0.29 to -0.05 | |
 
 The trim of these columns is the single metal1 stub of the earlier drawing. With the trim pair (section "Layout"), `signoff run` on commit 43294f1 and `signoff sim signoff/topsal_sky130.toml stage --corner tt` gave 149.5 ps at tt on SKY130 and 138.8 ps on SG13G2, 247.8 and 249.1 ps at ss, and the four skews from -0.002 to 0.000 ps at every corner on both kits.
+
+In the row the window wires also see the left neighbour, whose shapes at the shared edge lie near the two wires on different metals. In the extracted row (`signoff extract signoff/topsal_KIT.toml topsal_row`, then `tclsh study/net_load.tcl build/extracted/topsal_row.spice middle_b middle_t`) the second stage's `in_b` carries 1.7 aF more than its `in_t` on SKY130 and 4.4 aF more on SG13G2, against 0.2 and 0.1 aF in the lone stage. With the stage bench in the row, `signoff run` on commit 05a9f53 gave:
+
+| Figure, stage in the row | SKY130 | SG13G2 |
+|---|---|---|
+| `tpd_ps` at tt | 149.8 | 139.3 |
+| `tpd_ps` at ss | 248.3 | 250.1 |
+| the four skews, every corner (ps) | -0.005 to 0.003 | -0.022 to 0.022 |
+
+The skews take opposite signs in the two select states, as an extra load on `in_b` gives, and every skew row is met on both kits. Lengthening the SG13G2 stage trim from 0.295 to 0.32 um made the row's loads equal (-0.15 aF on the second stage's inputs), but moved all four skews at tt to 0.018 to 0.035 ps, so the skew in the row is not set by the total load alone, and the trims were kept as sized on the lone cells. Which coupling sets the rest was not found.
 
 The skews before the trim were the window's extra load on `in_b`, which delayed the bottom path. With the loads equal they are under the bench's resolution at every corner. Our own skew rows hold each of them to 0.05 ps at every corner, where 32 stages give 1.6 ps, under 0.05 of the extracted chain sigma. They are binding rows and are met on both kits.
 
@@ -124,9 +134,9 @@ The skew gain is the change in output skew over the change in input skew, both t
 | crossed, falling input, 1 ps | 0.936 to 0.950 | 0.921 to 0.950 |
 | crossed, falling input, 10 ps | 0.936 to 0.952 | 0.924 to 0.950 |
 
-The run on commit 43294f1, with the trim pair, gave the same ranges within 0.002. Both polarity rows are met at every corner on both kits. The gain is the same at 1 and 10 ps within 0.01, so the stage is linear in the skew over this range.
+The runs on commit 43294f1, with the trim pair, and on commit 05a9f53, with the bench in the row, gave the same ranges within 0.003. Both polarity rows are met at every corner on both kits. The gain is the same at 1 and 10 ps within 0.01, so the stage is linear in the skew over this range.
 
-We checked the size of the gain by hand on SKY130 at tt. The window couples `in_t` to `in_b` by 0.661 fF (`signoff extract`), and an AC run of the bench puts 15.3 fF in total on `in_t`. With current-source drivers the leading input alone charges the coupling capacitor until the later one starts, and during the overlap both move at the same slope. The skew at half the supply is then the uncoupled skew times C/(C + 2Cc) = 14.6/15.9 = 0.92. A second simulation without the 0.661 fF capacitor gave 0.90 to 0.92 for this ratio at the stage's inputs, over both edges and states. The stage's outputs are the load stage's inputs and are coupled in the same way, so the two compressions nearly cancel in the gain. Without the capacitor the gains rose by 1.6 to 3.9 %. The rest of the spread comes from the 0.355 fF and 0.185 fF between each input and the other half's and its own half's node `m`. With the two 0.355 fF capacitors removed the straight and crossed rising gains changed places (0.955 and 1.061 at tt). The gain is positive in every case, and lies between 0.92 and 1.07.
+We checked the size of the gain by hand on SKY130 at tt, with the bench of a lone stage. The window couples `in_t` to `in_b` by 0.661 fF (`signoff extract`), and an AC run of the bench puts 15.3 fF in total on `in_t`. With current-source drivers the leading input alone charges the coupling capacitor until the later one starts, and during the overlap both move at the same slope. The skew at half the supply is then the uncoupled skew times C/(C + 2Cc) = 14.6/15.9 = 0.92. A second simulation without the 0.661 fF capacitor gave 0.90 to 0.92 for this ratio at the stage's inputs, over both edges and states. The stage's outputs are the load stage's inputs and are coupled in the same way, so the two compressions nearly cancel in the gain. Without the capacitor the gains rose by 1.6 to 3.9 %. The rest of the spread comes from the 0.355 fF and 0.185 fF between each input and the other half's and its own half's node `m`. With the two 0.355 fF capacitors removed the straight and crossed rising gains changed places (0.955 and 1.061 at tt). The gain is positive in every case, and lies between 0.92 and 1.07.
 
 ## Arbiter bench
 

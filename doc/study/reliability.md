@@ -184,7 +184,18 @@ The window trim was then redrawn as a pair of stubs, each the other's image with
 | chain sigma, ss (ps) | I | 86.4 | 57.2 |
 | skew_ratio, ss | I | 0.0007 | 0.0012 |
 
-Every figure is within the runs' noise of run H. The stage's own skews are now -0.002 to 0.000 ps on both kits at tt and ss, and the offsets files in `study/extracted_offsets/` are those of commit 43294f1.
+Every figure is within the runs' noise of run H. With the stage bench of that commit the stage's own skews were -0.002 to 0.000 ps on both kits at tt and ss.
+
+The stage bench then moved into the extracted row (commit 05a9f53), so that the stage under test has its drawn neighbours (note *Switch stage and arbiter*, section "Extracted stage"). Run J repeats runs C and D, and run D on the table of run E, with that bench and the tables of run I. The offsets files in `study/extracted_offsets/` are those of run J.
+
+| Figure | Run | SKY130 | SG13G2 |
+|---|---|---|---|
+| the stage's four skews, tt (ps) | J | -0.003 to 0.002 | -0.012 to 0.011 |
+| the same, ss (ps) | J | -0.005 to 0.003 | -0.022 to 0.022 |
+| skew_ratio, tt | J | 0.0014 | 0.0082 |
+| skew_ratio, ss | J | 0.0016 | 0.0106 |
+
+The worst systematic skew over the chain is 0.09 and 0.14 ps on SKY130 and 0.33 and 0.61 ps on SG13G2, against chain sigmas of 65 to 86 and 40 to 57 ps. The chain sigmas are those of run I.
 
 Run A agrees with the schematic figures at the top of this note within their noise: the worst BER is 5.51 % against 5.38 % on SKY130 and 6.68 % against 6.69 % on SG13G2, the uniformity figures are those of section "Sampling noise" at 1024 challenges, and the chain sigmas differ by less than 1 %.
 
