@@ -96,34 +96,13 @@ proc bare::nets {path} {
 }
 
 proc bare::extract {kit folder cells scratch} {
-    set magicrc [kits::value $kit magicrc]
-    if {![file readable $magicrc]} {
-        error "no Magic start-up file $magicrc"
-    }
-    set script [file join $scratch extract.tcl]
-    set channel [open $script w]
-    puts $channel [list set scratch $scratch]
-    puts $channel [list set cells $cells]
-    puts $channel {foreach cell $cells {
+    mag::batch $kit $folder $cells $scratch {
     load $cell -silent
     select top cell
     extract path $scratch
     extract no all
     extract do local
-    extract cell [file join $scratch $cell]
-    puts "extracted $cell"
-}
-quit -noprompt}
-    close $channel
-    set here [pwd]
-    cd $folder
-    catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} log
-    cd $here
-    foreach cell $cells {
-        if {![string match "*extracted $cell*" $log] || ![file exists [file join $scratch $cell.ext]]} {
-            error "Magic did not extract $cell: [string range $log end-400 end]"
-        }
-    }
+    extract cell [file join $scratch $cell]} %s.ext
 }
 
 proc bare::check_cell {cell ports nets} {
@@ -181,10 +160,7 @@ proc bare::main {argv} {
         puts "bare cells $kit: FAIL $message"
         return 1
     }
-    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set scratch [file join $tmp topsal_bare_[pid]]
-    file delete -force $scratch
-    file mkdir $scratch
+    set scratch [mag::scratch topsal_bare]
     set status [run $kit [dict get $folders -mag] [dict get $folders -spice] $cells $scratch]
     file delete -force $scratch
     return $status

@@ -144,3 +144,36 @@ proc mag::finish_use {magName use path number} {
     }
     dict lappend mag uses [list [dict get $use cell] [dict get $use transform] [dict get $use box]]
 }
+
+# A scratch folder of its own for one run, under TMPDIR
+proc mag::scratch {name} {
+    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $tmp ${name}_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# Runs body in Magic for each cell of FOLDER, with $cell and $scratch set. The body must
+# write the file that output names (%s is the cell), and each cell must reach its end.
+proc mag::batch {kit folder cells scratch body output} {
+    set magicrc [kits::value $kit magicrc]
+    if {![file readable $magicrc]} {
+        error "no Magic start-up file $magicrc"
+    }
+    set script [file join $scratch batch.tcl]
+    set channel [open $script w]
+    puts $channel [list set scratch $scratch]
+    puts $channel [list set cells $cells]
+    puts $channel "foreach cell \$cells {\n$body\n    puts \"done \$cell\"\n}\nquit -noprompt"
+    close $channel
+    set here [pwd]
+    cd $folder
+    catch {exec magic -dnull -noconsole -rcfile $magicrc $script < /dev/null 2>@1} log
+    cd $here
+    foreach cell $cells {
+        if {![string match "*done $cell*" $log] || ![file exists [file join $scratch [format $output $cell]]]} {
+            error "Magic failed on $cell: [string range $log end-400 end]"
+        }
+    }
+}

@@ -383,34 +383,12 @@ proc sym::rows {folder cell unit} {
 # MAGIC
 # Flattens the cells in FOLDER into the scratch folder, one flat_CELL.mag each.
 proc sym::flatten {kit folder cells scratch} {
-    set magicrc [kits::value $kit magicrc]
-    if {![file readable $magicrc]} {
-        error "no Magic start-up file $magicrc"
-    }
-    set script [file join $scratch flatten.tcl]
-    set channel [open $script w]
-    puts $channel [list set scratch $scratch]
-    puts $channel [list set cells $cells]
-    puts $channel {foreach cell $cells {
+    mag::batch $kit $folder $cells $scratch {
     load $cell -silent
     select top cell
     flatten -nolabels symmetry_flat_$cell
     load symmetry_flat_$cell -silent
-    save [file join $scratch flat_$cell.mag]
-    puts "flattened $cell"
-}
-quit -noprompt}
-    close $channel
-    set here [pwd]
-    cd $folder
-    set status [catch {exec magic -dnull -noconsole -rcfile $magicrc $script \
-        < /dev/null 2>@1} log]
-    cd $here
-    foreach cell $cells {
-        if {![string match "*flattened $cell*" $log] || ![file exists [file join $scratch flat_$cell.mag]]} {
-            error "Magic did not flatten $cell: [string range $log end-400 end]"
-        }
-    }
+    save [file join $scratch flat_$cell.mag]} flat_%s.mag
 }
 
 # ONE CELL
@@ -546,10 +524,7 @@ proc sym::main {argv} {
         puts "symmetry $kit: FAIL $message"
         return 1
     }
-    set tmp [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set scratch [file join $tmp topsal_symmetry_[pid]]
-    file delete -force $scratch
-    file mkdir $scratch
+    set scratch [mag::scratch topsal_symmetry]
     set status [run $kit $folder $cells $scratch]
     file delete -force $scratch
     return $status
