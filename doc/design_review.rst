@@ -36,7 +36,7 @@ The first table holds the findings of the design review of the plan (*Design rev
      - A minimum-size final arbiter gives the wrong sense at a 10 ps skew in a large share of slow-corner mismatch samples.
      - serious
      - The final arbiter is sized for an input offset of 3 ps or less.
-     - issues 2, 4 and 8: the arbiter has a sense and a drive inverter on each input, and its bench is driven by two extracted stages with the skew trimmed at the arbiter's inputs; ``arbiter_resolve`` and ``arbiter_resolve_mismatch`` are met on both kits; with the present stage's wide output pfet, 300-sample slow-corner runs gave 300 of 300 right senses on both kits, and the balance point's sigma over 50 samples is 1.78 ps on SKY130 and 3.31 ps on SG13G2 against the 3 ps aim (2.25 and 4.70 ps with the sizing before), recorded in the note *Switch stage and arbiter*
+     - issues 2, 4 and 8: the arbiter has a sense and a drive inverter on each input, and its bench is driven by two extracted stages with the skew trimmed at the arbiter's inputs; ``arbiter_resolve`` and ``arbiter_resolve_mismatch`` are met on both kits; with the present stage's wide output pfet, 300-sample slow-corner runs gave 300 of 300 right senses on both kits, and the balance point's sigma over 50 samples is 1.78 ps on SKY130 and 3.31 ps on SG13G2 against the 3 ps aim (2.25 and 4.70 ps with the sizing before), and 2.17 and 3.30 ps on the cells with the trim pair, recorded in the note *Switch stage and arbiter*
    * - 6
      - A worst systematic skew taken over sampled challenges misses the coherent worst case.
      - serious

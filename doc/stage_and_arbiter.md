@@ -171,7 +171,7 @@ The arbiter's offset is the skew at its inputs, taken at half the supply, at whi
 | Monte Carlo of the extracted chain end, 50 samples: sigma | 1.78 | 3.31 |
 | the same: mean, least and greatest balance point | 0.01, -3.22, 4.74 | 0.13, -6.86, 8.84 |
 
-The runs are on the present sizes (stage output 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, 2026-12-23), before the window trims and the rails over the whole width. With them, the same Monte Carlo (`tclsh study/balance.tcl --kit KIT --samples 50 --jobs 3`) gave a sigma of 1.79 ps on SKY130 (mean 0.06, least -3.17, greatest 4.91 ps) and 3.31 ps on SG13G2 (mean 0.21, least -6.82, greatest 8.93 ps), so the trims moved neither figure beyond the runs' noise. The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (1.78 ps) lies 10 % over the hand figure and 8 % over the sum of the threshold terms. On SG13G2 it is 2.2 times the hand figure and 1.44 times the sum of the threshold terms, so SG13G2 misses the 3 ps aim in simulation by 0.31 ps. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. The wide output pfet cut the last stage's terms by a factor of four against the first sizing (1.05 to 0.26 ps on SKY130, 1.20 to 0.35 ps on SG13G2) and the sense nfet's by 1.5 and 1.8 times, since both follow the slope of the edge that the stage gives the buffer. The SG13G2 arbiter meets its sign-off rows with all 300 bench samples right (section "Arbiter bench"), but a sigma of 3.31 ps leaves a 10 ps skew at 3.0 sigma. The sense nfet's term is the largest on both kits, and the compaction of the stage's wiring (issue *Switch stage redrawn*) is where it can be sharpened further.
+The runs are on the present sizes (stage output 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, 2026-12-23), before the window trims and the rails over the whole width. With them, the same Monte Carlo (`tclsh study/balance.tcl --kit KIT --samples 50 --jobs 3`) gave a sigma of 1.79 ps on SKY130 (mean 0.06, least -3.17, greatest 4.91 ps) and 3.31 ps on SG13G2 (mean 0.21, least -6.82, greatest 8.93 ps), so the trims moved neither figure beyond the runs' noise. On the cells with the trim pair (commit 43294f1, the same command with `--jobs 2`) it gave 2.17 ps on SKY130 (mean -0.02, least -5.80, greatest 4.26 ps) and 3.30 ps on SG13G2 (mean 0.22, least -6.79, greatest 8.98 ps). Fifty samples tell a sigma to about 10 %, so the SKY130 rise of 21 % lies at about two of those steps, and whether it comes from the longer arbiter trim (0.52 against 0.345 um) or from the sampling was not run. SKY130 still meets the 3 ps aim. The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (1.78 ps) lies 10 % over the hand figure and 8 % over the sum of the threshold terms. On SG13G2 it is 2.2 times the hand figure and 1.44 times the sum of the threshold terms, so SG13G2 misses the 3 ps aim in simulation by 0.31 ps. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. The wide output pfet cut the last stage's terms by a factor of four against the first sizing (1.05 to 0.26 ps on SKY130, 1.20 to 0.35 ps on SG13G2) and the sense nfet's by 1.5 and 1.8 times, since both follow the slope of the edge that the stage gives the buffer. The SG13G2 arbiter meets its sign-off rows with all 300 bench samples right (section "Arbiter bench"), but a sigma of 3.31 ps leaves a 10 ps skew at 3.0 sigma. The sense nfet's term is the largest on both kits, and a steeper edge from the last stage, which the compaction of the stage's wiring did not give, is where it can be sharpened further.
 
 The buffer was chosen by these runs. The first sizing's plain 1.30/0.15 um SKY130 latch, driven by the extracted stage, balanced with a sigma of 6.84 ps (`tclsh study/balance.tcl --kit sky130 --samples 50` on the cells of that sizing, 2026-12-23). With the sense and drive inverters but the stage's 0.42 um output inverter (`study/arbiter_trials/sky130_output_0.42.tcl`) it was 3.83 ps, and in 300 samples one sensed wrongly and one stopped with ngspice's "timestep too small" at the bench's former 0.5 ps step. On SG13G2 the same buffer behind the stage's 0.15 um output inverter (`study/arbiter_trials/ihp_output_0.15.tcl`) gave the wrong sense in 1 of the 10 sign-off samples. A trial run copies such a file to `design/KIT/sizes.tcl` and runs `make` before the study or `signoff sim`.
 
