@@ -391,6 +391,17 @@ proc sym::flatten {kit folder cells scratch} {
     save [file join $scratch flat_$cell.mag]} flat_%s.mag
 }
 
+# The rectangles of the named layers of a flattened cell, none for a layer it lacks
+proc sym::shapes {layers names} {
+    set rects {}
+    foreach name $names {
+        if {[dict exists $layers $name]} {
+            lappend rects {*}[dict get $layers $name]
+        }
+    }
+    return $rects
+}
+
 # ONE CELL
 # Returns {verdict text}, verdict PASS or FAIL.
 proc sym::check_cell {kit folder cell scratch} {
@@ -437,13 +448,8 @@ proc sym::check_cell {kit folder cell scratch} {
         }
     }
     foreach name $names {
-        set own [expr {[dict exists $layers $name] ? [dict get $layers $name] : {}}]
-        set other $name
-        if {[dict exists $exchange $name]} {
-            set other [dict get $exchange $name]
-        }
-        set exchanged [expr {[dict exists $layers $other] ? [dict get $layers $other] : {}}]
-        set found [mirror_pieces $own $exchanged $windows $axis2]
+        set other [expr {[dict exists $exchange $name] ? [dict get $exchange $name] : $name}]
+        set found [mirror_pieces [shapes $layers $name] [shapes $layers $other] $windows $axis2]
         incr count [llength $found]
         if {[llength $found] > 0 && ($worst eq "" || [lindex $found 0 0] > [lindex $worst 1 0])} {
             set worst [list $name [lindex $found 0]]
@@ -460,18 +466,8 @@ proc sym::check_cell {kit folder cell scratch} {
 
     # the ring and the rows of an array
     if {[dict exists $properties topsal_array] && [dict get $properties topsal_array] eq "1"} {
-        set ring {}
-        foreach name [list [dict get $rules psub_diff] [dict get $rules psub_contact]] {
-            if {[dict exists $layers $name]} {
-                lappend ring {*}[dict get $layers $name]
-            }
-        }
-        set devices {}
-        foreach name [dict get $rules gate_layers] {
-            if {[dict exists $layers $name]} {
-                lappend devices {*}[dict get $layers $name]
-            }
-        }
+        set ring [shapes $layers [list [dict get $rules psub_diff] [dict get $rules psub_contact]]]
+        set devices [shapes $layers [dict get $rules gate_layers]]
         if {[llength $devices] == 0} {
             lappend failures "array with no device"
         } elseif {[llength $ring] == 0} {

@@ -432,11 +432,16 @@ proc draw::tap_column {kind x y1 y2 {ends {}}} {
 }
 
 # GUARD RING
+# Distance from the enclosed box to the middle of the ring
+proc draw::ring_offset {} {
+    return [expr {[rule ring_gap] + [rule tap_height] / 2.0}]
+}
+
 # A closed p+ ring with its metal1, around a box from (0, -half_height) to (width, half_height)
 # and clear of it by the kit's ring gap. It is drawn in the coordinates of the cell it encloses.
 proc draw::ring {width half_height} {
     set tap [rule tap_height]
-    set offset [expr {[rule ring_gap] + $tap / 2.0}]
+    set offset [ring_offset]
     set left [expr {-$offset}]
     set right [expr {$width + $offset}]
     set top [expr {$half_height + $offset}]

@@ -26,7 +26,7 @@ proc topsal_row {sizes} {
 
     # ring to the ground rails at both ends of the row
     set vss [dict get [draw::levels_of topsal_stage] vss]
-    set offset [expr {[draw::rule ring_gap] + [draw::rule tap_height] / 2.0}]
+    set offset [draw::ring_offset]
     foreach sign {1 -1} {
         draw::half $sign
         draw::hwire metal1 $vss [expr {-$offset}] 0 [draw::rule rail]

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kits kits.tcl]
+source [file join $root layout cells.tcl]
 
 namespace eval netlist {}
 
@@ -210,7 +211,7 @@ proc netlist::row {kit sizes} {
 }
 
 proc netlist::cells {} {
-    return {topsal_stage topsal_arbiter topsal_stage_pair topsal_dummy topsal_tap topsal_ring topsal_row}
+    return $::layout_cells
 }
 
 proc netlist::write {kit {folder ""} {sizes_path ""}} {
