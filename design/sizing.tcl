@@ -1,9 +1,15 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kits kits.tcl]
+source [file join $root netlist cells.tcl]
 
 namespace eval sizing {
-    variable arbiter_limit_ps 3.0  ;# aim for the final arbiter's time offset at the slow corner, one sigma
+    variable final_share      0.04 ;# final arbiter's balance sigma over the extracted chain sigma, both at the slow corner
+    variable intermediate_share 0.1 ;# intermediate arbiter's over the race sigma at stage 6
+    variable tap              6    ;# stages before the intermediate arbiter
     variable stages           32
+    variable blocks           4
+    variable wiring_factor    1.5  ;# aim for extracted over schematic delay, taken as the growth of every path node
+    variable energy_limit_pj  5.0  ;# the energy row
     variable ramp_ps          60.0 ;# launch ramp into the first stage of the path model
     variable step_ps          0.25
     variable shift_mv         20.0 ;# threshold step for the mismatch sensitivities
@@ -300,7 +306,12 @@ proc sizing::stage_delay {kit corner sizes args} {
 # of the stage's own delay is taken as its sensitivity. Both paths are independent, hence sqrt 2.
 proc sizing::stage_sigma {kit sizes args} {
     variable shift_mv
-    lassign [stage_delay $kit tt $sizes {*}$args] rise fall
+    set corner tt
+    if {[dict exists $args corner]} {
+        set corner [dict get $args corner]
+        dict unset args corner
+    }
+    lassign [stage_delay $kit $corner $sizes {*}$args] rise fall
     set sum_rise 0.0
     set sum_fall 0.0
     set sensitivities {}
@@ -308,7 +319,7 @@ proc sizing::stage_sigma {kit sizes args} {
         foreach device {tg_n tg_p out_n out_p} type {n p n p} index {0 1 2 3} {
             set shift {0 0 0 0}
             lset shift $index [expr {$shift_mv*1e-3}]
-            lassign [stage_delay $kit tt $sizes {*}$args shifts [dict create $stage $shift]] shifted_rise shifted_fall
+            lassign [stage_delay $kit $corner $sizes {*}$args shifts [dict create $stage $shift]] shifted_rise shifted_fall
             set sigma [sigma_vt $kit $type [dict get $sizes stage $device w] [dict get $sizes stage $device l]]
             set per_rise [expr {($shifted_rise - $rise)/$shift_mv}]
             set per_fall [expr {($shifted_fall - $fall)/$shift_mv}]
@@ -526,7 +537,6 @@ proc sizing::size_entry {kit key} {
 # The drive pfet raises the latch input, whose nfet stack then carries the latch's offset, so it
 # is the kit table's ratio times the drive nfet.
 proc sizing::choose {kit} {
-    variable arbiter_limit_ps
     set wmin [number $kit wmin]
     set lmin [number $kit lmin]
     set minimum [list w $wmin l $lmin]
@@ -565,7 +575,8 @@ proc sizing::choose {kit} {
                 }
             }
         }
-        if {[lindex $best 0] <= $arbiter_limit_ps} {
+        set target [dict get [arbiter_targets $kit [lindex $best 1]] final_target_ps]
+        if {[lindex $best 0] <= $target} {
             return [lindex $best 1]
         }
         if {$closest eq "" || [lindex $best 0] < [lindex $closest 0] - 1e-9} {
@@ -575,10 +586,171 @@ proc sizing::choose {kit} {
     return [lindex $closest 1]
 }
 
+# ARBITER TARGETS
+# The final arbiter's balance sigma is held to a share of the extracted chain sigma, and the
+# intermediate arbiters' to a share of the race sigma at stage 6, sqrt(6/32) of it, all at the
+# slow corner. The stage is not drawn in every sizing, so the extracted sigma is the hand
+# schematic sigma (junctions, no wiring) times the kit table's ratio of extracted to schematic
+# chain sigma of the drawn stage.
+proc sizing::arbiter_targets {kit sizes} {
+    variable stages
+    variable final_share
+    variable intermediate_share
+    variable tap
+    set sigma [stage_sigma $kit $sizes corner ss drawn 1]
+    set chain [expr {sqrt($stages * (pow([dict get $sigma rise], 2) + pow([dict get $sigma fall], 2)) / 2.0)}]
+    set ratio [number $kit extracted_sigma_ratio]
+    if {$ratio < 1.0} {
+        error "kit '$kit': 'extracted_sigma_ratio' $ratio is below 1"
+    }
+    set extracted [expr {$chain * $ratio}]
+    dict create chain_sigma_ss_ps $chain extracted_chain_sigma_ss_ps $extracted \
+        final_target_ps [expr {$final_share * $extracted}] \
+        intermediate_target_ps [expr {$intermediate_share * $extracted * sqrt(double($tap) / $stages)}]
+}
+
+# ENERGY OF THE CORE
+# Switched capacitance of a netlist in fF: every device adds its gate capacitance where its
+# gate is switched and a junction where a source or drain is, so cells in a row add up without
+# counting a node twice. quiet is a command prefix that is true of a net that holds still.
+# cpass is one terminal's charge of a conducting transmission gate, junction included.
+proc sizing::tally {kit text quiet} {
+    set prefix [kits::value $kit device_prefix]
+    set models [dict create [kits::value $kit nmos] n [kits::value $kit pmos] p]
+    set capacitance 0.0
+    set area 0.0
+    set devices 0
+    set diffusion [kits::value $kit diffusion_length]
+    foreach line [split $text \n] {
+        if {![regexp "^\[$prefix\]" $line]} {
+            continue
+        }
+        if {![regexp {^\S+\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(\S+)\s(.*)$} $line -> drain gate source model tail]} {
+            error "an unreadable device line: $line"
+        }
+        if {![dict exists $models $model]} {
+            error "model '$model' is neither of the kit's devices: $line"
+        }
+        set type [dict get $models $model]
+        foreach key {w l} {
+            if {![regexp "(?:^|\\s)$key=(\[0-9.eE+-\]+)" $tail -> $key] || ![string is double -strict [set $key]]} {
+                error "no $key= in: $line"
+            }
+        }
+        set switched [lmap net [list $drain $source] {expr {![{*}$quiet $net]}}]
+        if {![{*}$quiet $gate]} {
+            set capacitance [expr {$capacitance + [gate $kit $type $w $l]}]
+            # the drain's overlap sees twice the swing, as in the path model
+            if {[lindex $switched 0] || [lindex $switched 1]} {
+                set capacitance [expr {$capacitance + 2.0 * [number $kit cmiller_$type] * $w}]
+            }
+        } elseif {[lindex $switched 0] && [lindex $switched 1]} {
+            # A pass device with a held gate: half of a mux's devices conduct at a time, and
+            # one that conducts carries its channel charge on both terminals.
+            set capacitance [expr {$capacitance + ([number $kit cpass] - [number $kit cj_$type]) * $w}]
+        }
+        foreach net [list $drain $source] on $switched {
+            if {$on} {
+                set capacitance [expr {$capacitance + [number $kit cj_$type] * $w}]
+            }
+        }
+        set area [expr {$area + $w * ($l + 2.0 * $diffusion)}]
+        incr devices
+    }
+    if {!$devices} {
+        error "the netlist has no devices of kit '$kit'"
+    }
+    dict create capacitance_ff $capacitance area_um2 $area devices $devices
+}
+
+# The select nets of a stage hold still during a race; the supplies always do.
+proc sizing::select_net {net} {
+    expr {$net eq "c" || [regexp {^s_|^sb_} $net]}
+}
+
+proc sizing::path_quiet {net} {
+    expr {$net in {vdd vss} || [select_net $net]}
+}
+
+proc sizing::supply_net {net} {
+    expr {$net in {vdd vss}}
+}
+
+proc sizing::select_quiet {net} {
+    expr {![select_net $net]}
+}
+
+# Both halves of an arbiter take the rising edge through their input buffers, but only the
+# winning half's latch node falls and only its output rises, so the other half's are held.
+proc sizing::loser_quiet {net} {
+    expr {$net in {vdd vss q_b x_b rb}}
+}
+
+# Energy of one evaluation of the whole core, launch and reset, in fJ by part. Every switched
+# node is charged once and discharged once. Stages, delay elements, the select paths and the
+# launch buffer carry the wiring that the aim of 1.5 between extracted and schematic delay
+# allows, and the arbiters their extracted wiring. A select path, with stage 8's own select
+# buffer, switches when its arbiter decides for the top path, in half of the evaluations.
+proc sizing::core_energy {kit sizes elements {element pair}} {
+    variable stages
+    variable wiring_factor
+    variable blocks
+    set vdd [number $kit vdd]
+    set parts [dict create]
+    dict set parts stages [expr {$stages * [dict get [tally $kit [netlist::stage $kit $sizes] sizing::path_quiet] capacitance_ff] \
+        * $wiring_factor}]
+    if {$element ni {pair stage}} {
+        error "the delay element is pair or stage, not '$element'"
+    }
+    if {$elements > 0} {
+        if {$element eq "pair"} {
+            set each [dict get [tally $kit [netlist::delay_element $kit $sizes] sizing::supply_net] capacitance_ff]
+        } else {
+            # a stage with its select tied switches as a stage in the chain does
+            set each [dict get [tally $kit [netlist::stage $kit $sizes] sizing::path_quiet] capacitance_ff]
+        }
+        dict set parts delays [expr {$blocks * $elements * $each * $wiring_factor}]
+    } else {
+        dict set parts delays 0.0
+    }
+    set wiring [wiring $kit arbiter_wiring {input sensed driven}]
+    set arbiter [expr {[dict get [tally $kit [netlist::arbiter $kit $sizes] sizing::loser_quiet] capacitance_ff] \
+        + 2.0 * ([dict get $wiring input] + [dict get $wiring sensed] + [dict get $wiring driven])}]
+    dict set parts arbiters [expr {($blocks + 1) * $arbiter}]
+    set select [expr {[dict get [tally $kit [netlist::select_path $kit $sizes] sizing::supply_net] capacitance_ff] \
+        + [dict get [tally $kit [netlist::stage $kit $sizes] sizing::select_quiet] capacitance_ff]}]
+    dict set parts select [expr {0.5 * $blocks * $select * $wiring_factor}]
+    dict set parts launch [expr {[dict get [tally $kit [netlist::launch_buffer $kit $sizes] sizing::supply_net] capacitance_ff] \
+        * $wiring_factor}]
+    set total 0.0
+    dict for {part capacitance} $parts {
+        dict set parts $part [expr {$capacitance * $vdd * $vdd}]
+        set total [expr {$total + $capacitance * $vdd * $vdd}]
+    }
+    dict set parts total $total
+    return $parts
+}
+
+proc sizing::energy_report {kit sizes_path elements {element pair}} {
+    variable energy_limit_pj
+    set sizes [netlist::load_sizes $kit $sizes_path]
+    set parts [core_energy $kit $sizes $elements $element]
+    puts "kit = $kit"
+    puts "topology = [netlist::topology $sizes]"
+    puts "delay_elements = $elements"
+    dict for {part energy} $parts {
+        puts [format "energy_%s_pj = %.3f" $part [expr {$energy * 1e-3}]]
+    }
+    puts [format "energy_margin_pct = %.1f" [expr {100.0 * (1.0 - [dict get $parts total] * 1e-3 / $energy_limit_pj)}]]
+}
+
 # The aim holds the worst of the three views of the final arbiter's time offset. A miss is
 # reported and the sizes are still written, so that the miss can be simulated and tracked.
 proc sizing::over_aim {figures} {
-    variable arbiter_limit_ps
+    if {![dict exists $figures final_target_ps] || ![string is double -strict [dict get $figures final_target_ps]]} {
+        error "the figures have no number 'final_target_ps'"
+    }
+    set limit [dict get $figures final_target_ps]
     set worst 0.0
     foreach key {arbiter_offset_ps drawn_arbiter_offset_ps wired_arbiter_offset_ps} {
         if {![dict exists $figures $key] || ![string is double -strict [dict get $figures $key]]} {
@@ -586,8 +758,8 @@ proc sizing::over_aim {figures} {
         }
         set worst [expr {max($worst, [dict get $figures $key])}]
     }
-    if {$worst > $arbiter_limit_ps} {
-        return "the least arbiter time offset in the search is [format %.2f $worst] ps, over the aim of $arbiter_limit_ps ps"
+    if {$worst > $limit} {
+        return "the least arbiter time offset in the search is [format %.2f $worst] ps, over the aim of [format %.2f $limit] ps"
     }
     return ""
 }
@@ -638,6 +810,9 @@ proc sizing::figures {kit sizes} {
                 dict set figures ${prefix}arbiter_${part}_ps $value
             }
         }
+    }
+    dict for {key value} [arbiter_targets $kit $sizes] {
+        dict set figures $key $value
     }
     dict for {key value} $figures {
         dict set figures $key [format %.4g $value]
@@ -690,6 +865,8 @@ proc sizing::report {kit sizes result} {
         puts "  of which sense $wired_arbiter_sense_ps ps, drive $wired_arbiter_drive_ps ps, latch $wired_arbiter_latch_ps ps,\
             last stage's edge $wired_arbiter_edge_ps ps"
     }
+    puts "chain sigma at ss by hand, with junctions: $chain_sigma_ss_ps ps, $extracted_chain_sigma_ss_ps ps extracted;\
+        arbiter targets: final $final_target_ps ps, intermediate $intermediate_target_ps ps"
     puts "sensitivity of the stage delay in ps/mV (rising, falling input), by stage and device:"
     dict for {offset devices} [dict get $result sensitivities] {
         dict for {device pair} $devices {
@@ -713,8 +890,19 @@ proc sizing::run {kit {output ""}} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[lindex $argv 1] eq "--energy"} {
+        if {[llength $argv] ni {4 5} || ![string is integer -strict [lindex $argv 3]] || [lindex $argv 3] < 0} {
+            puts stderr "usage: tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?"
+            exit 2
+        }
+        if {[catch {sizing::energy_report {*}[lreplace $argv 1 1]} message]} {
+            puts stderr "design/sizing.tcl: $message"
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh design/sizing.tcl KIT ?OUTPUT?"
+        puts stderr "usage: tclsh design/sizing.tcl KIT ?OUTPUT?\n       tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?"
         exit 2
     }
     if {[catch {sizing::run {*}$argv} outcome]} {

@@ -78,6 +78,7 @@ kits::set_entry sky130 latch_p_size     {w 1.30 l 0.15} ;# um
 kits::set_entry sky130 stage_wiring     {input 2.98 mux 2.24 output 1.91} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
 kits::set_entry sky130 arbiter_wiring   {input 1.13 sensed 2.00 driven 3.43} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry sky130 schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
+kits::set_entry sky130 extracted_sigma_ratio 1.424 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.62 V: 121.4 / 85.2 ps (note Reliability over temperature and supply, section "Stage choice")
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
 kits::set_entry sky130 layout [dict create \
@@ -229,6 +230,7 @@ kits::set_entry ihp latch_p_size     {w 0.60 l 0.13} ;# um
 kits::set_entry ihp stage_wiring     {input 2.82 mux 2.18 output 1.78} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
 kits::set_entry ihp arbiter_wiring   {input 1.12 sensed 1.22 driven 2.17} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry ihp schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
+kits::set_entry ihp extracted_sigma_ratio 1.406 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.08 V: 86.6 / 61.6 ps (note Reliability over temperature and supply, section "Stage choice")
 
 proc kits::names {} {
     variable table

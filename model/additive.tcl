@@ -9,8 +9,15 @@ namespace eval additive {
     variable defaults {
         instances 1000 challenges 256 seed 1 lfsr-seed 0x9E3779B9 feed-forward on
         offsets {} arbiter-sigma 0 delay-sigma 0 delay-drift-sigma 0 tap-scale 1
+        arbiters {} final {} delay {} delay-elements 0
     }
+    variable arbiter_columns {ref cond}
+    variable element_columns {rise_ref fall_ref rise_cond fall_cond}
+    # Arbiter and delay draws take a stream of their own, so the stages of a seed stay
+    # the same whether or not their tables are given.
     variable state 0
+    variable streams [dict create]
+    variable stream_salt 0x5851F42D4C957F2D
 }
 source [file join $additive::folder lfsr.tcl]
 source [file join $additive::folder stats.tcl]
@@ -76,8 +83,70 @@ proc additive::count {text name least} {
 proc additive::read_table {path} {
     variable columns
     variable metadata_keys
+    read_csv $path "stage table" $columns 3 $metadata_keys
+}
+
+# ARBITER TABLE
+# Balance points of mismatched arbiter copies at the reference and at the condition (ps, in_b
+# later than in_t), written by study/arbiter_mc.tcl. Two copies already give a fit.
+proc additive::read_arbiter_table {path} {
+    variable arbiter_columns
+    variable metadata_keys
+    read_csv $path "arbiter table" $arbiter_columns 2 [concat $metadata_keys stage_hash]
+}
+
+# DELAY TABLE
+# The matched delay's element: a table of study/delay_mc.tcl, whose element passes the edge it
+# gets, or a stage table, whose straight path is the element (a stage with its select tied low)
+proc additive::read_delay_table {path} {
+    variable element_columns
+    variable metadata_keys
     if {![file isfile $path]} {
-        error "stage table $path: no such file"
+        error "delay table $path: no such file"
+    }
+    set channel [open $path]
+    set header ""
+    while {[gets $channel line] >= 0} {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "#"} {
+            set header $line
+            break
+        }
+    }
+    close $channel
+    if {$header eq [join [list copy {*}$element_columns] ,]} {
+        set table [read_csv $path "delay table" $element_columns 3 $metadata_keys]
+        dict set table kind element
+        return $table
+    }
+    set table [read_table $path]
+    dict set table kind stage
+    return $table
+}
+
+# A companion table must be of the stage table's kit, corner and conditions, and where it
+# names a stage netlist, of the stage table's own netlist.
+proc additive::match_tables {stage stage_path table path keys} {
+    set wanted [dict get $stage metadata]
+    set given [dict get $table metadata]
+    foreach key $keys {
+        if {[dict get $given $key] ne [dict get $wanted $key]} {
+            error "$path: $key '[dict get $given $key]' is not the stage table's '[dict get $wanted $key]'"
+        }
+    }
+    if {[dict exists $given stage_hash]} {
+        if {![dict exists $wanted netlist_hash]} {
+            error "$path: the stage table $stage_path gives no netlist_hash, so the arbiters cannot be matched to its netlist"
+        }
+        if {[dict get $given stage_hash] ne [dict get $wanted netlist_hash]} {
+            error "$path: arbiters behind another stage netlist (stage_hash [dict get $given stage_hash], the stage table's netlist_hash [dict get $wanted netlist_hash])"
+        }
+    }
+}
+
+proc additive::read_csv {path what columns least keys} {
+    if {![file isfile $path]} {
+        error "$what $path: no such file"
     }
     set channel [open $path]
     set lines [split [read $channel] \n]
@@ -136,15 +205,15 @@ proc additive::read_table {path} {
     }
 
     if {![llength $header]} {
-        error "stage table $path: no header line"
+        error "$what $path: no header line"
     }
-    foreach key $metadata_keys {
+    foreach key $keys {
         if {![dict exists $metadata $key]} {
-            error "stage table $path: no '# $key' line"
+            error "$what $path: no '# $key' line"
         }
     }
-    if {[llength $rows] < 3} {
-        error "stage table $path: [llength $rows] copies, a fit needs at least 3"
+    if {[llength $rows] < $least} {
+        error "$what $path: [llength $rows] copies, a fit needs at least $least"
     }
     dict create metadata $metadata rows $rows
 }
@@ -266,10 +335,25 @@ proc additive::cholesky {matrix} {
 # splitmix64 and Box-Muller in integer and double arithmetic, independent of expr rand
 proc additive::seed {seed} {
     variable state
+    variable streams
+    variable stream_salt
     if {![string is entier -strict $seed] || $seed < 0 || $seed > 0xFFFFFFFFFFFFFFFF} {
         error "model seed '$seed' is not an integer from 0 to 2^64 - 1"
     }
     set state [expr {$seed + 0}]
+    set streams [dict create parts [expr {$seed ^ $stream_salt}]]
+}
+
+# Draws from a named stream, which leaves the main stream where it was
+proc additive::stream_normals {name count} {
+    variable state
+    variable streams
+    set saved $state
+    set state [dict get $streams $name]
+    set values [normals $count]
+    dict set streams $name $state
+    set state $saved
+    return $values
 }
 
 proc additive::next64 {} {
@@ -298,16 +382,86 @@ proc additive::normals {count} {
 # INSTANCES
 # An instance is a list: straight and crossed values of every stage at the reference and
 # at the condition (flat, 64 each), intermediate arbiter offsets, final arbiter offset,
-# and the matched delay of every block at the reference and at the condition.
-proc additive::instance {reference condition arbiters final {matched_reference {0 0 0 0}} {matched_condition {0 0 0 0}}} {
-    list $reference $condition $arbiters $final $matched_reference $matched_condition
+# the matched delay of every block at the reference and at the condition, and the
+# intermediate and final arbiter offsets at the condition, which default to those at the
+# reference.
+proc additive::instance {reference condition arbiters final {matched_reference {0 0 0 0}} {matched_condition {0 0 0 0}}
+        {arbiters_condition {}} {final_condition {}}} {
+    if {![llength $arbiters_condition]} {
+        set arbiters_condition $arbiters
+    }
+    if {$final_condition eq ""} {
+        set final_condition $final
+    }
+    list $reference $condition $arbiters $final $matched_reference $matched_condition $arbiters_condition $final_condition
+}
+
+# A fitted pair of a part at the reference and at the condition: its mean and the lower
+# factor of its covariance
+proc additive::pair_fit {rows} {
+    set fit [fit $rows]
+    dict create mean [dict get $fit mean] lower [cholesky [dict get $fit covariance]]
+}
+
+proc additive::pair_draw {pair normal} {
+    lmap centre [dict get $pair mean] row [dict get $pair lower] {
+        set value $centre
+        foreach factor $row z $normal {
+            set value [expr {$value + $factor * $z}]
+        }
+        set value
+    }
+}
+
+# The matched delay of a block: count elements in a row, each the straight path of the
+# element table at the edge that reaches it. The first sees stage 7's output edge, and an
+# inverting element turns the edge for the next. The sum of the elements is one normal pair
+# whose mean and covariance are the sums of theirs.
+proc additive::delay_fit {table count} {
+    variable columns
+    variable element_columns
+    set rows [dict get $table rows]
+    if {[dict exists $table kind] && [dict get $table kind] eq "element"} {
+        set names $element_columns
+        set pattern {%s_ref %s_cond}
+        set key element
+    } else {
+        set names $columns
+        set pattern {s_%s_ref s_%s_cond}
+        set key stage
+    }
+    set inverts [expr {![dict exists $table metadata $key] || [dict get $table metadata $key] ne "non-inverting"}]
+    if {$inverts && $count % 2} {
+        error "an inverting delay element needs an even count, since an odd one inverts the blocks after it, not $count"
+    }
+    variable inverting
+    set edge [edge 7]
+    if {$inverting} {
+        set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+    }
+    set mean {0.0 0.0}
+    set covariance {{0.0 0.0} {0.0 0.0}}
+    for {set element 0} {$element < $count} {incr element} {
+        set indices [lmap name $pattern {lsearch -exact $names [format $name $edge]}]
+        set part [fit [lmap row $rows {lmap index $indices {lindex $row $index}}]]
+        set mean [lmap sum $mean value [dict get $part mean] {expr {$sum + $value}}]
+        set covariance [lmap sum_row $covariance row [dict get $part covariance] {
+            lmap sum $sum_row value $row {expr {$sum + $value}}
+        }]
+        if {$inverts} {
+            set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+        }
+    }
+    dict create mean $mean lower [cholesky $covariance]
 }
 
 # Each stage sees one edge, so it draws only that edge's four columns, from their own
 # marginal fit. Only the falling edge out of stage 7 passes the matched delay, so a block
 # draws one matched delay and one drift. The draws per instance are fixed in number and
 # order, so the stages of a seed stay the same whatever the arbiter and delay sigmas.
-proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {tap_scale 1.0}} {
+# The arbiters and the delays of tables (parts: arbiters, final and delay, each a pair fit
+# or absent) draw from their own stream, always the same number of normals an instance.
+proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {tap_scale 1.0} {parts {}}} {
     variable stages
     variable blocks
     variable columns
@@ -355,8 +509,39 @@ proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {ta
         set matched_condition [lmap delay $matched_reference z [lrange $normal 8 11] {
             expr {$delay + $drift_sigma * $z}
         }]
-        lappend instances [instance $reference $condition $arbiters [lindex [dict get $offsets final] 0] \
-            $matched_reference $matched_condition]
+        set final [lindex [dict get $offsets final] 0]
+        set final_condition $final
+        set arbiters_condition $arbiters
+
+        set normal [stream_normals parts [expr {4 * $blocks + 2}]]
+        if {[dict exists $parts arbiters]} {
+            set arbiters_condition {}
+            foreach systematic $arbiters {z_ref z_cond} [lrange $normal 0 [expr {2 * $blocks - 1}]] {
+                lassign [pair_draw [dict get $parts arbiters] [list $z_ref $z_cond]] at_reference at_condition
+                lappend drawn [expr {$systematic + $at_reference}]
+                lappend arbiters_condition [expr {$systematic + $at_condition}]
+            }
+            set arbiters $drawn
+            unset drawn
+        }
+        if {[dict exists $parts final]} {
+            lassign [pair_draw [dict get $parts final] [lrange $normal [expr {2 * $blocks}] [expr {2 * $blocks + 1}]]] \
+                at_reference at_condition
+            set final_condition [expr {$final + $at_condition}]
+            set final [expr {$final + $at_reference}]
+        }
+        if {[dict exists $parts delay]} {
+            set first [expr {2 * $blocks + 2}]
+            set pairs [lmap delay $matched_reference delay_condition $matched_condition \
+                    {z_ref z_cond} [lrange $normal $first end] {
+                lassign [pair_draw [dict get $parts delay] [list $z_ref $z_cond]] at_reference at_condition
+                list [expr {$delay + $at_reference}] [expr {$delay_condition + $at_condition}]
+            }]
+            set matched_reference [lmap pair $pairs {lindex $pair 0}]
+            set matched_condition [lmap pair $pairs {lindex $pair 1}]
+        }
+        lappend instances [instance $reference $condition $arbiters $final \
+            $matched_reference $matched_condition $arbiters_condition $final_condition]
     }
     return $instances
 }
@@ -365,10 +550,15 @@ proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {ta
 # Returns delta at the final arbiter, the response and the four intermediate decisions.
 proc additive::evaluate {instance which challenge feed_forward} {
     variable stages
-    lassign $instance reference condition arbiters final matched_reference matched_condition
+    lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition
     switch -- $which {
         reference {set values $reference; set matched $matched_reference}
-        condition {set values $condition; set matched $matched_condition}
+        condition {
+            set values $condition
+            set matched $matched_condition
+            set arbiters $arbiters_condition
+            set final $final_condition
+        }
         default {error "unknown condition '$which', expected reference or condition"}
     }
 
@@ -490,11 +680,16 @@ proc additive::figures {instances challenges feed_forward offsets} {
     set words {}
     set flips 0
     set plain {}
+    set finals {}
+    set constants {}
     foreach instance $instances {
-        lassign $instance reference condition arbiters final matched_reference matched_condition
+        lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition
         set reference_deltas [deltas $reference $arbiters $matched_reference $codes $feed_forward]
         set reference_bits [bits $reference_deltas $final]
-        set condition_bits [bits [deltas $condition $arbiters $matched_condition $codes $feed_forward] $final]
+        set condition_bits [bits [deltas $condition $arbiters_condition $matched_condition $codes $feed_forward] $final_condition]
+        lappend finals $final
+        # the last stage's mean over its two select states, which no challenge changes
+        lappend constants [expr {([lindex $reference end-1] + [lindex $reference end]) / 2.0}]
 
         lappend uniformity [expr {100.0 * [string length [string map {0 {}} $reference_bits]] / $count}]
         set word [expr {"0b$reference_bits" + 0}]
@@ -536,7 +731,9 @@ proc additive::figures {instances challenges feed_forward offsets} {
         interdie_hd_p95_pct [stats::percentile $distances 95] \
         ber_pct             [expr {100.0 * $flips / ([llength $instances] * $count)}] \
         chain_sigma_ps      $chain_sigma \
-        skew_ratio          [expr {[worst_skew {*}[systematic $offsets]] / $chain_sigma}]
+        skew_ratio          [expr {[worst_skew {*}[systematic $offsets]] / $chain_sigma}] \
+        final_sigma_ps      [stats::stdev $finals] \
+        last_constant_sigma_ps [stats::stdev $constants]
 }
 
 # OPTIONS
@@ -566,7 +763,39 @@ proc additive::check_options {options} {
         }
         dict set options $key $value
     }
+    dict set options delay-elements [count [dict get $options delay-elements] delay-elements 0]
+    if {[dict get $options arbiters] ne "" && [dict get $options arbiter-sigma] > 0} {
+        error "--arbiters and --arbiter-sigma both give the intermediate arbiters a random offset"
+    }
+    if {[dict get $options delay] ne "" && ([dict get $options delay-sigma] > 0 || [dict get $options delay-drift-sigma] > 0)} {
+        error "--delay and --delay-sigma or --delay-drift-sigma both give the matched delay a random part"
+    }
+    if {([dict get $options delay] eq "") != ([dict get $options delay-elements] == 0)} {
+        error "--delay and --delay-elements go together, the table of the element and a count of 1 or more"
+    }
     return $options
+}
+
+# Pair fits of the arbiter and delay tables that the options give, each checked against the
+# stage table
+proc additive::parts {options table} {
+    set path [dict get $options table]
+    set parts [dict create]
+    foreach key {arbiters final} {
+        set file [dict get $options $key]
+        if {$file ne ""} {
+            set part [read_arbiter_table $file]
+            match_tables $table $path $part $file {kit corner seed reference condition}
+            dict set parts $key [pair_fit [dict get $part rows]]
+        }
+    }
+    set file [dict get $options delay]
+    if {$file ne ""} {
+        set part [read_delay_table $file]
+        match_tables $table $path $part $file {kit corner reference condition}
+        dict set parts delay [delay_fit $part [dict get $options delay-elements]]
+    }
+    return $parts
 }
 
 proc additive::run {options} {
@@ -582,7 +811,7 @@ proc additive::run {options} {
 
     set instances [draw [fit [dict get $table rows]] [dict get $options instances] $offsets \
         [dict get $options arbiter-sigma] [dict get $options delay-sigma] [dict get $options delay-drift-sigma] \
-        [dict get $options tap-scale]]
+        [dict get $options tap-scale] [parts $options $table]]
     set challenges [lfsr::states [dict get $options lfsr-seed] [dict get $options challenges]]
     figures $instances $challenges [dict get $options feed-forward] $offsets
 }
@@ -590,7 +819,8 @@ proc additive::run {options} {
 proc additive::usage {} {
     return "usage: tclsh model/additive.tcl --table FILE ?--instances N? ?--challenges M? ?--seed S?\
         ?--lfsr-seed S? ?--feed-forward on|off? ?--offsets FILE? ?--arbiter-sigma PS?\
-        ?--delay-sigma PS? ?--delay-drift-sigma PS? ?--tap-scale FACTOR?"
+        ?--delay-sigma PS? ?--delay-drift-sigma PS? ?--tap-scale FACTOR? ?--arbiters TABLE? ?--final TABLE?\
+        ?--delay TABLE --delay-elements N?"
 }
 
 proc additive::parse {arguments} {

@@ -150,6 +150,57 @@ proc netlist::stage {kit sizes} {
     return [join $lines \n]
 }
 
+# DELAY ELEMENT
+# The matched delay's element for the study: two inverters a path, so it passes the edge it
+# gets. The carry inverter's long nfet pulls down on a rising input and carries the delay and
+# its spread, as the stage's nfets carry the race. The restore inverter's wide pfet pulls up on
+# a falling input and carries little of the spread, and its gate is the carry inverter's load.
+# The element takes the race edge that the chain gives it first: a non-inverting stage hands on
+# a rising edge, so the carry inverter comes first, and an inverting one a falling edge after
+# stage 7, so the restore inverter does.
+proc netlist::delay_element {kit sizes} {
+    set lines [list ".subckt topsal_delay_element in_t in_b out_t out_b vdd vss"]
+    set order [expr {[inverting $sizes] ? {restore carry} : {carry restore}}]
+    foreach half {t b} {
+        lappend lines "* half $half"
+        lassign $order first second
+        lappend lines {*}[inverter $kit $sizes delay ${first}_$half ${first}_n ${first}_p in_$half mid_$half]
+        lappend lines {*}[inverter $kit $sizes delay ${second}_$half ${second}_n ${second}_p mid_$half out_$half]
+    }
+    lappend lines ".ends topsal_delay_element"
+    return [join $lines \n]
+}
+
+# STAND-INS
+# The XOR and select buffer, and the launch buffer, as the studies take them until their cells
+# are drawn. A transmission-gate XOR passes r while the challenge bit is low and r inverted
+# while it is high, with the stage's mux sizes, and two inverters of the stage's select size
+# drive stage 8's c. The launch buffer is an inverter of the select size into one inverter a
+# path of the stage's output size.
+proc netlist::select_path {kit sizes} {
+    set lines [list ".subckt select_path r bit sel vdd vss"]
+    lappend lines {*}[inverter $kit $sizes stage bit_inv sel_n sel_p bit bit_b]
+    lappend lines {*}[inverter $kit $sizes stage r_inv sel_n sel_p r r_b]
+    lappend lines [mos $kit $sizes stage pass_r_n nmos tg_n r bit_b x]
+    lappend lines [mos $kit $sizes stage pass_r_p pmos tg_p r bit x]
+    lappend lines [mos $kit $sizes stage pass_rb_n nmos tg_n r_b bit x]
+    lappend lines [mos $kit $sizes stage pass_rb_p pmos tg_p r_b bit_b x]
+    lappend lines {*}[inverter $kit $sizes stage buffer_a sel_n sel_p x y]
+    lappend lines {*}[inverter $kit $sizes stage buffer_b sel_n sel_p y sel]
+    lappend lines ".ends select_path"
+    return [join $lines \n]
+}
+
+proc netlist::launch_buffer {kit sizes} {
+    set lines [list ".subckt launch_buffer launch in_t in_b vdd vss"]
+    lappend lines {*}[inverter $kit $sizes stage launch_in sel_n sel_p launch launch_b]
+    foreach half {t b} {
+        lappend lines {*}[inverter $kit $sizes stage launch_$half out_n out_p launch_b in_$half]
+    }
+    lappend lines ".ends launch_buffer"
+    return [join $lines \n]
+}
+
 # TOPSAL_ARBITER
 # Each input passes a sense and a drive inverter, which turn the last stage's slow edge into a
 # sharp one, into a NAND latch with the input device next to the output, so an input edge pulls

@@ -28,26 +28,12 @@ proc margin::corners {kit} {
 # Two stages shape the launch ramps into stage outputs. Stage 6 drives the arbiter and stage 7.
 # The arbiter's r drives the select path into stage 8's c, and stage 7 drives stage 8 through
 # the matched delay. Every delay inverter but the last also drives a stage input.
-proc margin::select_path {kit sizes} {
-    set lines [list ".subckt select_path r bit sel vdd vss"]
-    lappend lines {*}[netlist::inverter $kit $sizes stage bit_inv sel_n sel_p bit bit_b]
-    lappend lines {*}[netlist::inverter $kit $sizes stage r_inv sel_n sel_p r r_b]
-    lappend lines [netlist::mos $kit $sizes stage pass_r_n nmos tg_n r bit_b x]
-    lappend lines [netlist::mos $kit $sizes stage pass_r_p pmos tg_p r bit x]
-    lappend lines [netlist::mos $kit $sizes stage pass_rb_n nmos tg_n r_b bit x]
-    lappend lines [netlist::mos $kit $sizes stage pass_rb_p pmos tg_p r_b bit_b x]
-    lappend lines {*}[netlist::inverter $kit $sizes stage buffer_a sel_n sel_p x y]
-    lappend lines {*}[netlist::inverter $kit $sizes stage buffer_b sel_n sel_p y sel]
-    lappend lines ".ends select_path"
-    return [join $lines \n]
-}
-
 proc margin::deck {kit sizes header inverters} {
     if {![string is integer -strict $inverters] || $inverters < 2 || $inverters % 2} {
         error "the matched delay needs an even count of 2 or more inverters, not '$inverters'"
     }
     set lines [list "* feed-forward margin, $inverters delay inverters a path" $header]
-    lappend lines [netlist::stage $kit $sizes] [netlist::arbiter $kit $sizes] [select_path $kit $sizes]
+    lappend lines [netlist::stage $kit $sizes] [netlist::arbiter $kit $sizes] [netlist::select_path $kit $sizes]
     lappend lines ".param skew=0 bit=0 start=100p ramp=100p fall=10n"
     lappend lines "vsupply vdd 0 {vdd}" "vground vss 0 0" "vbit bit 0 {bit*vdd}"
     lappend lines "vlaunch_t launch_t 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {fall} {vdd} {fall+ramp} 0)"
@@ -397,14 +383,14 @@ proc margin::log {text} {
     puts stderr $text
 }
 
-proc margin::balance {kit corner folder} {
+proc margin::balance {kit corner folder {settings {fine half}}} {
     variable bracket
     variable bisection_steps
     variable step_count 0
     set coarse [lindex [bisect [list decide $kit $corner coarse [file join $folder coarse]] \
         -$bracket $bracket 10] 0]
     set result {}
-    foreach setting {fine half} {
+    foreach setting $settings {
         set step_count 0
         lassign [bisect [list decide $kit $corner $setting [file join $folder $setting]] \
             [expr {$coarse - 0.25}] [expr {$coarse + 0.25}] $bisection_steps] skew width
@@ -564,11 +550,34 @@ proc margin::select_of {delays {which c}} {
     greatest $values
 }
 
+# LEFT SIDE ALONE
+# The budget's left side at both slow corners with the fine setting and without its check at
+# half the step, which a candidate's sizes need before its matched delay is sized
+proc margin::left_only {kit folder} {
+    variable budget_race
+    puts "kit = $kit"
+    foreach {name corner} [corners $kit] {
+        log "$kit $name: [join $corner { }]"
+        set balance [dict get [balance $kit $corner [file join $folder $name balance] fine] fine]
+        set found [resolve $kit $corner fine $balance [file join $folder $name resolve]]
+        set select [select_delays $kit $corner $balance [file join $folder $name select]]
+        set times [lmap side {top bottom} {
+            expr {[dict get $found [race_name $budget_race]_$side resolve] * 1e12}
+        }]
+        report ${name}_balance_skew_ps $balance
+        report ${name}_resolve_[race_name $budget_race]_ps [greatest $times]
+        report ${name}_select_ps [select_of $select]
+        report ${name}_select_internal_ps [select_of $select internal]
+        report ${name}_left_[race_name $budget_race]_ps [expr {[greatest $times] + [select_of $select]}]
+        report ${name}_left_internal_[race_name $budget_race]_ps [expr {[greatest $times] + [select_of $select internal]}]
+    }
+}
+
 proc margin::main {arguments} {
     variable races
     variable budget_race
     variable count_limit
-    set options [dict create --kit "" --folder ""]
+    set options [dict create --kit "" --folder "" --sizes "" --part all]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -583,7 +592,10 @@ proc margin::main {arguments} {
         error "--kit is required"
     }
     kits::get $kit
-    variable sizes [netlist::load_sizes $kit]
+    if {[dict get $options --part] ni {all left}} {
+        error "--part is all or left, not '[dict get $options --part]'"
+    }
+    variable sizes [netlist::load_sizes $kit [dict get $options --sizes]]
     set folder [expr {[dict get $options --folder] eq "" ? [file join $::root build study margin $kit] : [dict get $options --folder]}]
     file mkdir $folder
 
@@ -592,6 +604,10 @@ proc margin::main {arguments} {
     set channel [open [file join $folder sizes.txt] w]
     puts $channel $sizes
     close $channel
+    if {[dict get $options --part] eq "left"} {
+        left_only $kit $folder
+        return
+    }
 
     # ARBITER AND SELECT PATH
     # The left side with the stage's own select buffer counted is kept beside the budget's.

@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root kits kits.tcl]
+package require sha1
 
 namespace eval spice {}
 
@@ -66,4 +67,9 @@ proc spice::values {text} {
         }
     }
     return $values
+}
+
+# Hash of a netlist's text, which names the netlist in tables and caches
+proc spice::hash {text} {
+    return [sha1::sha1 -hex $text]
 }

@@ -160,7 +160,7 @@ proc stage_mc::spread {rows} {
     return $figures
 }
 
-proc stage_mc::write {path kit process seed reference condition rows delays {netlist ""}} {
+proc stage_mc::write {path kit process seed reference condition rows delays {netlist ""} {stage_text ""}} {
     variable columns
     variable inverting
     set figures [spread $rows]
@@ -174,6 +174,9 @@ proc stage_mc::write {path kit process seed reference condition rows delays {net
     puts $channel "# condition $condition"
     if {$netlist ne ""} {
         puts $channel "# netlist $netlist"
+    }
+    if {$stage_text ne ""} {
+        puts $channel "# netlist_hash [spice::hash $stage_text]"
     }
     if {!$inverting} {
         puts $channel "# stage non-inverting"
@@ -230,14 +233,15 @@ proc stage_mc::main {arguments} {
         set header [read $channel]
         close $channel
     }
-    set stage_text ""
     if {${--netlist} ne ""} {
         set channel [open ${--netlist}]
         set stage_text [read $channel]
         close $channel
+    } else {
+        set stage_text [netlist::stage $kit [netlist::load_sizes $kit ${--sizes}]]
     }
     lassign [simulate $kit ${--corner} ${--copies} ${--seed} $reference $condition ${--folder} $header $stage_text 8 ${--sizes}] rows delays
-    write ${--out} $kit ${--corner} ${--seed} $reference $condition $rows $delays ${--netlist}
+    write ${--out} $kit ${--corner} ${--seed} $reference $condition $rows $delays ${--netlist} $stage_text
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

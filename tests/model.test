@@ -417,12 +417,12 @@ test figures-1.7 {a negative tap scale fails} -body {
 test limits-1.1 {1 instance fails, 2 pass} -body {
     list [catch {run_model rho099.csv instances 1 challenges 4} message] $message \
         [dict size [run_model rho099.csv instances 2 challenges 4]]
-} -result {1 {instances '1' must be an integer of at least 2} 9}
+} -result {1 {instances '1' must be an integer of at least 2} 11}
 
 test limits-1.2 {0 challenges fail, 1 passes} -body {
     list [catch {run_model rho099.csv instances 2 challenges 0} message] $message \
         [dict size [run_model rho099.csv instances 2 challenges 1]]
-} -result {1 {challenges '0' must be an integer of at least 1} 9}
+} -result {1 {challenges '0' must be an integer of at least 1} 11}
 
 test limits-1.3 {LFSR seed 0 fails in a run} -body {
     run_model rho099.csv instances 2 challenges 1 lfsr-seed 0
@@ -431,7 +431,7 @@ test limits-1.3 {LFSR seed 0 fails in a run} -body {
 test limits-1.4 {3 copies run, 2 fail} -body {
     list [dict size [run_model three_copies.csv instances 2 challenges 4]] \
         [catch {run_model two_copies.csv instances 2 challenges 4}]
-} -result {9 1}
+} -result {11 1}
 
 test limits-1.5 {a bad feed-forward word, a negative sigma and an unknown option fail} -body {
     list [catch {run_model rho099.csv feed-forward yes} first] $first \
@@ -450,7 +450,7 @@ test command-1.1 {a run prints every figure as name = number} -body {
         lappend names $name
     }
     list $status $names
-} -result {0 {uniformity_pct uniformity_mean_pct interdie_hd_pct interdie_hd_p5_pct interdie_hd_p50_pct interdie_hd_p95_pct ber_pct chain_sigma_ps skew_ratio}}
+} -result {0 {uniformity_pct uniformity_mean_pct interdie_hd_pct interdie_hd_p5_pct interdie_hd_p50_pct interdie_hd_p95_pct ber_pct chain_sigma_ps skew_ratio final_sigma_ps last_constant_sigma_ps}}
 
 test command-1.2 {a missing table exits 1 with its reason} -body {
     command --table [case nofile.csv]
@@ -534,5 +534,142 @@ test feedforward-1.1 {ideal intermediate arbiters pull the distance below 30 %, 
     set fraction [expr {double($equal) / (300 * 128)}]
     list [expr {[dict get $figures interdie_hd_pct] < 30}] [expr {max($fraction, 1 - $fraction) > 0.8}]
 } -result {1 1}
+
+
+# ARBITER TABLES
+proc run_parts {args} {
+    additive::run [dict create table [case rho099_hashed.csv] instances 2 challenges 4 {*}$args]
+}
+
+test arbiter-1.1 {a missing arbiter table fails} -body {
+    run_parts arbiters [case nofile.csv]
+} -returnCodes error -match glob -result {arbiter table */nofile.csv: no such file}
+
+test arbiter-1.2 {an empty arbiter table fails} -body {
+    run_parts final [case arbiters_empty.csv]
+} -returnCodes error -match glob -result {arbiter table */arbiters_empty.csv: no header line}
+
+test arbiter-1.3 {a garbled balance point fails with its place} -body {
+    run_parts arbiters [case arbiters_garbled.csv]
+} -returnCodes error -match glob -result {*arbiters_garbled.csv:10: ref: '0.0ps' is not a number}
+
+test arbiter-1.4 {arbiters behind another stage netlist fail} -body {
+    run_parts final [case arbiters_other_netlist.csv]
+} -returnCodes error -match glob -result {*arbiters_other_netlist.csv: arbiters behind another stage netlist (stage_hash 0123456789abcdef, the stage table's netlist_hash 5eed0000c0ffee)}
+
+test arbiter-1.5 {arbiters at another condition fail} -body {
+    run_parts arbiters [case arbiters_other_condition.csv]
+} -returnCodes error -match glob -result {*arbiters_other_condition.csv: condition '100 1.98' is not the stage table's '-40 1.62'}
+
+test arbiter-1.6 {a stage table without a netlist hash cannot take arbiters} -body {
+    run_model rho099.csv instances 2 challenges 4 arbiters [case arbiters_two.csv]
+} -returnCodes error -match glob -result {*arbiters_two.csv: the stage table */rho099.csv gives no netlist_hash, so the arbiters cannot be matched to its netlist}
+
+test arbiter-1.7 {one copy fails, two pass} -body {
+    list [catch {run_parts final [case arbiters_one_copy.csv]} message] $message \
+        [dict size [run_parts final [case arbiters_two.csv]]]
+} -match glob -result {1 {arbiter table */arbiters_one_copy.csv: 1 copies, a fit needs at least 2} 11}
+
+test arbiter-1.8 {a table and a sigma for the same arbiters fail} -body {
+    run_parts arbiters [case arbiters_two.csv] arbiter-sigma 1.0
+} -returnCodes error -result {--arbiters and --arbiter-sigma both give the intermediate arbiters a random offset}
+
+# Two copies (2, 3) and (0, -1) put every draw on cond = 2 ref - 1, so each arbiter moves to
+# the condition by its own drift, ref - 1, whichever order the copies come in.
+proc drawn_arbiters {table} {
+    set stage [additive::read_table [case rho099_hashed.csv]]
+    set part [additive::read_arbiter_table [case $table]]
+    additive::seed 5
+    set parts [dict create arbiters [additive::pair_fit [dict get $part rows]] final [additive::pair_fit [dict get $part rows]]]
+    additive::draw [additive::fit [dict get $stage rows]] 200 [additive::zero_offsets] 0 0 0 1.0 $parts
+}
+
+test arbiter-2.1 {each drawn offset moves to the condition by its copy's own drift, in both orders} -body {
+    lmap table {arbiters_two.csv arbiters_two_reversed.csv} {
+        set worst 0.0
+        set references {}
+        foreach instance [drawn_arbiters $table] {
+            lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition
+            foreach at_reference [list {*}$arbiters $final] at_condition [list {*}$arbiters_condition $final_condition] {
+                set worst [expr {max($worst, abs($at_condition - (2 * $at_reference - 1)))}]
+                lappend references $at_reference
+            }
+        }
+        list [expr {$worst < 1e-9}] [near [stats::mean $references] 1.0 0.15] [near [stats::stdev $references] [expr {sqrt(2)}] 0.1]
+    }
+} -result {{1 ok ok} {1 ok ok}}
+
+test arbiter-2.2 {the two orders of the copies draw the same offsets} -body {
+    expr {[drawn_arbiters arbiters_two.csv] eq [drawn_arbiters arbiters_two_reversed.csv]}
+} -result 1
+
+test arbiter-2.3 {arbiter tables leave the stage draws, and a final table the intermediate draws, as they were} -body {
+    set plain [run_parts instances 20 challenges 32]
+    set stages [lmap instance [population rho099_hashed.csv 20 1] {lrange $instance 0 1}]
+    additive::seed 1
+    set stage [additive::read_table [case rho099_hashed.csv]]
+    set part [dict get [additive::read_arbiter_table [case arbiters_two.csv]] rows]
+    set with_final [additive::draw [additive::fit [dict get $stage rows]] 20 [additive::zero_offsets] 0 0 0 1.0 \
+        [dict create final [additive::pair_fit $part]]]
+    additive::seed 1
+    set with_both [additive::draw [additive::fit [dict get $stage rows]] 20 [additive::zero_offsets] 0 0 0 1.0 \
+        [dict create final [additive::pair_fit $part] arbiters [additive::pair_fit $part]]]
+    list [expr {[lmap instance $with_final {lrange $instance 0 1}] eq $stages}] \
+        [expr {[lmap instance $with_both {lrange $instance 0 1}] eq $stages}] \
+        [expr {[lmap instance $with_final {lindex $instance 3}] eq [lmap instance $with_both {lindex $instance 3}]}]
+} -result {1 1 1}
+
+# The plain chain's delta is normal with sigma sqrt(80) ps (hand-1.1), so a constant final
+# balance point b gives Phi(-b / sigma) ones: 41.15 % at +2 ps and 58.85 % at -2 ps. Twice the
+# offset would give 32.8 %, and the other sign 58.85 %.
+test arbiter-3.1 {a constant final offset shifts the mean uniformity as the chain's distribution says, either sign} -body {
+    set sigma [expr {sqrt(80.0)}]
+    lmap table {arbiters_late.csv arbiters_early.csv} offset {2.0 -2.0} {
+        set figures [run_parts instances 2000 challenges 64 feed-forward off final [case $table]]
+        near [dict get $figures uniformity_mean_pct] [expr {100 * [math::statistics::pnorm [expr {-$offset / $sigma}]]}] 1.5
+    }
+} -result {ok ok}
+
+test arbiter-3.2 {the final offset's sigma is printed, and is zero without a table} -body {
+    list [near [dict get [run_parts instances 400 challenges 4 final [case arbiters_two.csv]] final_sigma_ps] [expr {sqrt(2)}] 0.15] \
+        [dict get [run_parts instances 10 challenges 4] final_sigma_ps]
+} -result {ok 0.0}
+
+# DELAY TABLES
+proc delay_spread {table count {stage rho099_hashed.csv}} {
+    set chain [additive::read_table [case $stage]]
+    additive::polarity $chain $stage
+    additive::seed 3
+    set fit [additive::delay_fit [additive::read_table [case $table]] $count]
+    set instances [additive::draw [additive::fit [dict get $chain rows]] 1500 [additive::zero_offsets] 0 0 0 1.0 \
+        [dict create delay $fit]]
+    stats::stdev [concat {*}[lmap instance $instances {lindex $instance 4}]]
+}
+
+# After stage 7 of an inverting chain the edge falls, so an inverting element starts on the
+# falling column (2 ps) and alternates with the rising one (1 ps); a non-inverting element
+# keeps the falling edge throughout.
+test delay-1.1 {the delay sums its elements at the edge each one sees} -body {
+    list [near [delay_spread rho099_hashed.csv 2] [expr {sqrt(5)}] 0.15] \
+        [near [delay_spread rho099_hashed.csv 4] [expr {sqrt(10)}] 0.2] \
+        [near [delay_spread rho099_non_inverting.csv 3] [expr {2 * sqrt(3)}] 0.2]
+} -result {ok ok ok}
+
+test delay-1.2 {an odd count of inverting elements fails, of non-inverting ones passes} -body {
+    list [catch {additive::delay_fit [additive::read_table [case rho099_hashed.csv]] 3} message] $message \
+        [dict exists [additive::delay_fit [additive::read_table [case rho099_non_inverting.csv]] 3] mean]
+} -result {1 {an inverting delay element needs an even count, since an odd one inverts the blocks after it, not 3} 1}
+
+test delay-1.3 {a delay table without a count, a count without a table and a table with a delay sigma fail} -body {
+    lmap options [list [list delay [case rho099_hashed.csv]] {delay-elements 2} \
+            [list delay [case rho099_hashed.csv] delay-elements 2 delay-sigma 1.0]] {
+        catch {run_parts {*}$options} message
+        set message
+    }
+} -result {{--delay and --delay-elements go together, the table of the element and a count of 1 or more} {--delay and --delay-elements go together, the table of the element and a count of 1 or more} {--delay and --delay-sigma or --delay-drift-sigma both give the matched delay a random part}}
+
+test delay-1.4 {a delay element at another condition fails} -body {
+    run_parts delay [case rho099_hot.csv] delay-elements 2
+} -returnCodes error -match glob -result {*rho099_hot.csv: condition '100 1.98' is not the stage table's '-40 1.62'}
 
 cleanupTests

@@ -87,5 +87,40 @@ test reliability-5.5 {a netlist without the stage subcircuit fails} -body {
     reliability::netlist_file [file join $cases no_stage.spice]
 } -returnCodes error -result "netlist [file join $cases no_stage.spice]: no topsal_stage subcircuit"
 
+# CACHED TABLES
+proc cache_case {name seed hash rows} {
+    set path [file join [tcltest::temporaryDirectory] reliability_[pid] $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel "# kit sky130\n# corner tt\n# seed $seed\n# condition -40 1.62\n# netlist_hash $hash"
+    puts $channel "copy,ref,cond"
+    for {set row 0} {$row < $rows} {incr row} {
+        puts $channel "$row,0.1,0.2"
+    }
+    close $channel
+    return $path
+}
+
+set wanted {corner tt seed 101 condition {-40 1.62} netlist_hash abc}
+
+test reliability-6.1 {a table of the same corner, seed, condition and netlist and of the copies asked for is used again} -body {
+    reliability::cached [cache_case same.csv 101 abc 3] $wanted 3
+} -result 1
+
+test reliability-6.2 {another seed, another netlist or fewer copies are run again} -body {
+    list [reliability::cached [cache_case seed.csv 202 abc 3] $wanted 3] \
+        [reliability::cached [cache_case hash.csv 101 abd 3] $wanted 3] \
+        [reliability::cached [cache_case short.csv 101 abc 2] $wanted 3]
+} -result {0 0 0}
+
+test reliability-6.3 {a missing table, or one without the key, is run again} -body {
+    list [reliability::cached [file join [tcltest::temporaryDirectory] reliability_[pid] none.csv] $wanted 3] \
+        [reliability::cached [cache_case same.csv 101 abc 3] [dict merge $wanted {stage_hash abc}] 3]
+} -result {0 0}
+
+test reliability-6.4 {a count of arbiter copies below zero fails} -body {
+    reliability::main {--kit sky130 --arbiter-copies -1}
+} -returnCodes error -result {--arbiter-copies needs a whole number of 0 or more}
+
 file delete -force [file join [tcltest::temporaryDirectory] reliability_[pid]]
 cleanupTests

@@ -476,18 +476,43 @@ test sizing-1.10 {the least offset is taken when it comes last} -body {
     pick {0.84 2.6 1.26 2.5}
 } -result 1.26
 
-test sizing-1.11 {an arbiter just over 3 ps in any view is over the aim, in either order} -body {
-    list [sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 3.01}] \
-        [sizing::over_aim {arbiter_offset_ps 3.01 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 2.0}]
-} -result [lrepeat 2 {the least arbiter time offset in the search is 3.01 ps, over the aim of 3.0 ps}]
+test sizing-1.11 {an arbiter just over its target in any view is over the aim, in either order} -body {
+    list [sizing::over_aim {final_target_ps 3.0 arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 3.01}] \
+        [sizing::over_aim {final_target_ps 3.0 arbiter_offset_ps 3.01 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 2.0}]
+} -result [lrepeat 2 {the least arbiter time offset in the search is 3.01 ps, over the aim of 3.00 ps}]
 
-test sizing-1.12 {an arbiter at 3 ps meets the aim} -body {
-    sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 3.0}
+test sizing-1.12 {an arbiter at its target meets the aim} -body {
+    sizing::over_aim {final_target_ps 3.0 arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 3.0}
 } -result {}
 
 test sizing-1.20 {figures without a view's offset fail the aim} -body {
-    sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps x}
+    sizing::over_aim {final_target_ps 3.0 arbiter_offset_ps 2.0 drawn_arbiter_offset_ps x}
 } -returnCodes error -result {the figures have no number 'drawn_arbiter_offset_ps'}
+
+test sizing-1.21 {figures without a target fail the aim} -body {
+    sizing::over_aim {arbiter_offset_ps 2.0 drawn_arbiter_offset_ps 2.5 wired_arbiter_offset_ps 2.0}
+} -returnCodes error -result {the figures have no number 'final_target_ps'}
+
+# A stage of 10 ps on both edges makes a chain of sqrt(32) x 10 = 56.57 ps, 80.55 ps extracted
+# at a ratio of 1.424: the final target is 0.04 of it, 3.222 ps, and the intermediate one 0.1
+# of the race at stage 6, sqrt(6/32) of the chain, 3.488 ps.
+proc targets {ratio} {
+    scratch [string map [list @ratio $ratio] {
+        dict set kits::table sky130 extracted_sigma_ratio @ratio
+        proc sizing::stage_sigma {args} {
+            return {rise 10.0 fall 10.0}
+        }
+        lmap value [dict values [sizing::arbiter_targets sky130 {}]] {format %.3f $value}
+    }]
+}
+
+test sizing-1.22 {the arbiter targets are shares of the extracted chain sigma} -body {
+    targets 1.424
+} -result {56.569 80.554 3.222 3.488}
+
+test sizing-1.23 {a ratio below 1 fails} -body {
+    targets 0.99
+} -returnCodes error -result {kit 'sky130': 'extracted_sigma_ratio' 0.99 is below 1}
 
 test sizing-1.13 {the written sizes and figures read back unchanged} -body {
     set path [file join $run roundtrip.tcl]
@@ -542,7 +567,7 @@ test sizing-1.15 {the committed SG13G2 figures are what the generator computes} 
     stale ihp
 } -result {}
 
-test sizing-1.16 {each kit's arbiter time offset by hand meets the 3 ps aim in every view} -body {
+test sizing-1.16 {each kit's arbiter time offset by hand meets its target in every view} -body {
     lmap each $kits {sizing::over_aim [dict get $hand $each]}
 } -result {{} {}}
 

@@ -13,22 +13,24 @@ proc cost {kit path key} {
 
 # HAND SUM
 # Per half: four mux devices with two switched junctions each, 2 x 0.42 x (0.633 + 0.534) fF
-# twice, is 1.961 fF; the output inverter's gates 0.84 x (1.50 + 1.135) and drains
-# 0.84 x (0.633 + 0.534) are 3.194 fF. Two halves are 10.31 fF, 33.40 fJ at 1.8 V.
+# twice, is 1.961 fF, and half of them conduct, adding (0.67 - 0.633) and (0.67 - 0.534) fF/um
+# on both terminals, 2 x 0.42 x (0.037 + 0.136) = 0.145 fF; the output inverter's gates
+# 0.84 x (1.50 + 1.135), drains 0.84 x (0.633 + 0.534) and doubled overlaps
+# 2 x 0.84 x (0.48 + 0.074) are 4.124 fF. Two halves are 12.46 fF, 40.37 fJ at 1.8 V.
 test stage_cost-1.1 {the switched capacitance of the 0.84 um SKY130 stage is the hand sum} -body {
     cost sky130 [file join $cases sky130_tg.tcl] capacitance_ff
-} -result 10.31
+} -result 12.46
 
 test stage_cost-1.2 {its energy at 1.8 V} -body {
     cost sky130 [file join $cases sky130_tg.tcl] energy_fj
-} -result 33.40
+} -result 40.37
 
 test stage_cost-1.3 {its device area, w (l + 2 x 0.29) summed} -body {
     cost sky130 [file join $cases sky130_tg.tcl] area_um2
 } -result 7.36
 
 test stage_cost-1.4 {the select nets are quiet and the path nets are not} -body {
-    lmap net {s_t sb_b c vdd vss in_t m_b out_t straight_xn_t a_b} {stage_cost::quiet $net}
+    lmap net {s_t sb_b c vdd vss in_t m_b out_t straight_xn_t a_b} {sizing::path_quiet $net}
 } -result {1 1 1 1 1 0 0 0 0 0}
 
 # BAD INPUT

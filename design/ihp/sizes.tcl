@@ -62,4 +62,8 @@ set figures {
     wired_arbiter_drive_ps   0.4053
     wired_arbiter_latch_ps   0.6986
     wired_arbiter_edge_ps    0.3445
+    chain_sigma_ss_ps        47.15
+    extracted_chain_sigma_ss_ps 66.29
+    final_target_ps          2.652
+    intermediate_target_ps   2.871
 }

@@ -62,4 +62,8 @@ set figures {
     wired_arbiter_drive_ps   0.6003
     wired_arbiter_latch_ps   1.012
     wired_arbiter_edge_ps    0.38
+    chain_sigma_ss_ps        85.15
+    extracted_chain_sigma_ss_ps 121.2
+    final_target_ps          4.85
+    intermediate_target_ps   5.25
 }

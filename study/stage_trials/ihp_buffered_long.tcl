@@ -20,4 +20,10 @@ set sizes {
         out_n    {w 0.15 l 0.13}
         out_p    {w 0.3 l 0.13}
     }
+    delay {
+        carry_n   {w 0.30 l 4.00}
+        carry_p   {w 0.30 l 0.13}
+        restore_n {w 0.30 l 0.13}
+        restore_p {w 0.45 l 0.13}
+    }
 }

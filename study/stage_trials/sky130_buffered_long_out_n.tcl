@@ -20,4 +20,10 @@ set sizes {
         out_n    {w 0.42 l 0.15}
         out_p    {w 0.84 l 0.15}
     }
+    delay {
+        carry_n   {w 0.42 l 4.00}
+        carry_p   {w 0.42 l 0.15}
+        restore_n {w 0.42 l 0.15}
+        restore_p {w 1.26 l 0.15}
+    }
 }

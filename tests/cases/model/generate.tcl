@@ -60,3 +60,17 @@ foreach {name rho seed} {rho099 0.99 11 rho090 0.90 12} {
     puts -nonewline $channel $text
     close $channel
 }
+
+# The same stages, named by a netlist hash, for the arbiter and delay tables
+set channel [open [file join $folder rho099.csv]]
+set text [read $channel]
+close $channel
+set channel [open [file join $folder rho099_hashed.csv] w]
+puts -nonewline $channel [string map [list "# condition -40 1.62\n" "# condition -40 1.62\n# netlist_hash 5eed0000c0ffee\n"] $text]
+close $channel
+set channel [open [file join $folder rho099_non_inverting.csv] w]
+puts -nonewline $channel [string map [list "# condition -40 1.62\n" "# condition -40 1.62\n# stage non-inverting\n"] $text]
+close $channel
+set channel [open [file join $folder rho099_hot.csv] w]
+puts -nonewline $channel [string map [list "# condition -40 1.62\n" "# condition 100 1.98\n"] $text]
+close $channel

@@ -1,0 +1,24 @@
+# written by hand for tests/delay_mc.test and tests/sizing_energy.test: the non-inverting stage without a delay element
+set sizes {
+    stage {
+        topology tg_buffered
+        sel_n    {w 0.42 l 0.15}
+        sel_p    {w 0.42 l 0.15}
+        tg_n     {w 0.42 l 0.15}
+        tg_p     {w 0.42 l 0.30}
+        out_n    {w 0.42 l 0.30}
+        out_p    {w 2.52 l 0.15}
+        in_n     {w 0.84 l 0.15}
+        in_p     {w 0.42 l 0.15}
+    }
+    arbiter {
+        sense_n  {w 2.10 l 0.30}
+        sense_p  {w 0.42 l 0.15}
+        drive_n  {w 0.84 l 0.15}
+        drive_p  {w 5.04 l 0.15}
+        latch_n  {w 2.00 l 0.15}
+        latch_p  {w 1.30 l 0.15}
+        out_n    {w 0.42 l 0.15}
+        out_p    {w 0.84 l 0.15}
+    }
+}
