@@ -203,7 +203,8 @@ proc reliability::arbiters {kit options folder} {
 # Figures of the model on one table, as a dictionary. parts holds the model's options for the
 # arbiter and delay tables.
 proc reliability::model {table options feed_forward {parts {}} {tag ""}} {
-    set log $table$tag.model.log
+    # runs with other parts may share the folder, so the log is named by them too
+    set log $table.[string range [spice::hash [list $feed_forward {*}$parts]] 0 7]$tag.model.log
     set command [list [info nameofexecutable] [file join $::root model additive.tcl] --table $table \
         --instances [dict get $options --instances] --challenges [dict get $options --challenges] \
         --feed-forward $feed_forward {*}$parts]

@@ -15,9 +15,9 @@ A stage is two mirrored halves. Each half has a select buffer of two inverters (
 | | `latch_n`, `latch_p` | 2.00/0.15, 1.30/0.15 | 1.50/0.13, 0.60/0.13 | From the kit table. The latch's nfet stack takes the sharp edge of the drive inverter, so its threshold errors count in full, and it is the wider half. The shortest channel regenerates fastest. |
 | | `out_n`, `out_p` | 0.42/0.15, 0.84/0.15 | 0.15/0.13, 0.30/0.13 | The decision is a rising edge on `r` or `rb`, so the pfet is the wider one. |
 
-The arbiter's offset is judged as a time: the skew at its inputs, taken at half the supply, at which it balances. Its target is a sigma of 3 ps at the slow corner (ss, 100 C, supply 10 % low), the aim of *TOPSAL architecture*, section "Sizing". The stage's edge into the arbiter is slow, because the stage drives the extracted wiring of the path (about 4.5 fF a node against 1 to 2 fF of devices), so a latch fed by the stage directly could not reach the aim: a larger latch lowers the voltage offset, but its input capacitance slows that edge at about the same rate. The sense inverter refers the offset to a single well-matched nfet, and the drive inverter hands the latch a sharp edge, on which the latch's own errors shrink.
+The arbiter's offset is judged as a time: the skew at its inputs, taken at half the supply, at which it balances. Its target is a share of the chain's own spread, both taken at the slow corner (ss, 100 C, supply 10 % low), as *TOPSAL architecture*, section "Reliability over temperature and supply", sets it (section "Arbiter targets" below). The stage's edge into the arbiter is slow, because the stage drives the extracted wiring of the path (about 4.5 fF a node against 1 to 2 fF of devices), so a latch fed by the stage directly could not reach the aim: a larger latch lowers the voltage offset, but its input capacitance slows that edge at about the same rate. The sense inverter refers the offset to a single well-matched nfet, and the drive inverter hands the latch a sharp edge, on which the latch's own errors shrink.
 
-For each width of the stage's output pfet in turn, the generator searches the sense nfet's width (`sense_widths`, at the length `sense_length`) and the drive nfet's width (`drive_widths`) and takes the least hand time offset with junctions and extracted wiring. It keeps the first output width whose worst view of the offset meets 3 ps. If none does, it takes the closest and prints the miss, and `sizing-1.16` fails. Both kits meet it with the first width. With the whole output inverter at the kit's minimum the search reached 4.16 ps on SKY130 and 4.72 ps on SG13G2, both over the aim (the generator run with its former list of inverter widths set to the kit's `wmin`, 2026-12-23).
+For each width of the stage's output pfet in turn, the generator searches the sense nfet's width (`sense_widths`, at the length `sense_length`) and the drive nfet's width (`drive_widths`) and takes the least hand time offset with junctions and extracted wiring. It keeps the first output width whose worst view of the offset meets the final arbiter's target. If none does, it takes the closest and prints the miss, and `sizing-1.16` fails. Both kits meet it with the first width. With the whole output inverter at the kit's minimum the search reached 4.16 ps on SKY130 and 4.72 ps on SG13G2, both over the aim (the generator run with its former list of inverter widths set to the kit's `wmin`, 2026-12-23).
 
 | Hand time offset at ss (ps) | SKY130 | SG13G2 |
 |---|---|---|
@@ -32,6 +32,43 @@ For each width of the stage's output pfet in turn, the generator searches the se
 The wiring in the last three rows is that extracted from the cells drawn with the previous output inverters (0.84 um on SKY130, 0.30 um on SG13G2), since the kit table's wiring entries have not been measured again on the redrawn stage.
 
 The note *Switch stage and arbiter*, section "Arbiter offset", sets these against threshold shifts in the extracted netlist and a 50-sample Monte Carlo of the extracted chain end at the same corner: 1.65 and 1.78 ps on SKY130, within 10 % of the hand figure, and 2.30 and 3.31 ps on SG13G2, where the hand model leaves out the mobility and size mismatch that the SG13G2 models draw.
+
+## Arbiter targets
+
+The final arbiter's balance sigma is held to 0.04 of the extracted chain sigma, and the intermediate arbiters' to 0.1 of the race sigma at stage 6, which is sqrt(6/32) of the chain's, all at the slow corner. The stage is not drawn for every sizing, so the extracted chain sigma is the hand chain sigma at ss with junctions times the kit table's `extracted_sigma_ratio`, the ratio of the drawn stage's extracted chain sigma to its schematic one, both simulated at the slow corner. The intermediate target is 0.043 of the extracted chain sigma and so always the looser of the two, so one arbiter cell that meets the final target serves both. The targets come first from a steeper edge, by the order in which the search takes the output pfet widths, and only then from the arbiter's own area through the sense and drive widths.
+
+| Figure at ss, 100 C, 10 % low supply | SKY130 | SG13G2 | Run |
+|---|---|---|---|
+| chain sigma of the stage's schematic, by hand (ps) | 85.15 | 47.15 | `tclsh design/sizing.tcl KIT` |
+| the same, stage Monte Carlo of the schematic, 64 copies (ps) | 85.24 | 61.59 | N |
+| the same of the extracted stage (ps) | 121.42 | 86.62 | N |
+| `extracted_sigma_ratio` | 1.424 | 1.406 | N |
+| final target, by hand (ps) | 4.85 | 2.65 | `tclsh design/sizing.tcl KIT` |
+| intermediate target, by hand (ps) | 5.25 | 2.87 | `tclsh design/sizing.tcl KIT` |
+| the final arbiter's hand offset with wiring (ps) | 1.62 | 1.53 | `tclsh design/sizing.tcl KIT` |
+| its balance sigma behind two extracted stages, 50 samples (ps) | 2.17 | 3.30 | note *Switch stage and arbiter*, section "Arbiter offset" |
+
+Run N is `tclsh study/stage_mc.tcl --kit KIT --corner ss --copies 64 --seed 101 --reference "100 VLOW" --condition "100 VLOW"`, on the schematic and with `--netlist` on the stage of `signoff extract signoff/topsal_KIT.toml topsal_stage`, each followed by `tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 256 --feed-forward off`, whose `chain_sigma_ps` is the figure (2026-12-24, VLOW 1.62 V on SKY130 and 1.08 V on SG13G2). The hand chain sigma at ss agrees with the Monte Carlo within 0.1 % on SKY130 and lies 23 % low on SG13G2, whose models also draw mobility and width and length offsets that the hand model leaves out (section "Hand figures against simulation"). Both kits' arbiters meet their hand targets. In simulation SKY130's balance sigma is 0.45 of its target taken from the simulated chain sigma, 0.04 x 121.4 = 4.86 ps, and SG13G2's 3.30 ps lies just under its simulated target of 3.46 ps.
+
+## Energy of the core
+
+`tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?` states the energy of one evaluation of the whole core, launch and reset, which is the energy per response bit. Every switched node is charged once and discharged once. A device adds its gate capacitance where its gate switches, twice its overlap capacitance (`cmiller`) where its drain switches with it, a junction where a source or drain switches, and, where its gate is held and both terminals switch, the channel charge of a conducting transmission gate (`cpass`) on half of such devices. The parts are:
+
+- 32 stages, their select nets held.
+- The matched delays, ELEMENTS to a block, either the pair of inverters of the sizes' `delay` entry or stages with the select tied low.
+- Five arbiters, whose input buffers switch on both halves and whose latch node and output switch on the winning half, with their extracted wiring (`arbiter_wiring`).
+- Four select paths with stage 8's own select buffer, switching in half of the evaluations, as the arbiter decides for the top path. The XOR and its buffer are the stand-in of the margin study until `topsal_ffxor` is drawn.
+- The launch buffer, an inverter into one inverter a path, until `topsal_launch` is drawn.
+
+Stages, delays, select paths and launch buffer carry the wiring that the aim of 1.5 between extracted and schematic delay allows, taken as 1.5 times their switched capacitance. The tally was compared with the supply charge of one evaluation of a cell in the middle of a row of three, at tt, in `tests/sizing_energy.test` (2026-12-24):
+
+| Cell (`tests/cases/delay_mc/KIT_element.tcl`) | SKY130 hand / simulated (fJ) | Ratio | SG13G2 hand / simulated (fJ) | Ratio |
+|---|---|---|---|---|
+| non-inverting stage | 76.7 / 77.3 | 0.99 | 15.2 / 18.5 | 0.82, a listed miss |
+| delay pair, carry nfet 2 um long | 76.1 / 78.3 | 0.97 | 17.4 / 20.0 | 0.87 |
+| arbiter, in_t 30 ps first | 162.6 / 155.4 | 1.05 | 43.3 / 47.4 | 0.91 |
+
+Before the overlap and pass charges were counted the SKY130 stage read 0.84 and the SG13G2 stage 0.67. What SG13G2 still lacks is not found. The energies of the stage choice are in the note *Reliability over temperature and supply*, section "Stage choice".
 
 ## Hand model
 
