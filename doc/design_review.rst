@@ -135,7 +135,7 @@ None of the parts below is built in issue 2. Each rule is kept here until the pa
 Review of the non-inverting stage
 ---------------------------------
 
-The note *Reliability over temperature and supply*, attempt 4, puts an inverter at each input of the stage, so that the stage passes an edge without inverting it. The review on 2026-12-23 took the specification (*TOPSAL architecture* and the locked limits) and the changed plan alone and worked concrete cases through them. It ran no simulation. The stage is not drawn, and each finding must be settled before it is.
+The note *Reliability over temperature and supply*, attempt 4, puts an inverter at each input of the stage, so that the stage passes an edge without inverting it. The review on 2026-12-23 took the specification (*TOPSAL architecture* and the locked limits) and the changed plan alone and worked concrete cases through them. It ran no simulation. The stage choice of that note, section "Stage choice", keeps the drawn inverting stage on both kits, so findings that hold only for the non-inverting stage no longer apply. The others are settled or carried as below.
 
 .. list-table::
    :header-rows: 1
@@ -146,40 +146,68 @@ The note *Reliability over temperature and supply*, attempt 4, puts an inverter 
      - State
    * - 1
      - The plan has no SG13G2 sizes, and no stage studied meets the ``ber`` row there. Taking the stage on one kit only splits the generators and the model.
-     - open: the study found no SG13G2 design under 6 %; one topology for both kits is kept until it does
+     - settled: one topology, the drawn one, on both kits; no SG13G2 design of the study reaches 5 % (three non-inverting sizings at 256 copies and two seeds, and three more screened at 64 copies)
    * - 2
      - The chain sigma halves (49.7 to 25.2 ps on SKY130), so the 0.2 of ``skew_ratio`` allows about 5 ps, 0.16 ps a stage, and every stage carries the same edge, so per-stage offsets add coherently. The final arbiter's 3 ps aim and the stage's own skew rows must be restated against it.
-     - open
+     - settled: the final arbiter's aim is now 0.04 of the extracted chain sigma at the slow corner (``design/sizing.tcl``, ``sizing-1.11``, ``sizing-1.12``, ``sizing-1.21`` to ``sizing-1.23``); the drawn stage keeps its chain sigma, so the skew rows of 0.05 ps a stage stay as they are
    * - 3
      - A smaller race sigma at the 6th stage with unchanged intermediate offsets pushes the intermediate decisions toward a constant of the die.
-     - the study's model runs use ideal intermediate arbiters, so the BER figures do not come from their offsets; the offsets' share must be recorded once they are drawn
+     - settled: the model draws every arbiter from ``study/arbiter_mc.tcl`` at the reference and each point, and the study records their share (the worst BER with drawn arbiters against ideal ones)
    * - 4
      - The feed-forward budget gains one gate in stage 7, and stage 8's own input inverter counts only if the margin is taken at its node ``a``. The race now passes the mux nfet, whose gate is the select. The matched delay must be sized again and the ``ffblock`` bench must cover the select rising and falling.
-     - open: the end point of the margin must be decided before the block is built
+     - no longer applies to the stage; the matched delay is sized again for the present arbiters (the study's left side), and the end point of the margin is carried to the issue on the 8-stage block
    * - 5
      - Races under 0.03 ps at the 6th stage rise from about 0.11 to 0.22 % of blocks, over the specification's basis of fewer than 0.1 %.
-     - open: the BER share of late decisions must be recorded at the new fraction
+     - no longer applies: the race sigma at stage 6 does not halve with the drawn stage
    * - 6
      - Reset is slow: ``m`` rises through the mux nfet to about VDD less a threshold before the long mux pfet completes it, and the 12:1 output inverter then pulls down weakly, through 32 stages and four matched delays.
-     - open: a reset time at ss must fit the controller's launch-low time
+     - no longer applies to the stage (its falling input took 511 ps a stage at ss, -40 C and 1.62 V, against 112 ps rising); the reset time of the core is carried to the controller issue as the second review's finding 4 says
    * - 7
      - Every ``a`` and ``m`` node rests high, while stage inputs and outputs rest low. ``topsal_dummy`` must tie its inputs to ``vss``.
-     - open
+     - no longer applies: the dummy of the drawn stage already ties its inputs and select to ground
    * - 8
      - The 3.6 % rests on one seed and 64 copies at schematic level.
-     - a second seed is in the note; extracted figures over several seeds are needed before the choice
+     - settled: with 256 copies and two seeds the stage gives 4.55 and 4.45 % with ideal arbiters, and more with the arbiters and the matched delay drawn (note *Reliability over temperature and supply*, section "Stage choice")
    * - 9
      - The planted uniformity fault must name the race-carrying mux nfet and be sized again, and the layout faults must be regenerated for the new geometry.
-     - open: the faults are not built yet
+     - carried: the faults are built with the core and the model bench (issues on the 32-stage core and on the ``puf_model`` bench), on the redrawn stage
    * - 10
      - The matched delay keeps its even count, but its inverters carry both edges, and its random skew is now comparable to the stage sigma.
-     - open
+     - settled for the study: the model draws the matched delay from its element's Monte Carlo at both conditions, and the study shows its random part raising the BER; the element is carried to the issue on the XOR, matched delay and launch buffer
    * - 11
      - The crossover window's mirror rule holds for ``a_t`` and ``a_b``, and its load balance must be redone for the new node.
-     - open: issue *Switch stage redrawn*
+     - no longer applies: the window stays on the stage's inputs, and its trim is sized again with the compact floorplan (issue on the chosen stage drawn compact)
    * - 12
      - The model fits the rising-input columns alone, which the stage table now states. The stage gains two devices a half, so ``energy`` and ``core_area`` must be estimated again, and the arbiter rows need the new edges.
-     - the model and the stage Monte Carlo handle a non-inverting stage (tests ``stage_mc-6.1`` to ``6.5``); the rest is open
+     - settled: the sizing states the energy of the whole core for every candidate (``tclsh design/sizing.tcl KIT --energy``); the area is taken with the compact floorplan
+
+Review of the non-inverting stage in the plan
+---------------------------------------------
+
+*Design review of the TOPSAL plan*, section "Review of the non-inverting stage in the plan", has five findings on the plan that took the non-inverting stage. Each is covered by a test or run of the stage choice (issue 18) or of a later issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Finding
+     - Covered by
+     - State
+   * - The matched delay alternates edges
+     - ``study/delay_mc.tcl`` and the model's ``--delay`` table (tests ``delay_mc-1.1`` to ``3.1``, ``delay-1.1`` to ``1.4``); the study's runs with two elements: a pair of inverters whose long nfet carries the race edge and whose wide pfet restores, and stages with the select tied
+     - the pair as sized here correlates between the conditions about as a stage does behind the drawn stage (0.976 to 0.993 on its race edge, against 0.990 to 0.999 for the stage), but only 0.85 behind the non-inverting SKY130 stage, where the restore inverter's threshold times the slow carry edge sets much of its spread; stages with the select tied keep the stage's correlation but cost a stage's energy each, and either delay's random part raises the BER by 1 to 2.5 %; the drawn element is carried to the issue on the XOR, matched delay and launch buffer
+   * - The choice rests on ideal arbiters
+     - ``study/arbiter_mc.tcl`` behind two stages at the reference and the four points, and the model's ``--arbiters`` and ``--final`` tables (tests ``arbiter_mc-1.1`` to ``4.1``, ``arbiter-1.1`` to ``3.2``); 256 copies and seeds 101 and 202 in the choice; the intermediate target in ``design/sizing.tcl``
+     - settled for the choice; the row of our own at the race that 0.1 % of blocks see is carried to the issue on the 8-stage block
+   * - Energy reaches the limit
+     - ``tclsh design/sizing.tcl KIT --energy``, compared with simulation in ``tests/sizing_energy.test``
+     - found: on SKY130 the non-inverting core is over 5 pJ before any matched delay, and the drawn one is over it with every matched delay studied here; the ``energy`` row stays pending and the delay's energy is carried to the issue on the matched delay
+   * - Arbiter offsets at one condition
+     - the arbiter tables hold the reference and each point for the same copies, in one process a chunk, kept in the run folder by the netlist's hash, the corner and the seed; the buffer-delay stand-in (``--method buffer``) compared with the bisection on 100 copies
+     - settled for the study; the stand-in for the sign-off bench is carried to the issue on the ``puf_model`` bench
+   * - The arbiter target mixed conditions
+     - ``sizing::arbiter_targets`` with the kit table's ``extracted_sigma_ratio`` (tests ``sizing-1.22``, ``sizing-1.23``); the split of the uniformity figure's distance from 50 % in the choice table
+     - settled
 
 Review of the window trim
 -------------------------

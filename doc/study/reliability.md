@@ -1,6 +1,6 @@
 # Reliability over temperature and supply
 
-The switch stage is now sized so that nfets carry its delay difference on both edges. The output inverter's nfet stays at the kit's minimum width and its pfet is six times as wide, 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, while the mux and select buffer stay at the minimum. This is the sizing that `design/sizing.tcl` now writes, and the cells are drawn with it. It lowers the worst BER of the four points of the `ber` row from 8.1 to 5.4 % on SKY130 and from 7.9 to 6.7 % on SG13G2. Neither kit meets the 5 % limit with it, and SG13G2 also misses the uniformity row. A non-inverting stage with an inverter at each input reaches 3.6 % on SKY130 at schematic level. Its review leaves open points that must be settled before it is drawn, and it does not help SG13G2 (section "Attempts").
+The switch stage is now sized so that nfets carry its delay difference on both edges. The output inverter's nfet stays at the kit's minimum width and its pfet is six times as wide, 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, while the mux and select buffer stay at the minimum. This is the sizing that `design/sizing.tcl` now writes, and the cells are drawn with it. It lowers the worst BER of the four points of the `ber` row from 8.1 to 5.4 % on SKY130 and from 7.9 to 6.7 % on SG13G2. Neither kit meets the 5 % limit with it, and SG13G2 also misses the uniformity row. A non-inverting stage with an inverter at each input gives 4.5 % on SKY130 at schematic level with 256 copies on two seeds, but its core needs more energy than the `energy` row allows, and it does not help SG13G2, so the drawn stage stays (section "Stage choice", which also draws every arbiter and the matched delay in the model).
 
 | Figure (schematic with junctions, tt) | SKY130 first sizing | SKY130 now | SG13G2 first sizing | SG13G2 now |
 |---|---|---|---|---|
@@ -100,6 +100,8 @@ Each attempt keeps the structure of the chain and the mirror pairing of the two 
 
 **Attempt 4, a non-inverting stage.** An inverter at each half's input turns the race edge around, so every mux passes a falling edge (nfet) and every output inverter pulls up, and all stages carry the same edge. The model then draws every stage from the rising-input columns of the table, which says `# stage non-inverting`. On SKY130 with a long mux pfet (0.42/0.30 um) it reaches 5.1 %, limited at 100 C and high supply by the output nfet, which is off during the race edge but still loads it. With that nfet at 0.42/0.30 um (`sky130_buffered_long_out_n`) it reaches 3.6 %, with 2.2 % at -40 C and low supply, which meets the 4 % aim. On SG13G2 three sizings give 6.0 to 6.7 % at 100 C and high supply, no better than attempt 2. This stage changes the topology. Its review is in the note *Design review findings*, section "Review of the non-inverting stage", and it is not drawn.
 
+The 3.6 % did not repeat. *Design review of the TOPSAL plan*, section "Findings at the third review", records the same trial on the landed netlister, which writes the output pfet as two fingers and so draws the seed's mismatch in another order as well as changing the junctions: 4.93 % at 100 C and high supply and 3.06 % at -40 C and low supply with 64 copies and seed 101, against 3.65 and 2.18 % above, while commit 5b252e1 still gives 3.65 %. That repeat was not run again here. Sixty-four copies leave about 1 % of noise on the feed-forward figure (section "Sampling noise"), so the two runs differ by sampling. With 256 copies and 1024 challenges (run K of section "Stage choice") the stage gives 3.02, 0.92, 1.93 and 4.55 % at the four points with seed 101 and 2.85, 0.95, 1.75 and 4.45 % with seed 202, a worst point of 4.55 % rather than 3.6 %, and a uniformity figure of 58.9 and 41.2 %.
+
 A second seed (202, the same commands with `--seed 202`) checks the two SKY130 results that matter. The buffered stage gave 2.15, 0.85, 1.41 and 3.60 %, worst 3.60 % against 3.65 %. The chosen stage gave 4.99, 4.16, 4.05 and 4.33 %, worst 4.99 % against 5.38 %, so it lies at the limit and not clearly over it. The uniformity figure changed sides, from 55.5 to 44.1 % for the chosen stage and from 57.8 to 41.0 % for the buffered one, which are 5.5 and 5.9 % and 7.8 and 9.0 % from 50 %: the figure takes whichever percentile lies farther out, and with a spread nearly equal on both sides the side follows the sampling.
 
 ## Choice
@@ -116,7 +118,7 @@ The chosen stage does not reach the `ber` row: its best figure at schematic leve
 | inter-die distance (%) | 14.9 | 15.1 |
 | chain sigma (ps) | 50.0 | 27.5 |
 
-On SKY130 the non-inverting stage of attempt 4 meets the aim at schematic level, and it is the stage we propose for the redraw once the points of its review are settled and `design/sizing.tcl` has a hand model of it, which it does not have yet. SG13G2 has no design that reaches 5 % yet. Its decorrelation lies in the rising input's current factor and length mismatch, which this study's tool does not fully model, so the next step there is a length-offset term in `study/stage_parts.tcl` and longer input devices.
+On SKY130 the non-inverting stage of attempt 4 met the aim with 64 copies. With 256 copies and two seeds it does not, and section "Stage choice" keeps the drawn stage. SG13G2 has no design that reaches 5 % yet. Its decorrelation lies in the rising input's current factor and length mismatch, which this study's tool does not fully model, so the next step there is a length-offset term in `study/stage_parts.tcl` and longer input devices.
 
 The uniformity figure meets its aim of 43 to 57 % on SKY130 (55.5 % at 256 challenges, 56.2 % at 1024) and misses it on SG13G2 (39.5 and 40.6 %). We expect the per-die constant to come mostly from the last stage, whose output inverter is shared by its straight and crossed paths and so adds a difference that no challenge changes, but no run here separates it. A last stage with a larger output pair, or a sized final arbiter, is the remaining candidate and was not tried.
 
@@ -204,3 +206,91 @@ The worst systematic skew is that of `model/additive.tcl`, the largest delta tha
 The extracted stage is 1.6 times slower than the schematic on SKY130 and 2.0 times on SG13G2, and its mismatch sigma grows less than its delay, by 1.3 and 1.7 times on the rising input. On SKY130 the worst BER moves from 5.5 to 5.8 %, within the 1 % that these runs can tell apart (section "Sampling noise"), and the other figures stay close. On SG13G2 the extracted stage is worse. The worst BER rises from 6.7 to 7.8 %, and both points at -40 C and low supply and 100 C and high supply now lie near it.
 
 Before the trim, the stage's own skews were one-signed (-0.05 to -0.29 ps at tt on SG13G2 and up to -0.49 ps at ss), so 32 stages added them to 8.0 ps at tt and 13.5 ps at ss, and SG13G2's skew_ratio was 0.201 and 0.238, over 0.2. With the trim the skews are 0.001 ps or less at every corner, the worst systematic skew over a chain is 0.03 ps or less, and skew_ratio is under 0.001 on both kits. The trim changed none of the other figures beyond the noise of these runs, and SG13G2's uniformity figure stays at 57.3 % (mean 51.1 %), so the stage's skew did not set it. At 1024 challenges the schematic gave 40.6 % and the extracted stage 57.4 %: the figure lies about 7 % from 50 % on either side, whichever side the extraction puts it, and it misses the aim on SG13G2 in both.
+
+## Stage choice
+
+The drawn inverting stage stays on both kits, and the non-inverting stage of attempt 4 is not drawn. On SKY130 the non-inverting stage keeps a lower BER than the drawn one in every form of the model, but its core needs 5.3 pJ a bit with no matched delay at all, over the `energy` row, while the drawn core needs 4.1 pJ before its matched delay. On SG13G2 neither stage nor the third candidate reaches the 5 % of the `ber` row, and the three lie within the runs' noise of each other. The drawn stage is also the one nearer the uniformity aim of 43 to 57 % on SKY130 (56.6 and 56.9 % against 58.9 and 41.2 % with ideal arbiters).
+
+The model now draws every arbiter and the matched delay:
+
+- **Arbiters.** `study/arbiter_mc.tcl` bisects the balance points of 100 mismatched arbiters, each behind two stages of the candidate, at the reference and at the four points of the `ber` row, every chunk of ten copies in one ngspice process so that each copy keeps its mismatch. The model fits the pair of balance points (reference, point) and draws the four intermediate arbiters and the final one of every instance from it, at both conditions, from a stream of its own so that the stages of a seed stay the same. The bisection steps the launch skew about the skew that levels the arbiter's inputs, in 7 steps over +/-10 ps of 2 ns transients at 2 ps. On ten SKY130 copies at tt it gave the balance points of `study/balance.tcl` (11 steps, 5 ns at 1 ps, the same deck and seed) within 0.05 ps rms and 0.10 ps at most, against a spread of 0.72 ps (run R).
+- **Arbiters in the sign-off bench.** The bisection took 20 to 58 minutes of wall time for 100 copies at five conditions with two jobs on a loaded machine, about 5 s a transient of ten copies on an idle core, so the `puf_model` bench's short form of 32 copies at two conditions would take about 6 minutes of one core a run, against the minute the budget gives it (note *Budget of the sign-off short form*). Two stand-ins were compared with the bisection on the SKY130 drawn stage, 100 copies, seed 101, at the reference and the four points (run S). `--method buffer` takes from one transient a condition of the same deck the difference of the two input buffers' delays, from the input to the drive output at half the supply, and draws the same copies: its sigma is 0.69 of the bisection's, the two correlate at 0.76 copy by copy, and the sigma of the change to each point is 0.70 to 0.94 of the bisection's. It took 6.5 minutes of one core. The dc trip point of each input buffer over the slope of the stage's edge (`--method trip`), the stand-in that the architecture names, gives 0.37 of the bisection's sigma and 0.25 to 0.61 of its change, outside a factor of two, and took 21 minutes of one core, since the sweep passes the latch's flip. Both leave out the latch's own offset, which the hand model puts at about 1.0 of 1.6 ps at ss on SKY130. So the buffer delay is the stand-in for the bench, within a factor of two of the bisection, and the trip point is not used.
+- **Matched delay.** Its length comes from the left side of the feed-forward budget at slow and cold with the candidate's own arbiter (run O), counted to stage 8's internal select as the note *Feed-forward margin* does. Two elements follow the architecture's rule. The pair of `netlist::delay_element` is a carry inverter, whose long nfet (0.42/4.00 um on SKY130, 0.30/4.00 um on SG13G2) carries the race edge, and a restore inverter, whose wide pfet carries little of the spread. Three pairs make the delay of every candidate, and `study/delay_mc.tcl` gives its tables at each point with 256 copies. The other element is a stage with its select tied low, drawn from the stage's own table, 12 to a block for the drawn stage and 15 for the non-inverting SKY130 stage.
+
+| Left side and delay (slow and cold: ss, -40 C, 10 % low supply; schematic) | SKY130 drawn | SKY130 non-inverting | SG13G2 drawn | SG13G2 non-inverting |
+|---|---|---|---|---|
+| arbiter resolve time at a 0.03 ps race (ps) | 1200 | 1200 | 1206 | 1218 |
+| left side to stage 8's input / to its internal select (ps) | 1523 / 1646 | 1576 / 1703 | 1376 / 1453 | 1412 / 1494 |
+| stage 7 on its race edge (ps) | 169 | 113 | 129 | 119 |
+| one pair on its race edge (ps) | 545 | 763 | 468 | 672 |
+| pairs a block, to the internal select | 3 | 3 | 3 | 3 |
+| stages with the select tied, a block | 12 | 15 | 12 | 12 |
+
+The left side is longer than the first sizing's at the slow corner (712 against 531 ps on SKY130) and about as long at slow and cold (1523 against 1275 ps), because the present arbiter's input buffer adds its delay while its latch regenerates at about the minimum latch's rate.
+
+### Runs
+
+All at tt, schematic with junctions, 2026-12-23 and 24, one ngspice thread a process:
+
+- K: `tclsh study/reliability.tcl --kit KIT --sizes SIZES --copies 256 --seed SEED --challenges 1024 --jobs 3 --folder RUNS`, seeds 101 and 202: the stage tables at the four points and the model with ideal arbiters and no random part in the delay (1000 instances, 1024 challenges, model seed 1).
+- L: `tclsh study/arbiter_mc.tcl --kit KIT --copies 100 --seed SEED --conditions "POINTS" --sizes SIZES --out RUNS/arbiters_%d.csv --folder RUNS/run_arbiters --jobs 2`, each table renamed to its point, then run K with `--arbiter-copies 100`, which uses the tables again.
+- M: run L with `--delay-elements 3`, the pair.
+- P: run L with `--delay-elements COUNT --delay-element stage`.
+- O: `tclsh study/margin.tcl --kit KIT --sizes SIZES --part left --folder RUNS`.
+- Q: `tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?stage?`.
+- R: `tclsh study/arbiter_mc.tcl --kit sky130 --copies 10 --seed 101 --conditions "-40 1.62" ...` against `tclsh study/balance.tcl --kit sky130 --samples 10 --netlist schematic --process tt --temp 25 --vdd 1.8 --seed 601`, which draws the same copies.
+- S: run L's command with `--method buffer` and with `--method trip`, `--jobs 3`, on SKY130's drawn stage and seed 101, compared with the tables of run L.
+
+The sizes are `study/stage_trials/sky130_drawn.tcl` and `ihp_drawn.tcl` (the design's sizes with the delay pair), `sky130_buffered_long_out_n.tcl` and `ihp_buffered_long.tcl` (attempt 4) and `ihp_buffered_long_all.tcl`, the third SG13G2 candidate: the non-inverting stage with every race device 0.26 um long and the output pfet 1.80/0.26 um, the lead of longer input devices. It was the best of three sizings screened with 64 copies and seed 101 (run K with `--copies 64`): longer input and mux nfets 6.76 %, also a longer output pfet 6.71 %, wider race devices 6.84 %, against 6.38 % for attempt 4's `ihp_buffered_long` in the same form.
+
+### Figures
+
+Drawn arbiters and a matched delay of stages with the select tied (run P), BER at -40 C low, -40 C high, 100 C low and 100 C high supply:
+
+| Candidate | Seed | BER with feed-forward (%) | BER without (%) | Uniformity figure (%) | Inter-die distance, mean (5th / 50th / 95th) (%) | Chain sigma (ps) | Uniformity figure without the final arbiter (%) | Sigma of the last stage's constant / of the final arbiter (ps) |
+|---|---|---|---|---|---|---|---|---|
+| SKY130 drawn | 101 | 7.57, 5.68, 5.55, 6.00 | 3.59, 2.49, 2.48, 2.66 | 54.9 | 23.4 (7.8 / 22.7 / 42.0) | 70.6 | 54.6 | 4.44 / 0.80 |
+| SKY130 drawn | 202 | 7.26, 5.57, 5.56, 5.76 | 3.35, 2.42, 2.43, 2.51 | 54.9 | 23.4 (7.3 / 22.8 / 41.3) | 77.3 | 55.0 | 4.36 / 0.78 |
+| SKY130 non-inverting | 101 | 3.76, 1.16, 2.32, 5.74 | 1.53, 0.44, 0.90, 2.46 | 56.0 | 24.5 (8.5 / 23.7 / 43.3) | 44.5 | 55.8 | 3.25 / 0.86 |
+| SKY130 non-inverting | 202 | 3.76, 1.17, 2.13, 5.87 | 1.55, 0.44, 0.83, 2.55 | 55.5 | 24.7 (8.6 / 23.8 / 43.4) | 41.8 | 55.5 | 3.18 / 0.68 |
+| SG13G2 drawn | 101 | 9.05, 7.16, 4.30, 9.24 | 4.51, 3.36, 1.84, 4.63 | 57.3 | 23.4 (8.5 / 22.7 / 41.5) | 42.8 | 56.7 | 3.63 / 1.64 |
+| SG13G2 drawn | 202 | 9.28, 7.08, 4.42, 9.16 | 4.54, 3.23, 1.88, 4.47 | 56.0 | 24.1 (8.4 / 23.2 / 42.5) | 42.1 | 55.8 | 3.31 / 1.51 |
+| SG13G2 non-inverting | 101 | 9.09, 4.58, 4.08, 8.79 | 4.49, 1.94, 1.70, 4.27 | 56.5 | 23.7 (9.1 / 22.9 / 40.8) | 30.0 | 55.6 | 2.12 / 1.36 |
+| SG13G2 non-inverting | 202 | 9.03, 4.58, 4.16, 8.83 | 4.42, 1.96, 1.78, 4.30 | 55.9 | 23.5 (9.0 / 22.8 / 40.4) | 32.4 | 55.4 | 2.19 / 1.30 |
+| SG13G2 third | 101 | 8.97, 4.64, 4.93, 9.46 | 4.42, 2.00, 2.13, 4.76 | 57.3 | 24.0 (9.3 / 23.1 / 41.1) | 23.3 | 56.0 | 1.80 / 1.48 |
+| SG13G2 third | 202 | 9.74, 4.80, 4.95, 10.25 | 4.98, 2.06, 2.15, 5.34 | 56.9 | 23.8 (9.3 / 22.9 / 40.7) | 23.8 | 55.8 | 1.76 / 1.42 |
+
+Every form of the model, worst BER of the four points (%) with its point, and the uniformity figure (%) where the final arbiter changes it:
+
+| Candidate | Seed | Ideal arbiters, no random delay (K) | Drawn arbiters (L) | Drawn arbiters, three pairs (M) | Drawn arbiters, stages with the select tied (P) |
+|---|---|---|---|---|---|
+| SKY130 drawn | 101 | 5.99 at -40 C low, 56.6 | 5.98 at -40 C low, 56.8 | 6.65 at -40 C low | 7.57 at -40 C low |
+| SKY130 drawn | 202 | 5.67 at -40 C low, 56.9 | 5.68 at -40 C low, 56.7 | 6.30 at -40 C low | 7.26 at -40 C low |
+| SKY130 non-inverting | 101 | 4.55 at 100 C high, 58.9 | 4.60 at 100 C high, 58.9 | 18.71 at 100 C high | 5.74 at 100 C high |
+| SKY130 non-inverting | 202 | 4.45 at 100 C high, 41.2 | 4.49 at 100 C high, 41.3 | 19.16 at 100 C high | 5.87 at 100 C high |
+| SG13G2 drawn | 101 | 6.88 at 100 C high, 59.7 | 7.04 at 100 C high, 60.0 | 11.21 at 100 C high | 9.24 at 100 C high |
+| SG13G2 drawn | 202 | 7.11 at -40 C low, 58.2 | 7.21 at 100 C high, 41.0 | 11.34 at 100 C high | 9.28 at -40 C low |
+| SG13G2 non-inverting | 101 | 6.89 at -40 C low, 58.2 | 7.00 at -40 C low, 59.3 | 15.47 at 100 C high | 9.09 at -40 C low |
+| SG13G2 non-inverting | 202 | 7.01 at -40 C low, 58.1 | 7.10 at -40 C low, 58.6 | 14.58 at 100 C high | 9.03 at -40 C low |
+| SG13G2 third | 101 | 7.09 at 100 C high, 58.9 | 7.30 at 100 C high, 60.6 | 15.19 at 100 C high | 9.46 at 100 C high |
+| SG13G2 third | 202 | 7.50 at 100 C high, 58.5 | 7.79 at 100 C high, 59.9 | 14.13 at 100 C high | 10.25 at 100 C high |
+
+Energy of one evaluation of the whole core by hand (run Q, note *Sizing of the switch stage and the arbiter*, section "Energy of the core"), against the 5 pJ of the `energy` row:
+
+| Candidate | Stages (pJ) | Arbiters (pJ) | Core without the matched delay (pJ) | With three pairs (pJ) | With stages with the select tied (pJ) |
+|---|---|---|---|---|---|
+| SKY130 drawn | 2.48 | 1.29 | 4.09 | 6.23 | 7.82 (12) |
+| SKY130 non-inverting | 3.68 | 1.29 | 5.33 | 7.47 | 12.23 (15) |
+| SG13G2 drawn | 0.50 | 0.35 | 0.92 | 1.88 | 1.67 (12) |
+| SG13G2 non-inverting | 0.73 | 0.35 | 1.15 | 2.12 | 2.24 (12) |
+| SG13G2 third | 1.79 | 0.35 | 2.26 | 3.23 | 4.96 (12) |
+
+What the runs show:
+
+- **Arbiters.** At tt the drawn arbiters balance with a sigma of 0.76 ps on SKY130 and 1.52 ps on SG13G2 behind the drawn stage, and move by 0.16 to 0.30 ps and 0.29 to 0.61 ps (sigma of each copy's change) between the reference and the points. They raise the worst BER by 0.3 % at most, within the runs' noise. The final arbiter moves the uniformity figure by 0.2 % on SKY130 and by up to 1.7 % on SG13G2, where seed 202 of the drawn stage turns to the other tail at 41.0 % and seed 101 of the third candidate reaches 60.6 %, over the row's 60 %.
+- **Split of the uniformity figure.** The figure's distance from 50 % is set by the last stage's constant, its mean over the two select states. Its sigma over the instances is 4.4 ps on SKY130 and 3.3 to 3.6 ps on SG13G2 with the drawn stage, against 0.8 and 1.5 to 1.6 ps for the final arbiter, so the last stage holds 97 % of the variance on SKY130 and 83 % on SG13G2. Without the final arbiter's offset the figure moves by -0.1 to 1.3 % toward 50 %.
+- **Matched delay.** Its random part raises the BER in every candidate and the mean inter-die distance from 15 % to 23 to 25 % with stages with the select tied, the die-specific term of the model study's first attempt. A delay of stages with the select tied correlates between the conditions as the stage does, 0.990 to 0.999 on each edge, and adds 1.1 to 2.5 % to the worst BER. The pair of inverters correlates 0.976 to 0.993 on its race edge behind the drawn stage, where the restore inverter comes first, and down to 0.85 behind the non-inverting SKY130 stage (256 copies, seed 101), where the restore inverter decides on the slow edge of the long carry nfet, so its own threshold, multiplied by that slope, takes much of the spread. Behind the drawn stage three pairs cost less BER than twelve stages (6.3 to 6.7 % on SKY130), and behind the non-inverting one far more (18.7 and 19.2 %).
+- **Energy.** On SKY130 the non-inverting core is over the row with no matched delay, and the drawn one needs 4.09 pJ without it, leaving 0.9 pJ for a delay of about 1.5 ns at slow and cold. Neither element studied here gives that: three pairs cost 2.14 pJ and twelve stages 3.73 pJ. On SG13G2 every candidate keeps at least 0.8 pJ of margin.
+- **Noise.** The two seeds of a candidate differ by up to 0.8 % in the worst BER with the delay of stages, so the drawn and the non-inverting SG13G2 stages and the third candidate are not told apart.
+
+No candidate meets the `ber` row on both kits. The drawn stage is taken because the non-inverting one cannot meet the `energy` row on SKY130 with any matched delay, the SG13G2 candidates are equal within the noise, and the drawn stage keeps one topology and one model on both kits. Its best figures in the model of this section are a worst BER of 5.7 to 6.0 % on SKY130 and 7.0 to 7.2 % on SG13G2 with the arbiters drawn and an ideal delay, and 7.3 to 7.6 % and 9.2 to 9.3 % with a delay of stages with the select tied. The matched delay needs an element whose random part is small against the race and correlates as the stage does, at under 0.9 pJ for the core on SKY130; that element is the subject of the issue on the XOR, matched delay and launch buffer.
