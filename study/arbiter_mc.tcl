@@ -262,68 +262,39 @@ proc arbiter_mc::simulate {kit process copies_count seed conditions cells folder
         lappend chunks [list $first [expr {min($chunk, $copies_count - $first)}]]
     }
     lassign [lindex $conditions 0] temp vdd
-    set results [dict create]
-    set running {}
-    set index 0
-    while {$index < [llength $chunks] || [llength $running]} {
-        while {$index < [llength $chunks] && [llength $running] < $jobs} {
-            lassign [lindex $chunks $index] first copies
-            set part_seed [expr {($seed + $seed_offset) * 1000 + $index}]
-            set part [file join $folder part$index]
-            set header [spice::header $kit $process $part_seed $temp $vdd]
-            if {$method eq "balance"} {
-                set deck "[balance::deck $copies $header $cells]\n[control $copies $conditions]\n"
-            } elseif {$method eq "buffer"} {
-                set deck "[balance::deck $copies $header $cells]\n[buffer_control $copies $conditions]\n"
-            } else {
-                set deck "[trip_deck $copies $header $cells]\n[trip_control $copies $conditions]\n"
-            }
-            file mkdir $part
-            set channel [open [file join $part .spiceinit] w]
-            foreach line [kits::value $kit spice_init] {
-                puts $channel $line
-            }
-            close $channel
-            set channel [open [file join $part arbiter_mc.sp] w]
-            puts $channel $deck
-            close $channel
-            set here [pwd]
-            cd $part
-            set pipe [open |[list ngspice -b arbiter_mc.sp >& arbiter_mc.log] w]
-            cd $here
-            lappend running [list $pipe $part $copies $index]
-            incr index
+    set decks {}
+    for {set index 0} {$index < [llength $chunks]} {incr index} {
+        set copies [lindex $chunks $index 1]
+        set header [spice::header $kit $process [expr {($seed + $seed_offset) * 1000 + $index}] $temp $vdd]
+        switch -- $method {
+            balance {set text "[balance::deck $copies $header $cells]\n[control $copies $conditions]\n"}
+            buffer {set text "[balance::deck $copies $header $cells]\n[buffer_control $copies $conditions]\n"}
+            trip {set text "[trip_deck $copies $header $cells]\n[trip_control $copies $conditions]\n"}
         }
-        lassign [lindex $running 0] pipe part copies number
-        set running [lrange $running 1 end]
-        set status [catch {close $pipe} message]
-        set channel [open [file join $part arbiter_mc.log]]
-        set output [read $channel]
-        close $channel
-        if {$status} {
-            error "ngspice failed on $part/arbiter_mc.sp: $message"
-        }
-        spice::check $output $part/arbiter_mc.log
+        lappend decks [list [file join $folder part$index] $text]
+    }
+    set results {}
+    foreach output [spice::run_parallel $kit arbiter_mc $jobs $decks] chunk $chunks {
+        set copies [lindex $chunk 1]
         set values [spice::values $output]
         set columns {}
         for {set condition 0} {$condition < [llength $conditions]} {incr condition} {
-            if {$method eq "balance"} {
-                lappend columns [points $values $copies $condition]
-            } elseif {$method eq "buffer"} {
-                lappend columns [buffer_points $values $copies $condition]
-            } else {
-                set slope [lindex $slopes $condition]
-                lappend columns [lmap volts [trip_points $values $copies $condition] {expr {$volts / $slope}}]
+            switch -- $method {
+                balance {lappend columns [points $values $copies $condition]}
+                buffer {lappend columns [buffer_points $values $copies $condition]}
+                trip {
+                    set slope [lindex $slopes $condition]
+                    lappend columns [lmap volts [trip_points $values $copies $condition] {expr {$volts / $slope}}]
+                }
             }
         }
-        dict set results $number $columns
+        lappend results $columns
     }
 
     # one row a copy: its balance point at every condition
     set rows {}
     set copy 0
-    foreach number [lsort -integer [dict keys $results]] {
-        set columns [dict get $results $number]
+    foreach columns $results {
         for {set row 0} {$row < [llength [lindex $columns 0]]} {incr row} {
             lappend rows [list $copy {*}[lmap column $columns {lindex $column $row}]]
             incr copy

@@ -169,47 +169,15 @@ proc balance::simulate {kit process temp vdd samples seed cells folder jobs} {
     for {set first 0} {$first < $samples} {incr first $chunk} {
         lappend chunks [list $first [expr {min($chunk, $samples - $first)}]]
     }
-    set points {}
-    set running {}
-    set index 0
-    while {$index < [llength $chunks] || [llength $running]} {
-        while {$index < [llength $chunks] && [llength $running] < $jobs} {
-            lassign [lindex $chunks $index] first copies
-            set part_seed [expr {$seed * 1000 + $index}]
-            set part [file join $folder part$index]
-            set deck "[deck $copies [spice::header $kit $process $part_seed $temp $vdd] $cells]\n[control $copies $vdd]\n"
-            file mkdir $part
-            set channel [open [file join $part .spiceinit] w]
-            foreach line [kits::value $kit spice_init] {
-                puts $channel $line
-            }
-            close $channel
-            set channel [open [file join $part balance.sp] w]
-            puts $channel $deck
-            close $channel
-            set here [pwd]
-            cd $part
-            # ngspice writes to its log, since a full pipe would stall it while another chunk is read
-            set pipe [open |[list ngspice -b balance.sp >& balance.log] w]
-            cd $here
-            lappend running [list $pipe $part $copies $index]
-            incr index
-        }
-        lassign [lindex $running 0] pipe part copies number
-        set running [lrange $running 1 end]
-        set status [catch {close $pipe} message]
-        set channel [open [file join $part balance.log]]
-        set output [read $channel]
-        close $channel
-        if {$status} {
-            error "ngspice failed on $part/balance.sp: $message"
-        }
-        spice::check $output $part/balance.log
-        dict set points $number [points [spice::values $output] $copies]
+    set decks {}
+    for {set index 0} {$index < [llength $chunks]} {incr index} {
+        set copies [lindex $chunks $index 1]
+        set header [spice::header $kit $process [expr {$seed * 1000 + $index}] $temp $vdd]
+        lappend decks [list [file join $folder part$index] "[deck $copies $header $cells]\n[control $copies $vdd]\n"]
     }
     set all {}
-    foreach number [lsort -integer [dict keys $points]] {
-        lappend all {*}[dict get $points $number]
+    foreach output [spice::run_parallel $kit balance $jobs $decks] chunk $chunks {
+        lappend all {*}[points [spice::values $output] [lindex $chunk 1]]
     }
     return $all
 }

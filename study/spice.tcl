@@ -18,7 +18,7 @@ proc spice::header {kit process seed temp vdd {mismatch 1}} {
 
 # Run a deck with ngspice in its own folder, one thread, and return what it printed.
 # A non-zero exit, an error line or a failed measure is an error.
-proc spice::run {kit folder name deck} {
+proc spice::prepare {kit folder name deck} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
     foreach line [kits::value $kit spice_init] {
@@ -28,6 +28,10 @@ proc spice::run {kit folder name deck} {
     set channel [open [file join $folder $name.sp] w]
     puts $channel $deck
     close $channel
+}
+
+proc spice::run {kit folder name deck} {
+    prepare $kit $folder $name $deck
     set command [list ngspice -b $name.sp]
     set here [pwd]
     cd $folder
@@ -41,6 +45,39 @@ proc spice::run {kit folder name deck} {
     }
     check $output $folder/$name.log
     return $output
+}
+
+# Decks (a list of a folder and a deck each) as separate ngspice processes, jobs at a time, each
+# in its own folder. Returns what each printed, in the order of the decks. ngspice writes to its
+# log, since a full pipe would stall it while another run is read.
+proc spice::run_parallel {kit name jobs decks} {
+    set outputs [dict create]
+    set running {}
+    set index 0
+    while {$index < [llength $decks] || [llength $running]} {
+        while {$index < [llength $decks] && [llength $running] < $jobs} {
+            lassign [lindex $decks $index] folder deck
+            prepare $kit $folder $name $deck
+            set here [pwd]
+            cd $folder
+            set pipe [open |[list ngspice -b $name.sp >& $name.log] w]
+            cd $here
+            lappend running [list $pipe $folder $index]
+            incr index
+        }
+        lassign [lindex $running 0] pipe folder number
+        set running [lrange $running 1 end]
+        set status [catch {close $pipe} message]
+        set channel [open [file join $folder $name.log]]
+        set output [read $channel]
+        close $channel
+        if {$status} {
+            error "ngspice failed on $folder/$name.sp: $message"
+        }
+        check $output $folder/$name.log
+        dict set outputs $number $output
+    }
+    lmap number [lsort -integer [dict keys $outputs]] {dict get $outputs $number}
 }
 
 # An error line or a failed measure in ngspice's output is an error
