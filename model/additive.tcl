@@ -413,6 +413,16 @@ proc additive::pair_draw {pair normal} {
     }
 }
 
+# A part of every block drawn from a pair fit and added to its values at the reference and
+# at the condition; normal holds two normals a block. Returns both lists.
+proc additive::add_pairs {pair references conditions normal} {
+    set drawn [lmap reference $references condition $conditions {z_ref z_cond} $normal {
+        lassign [pair_draw $pair [list $z_ref $z_cond]] at_reference at_condition
+        list [expr {$reference + $at_reference}] [expr {$condition + $at_condition}]
+    }]
+    list [lmap pair $drawn {lindex $pair 0}] [lmap pair $drawn {lindex $pair 1}]
+}
+
 # The matched delay of a block: count elements in a row, each the straight path of the
 # element table at the edge that reaches it. The first sees stage 7's output edge, and an
 # inverting element turns the edge for the next. The sum of the elements is one normal pair
@@ -420,6 +430,7 @@ proc additive::pair_draw {pair normal} {
 proc additive::delay_fit {table count} {
     variable columns
     variable element_columns
+    variable inverting
     set rows [dict get $table rows]
     if {[dict exists $table kind] && [dict get $table kind] eq "element"} {
         set names $element_columns
@@ -434,16 +445,18 @@ proc additive::delay_fit {table count} {
     if {$inverts && $count % 2} {
         error "an inverting delay element needs an even count, since an odd one inverts the blocks after it, not $count"
     }
-    variable inverting
     set edge [edge 7]
     if {$inverting} {
         set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
     }
+    foreach each {rise fall} {
+        set indices [lmap name $pattern {lsearch -exact $names [format $name $each]}]
+        dict set fits $each [fit [lmap row $rows {lmap index $indices {lindex $row $index}}]]
+    }
     set mean {0.0 0.0}
     set covariance {{0.0 0.0} {0.0 0.0}}
     for {set element 0} {$element < $count} {incr element} {
-        set indices [lmap name $pattern {lsearch -exact $names [format $name $edge]}]
-        set part [fit [lmap row $rows {lmap index $indices {lindex $row $index}}]]
+        set part [dict get $fits $edge]
         set mean [lmap sum $mean value [dict get $part mean] {expr {$sum + $value}}]
         set covariance [lmap sum_row $covariance row [dict get $part covariance] {
             lmap sum $sum_row value $row {expr {$sum + $value}}
@@ -515,30 +528,16 @@ proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {ta
 
         set normal [stream_normals parts [expr {4 * $blocks + 2}]]
         if {[dict exists $parts arbiters]} {
-            set arbiters_condition {}
-            foreach systematic $arbiters {z_ref z_cond} [lrange $normal 0 [expr {2 * $blocks - 1}]] {
-                lassign [pair_draw [dict get $parts arbiters] [list $z_ref $z_cond]] at_reference at_condition
-                lappend drawn [expr {$systematic + $at_reference}]
-                lappend arbiters_condition [expr {$systematic + $at_condition}]
-            }
-            set arbiters $drawn
-            unset drawn
+            lassign [add_pairs [dict get $parts arbiters] $arbiters $arbiters \
+                [lrange $normal 0 [expr {2 * $blocks - 1}]]] arbiters arbiters_condition
         }
         if {[dict exists $parts final]} {
-            lassign [pair_draw [dict get $parts final] [lrange $normal [expr {2 * $blocks}] [expr {2 * $blocks + 1}]]] \
-                at_reference at_condition
-            set final_condition [expr {$final + $at_condition}]
-            set final [expr {$final + $at_reference}]
+            lassign [add_pairs [dict get $parts final] $final $final \
+                [lrange $normal [expr {2 * $blocks}] [expr {2 * $blocks + 1}]]] final final_condition
         }
         if {[dict exists $parts delay]} {
-            set first [expr {2 * $blocks + 2}]
-            set pairs [lmap delay $matched_reference delay_condition $matched_condition \
-                    {z_ref z_cond} [lrange $normal $first end] {
-                lassign [pair_draw [dict get $parts delay] [list $z_ref $z_cond]] at_reference at_condition
-                list [expr {$delay + $at_reference}] [expr {$delay_condition + $at_condition}]
-            }]
-            set matched_reference [lmap pair $pairs {lindex $pair 0}]
-            set matched_condition [lmap pair $pairs {lindex $pair 1}]
+            lassign [add_pairs [dict get $parts delay] $matched_reference $matched_condition \
+                [lrange $normal [expr {2 * $blocks + 2}] end]] matched_reference matched_condition
         }
         lappend instances [instance $reference $condition $arbiters $final \
             $matched_reference $matched_condition $arbiters_condition $final_condition]

@@ -339,27 +339,12 @@ proc arbiter_mc::cells {kit sizes_path netlist} {
     set channel [open $netlist]
     set text [read $channel]
     close $channel
-    set parts {}
-    foreach cell {topsal_stage topsal_arbiter} {
-        set lines {}
-        set inside 0
-        foreach line [split $text \n] {
-            if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
-                set inside 1
-            }
-            if {$inside} {
-                lappend lines $line
-                if {[regexp -nocase {^\s*\.ends} $line]} {
-                    break
-                }
-            }
-        }
-        if {![llength $lines] || ![regexp -nocase {^\s*\.ends} [lindex $lines end]]} {
+    lmap cell {topsal_stage topsal_arbiter} {
+        if {[catch {spice::subcircuit $text $cell} part]} {
             error "netlist $netlist: no $cell subcircuit"
         }
-        lappend parts [join $lines \n]
+        set part
     }
-    return $parts
 }
 
 proc arbiter_mc::main {arguments} {

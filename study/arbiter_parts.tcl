@@ -53,20 +53,7 @@ proc parts::variant {kit text name role shift} {
 
 # A cell's subcircuit out of an extracted netlist, from its .subckt line to its .ends
 proc parts::cell_text {cells cell} {
-    set lines {}
-    set inside 0
-    foreach line [split $cells \n] {
-        if {!$inside && [regexp -nocase "^\\.subckt\\s+$cell\\s" $line]} {
-            set inside 1
-        }
-        if {$inside} {
-            lappend lines $line
-            if {[regexp -nocase {^\.ends} $line]} {
-                return [join $lines \n]
-            }
-        }
-    }
-    error "the netlist has no subcircuit $cell"
+    spice::subcircuit $cells $cell
 }
 
 # DECK

@@ -95,7 +95,8 @@ proc reliability::cached {table metadata copies} {
     expr {$rows == $copies}
 }
 
-# Hash of the stage that a run simulates, as the stage Monte Carlo writes it
+# Hash of the stage subcircuit that a run simulates, as the stage Monte Carlo and the arbiter
+# Monte Carlo write it
 proc reliability::stage_hash {kit options} {
     set path [dict get $options --netlist]
     if {$path ne ""} {
@@ -105,7 +106,7 @@ proc reliability::stage_hash {kit options} {
     } else {
         set text [netlist::stage $kit [netlist::load_sizes $kit [dict get $options --sizes]]]
     }
-    spice::hash $text
+    spice::hash [spice::subcircuit $text topsal_stage]
 }
 
 # The stage tables, or with kind delay the matched delay element's tables, of the four points.

@@ -16,8 +16,7 @@ proc spice::header {kit process seed temp vdd {mismatch 1}} {
         ".param vdd=$vdd"] \n]
 }
 
-# Run a deck with ngspice in its own folder, one thread, and return what it printed.
-# A non-zero exit, an error line or a failed measure is an error.
+# A deck and the kit's start-up file in a folder of their own
 proc spice::prepare {kit folder name deck} {
     file mkdir $folder
     set channel [open [file join $folder .spiceinit] w]
@@ -30,6 +29,8 @@ proc spice::prepare {kit folder name deck} {
     close $channel
 }
 
+# Run a deck with ngspice in its own folder, one thread, and return what it printed.
+# A non-zero exit, an error line or a failed measure is an error.
 proc spice::run {kit folder name deck} {
     prepare $kit $folder $name $deck
     set command [list ngspice -b $name.sp]
@@ -51,7 +52,7 @@ proc spice::run {kit folder name deck} {
 # in its own folder. Returns what each printed, in the order of the decks. ngspice writes to its
 # log, since a full pipe would stall it while another run is read.
 proc spice::run_parallel {kit name jobs decks} {
-    set outputs [dict create]
+    set outputs {}
     set running {}
     set index 0
     while {$index < [llength $decks] || [llength $running]} {
@@ -62,10 +63,11 @@ proc spice::run_parallel {kit name jobs decks} {
             cd $folder
             set pipe [open |[list ngspice -b $name.sp >& $name.log] w]
             cd $here
-            lappend running [list $pipe $folder $index]
+            lappend running [list $pipe $folder]
             incr index
         }
-        lassign [lindex $running 0] pipe folder number
+        # the oldest run is waited for first, so the outputs keep the order of the decks
+        lassign [lindex $running 0] pipe folder
         set running [lrange $running 1 end]
         set status [catch {close $pipe} message]
         set channel [open [file join $folder $name.log]]
@@ -75,9 +77,9 @@ proc spice::run_parallel {kit name jobs decks} {
             error "ngspice failed on $folder/$name.sp: $message"
         }
         check $output $folder/$name.log
-        dict set outputs $number $output
+        lappend outputs $output
     }
-    lmap number [lsort -integer [dict keys $outputs]] {dict get $outputs $number}
+    return $outputs
 }
 
 # An error line or a failed measure in ngspice's output is an error
@@ -109,4 +111,22 @@ proc spice::values {text} {
 # Hash of a netlist's text, which names the netlist in tables and caches
 proc spice::hash {text} {
     return [sha1::sha1 -hex $text]
+}
+
+# One subcircuit of a netlist's text, from its .subckt line to its .ends
+proc spice::subcircuit {text cell} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [regexp -nocase "^\\s*\\.subckt\\s+$cell\\s" $line]} {
+            set inside 1
+        }
+        if {$inside} {
+            lappend lines $line
+            if {[regexp -nocase {^\s*\.ends} $line]} {
+                return [join $lines \n]
+            }
+        }
+    }
+    error "the netlist has no subcircuit $cell"
 }

@@ -176,7 +176,7 @@ proc stage_mc::write {path kit process seed reference condition rows delays {net
         puts $channel "# netlist $netlist"
     }
     if {$stage_text ne ""} {
-        puts $channel "# netlist_hash [spice::hash $stage_text]"
+        puts $channel "# netlist_hash [spice::hash [spice::subcircuit $stage_text topsal_stage]]"
     }
     if {!$inverting} {
         puts $channel "# stage non-inverting"

@@ -122,5 +122,14 @@ test reliability-6.4 {a count of arbiter copies below zero fails} -body {
     reliability::main {--kit sky130 --arbiter-copies -1}
 } -returnCodes error -result {--arbiter-copies needs a whole number of 0 or more}
 
+test reliability-6.5 {a stage netlist with a title line is named by its subcircuit, as the arbiter tables name it} -body {
+    set path [file join $cases stage.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    expr {[reliability::stage_hash sky130 [list --netlist $path --sizes ""]] eq [spice::hash [spice::subcircuit $text topsal_stage]]
+        && [spice::hash [spice::subcircuit $text topsal_stage]] ne [spice::hash $text]}
+} -result 1
+
 file delete -force [file join [tcltest::temporaryDirectory] reliability_[pid]]
 cleanupTests
