@@ -7,51 +7,8 @@ namespace eval stage_parts {
     variable scale_percent 1.0   ;# width step for the current factor
     variable sources {threshold current}
     variable columns {s_rise s_fall c_rise c_fall}
-    # Devices of the top half by gate, the two nets of the channel, type and size, as
-    # netlist/cells.tcl names the nets, for each topology of the mux
-    variable tables {
-        tg {
-            sela_n     {c    {sb_t vss}  n sel_n}
-            sela_p     {c    {sb_t vdd}  p sel_p}
-            selb_n     {sb_t {s_t vss}   n sel_n}
-            selb_p     {sb_t {s_t vdd}   p sel_p}
-            straight_n {sb_t {in_t m_t}  n tg_n}
-            straight_p {s_t  {in_t m_t}  p tg_p}
-            cross_n    {s_t  {in_b m_t}  n tg_n}
-            cross_p    {sb_t {in_b m_t}  p tg_p}
-            out_n      {m_t  {out_t vss} n out_n}
-            out_p      {m_t  {out_t vdd} p out_p}
-        }
-        tg_buffered {
-            sela_n     {c    {sb_t vss}  n sel_n}
-            sela_p     {c    {sb_t vdd}  p sel_p}
-            selb_n     {sb_t {s_t vss}   n sel_n}
-            selb_p     {sb_t {s_t vdd}   p sel_p}
-            in_n       {in_t {a_t vss}   n in_n}
-            in_p       {in_t {a_t vdd}   p in_p}
-            straight_n {sb_t {a_t m_t}   n tg_n}
-            straight_p {s_t  {a_t m_t}   p tg_p}
-            cross_n    {s_t  {a_b m_t}   n tg_n}
-            cross_p    {sb_t {a_b m_t}   p tg_p}
-            out_n      {m_t  {out_t vss} n out_n}
-            out_p      {m_t  {out_t vdd} p out_p}
-        }
-        tristate {
-            sela_n        {c    {sb_t vss}                n sel_n}
-            sela_p        {c    {sb_t vdd}                p sel_p}
-            selb_n        {sb_t {s_t vss}                 n sel_n}
-            selb_p        {sb_t {s_t vdd}                 p sel_p}
-            straight_in_n {in_t {straight_xn_t vss}       n in_n}
-            straight_en_n {sb_t {out_t straight_xn_t}     n en_n}
-            straight_in_p {in_t {straight_xp_t vdd}       p in_p}
-            straight_en_p {s_t  {out_t straight_xp_t}     p en_p}
-            cross_in_n    {in_b {cross_xn_t vss}          n in_n}
-            cross_en_n    {s_t  {out_t cross_xn_t}        n en_n}
-            cross_in_p    {in_b {cross_xp_t vdd}          p in_p}
-            cross_en_p    {sb_t {out_t cross_xp_t}        p en_p}
-        }
-    }
-    variable devices [dict get $tables tg]
+    # Devices of the top half, which main derives from the netlister for the topology of the sizes
+    variable devices {}
     # Current-factor mismatch, one device: mobility factor in fraction um, width and length
     # offsets in um. SG13G2 from sg13g2_moslv_mismatch.lib (factuo_mm, dw_mm, dl_mm), where
     # only the mobility term scales with area. SKY130 draws none, since the oxide lines of its
@@ -62,15 +19,99 @@ namespace eval stage_parts {
     }
 }
 
+# DEVICES
+# Each device of the top half by role, with its gate, the two nets of its channel (drain first),
+# type and size key, as netlist::stage hands them to netlist::mos, seen through an execution
+# trace. The role is the device's name without its half: sela_t_n is sela_n, straight_n_t is
+# straight_n. Every device line of the subcircuit must come from one of those calls, so that
+# none is left without a role.
+proc stage_parts::table {kit sizes} {
+    variable mos_calls {}
+    set record {apply {{command op} {lappend ::stage_parts::mos_calls [lrange $command 1 end]}}}
+    trace add execution ::netlist::mos enter $record
+    try {
+        set text [netlist::stage $kit $sizes]
+    } finally {
+        trace remove execution ::netlist::mos enter $record
+    }
+
+    # arguments by the parameters of netlist::mos
+    set parameters [info args ::netlist::mos]
+    set wanted {name type device drain gate source}
+    foreach key $wanted {
+        if {$key ni $parameters} {
+            error "netlist::mos has no parameter '$key'"
+        }
+    }
+
+    # roles of the top half
+    set table {}
+    set names {}
+    set written {}
+    foreach call $mos_calls {
+        set arguments {}
+        foreach parameter $parameters value $call {
+            dict set arguments $parameter $value
+        }
+        lassign [lmap key $wanted {dict get $arguments $key}] name type size drain gate source
+        lappend written $name
+        set words [split $name _]
+        set halves [lsearch -all -regexp $words {^[tb]$}]
+        if {[llength $halves] != 1} {
+            error "device '$name' of topsal_stage names no single half, t or b"
+        }
+        set index [lindex $halves 0]
+        if {[lindex $words $index] eq "b"} {
+            continue
+        }
+        set role [join [lreplace $words $index $index] _]
+        if {[dict exists $names $role]} {
+            error "devices '[dict get $names $role]' and '$name' of topsal_stage both take the role $role"
+        }
+        switch -- $type {
+            nmos {set letter n}
+            pmos {set letter p}
+            default {error "device '$name' of topsal_stage is of type '$type', not nmos or pmos"}
+        }
+        dict set names $role $name
+        dict set table $role [list $gate [list $drain $source] $letter $size]
+    }
+    if {![dict size $table]} {
+        error "netlist::stage writes no device of the top half"
+    }
+
+    # lines from other writers
+    set prefix [kits::value $kit device_prefix]
+    foreach line [split $text \n] {
+        if {![regexp "^\[$prefix\](\\S+)" $line device name]} {
+            continue
+        }
+        regsub {_f[12]$} $name {} folded
+        if {$name ni $written && $folded ni $written} {
+            error "device $device of topsal_stage is not written by netlist::mos, so it has no role"
+        }
+    }
+    return $table
+}
+
+# Only a table that main has derived, since a study without devices would run the plain copy alone
+proc stage_parts::top_half {} {
+    variable devices
+    if {![dict size $devices]} {
+        error "no devices of the top half: set stage_parts::devices from stage_parts::table"
+    }
+    return $devices
+}
+
 # VARIANTS
 # A renamed copy of the stage in which one device of the top half is changed. For its threshold
 # the gate sits behind a source (an nfet's gate is lowered, a pfet's raised). For its current
 # factor w grows by scale_percent with ad, as, pd and ps kept, so the junctions stay but the
 # gate capacitance grows by the same fraction as the current.
 proc stage_parts::variant {kit text name role source} {
-    variable devices
     variable shift_mv
     variable scale_percent
+    set devices [top_half]
     if {![dict exists $devices $role]} {
         error "no device '$role' in the top half"
     }
@@ -129,10 +170,9 @@ proc stage_parts::variant {kit text name role source} {
 
 # Copy 0 is plain, then one copy for each device and source
 proc stage_parts::copies {} {
-    variable devices
     variable sources
     set names {{}}
-    foreach role [dict keys $devices] {
+    foreach role [dict keys [top_half]] {
         foreach source $sources {
             lappend names [list $role $source]
         }
@@ -263,13 +303,12 @@ proc stage_parts::simulate {kit process sizes temp vdd folder} {
 # Threshold in mV. Current factor in %, the rms of the mobility term over sqrt(wl) and the width
 # and length offsets over w and l.
 proc stage_parts::sigmas {kit sizes} {
-    variable devices
     variable current_mismatch
     if {![dict exists $current_mismatch $kit]} {
         error "no current-factor mismatch for kit '$kit'"
     }
     set result {}
-    dict for {role entry} $devices {
+    dict for {role entry} [top_half] {
         lassign $entry gate channel type size
         lassign [netlist::device_size $kit $sizes stage $size] w l
         dict set result $role threshold [sizing::sigma_vt $kit $type $w $l]
@@ -615,8 +654,7 @@ proc stage_parts::main {arguments} {
     }
     set sizes_path [expr {${--sizes} eq "" ? [file join $::root design $kit sizes.tcl] : [file normalize ${--sizes}]}]
     set sizes [netlist::load_sizes $kit $sizes_path]
-    variable tables
-    variable devices [dict get $tables [netlist::topology $sizes]]
+    variable devices [table $kit $sizes]
     set sigmas [sigmas $kit $sizes]
     set folder [expr {${--folder} eq "" ? [file join $::root build study stage_parts $kit] : ${--folder}}]
     file delete -force $folder

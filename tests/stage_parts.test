@@ -52,6 +52,8 @@ proc with_fake {output script} {
     return -code $code $result
 }
 
+# the drawn topology's devices, as main derives them from the sizes
+set stage_parts::devices [stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_sky130.tcl]]]
 set count [llength [stage_parts::copies]]
 
 # VARIANTS
@@ -327,6 +329,125 @@ test stage_parts-8.4 {a shift of zero fails} -body {
 test stage_parts-8.5 {a table of another kit fails} -body {
     stage_parts::main [list --kit ihp --compare [file join $cases mc_good.csv]]
 } -returnCodes error -match glob -result {*mc_good.csv is of kit sky130 at tt, not ihp at tt}
+
+# DEVICES FROM THE NETLISTER
+# The roles of a derived table, the top-half device lines of the netlist that each role's gate,
+# channel, model and size match, all such lines, and every role whose lines are not one device
+# or its two fingers named as the role with its half
+proc table_against_netlist {kit sizes_file} {
+    set sizes [netlist::load_sizes $kit [file join $::cases $sizes_file]]
+    set table [stage_parts::table $kit $sizes]
+    set text [netlist::stage $kit $sizes]
+    set unit [kits::value $kit size_suffix]
+    set top [lsearch -all -inline -regexp [split $text \n] {^X\S*_t(_\S+)?\s}]
+    set matched 0
+    set wrong {}
+    dict for {role entry} $table {
+        lassign $entry gate channel type size
+        lassign $channel drain source
+        lassign [netlist::device_size $kit $sizes stage $size] w l
+        set model [kits::value $kit [expr {$type eq "n" ? "nmos" : "pmos"}]]
+        set widths [list w=[format %.6g $w]$unit w=[format %.6g [expr {$w / 2.0}]]$unit]
+        set names {}
+        foreach line $top {
+            lassign $line name d g s b m width length
+            if {$d eq $drain && $g eq $gate && $s eq $source && $m eq $model && $width in $widths && $length eq "l=$l$unit"} {
+                lappend names $name
+            }
+        }
+        incr matched [llength $names]
+        set device [regsub {_f[12]$} [lindex $names 0] {}]
+        set words [split [string range $device 1 end] _]
+        set half [lsearch -exact $words t]
+        set fingers [expr {[llength $names] == 1 ? [list $device] : [list ${device}_f1 ${device}_f2]}]
+        if {[lsort $names] ne $fingers || [join [lreplace $words $half $half] _] ne $role} {
+            lappend wrong $role
+        }
+    }
+    list [dict keys $table] $matched [llength $top] $wrong
+}
+
+# netlist::stage replaced by a script for the length of a test
+proc with_stage {body script} {
+    rename netlist::stage netlist::real_stage
+    proc netlist::stage {kit sizes} $body
+    set code [catch {uplevel 1 $script} result]
+    rename netlist::stage {}
+    rename netlist::real_stage netlist::stage
+    return -code $code $result
+}
+
+test stage_parts-9.1 {the drawn topology's table, gates, channels, types and size keys} -body {
+    stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_sky130.tcl]]
+} -result [list \
+    sela_n {c {sb_t vss} n sel_n} sela_p {c {sb_t vdd} p sel_p} \
+    selb_n {sb_t {s_t vss} n sel_n} selb_p {sb_t {s_t vdd} p sel_p} \
+    straight_n {sb_t {in_t m_t} n tg_n} straight_p {s_t {in_t m_t} p tg_p} \
+    cross_n {s_t {in_b m_t} n tg_n} cross_p {sb_t {in_b m_t} p tg_p} \
+    out_n {m_t {out_t vss} n out_n} out_p {m_t {out_t vdd} p out_p}]
+
+test stage_parts-9.2 {tg on SKY130: every top device of the netlist has its role, the output pfet in two fingers} -body {
+    table_against_netlist sky130 sizes_sky130.tcl
+} -result {{sela_n sela_p selb_n selb_p straight_n straight_p cross_n cross_p out_n out_p} 11 11 {}}
+
+test stage_parts-9.3 {tg on SG13G2: every top device of the netlist has its role} -body {
+    table_against_netlist ihp sizes_ihp.tcl
+} -result {{sela_n sela_p selb_n selb_p straight_n straight_p cross_n cross_p out_n out_p} 10 10 {}}
+
+test stage_parts-9.4 {tg_buffered: the input inverters and the mux on their outputs} -body {
+    table_against_netlist sky130 sizes_sky130_tg_buffered.tcl
+} -result {{sela_n sela_p selb_n selb_p in_n in_p straight_n straight_p cross_n cross_p out_n out_p} 13 13 {}}
+
+test stage_parts-9.5 {tristate: input and enable devices of both paths} -body {
+    table_against_netlist sky130 sizes_sky130_tristate.tcl
+} -result {{sela_n sela_p selb_n selb_p straight_in_n straight_en_n straight_in_p straight_en_p cross_in_n cross_en_n cross_in_p cross_en_p} 12 12 {}}
+
+test stage_parts-9.6 {the tristate table by its nets, where the size keys share one size} -body {
+    set table [stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_sky130_tristate.tcl]]]
+    list [dict get $table straight_en_n] [dict get $table cross_in_p]
+} -result {{sb_t {out_t straight_xn_t} n en_n} {in_b {cross_xp_t vdd} p in_p}}
+
+test stage_parts-9.7 {an unknown topology fails, and the trace is gone} -body {
+    set code [catch {stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_unknown_topology.tcl]]} message]
+    list $code $message [trace info execution ::netlist::mos]
+} -result {1 {stage topology 'nand' is not one of tg, tristate and tg_buffered} {}}
+
+test stage_parts-9.8 {a garbled topology fails} -body {
+    stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_garbled_topology.tcl]]
+} -returnCodes error -result {stage topology 'tg tristate' is not one of tg, tristate and tg_buffered}
+
+test stage_parts-9.9 {a device whose name has no half fails} -body {
+    with_stage {
+        return [netlist::mos $kit $sizes stage keeper_n nmos sel_n out_t c vss]
+    } {
+        stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_sky130.tcl]]
+    }
+} -returnCodes error -result {device 'keeper_n' of topsal_stage names no single half, t or b}
+
+test stage_parts-9.10 {a device line that netlist::mos did not write fails} -body {
+    with_stage {
+        string map [list "\n.ends topsal_stage" "\nXkeeper_t out_t c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends topsal_stage"] \
+            [netlist::real_stage $kit $sizes]
+    } {
+        stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_sky130.tcl]]
+    }
+} -returnCodes error -result {device Xkeeper_t of topsal_stage is not written by netlist::mos, so it has no role}
+
+test stage_parts-9.11 {two devices of one role fail} -body {
+    with_stage {
+        return "[netlist::real_stage $kit $sizes]\n[netlist::mos $kit $sizes stage out_n_t nmos out_n out_t m_t vss]"
+    } {
+        stage_parts::table sky130 [netlist::load_sizes sky130 [file join $cases sizes_sky130.tcl]]
+    }
+} -returnCodes error -result {devices 'out_t_n' and 'out_n_t' of topsal_stage both take the role out_n}
+
+test stage_parts-9.12 {copies without a derived table fail} -body {
+    set kept $stage_parts::devices
+    set stage_parts::devices {}
+    set code [catch {stage_parts::copies} message]
+    set stage_parts::devices $kept
+    list $code $message
+} -result {1 {no devices of the top half: set stage_parts::devices from stage_parts::table}}
 
 file delete -force $scratch
 cleanupTests
