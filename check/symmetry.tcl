@@ -46,16 +46,24 @@ proc sym::compose {outer inner} {
 }
 
 # The cell's hierarchy below it: a list of {cell transform} for every instance, the cell
-# itself first with the unit transform. Every subcell must be readable, at the same scale.
-proc sym::hierarchy {folder cell {t {1 0 0 0 1 0}} {scale ""}} {
+# itself first with the unit transform, all in the cell's own units. A subcell saved at another
+# magscale has its placements rescaled to them.
+proc sym::hierarchy {folder cell {t {1 0 0 0 1 0}} {top ""}} {
     set mag [mag::parse [file join $folder $cell.mag]]
-    if {$scale ne "" && [dict get $mag magscale] ne $scale} {
-        error "$cell.mag: magscale [dict get $mag magscale] differs from its parent's $scale"
+    lassign [dict get $mag magscale] n d
+    if {![string is double -strict $n] || ![string is double -strict $d] || $n <= 0 || $d <= 0} {
+        error "$cell.mag: magscale '[dict get $mag magscale]' is not a scale"
+    }
+    set scale [expr {double($n) / $d}]
+    if {$top eq ""} {
+        set top $scale
     }
     set result [list [list $cell $t]]
     foreach use [dict get $mag uses] {
         lassign $use sub inner
-        lappend result {*}[hierarchy $folder $sub [compose $t $inner] [dict get $mag magscale]]
+        lassign $inner a b c e f g
+        set inner [list $a $b [expr {round($c * $scale / $top)}] $e $f [expr {round($g * $scale / $top)}]]
+        lappend result {*}[hierarchy $folder $sub [compose $t $inner] $top]
     }
     return $result
 }

@@ -67,6 +67,7 @@ kits::set_entry sky130 avt_p            5.856  ;# mV um, one device, sw_mm_vth0_
 kits::set_entry sky130 avt_shape_n      {0.064 0.992 0.245 0.965 0.056 0.999} ;# (a/l+b)(c/w+d)(e/wl+f) of the nfet's delvto, which scales its mismatch too
 kits::set_entry sky130 avt_shape_p      {0 1 0 1 0 1} ;# the pfet's mismatch term stands outside its delvto factors
 kits::set_entry sky130 stage_out_p_widths {2.52 4.20} ;# um, stage output pfet widths that the sizing takes in turn, 6 and 10 times the nfet (note Reliability over temperature and supply)
+kits::set_entry sky130 stage_pitch      0.44   ;# um, gate pitch of the stage's shared diffusions, the generator's pad pitch
 kits::set_entry sky130 stage_out_fingers 2   ;# the stage's output pfet is drawn as this many fingers sharing their drain (1 or 2; note Switch stage and arbiter)
 kits::set_entry sky130 sense_widths     {1.26 1.68 2.10} ;# um, sense nfet widths of the arbiter that the sizing searches
 kits::set_entry sky130 drive_widths     {0.42 0.84} ;# um, drive nfet widths that the sizing searches
@@ -75,7 +76,7 @@ kits::set_entry sky130 sense_length     0.30   ;# um, the sense nfet's length
 kits::set_entry sky130 length_n         {0.30 {factor 0.63 shift -0.010}} ;# study/length_law.tcl: 0.30 against 0.15 um nfets 2.1 um wide at ss, 100 C (sizing note)
 kits::set_entry sky130 latch_n_size     {w 2.00 l 0.15} ;# um; a longer channel regenerates too slowly at ss (sizing note)
 kits::set_entry sky130 latch_p_size     {w 1.30 l 0.15} ;# um
-kits::set_entry sky130 stage_wiring     {input 2.98 mux 2.24 output 1.91} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
+kits::set_entry sky130 stage_wiring     {input 3.28 mux 2.40 output 1.25} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted compact stage, coupling counted to ground
 kits::set_entry sky130 arbiter_wiring   {input 1.13 sensed 2.00 driven 3.43} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry sky130 schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
 kits::set_entry sky130 extracted_sigma_ratio 1.424 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.62 V: 121.4 / 85.2 ps (note Reliability over temperature and supply, section "Stage choice")
@@ -122,6 +123,13 @@ kits::set_rule sky130 stage_trim   0.545 ;# um, window trim of the stage, set by
 kits::set_rule sky130 arbiter_trim 0.52  ;# um, the same for the latch nodes q_t and q_b
 kits::set_rule sky130 ring_gap     0.5   ;# um from the wells of an array to its guard ring's p+ diffusion
 kits::set_rule sky130 contact_space 0.19 ;# mcon.2, the larger of it and licon.2 (0.17): a tap column's contacts stop this short of a crossing strip's
+kits::set_rule sky130 diffusion_layers {ndiff pdiff ndiffc pdiffc} ;# Magic's source and drain types in the device generator's cells
+kits::set_rule sky130 gate_contact {{poly 0.27 0.33} {polycont 0.17 0.17} {locali 0.33 0.17} {viali 0.17 0.17} {metal1 0.29 0.23}} ;# layer, width, height: licon.8 and .8a, li.5, ct.4 and met1 enclosures, as the generator lays its li and metal1
+kits::set_rule sky130 poly_space   0.21  ;# poly.2
+kits::set_rule sky130 diff_space   0.27  ;# difftap.3
+kits::set_rule sky130 metal3_space 0.3   ;# met3.2
+kits::set_rule sky130 metal3_area  0.24  ;# met3.6
+kits::set_rule sky130 stage_bridge 1.665 ;# um, height of the stage's ground bridges over the axis, set by extraction with the trim
 
 # SG13G2
 kits::set_entry ihp signoff_kit      ihp-sg13g2
@@ -188,6 +196,13 @@ kits::set_rule ihp stage_trim        0.295   ;# um, window trim of the stage, se
 kits::set_rule ihp arbiter_trim      0.265   ;# um, the same for the latch nodes q_t and q_b
 kits::set_rule ihp ring_gap          0.5     ;# um from the wells of an array to its guard ring's p+ diffusion
 kits::set_rule ihp diff_to_tap       0.33    ;# pSD.j + pSD.c1 from an nFET to a p+ tap, pSD.i + pSD.d1 from a pFET to an n+ tap
+kits::set_rule ihp diffusion_layers  {ndiff pdiff ndiffc pdiffc} ;# Magic's source and drain types in the device generator's cells
+kits::set_rule ihp gate_contact      {{poly 0.30 0.30} {polycont 0.16 0.16} {metal1 0.26 0.16}} ;# layer, width, height: Gat.c and M1.c1 enclosures of Cont, as the generator draws them
+kits::set_rule ihp poly_space        0.18    ;# Gat.b
+kits::set_rule ihp diff_space        0.21    ;# Act.b
+kits::set_rule ihp metal3_space      0.21    ;# M3.b
+kits::set_rule ihp metal3_area       0.144   ;# M3.d
+kits::set_rule ihp stage_bridge      0.255    ;# um, height of the stage's ground bridges over the axis, set by extraction with the trim
 
 # SG13G2 HAND ANALYSIS (design/sizing.tcl)
 # Device law of a 0.15/0.13 um device, the kit's minimum, fitted as for SKY130. The cgg entries are ac
@@ -219,6 +234,7 @@ kits::set_entry ihp avt_p            2.2    ;# mV um, one device, sg13g2_lv_pmos
 kits::set_entry ihp avt_shape_n      {0 1 0 1 0 1} ;# delvto is drawn with sigma avt/sqrt(wl) alone
 kits::set_entry ihp avt_shape_p      {0 1 0 1 0 1} ;# the same for the pmos
 kits::set_entry ihp stage_out_p_widths {0.90 1.50} ;# um, stage output pfet widths that the sizing takes in turn, 6 and 10 times the nfet (note Reliability over temperature and supply)
+kits::set_entry ihp stage_pitch      0.57      ;# um, gate pitch of the stage's shared diffusions, the generator's pad pitch
 kits::set_entry ihp stage_out_fingers 1      ;# the stage's output pfet in one finger: two fingers of 0.45 um saved 4.2 um2 and cost 2.3 ps at tt (note Switch stage and arbiter)
 kits::set_entry ihp sense_widths     {0.60 1.00} ;# um, sense nmos widths of the arbiter that the sizing searches
 kits::set_entry ihp drive_widths     {0.30 0.45} ;# um, drive nmos widths that the sizing searches
@@ -227,7 +243,7 @@ kits::set_entry ihp sense_length     0.26   ;# um, the sense nmos's length
 kits::set_entry ihp length_n         {0.26 {factor 0.77 shift -0.070}} ;# study/length_law.tcl: 0.26 against 0.13 um nmos 1.0 um wide at ss, 100 C (sizing note)
 kits::set_entry ihp latch_n_size     {w 1.50 l 0.13} ;# um
 kits::set_entry ihp latch_p_size     {w 0.60 l 0.13} ;# um
-kits::set_entry ihp stage_wiring     {input 2.82 mux 2.18 output 1.78} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted stage, coupling counted to ground
+kits::set_entry ihp stage_wiring     {input 3.20 mux 2.25 output 0.71} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted compact stage, coupling counted to ground
 kits::set_entry ihp arbiter_wiring   {input 1.12 sensed 1.22 driven 2.17} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry ihp schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
 kits::set_entry ihp extracted_sigma_ratio 1.406 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.08 V: 86.6 / 61.6 ps (note Reliability over temperature and supply, section "Stage choice")

@@ -209,11 +209,19 @@ proc draw::device_geometry {path} {
     set wells {}
     set contacts {}
     set polys {}
+    set shapes {}
+    set diffusion {}
     set layer ""
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
         set box [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
+        if {$layer ne "checkpaint"} {
+            lappend shapes [list $layer {*}$box]
+        }
+        if {$layer in [rule diffusion_layers]} {
+            lappend diffusion $box
+        }
         if {$layer in [rule metal1_layers]} {
             lappend pads $box
         } elseif {$layer in [rule gate_layers]} {
@@ -238,7 +246,8 @@ proc draw::device_geometry {path} {
     }
     lassign [lindex $gate 0] gx1 gy1 gx2 gy2
     set geometry [dict create channel [lindex $gate 0] \
-        x [expr {($gx1 + $gx2) / 2.0}] y [expr {($gy1 + $gy2) / 2.0}]]
+        x [expr {($gx1 + $gx2) / 2.0}] y [expr {($gy1 + $gy2) / 2.0}] \
+        shapes $shapes diffusion [bounds $diffusion]]
     if {[llength $wells] > 0} {
         dict set geometry well [lindex [merge_boxes $wells] 0]
     }
@@ -282,6 +291,20 @@ proc draw::device_geometry {path} {
         }
     }
     return $geometry
+}
+
+# Bounding box of a list of boxes
+proc draw::bounds {boxes} {
+    if {[llength $boxes] == 0} {
+        error "no boxes to bound"
+    }
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach box $boxes {
+        lassign $box a b c d
+        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
 }
 
 # Bounding boxes of the groups of touching boxes
@@ -725,11 +748,96 @@ proc draw::to_rail {box y} {
 }
 
 # Supply rails, taps and well of one half, over x from 0 to width. Both rails run the whole
-# width, so abutted cells share them.
+# width, so abutted cells share them. A ground rail on the axis is the caller's (axis_strip).
 proc draw::frame {width levels} {
     set inset [rule nwell_enclosure]
     set end [expr {$width - $inset}]
-    tap_strip psub $inset $end [dict get $levels vss] 0 $width
+    if {[dict get $levels vss] != 0} {
+        tap_strip psub $inset $end [dict get $levels vss] 0 $width
+    }
     tap_strip nsub $inset $end [dict get $levels vdd] 0 $width
     rect [rule nwell] 0 [dict get $levels well] $width [dict get $levels top]
+}
+
+# SHARED DIFFUSIONS
+# A device painted flat into the cell being drawn, with its channel centred on (x, y) of the
+# current half. Devices of one row painted a gate pitch apart merge their facing pads into one
+# shared diffusion, whose contacts Magic cuts afresh.
+proc draw::paint_device {geometry x y} {
+    set dx [expr {$x - [dict get $geometry x]}]
+    set dy [expr {$y - [dict get $geometry y]}]
+    foreach shape [dict get $geometry shapes] {
+        lassign $shape layer x1 y1 x2 y2
+        rect $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]
+    }
+}
+
+# A gate contact centred on (x, y): the kit's stack of poly pad, contact and metal1 pad
+proc draw::gate_contact {x y} {
+    foreach layer [rule gate_contact] {
+        lassign $layer name width height
+        pad $name $x $y $width $height
+    }
+}
+
+# Size of a gate contact's pad on one layer
+proc draw::contact_pad {name} {
+    foreach layer [rule gate_contact] {
+        if {[lindex $layer 0] eq $name} {
+            return [lrange $layer 1 2]
+        }
+    }
+    error "the kit's gate contact has no $name pad"
+}
+
+# Distance from a device's channel edge to the centre of its generator's gate contact
+proc draw::contact_offset {geometry} {
+    lassign [dict get $geometry channel] x1 y1 x2 y2
+    set centre [lindex [centre [dict get $geometry gate_contact]] 1]
+    return [expr {$centre > $y2 ? $centre - $y2 : $y1 - $centre}]
+}
+
+# Half the length of a row's diffusion beyond the centre of its end pad
+proc draw::diffusion_end {geometry} {
+    lassign [dict get $geometry diffusion] x1 y1 x2 y2
+    set pad [lindex [centre [dict get $geometry right]] 0]
+    return [expr {$x2 - $pad}]
+}
+
+# The p+ tap on the axis of a cell and its metal1 rail from rail_from on. The tap stops short of
+# the window, whose metal1 it would load more than its metal2.
+proc draw::axis_strip {width rail_from} {
+    set half_diff [expr {[rule tap_height] / 2.0}]
+    set half_cont [expr {[rule contact] / 2.0}]
+    set half_rail [expr {[rule rail] / 2.0}]
+    set inset [rule tap_contact_inset]
+    set end [expr {[rule diff_space] / 2.0}]
+    set from [expr {max($end, $rail_from)}]
+    rect [rule psub_diff] $from [expr {-$half_diff}] [expr {$width - $end}] $half_diff
+    if {[rule li] ne ""} {
+        set half_li [expr {[rule li_rail] / 2.0}]
+        rect [rule li] $from [expr {-$half_li}] [expr {$width - $end}] $half_li
+        set mcon_inset [rule mcon_inset]
+        rect [rule mcon] [expr {$from + $mcon_inset}] [expr {-$half_cont}] [expr {$width - $end - $mcon_inset}] $half_cont
+    }
+    rect [rule psub_contact] [expr {$from + $inset}] [expr {-$half_cont}] [expr {$width - $end - $inset}] $half_cont
+    rect metal1 $rail_from [expr {-$half_rail}] $width $half_rail
+}
+
+# Metal3 at +y and -y from x1 to x2 and across the axis at x, joined there to the metal1 rail
+# by a via stack, by which abutted cells join their ground rails across a window. It passes the
+# window outside it, where each half loads the wires of both paths alike.
+proc draw::ground_bridge {x1 x2 x y} {
+    variable sign
+    set saved $sign
+    set wire [rule metal3_wire]
+    foreach half {1 -1} {
+        half $half
+        hwire metal3 $y $x1 $x2 $wire
+        bend metal3 $x $y
+    }
+    half $saved
+    vwire metal3 $x [expr {-$y - $wire / 2.0}] [expr {$y + $wire / 2.0}] $wire
+    via via1 $x 0
+    via via2 $x 0
 }

@@ -57,14 +57,20 @@ proc netlist::device_size {kit sizes cell device} {
     return [list $w $l]
 }
 
-# Every device has a contacted diffusion of its own on each side, as the generators draw it,
-# so the schematic carries the junctions of the layout.
+# A device's side has a contacted diffusion of its own, as the generators draw it, unless it is
+# named in shared: the stage's rows share a diffusion between two gates a stage_pitch apart,
+# and each side then takes half of it. So the schematic carries the junctions of the layout.
 # A device of two fingers is written as two devices of half the width, named NAME_f1 and NAME_f2,
 # that share their drain: each takes half of its area and perimeter, as Magic extracts them.
-proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1}} {
+proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1} {shared {}}} {
     lassign [device_size $kit $sizes $cell $device] w l
     if {$fingers ni {1 2}} {
         error "device '$name' of '$cell': $fingers fingers, not 1 or 2"
+    }
+    foreach side $shared {
+        if {$side ni {drain source}} {
+            error "device '$name' of '$cell': a shared side is drain or source, not '$side'"
+        }
     }
     set bulk [expr {$type eq "nmos" ? "vss" : "vdd"}]
     set prefix [kits::value $kit device_prefix]
@@ -75,27 +81,35 @@ proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1}
     if {$w < [kits::value $kit wmin] - 1e-9} {
         error "sizes of '$cell' '$device': $fingers fingers of w $w are below the kit's minimum [kits::value $kit wmin]"
     }
-    set area [format %.6g [expr {$w * $length}]]
-    set perimeter [format %.6g [expr {2.0 * ($w + $length)}]]
+    foreach side {drain source} {
+        if {$side in $shared} {
+            set half [expr {([kits::value $kit stage_pitch] - $l) / 2.0}]
+            set area($side) [format %.6g [expr {$w * $half}]]
+            set perimeter($side) [format %.6g [expr {2.0 * $half}]]
+        } else {
+            set area($side) [format %.6g [expr {$w * $length}]]
+            set perimeter($side) [format %.6g [expr {2.0 * ($w + $length)}]]
+        }
+    }
     set model [kits::value $kit $type]
     if {$fingers == 1} {
         return "$prefix$name $drain $gate $source $bulk $model w=$w$unit l=$l$unit\
- ad=$area$area_unit as=$area$area_unit pd=$perimeter$unit ps=$perimeter$unit"
+ ad=$area(drain)$area_unit as=$area(source)$area_unit pd=$perimeter(drain)$unit ps=$perimeter(source)$unit"
     }
-    set shared [format %.6g [expr {$area / 2.0}]]
-    set shared_perimeter [format %.6g [expr {$perimeter / 2.0}]]
+    set shared_area [format %.6g [expr {$area(drain) / 2.0}]]
+    set shared_perimeter [format %.6g [expr {$perimeter(drain) / 2.0}]]
     set lines {}
     foreach finger {f1 f2} {
         lappend lines "$prefix${name}_$finger $drain $gate $source $bulk $model w=$w$unit l=$l$unit\
- ad=$shared$area_unit as=$area$area_unit pd=$shared_perimeter$unit ps=$perimeter$unit"
+ ad=$shared_area$area_unit as=$area(source)$area_unit pd=$shared_perimeter$unit ps=$perimeter(source)$unit"
     }
     return [join $lines \n]
 }
 
-proc netlist::inverter {kit sizes cell name device_n device_p in out {p_fingers 1}} {
+proc netlist::inverter {kit sizes cell name device_n device_p in out {p_fingers 1} {shared {}}} {
     return [list \
-        [mos $kit $sizes $cell ${name}_n nmos $device_n $out $in vss] \
-        [mos $kit $sizes $cell ${name}_p pmos $device_p $out $in vdd $p_fingers]]
+        [mos $kit $sizes $cell ${name}_n nmos $device_n $out $in vss 1 $shared] \
+        [mos $kit $sizes $cell ${name}_p pmos $device_p $out $in vdd $p_fingers $shared]]
 }
 
 # TOPSAL_STAGE
@@ -119,13 +133,16 @@ proc netlist::inverting {sizes} {
     expr {[topology $sizes] ne "tg_buffered"}
 }
 
+# The drawn stage (topology tg) shares the select inverters' supply diffusion and the
+# transmission gates' m; the other topologies are not drawn, so their devices stand alone.
 proc netlist::stage {kit sizes} {
     set topology [topology $sizes]
+    set drawn [expr {$topology eq "tg" ? "source" : ""}]
     set lines [list ".subckt topsal_stage in_t in_b c out_t out_b vdd vss"]
     foreach half {t b} other {b t} {
         lappend lines "* half $half"
-        lappend lines {*}[inverter $kit $sizes stage sela_$half sel_n sel_p c sb_$half]
-        lappend lines {*}[inverter $kit $sizes stage selb_$half sel_n sel_p sb_$half s_$half]
+        lappend lines {*}[inverter $kit $sizes stage sela_$half sel_n sel_p c sb_$half 1 $drawn]
+        lappend lines {*}[inverter $kit $sizes stage selb_$half sel_n sel_p sb_$half s_$half 1 $drawn]
         if {$topology eq "tristate"} {
             foreach path {straight cross} input [list in_$half in_$other] enable_n [list sb_$half s_$half] enable_p [list s_$half sb_$half] {
                 lappend lines [mos $kit $sizes stage ${path}_in_n_$half nmos in_n ${path}_xn_$half $input vss]
@@ -140,10 +157,10 @@ proc netlist::stage {kit sizes} {
             lappend lines {*}[inverter $kit $sizes stage in_$half in_n in_p in_$half a_$half]
             set source a
         }
-        lappend lines [mos $kit $sizes stage straight_n_$half nmos tg_n ${source}_$half sb_$half m_$half]
-        lappend lines [mos $kit $sizes stage straight_p_$half pmos tg_p ${source}_$half s_$half m_$half]
-        lappend lines [mos $kit $sizes stage cross_n_$half nmos tg_n ${source}_$other s_$half m_$half]
-        lappend lines [mos $kit $sizes stage cross_p_$half pmos tg_p ${source}_$other sb_$half m_$half]
+        lappend lines [mos $kit $sizes stage straight_n_$half nmos tg_n ${source}_$half sb_$half m_$half 1 $drawn]
+        lappend lines [mos $kit $sizes stage straight_p_$half pmos tg_p ${source}_$half s_$half m_$half 1 $drawn]
+        lappend lines [mos $kit $sizes stage cross_n_$half nmos tg_n ${source}_$other s_$half m_$half 1 $drawn]
+        lappend lines [mos $kit $sizes stage cross_p_$half pmos tg_p ${source}_$other sb_$half m_$half 1 $drawn]
         lappend lines {*}[inverter $kit $sizes stage out_$half out_n out_p m_$half out_$half [kits::value $kit stage_out_fingers]]
     }
     lappend lines ".ends topsal_stage"

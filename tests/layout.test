@@ -4,21 +4,38 @@ tcltest::configure {*}$argv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# A copy of the kit table, sizes and generators with one kit entry set, drawn by layout/run.tcl.
-# Returns the exit code and the output's lines that name the generator's error.
-proc draw_copy {kit key value cells} {
-    set copy [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] topsal_layout_[pid]]
+# A copy of the kit table, sizes and generators, drawn by layout/run.tcl after a line is added
+# to the kit table and, if given, one device of the stage's sizes is set anew. Returns the exit
+# code and the output's lines that name the generator's error.
+proc draw_change {kit line cells {device ""} {size ""}} {
+    set copy [file join $::root build tests topsal_layout_[pid]]
     file delete -force $copy
     file mkdir $copy
     foreach folder {kits layout design} {
         file copy [file join $::root $folder] $copy
     }
     set channel [open [file join $copy kits kits.tcl] a]
-    puts $channel [list kits::set_rule $kit $key $value]
+    puts $channel $line
     close $channel
+    if {$device ne ""} {
+        set path [file join $copy design $kit sizes.tcl]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regsub "\n(\\s*)$device\\s+\\{\[^\}\]*\\}" $text "\n\\1$device [list $size]" text]} {
+            error "no device $device in $path"
+        }
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+    }
     set code [catch {exec [info nameofexecutable] [file join $copy layout run.tcl] $kit {*}$cells 2>@1} output]
     file delete -force $copy
     return [list $code [lsearch -all -inline -glob [split $output \n] "layout/build.tcl: *"]]
+}
+
+proc draw_copy {kit key value cells} {
+    draw_change $kit [list kits::set_rule $kit $key $value] $cells
 }
 
 # WINDOW TRIM
@@ -31,6 +48,23 @@ test layout-1.2 {the committed trim draws} -body {
 } -setup {
     source [file join $root kits kits.tcl]
     proc kits_value {kit key} {dict get [kits::value $kit layout] $key}
+} -result 0
+
+# FLOORPLAN
+test layout-2.1 {a stage pitch just under what the devices need stops the generator} -body {
+    draw_change sky130 {kits::set_entry sky130 stage_pitch 0.435} topsal_stage
+} -result {1 {{layout/build.tcl: the kit's stage_pitch 0.435 um is below the 0.440 um that the devices and gate contacts need}}}
+
+test layout-2.2 {the committed stage pitch draws} -body {
+    lindex [draw_change sky130 {kits::set_entry sky130 stage_pitch 0.44} topsal_stage] 0
+} -result 0
+
+test layout-2.3 {an output pMOS just too narrow to hold the track of m under the supply rail stops the generator} -body {
+    draw_change ihp {} topsal_stage out_p {w 0.55 l 0.13}
+} -result {1 {{layout/build.tcl: the pMOS row of 0.550 um leaves no room for the track of m under the supply rail}}}
+
+test layout-2.4 {an output pMOS wide enough for the track draws} -body {
+    lindex [draw_change ihp {} topsal_stage out_p {w 0.60 l 0.13}] 0
 } -result 0
 
 cleanupTests

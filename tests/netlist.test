@@ -38,32 +38,59 @@ proc read_cell {path} {
     return [list cell $cell ports $ports devices $devices]
 }
 
-test netlist-1.5 {every device carries the junctions of a contacted diffusion on each side, and a finger half of its shared drain} -body {
+test netlist-1.5 {every device carries the junctions of a contacted diffusion on a side of its own, half of a shared one on the stage's shared sides, and a finger half of its shared drain} -body {
     set wrong {}
     foreach each {sky130 ihp} {
         netlist::write $each [file join $scratch $each]
         set length [kits::value $each diffusion_length]
+        set pitch [kits::value $each stage_pitch]
         set unit [kits::value $each size_suffix]
         set area_unit [kits::value $each area_suffix]
         foreach cell {topsal_stage topsal_arbiter} {
             foreach device [dict get [read_cell [file join $scratch $each $cell.spice]] devices] {
                 lassign $device name drain gate source bulk model w l ad as pd ps
                 set w [string map [list $unit {}] $w]
+                set l [string map [list $unit {}] $l]
                 set area [format %.6g [expr {$w * $length}]]$area_unit
                 set perimeter [format %.6g [expr {2.0 * ($w + $length)}]]$unit
                 set drain_area $area
                 set drain_perimeter $perimeter
+                set source_area $area
+                set source_perimeter $perimeter
                 if {[regexp {_f[12]$} $name]} {
                     set drain_area [format %.6g [expr {$w * $length / 2.0}]]$area_unit
                     set drain_perimeter [format %.6g [expr {$w + $length}]]$unit
                 }
-                if {$ad ne $drain_area || $as ne $area || $pd ne $drain_perimeter || $ps ne $perimeter} {
+                if {$cell eq "topsal_stage" && [regexp {^(sel|straight|cross)} $name]} {
+                    set source_area [format %.6g [expr {$w * ($pitch - $l) / 2.0}]]$area_unit
+                    set source_perimeter [format %.6g [expr {$pitch - $l}]]$unit
+                }
+                if {$ad ne $drain_area || $as ne $source_area || $pd ne $drain_perimeter || $ps ne $source_perimeter} {
                     lappend wrong $each/$name
                 }
             }
         }
     }
     set wrong
+} -result {}
+
+test netlist-1.8 {a side shared with a neighbour takes half of the diffusion between two gates a stage pitch apart} -body {
+    set sizes [netlist::load_sizes sky130]
+    netlist::mos sky130 $sizes stage probe nmos tg_n d g s 1 {drain source}
+} -result {Xprobe d g s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0609 pd=0.29 ps=0.29}
+
+test netlist-1.9 {a shared side that is neither drain nor source fails} -body {
+    set sizes [netlist::load_sizes sky130]
+    netlist::mos sky130 $sizes stage probe nmos tg_n d g s 1 {gate}
+} -returnCodes error -result {device 'probe' of 'stage': a shared side is drain or source, not 'gate'}
+
+test netlist-1.10 {the stages that are not drawn keep a contacted diffusion on every side} -body {
+    set sizes [netlist::load_sizes sky130]
+    dict set sizes stage topology tristate
+    foreach device {in_n in_p en_n en_p} {
+        dict set sizes stage $device {w 0.42 l 0.15}
+    }
+    lsearch -all -inline -regexp [split [netlist::stage sky130 $sizes] \n] {ps=0.29}
 } -result {}
 
 # MIRROR IMAGES

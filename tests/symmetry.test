@@ -84,6 +84,15 @@ test symmetry-3.4 {an array with no ring fails} -body {
     case row_no_ring
 } -result {1 {row_no_ring sky130: FAIL ring open: no p+ ring at all}}
 
+# SCALES
+test symmetry-5.1 {a parent saved at magscale 1 1 places the windows of its 1 2 subcells at its own scale} -body {
+    case window_pair_mixed_scale
+} -result {0 {window_pair_mixed_scale sky130: PASS mirror of 2 layers about y = 0 um, windows 2}}
+
+test symmetry-5.2 {a row saved at magscale 1 1 over 1 2 stages finds its dummies and ring} -body {
+    case row_mixed_scale
+} -result {0 {row_mixed_scale sky130: PASS mirror of 4 layers about y = 0 um, windows 0, ring closed around 4 gate shapes, rows 1}}
+
 # INPUTS THAT CANNOT BE READ
 test symmetry-4.1 {a missing layout fails} -body {
     case missing_cell

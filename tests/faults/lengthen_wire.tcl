@@ -7,20 +7,20 @@ set channel [open $path]
 set lines [split [read $channel] "\n"]
 close $channel
 
-# the label in_t marks the wire; its metal2 rectangle starts at x = 0
-set label [lsearch -inline -regexp $lines {^rlabel metal2 .* in_t$}]
+# the label in_t marks the wire; its rectangle on the label's layer starts at x = 0
+set label [lsearch -inline -regexp $lines {^rlabel metal\d .* in_t$}]
 if {$label eq ""} {
-    puts stderr "lengthen_wire.tcl: no metal2 label in_t in $path"
+    puts stderr "lengthen_wire.tcl: no metal label in_t in $path"
     exit 1
 }
-lassign $label - - lx1 ly1 lx2 ly2
+lassign $label - layer lx1 ly1 lx2 ly2
 set section ""
 set changed 0
 set index 0
 foreach line $lines {
     if {[regexp {^<< (\S+) >>} $line - name]} {
         set section $name
-    } elseif {$section eq "metal2" && [regexp {^rect 0 (-?\d+) (-?\d+) (-?\d+)$} $line - y1 x2 y2]
+    } elseif {$section eq $layer && [regexp {^rect 0 (-?\d+) (-?\d+) (-?\d+)$} $line - y1 x2 y2]
             && $y1 <= $ly1 && $y2 >= $ly2 && $x2 >= $lx2} {
         lset lines $index "rect -1 $y1 $x2 $y2"
         incr changed
@@ -28,7 +28,7 @@ foreach line $lines {
     incr index
 }
 if {$changed != 1} {
-    puts stderr "lengthen_wire.tcl: $changed metal2 rectangles under in_t start at x = 0, not one"
+    puts stderr "lengthen_wire.tcl: $changed $layer rectangles under in_t start at x = 0, not one"
     exit 1
 }
 set channel [open $path w]

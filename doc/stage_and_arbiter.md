@@ -23,11 +23,23 @@ The sizes and the hand analysis behind them are in the note *Sizing of the switc
 
 ## Layout
 
-Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included (the bottom half places the same device cells upside down). A half has a row of nMOS next to the axis and a row of pMOS above it, in columns. The nMOS gate contacts face up and the pMOS gate contacts face down, so every gate pad lies in the channel between the rows, where four horizontal metal2 tracks run. Source and drain pads reach vertical metal1 wires in the gaps between the columns, and supply pads run straight to their rails. The ground rail and its substrate tap run along the inner edge of each half, the supply rail and its well tap along the outer edge. A metal1 wire joins the two ground rails across the axis and a metal3 strap the two supply rails, so each cell is connected on its own. In the stage neither takes a column of its own: the ground wire crosses the axis at the select buffer's second column, where nothing else lies between the ground rails, and the strap's vias land on the supply rails just right of the select wire of the last column, clear of it. SG13G2 has no local interconnect, so its taps contact Metal1 directly, and the kit's device generator is asked for no Via1 over the pads, which would reach the Metal2 tracks.
+Each cell is drawn as its top half, and the bottom half is the same drawing mirrored about the horizontal axis, devices included. A half holds one row of nMOS next to the axis and one row of pMOS above it.
 
-On SKY130 the stage's 2.52 um output pfet is drawn as two fingers of 1.26 um that share their drain. The second finger is the same device drawn without a gate contact, placed so that its left diffusion lies exactly on the first finger's right one, and a poly strap under the shared drain joins its gate to the first finger's contact. The outer sources run straight to the supply rail, and the shared drain reaches the output's gap wire on metal2 over the second finger's source. The kit table's `stage_out_fingers` sets the number of fingers (1 or 2), and the schematic follows it with two devices of half the width, `out_t_p_f1` and `out_t_p_f2`, each carrying half of the shared drain's area and perimeter, as Magic extracts them. LVS merges the two fingers on both sides. On SG13G2 the pfet is 0.90 um and stays one finger (section "Extracted stage").
+The stage puts one ground rail and its p+ tap on the axis, shared by both halves, and the crossover window beside it at the left end. Each row is painted flat from the kit generator's devices, one gate pitch (`stage_pitch`, 0.44 um on SKY130 and 0.57 um on SG13G2) apart, so that neighbouring devices share their diffusion. A half has three chains, each the same in both rows:
 
-The arbiter's columns are, from the left: sense inverter, drive inverter, the latch's feedback and input devices, and the output inverter. The input port runs on the top track to the sense gate, the sense output on the lowest track to the drive gate, and the drive output on the top track to the latch's input gate. The drive output and the latch node take two gap wires side by side left of the feedback column.
+| Chain | Pads and gates, left to right |
+|---|---|
+| transmission gates | the other half's input, crossed gate, `m`, straight gate, own input |
+| select inverters | `s`, second inverter (gate `sb`), supply, first inverter (gate `c`), `sb` |
+| output inverter | supply, output inverter (gate `m`), `out`, and on SKY130 the second pfet finger and a supply pad |
+
+Every gate column but the transmission gates' carries one poly from the nMOS to the pMOS with one contact in the channel between the rows. In the transmission gates `s` drives the crossed nMOS and the straight pMOS: one poly joins them by a bar through the channel, contacted once right of the chain. `sb` takes a contact on each of the other two gates, and a metal1 wire joins them across the bar. The contacts sit in three rows of the channel, so that neighbouring gate contacts are a row or more apart. Pad columns whose nMOS and pMOS carry the same net are joined by metal2 straps from via to via. Horizontal wires run on metal1 in the channel (`sb`, `s`, `c`) and on metal2 over the pMOS row (`m`, from the transmission gates to the output inverter). The path input comes on metal3 over the pMOS row from the cell's left edge, drops to the window's entry and to the straight gate's pads, and the output leaves on metal3 at the same height at the right edge, so abutted stages join there. The other path's input leaves the window on metal2 straight into the crossed gate's strap. The select input `c` crosses the axis on metal2 at the select inverters' supply column. A metal3 strap joins the two supply rails in the middle of the cell.
+
+The ground rail stops short of the window, whose metal1 it would otherwise load more than its metal2. Metal3 bridges at both cell edges, each running at a height `stage_bridge` in both halves and crossing the axis to a via stack on the rail, join the rails of abutted cells past the window.
+
+The output pfet of SKY130 (2.52 um) is drawn as two fingers of 1.26 um that share their drain, and the schematic writes them as `out_t_p_f1` and `out_t_p_f2` (`stage_out_fingers`). The schematic gives every side that a row shares half of the shared diffusion (`netlist::mos`), and a side of its own the contacted diffusion of the kit table. On SG13G2 the pfet is 0.90 um and one finger.
+
+The arbiter keeps the column style of the first stage drawing. Each device has contacted diffusions of its own, the nMOS gate contacts face up and the pMOS gate contacts face down into the channel between the rows, where four horizontal metal2 tracks run, and source and drain pads reach vertical metal1 wires in the gaps between the columns. Its columns are, from the left: sense inverter, drive inverter, the latch's feedback and input devices, and the output inverter. The input port runs on the top track to the sense gate, the sense output on the lowest track to the drive gate, and the drive output on the top track to the latch's input gate. The drive output and the latch node take two gap wires side by side left of the feedback column.
 
 The two path wires cross the axis in a window at the left end of each cell (the path inputs in the stage, the latch nodes in the arbiter). A Manhattan crossing that is a mirror image of itself is not possible, so the window is drawn to be its own image under the mirror combined with an exchange of metal1 and metal2:
 
@@ -35,32 +47,36 @@ The two path wires cross the axis in a window at the left end of each cell (the 
 - The bottom wire is its mirror image with the metals exchanged, so the two wires are on different metals wherever they meet, and their vias never coincide.
 - The window's height is chosen so that each wire holds the same length of metal1 and of metal2 and the same vias.
 
-Both rails run the whole width of each cell, so abutted cells share `vdd` and `vss`, and the nwell runs on. `topsal_stage_pair` is two stages abutted by the generator, the first one's outputs into the second one's inputs, with ports `in_t`, `in_b`, `c_first`, `c_second`, `out_t`, `out_b`, `vdd` and `vss`. It is signed off like the other cells, and its LVS proves that the rails join, because only the second stage's rails are labelled in the pair.
+The arbiter keeps the floorplan of the earlier stage: a ground rail along the inner edge of each half with only the window between them, and both rails over the whole width. In both cells the supply rail runs the whole width, so abutted cells share `vdd`, and the nwell runs on. `topsal_stage_pair` is two stages abutted by the generator, the first one's outputs into the second one's inputs, with ports `in_t`, `in_b`, `c_first`, `c_second`, `out_t`, `out_b`, `vdd` and `vss`. It is signed off like the other cells, and its LVS proves that the rails and the ground bridges join, because only the second stage's rails are labelled in the pair.
 
-A conductor near the window sees the two window wires on different metals, so it loads them unequally, and inside the window the metal2 of the top wire lies over the metal1 of the bottom wire and hides it from the substrate. Untrimmed, the bottom wire extracts heavier by 36.6 aF on SKY130 and 43.0 aF on SG13G2 in the compacted stage, and by 29.3 aF and 35.6 aF in the arbiter.
+A conductor near the window sees the two window wires on different metals, so it loads them unequally, and inside the window the metal2 of the top wire lies over the metal1 of the bottom wire and hides it from the substrate. A trim balances them. It is a pair of stubs along the window's edges, one from each wire's entry pad, drawn as each other's image with the metals exchanged: metal1 on the top wire along the upper edge, and metal2 on the bottom wire along the lower edge. The window stays its own image under the mirror with the metals exchanged, as the geometric check requires. The stub length is a layout entry of the kit table (`stage_trim`, `arbiter_trim`), set by extraction: `make all` with the entry set, `signoff extract signoff/topsal_KIT.toml CELL` and `tclsh study/net_load.tcl build/extracted/CELL.spice in_b in_t` (`q_b q_t` for the arbiter).
 
-A trim balances them. It is a pair of stubs along the window's edges, one from each wire's entry pad, drawn as each other's image with the metals exchanged: metal1 on the top wire along the upper edge, and metal2 on the bottom wire along the lower edge. Metal1 lies nearer the substrate, so its stub loads the top wire more than the metal2 stub loads the bottom wire, and the window stays its own image under the mirror with the metals exchanged, as the geometric check requires. The stub length is a layout entry of the kit table (`stage_trim`, `arbiter_trim`). It was set by extraction, since the load is not linear in it (SKY130 stage: 0.39 um left 15.4 aF, 0.53 um 1.7 aF, 0.56 um -1.4 aF and 0.88 um -33.8 aF). Each step was `make all` with the entry set, `signoff extract signoff/topsal_KIT.toml CELL` and `tclsh study/net_load.tcl build/extracted/CELL.spice in_b in_t` (`q_b q_t` for the arbiter), 2026-12-23. The committed lengths were extracted again from commit 43294f1.
+In the compact stage the trim has little hold, and the bridges balance the window instead. Under the first drawing of the new floorplan the ground tap and, on SKY130, its local interconnect ran under the window, and `in_b`, which crosses the axis on metal1, carried 18.5 aF more than `in_t` on SKY130 and 11.8 aF on SG13G2 in the lone stage. Stubs from -0.7 to 0.8 um moved that by less than 3 aF. With the tap stopped short of the window and metal3 over the axis instead, `in_t`, which crosses on metal2 right under it, carried 14.6 and 8.2 aF more. Bridges that pass over the window's edges or its runs load the two wires by amounts that change sign with their height, and the height is set by extraction of the row, whose second stage the stage bench measures:
+
+| Bridge height on SG13G2 (um) | 0.15 | 0.20 | 0.24 | 0.245 | 0.25 | 0.255 | 0.30 | 0.45 | 0.74 | 1.20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lone stage, `in_b` less `in_t` (aF) | -11.65 | -8.94 | -4.80 | -4.11 | -3.43 | -2.76 | 3.42 | 10.47 | 3.31 | 6.94 |
+| row, second stage's inputs (aF) | -8.64 | -5.50 | -0.57 | 0.22 | 1.03 | 1.84 | 9.12 | 15.38 | 7.19 | 11.05 |
+
+Below 0.255 um the two bridges lie closer than Metal3's 0.21 um spacing, so SG13G2 takes 0.255 um. SKY130 takes the channel's middle row (1.665 um), where its row is within 0.8 aF. With the bridges at 1.39 um on SG13G2 and their stacks beside the window, no stub length from -0.7 to 0.8 um brought the lone stage under 7.2 aF. Each step was `make all` with the entries set, `signoff extract signoff/topsal_KIT.toml topsal_stage` and `topsal_row`, and `tclsh study/net_load.tcl` on `in_b in_t` and `middle_b middle_t` (2026-12-24). The stub lengths stay as they were.
 
 | Trim and residual | SKY130 stage | SKY130 arbiter | SG13G2 stage | SG13G2 arbiter |
 |---|---|---|---|---|
 | stub length (um) | 0.545 | 0.520 | 0.295 | 0.265 |
-| load, bottom wire less top wire, untrimmed (aF) | 36.55 | 29.26 | 43.00 | 35.59 |
-| the same, trimmed (aF) | 0.16 | 0.08 | 0.14 | -0.31 |
-| the same, one metal1 stub of the earlier drawing (aF) | 0.46 | 0.11 | 0.19 | 0.44 |
+| bridge height (um) | 1.665 | | 0.255 | |
+| load, bottom wire less top wire, lone cell (aF) | 0.67 | 0.08 | -2.76 | -0.31 |
 
-The earlier drawing had a single metal1 stub on the top wire (0.390, 0.345, 0.265 and 0.230 um), which had no image at all, so the window was not its own image with the metals exchanged. The review of that plan (*Design review findings*, section "Review of the window trim") rejected it, and the pair replaced it. The pair adds about 50 aF to each path input of the stage on SKY130 (3.34 fF in all).
+The arbiter's figures are from commit 43294f1 and its drawing has not changed since. Every other mirrored pair of nets of the stage extracts to within 0.3 aF.
 
-Every other mirrored pair of nets extracts to equal capacitance. The trim must be sized again whenever the window, the rails or the sizes near the window change.
-
-Outside the window the two halves of each cell are drawn as mirror images. The geometric check (`tclsh check/symmetry.tcl KIT`, run by `make check`) flattens every cell in Magic and compares each layer with its image about the axis, exactly outside the declared windows and with metal1 and metal2 exchanged inside them. On commit 43294f1 it passed every cell of both kits with no difference on any layer, the stage, the arbiter and the pair included. The note *Dummy, tap strap, guard ring and the geometric check* describes it.
+Outside the window the two halves of each cell are drawn as mirror images. The geometric check (`tclsh check/symmetry.tcl KIT`, run by `make check`) flattens every cell in Magic and compares each layer with its image about the axis, exactly outside the declared windows and with metal1 and metal2 exchanged inside them. It passes every cell of both kits with the compact stage (2026-12-24), and its two planted faults still fail it. The note *Dummy, tap strap, guard ring and the geometric check* describes it.
 
 | Cell | SKY130 area (um2) | SG13G2 area (um2) | Devices |
 |---|---|---|---|
-| `topsal_stage` | 114.5 | 119.6 | 20 (22 drawn on SKY130) |
+| `topsal_stage` | 58.1 | 54.6 | 20 (22 drawn on SKY130) |
 | `topsal_arbiter` | 249.0 | 190.5 | 20 |
-| `topsal_stage_pair` | 229.1 | 238.6 | 40 (44 drawn on SKY130) |
+| `topsal_stage_pair` | 116.2 | 109.2 | 40 (44 drawn on SKY130) |
 
-The areas are the `area_um2` figures of `signoff run` (2026-12-23, compacted stage, and unchanged by the trim pair on commit 43294f1). Before the compaction the stage was 144.0 and 130.7 um2. The stage grew from 119.4 and 120.3 um2 when its output pfet was widened to six times the nfet (note *Reliability over temperature and supply*). The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
+The areas are the `area_um2` figures of `signoff run` (2026-12-24). The stage is 6.255 by 9.29 um on SKY130 and 6.805 by 8.03 um on SG13G2 against 114.5 and 119.6 um2 for the floorplan of two ground rails, so 40 stage footprints take 2,324 and 2,185 um2 of the area row's 4,000 um2. The arbiter is tall because its sense nfet is 2.1 um wide on SKY130 and its drive pfet 5.04 um, each drawn as one finger.
 
 ## Sign-off checks
 
@@ -108,14 +124,28 @@ The compaction took two steps. First the ground wire and the supply strap lost t
 
 The loads are wiring alone (`tclsh study/net_load.tcl` on the extracted stage); the junctions are in the devices. The shared drain halves the output's drain junction, and the schematic with junctions gains 2.1 ps by it (92.0 to 89.9 ps). The second finger's own gate contact and its bridge load `m`, the node that the transmission gate drives, and cost more than the fold saved, so the drawn fold has none. On SG13G2 the fold of the 0.90 um pfet saved 4.2 um2 but gave 141.0 ps at tt and 253.4 ps at ss against 138.8 and 249.1 ps: the metal2 from the shared drain added 0.22 fF to `out_t`, more than the narrow drain removed. So SG13G2 keeps one finger (`stage_out_fingers` 1).
 
-The aims of the redraw are still missed:
+### Compact stage
+
+With the floorplan of section "Layout", `signoff run` on both configurations (2026-12-24) passed drc, lvs and pex for every cell but the two bare cells on the pending list, and every stage, polarity and arbiter row at every corner. `signoff sim signoff/topsal_KIT.toml stage --corner tt --schematic` gave the schematic with junctions, whose shared diffusions halve the junction on `m`:
+
+| Figure, stage in the row | SKY130 | SG13G2 |
+|---|---|---|
+| `tpd_ps` at tt, extracted | 132.2 | 106.3 |
+| `tpd_ps` at ss, extracted | 218.5 | 190.8 |
+| `tpd_ps` at tt, schematic with junctions | 84.2 | 64.8 |
+| extracted over schematic at tt | 1.57 | 1.64 |
+| the four skews, every corner (ps) | -0.006 to 0.000 | 0.002 to 0.019 |
+| wiring on a path input, `m_t` and `out_t` of the lone stage (fF) | 3.28, 2.40, 1.25 | 3.20, 2.25, 0.71 |
+| second stage's `in_b` less `in_t` in the extracted row (aF) | 0.80 | 1.84 |
+
+The wiring is `tclsh study/net_load.tcl` on the extracted stage, and the kit table's `stage_wiring` holds it. Against the floorplan of two ground rails the output node lost 0.7 and 1.1 fF and the path input gained 0.3 and 0.4 fF, which carries the input's metal3 over the pMOS row and the ground bridges.
 
 | Aim | SKY130 | SG13G2 |
 |---|---|---|
-| extracted area at most 60 um2 | 114.5 | 119.6 |
-| extracted delay at tt at most 1.5 times the schematic with junctions | 1.66 | 2.07 |
+| extracted area at most 60 um2 | 58.1 (met) | 54.6 (met) |
+| extracted delay at tt at most 1.5 times the schematic with junctions | 1.57 (missed) | 1.64 (missed) |
 
-The cell keeps the floorplan of two rows in each half with the window at the left end, and that floorplan does not reach 60 um2. The pMOS row is still as tall as the widest pfet, 1.26 um on SKY130 and 0.90 um on SG13G2, over every column, the four metal2 tracks take 1.6 um of each half, the space between the two ground rails holds only the window, and each of the five columns takes two gap pitches. Halving the area needs a new floorplan: one ground rail on the axis shared by both halves with the window beside it, and the mux's two transmission gates sharing their diffusion on `m`. Both change the declared crossover window and the rails that abut. The geometric check (`check/symmetry.tcl`) can now prove such a layout's symmetry, and the new floorplan is not drawn yet. The delay ratio stays over 1.5 because the extracted nodes carry 2.2 to 3.3 fF of wiring each against a few fF of devices. SKY130's stage delay stretch row is met at ss (247.8 ps against 250 ps with the trim pair), and SG13G2's is missed at four corners (249.1 ps at ss against 135 ps).
+The delay ratio came down from 1.66 and 2.07, and stays over 1.5 because each extracted node still carries 0.7 to 3.3 fF of wiring against a few fF of devices. The largest parts of a path input's load are its coupling to the other path's input (0.63 fF on SKY130), which two inputs that switch together do not charge, and to `m` and `s` of its own half (0.48 and 0.35 fF), where the input's strap runs beside the strap of `m` at the gate pitch and over the bar of `s`. Wider straps' spacing or a metal2 strap at every other pad column would take some of it at the cost of width, and were not tried. SKY130's stage delay stretch row is met at every corner (218.5 ps at ss against 250 ps), and SG13G2's is now missed at ss alone (190.8 ps against 135 ps).
 
 ## Polarity and skew gain
 
