@@ -80,6 +80,17 @@ proc sizing::gate {kit type w l} {
     return [expr {$w*([number $kit cgate_$type] + [number $kit cox_$type]*($l - $lmin))}]
 }
 
+# Fraction of a contacted diffusion that each transmission gate of the drawn stage keeps on m,
+# where the two gates of a row share one diffusion a stage_pitch long between their channels
+proc sizing::mux_share {kit sizes} {
+    if {[dict exists $sizes stage topology] && [dict get $sizes stage topology] ne "tg"} {
+        return 1.0
+    }
+    set length [dict get $sizes stage tg_n l]
+    set half [expr {([number $kit stage_pitch] - $length) / 2.0}]
+    return [expr {min(1.0, $half / [number $kit diffusion_length])}]
+}
+
 # CAPACITANCES OF ONE PATH
 # Nodes of one path: the stage input (two gate terminals of the straight gate, overlaps of the
 # other half's crossed gate), the mux node m, and the output inverter's drain.
@@ -93,7 +104,7 @@ proc sizing::path_caps {kit sizes drawn {wired 0}} {
     if {$drawn} {
         set junction [expr {2*([number $kit cj_n]*$tg_n + [number $kit cj_p]*$tg_p)}]
         set input [expr {$input + $junction}]
-        set mux [expr {$mux + $junction}]
+        set mux [expr {$mux + $junction * [mux_share $kit $sizes]}]
         set drain [expr {$drain + [number $kit cj_n]*$out_n + [number $kit cj_p]*$out_p}]
     }
     if {$wired} {

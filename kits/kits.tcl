@@ -79,7 +79,7 @@ kits::set_entry sky130 latch_p_size     {w 1.30 l 0.15} ;# um
 kits::set_entry sky130 stage_wiring     {input 3.28 mux 2.40 output 1.25} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted compact stage, coupling counted to ground
 kits::set_entry sky130 arbiter_wiring   {input 1.13 sensed 2.00 driven 3.43} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry sky130 schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
-kits::set_entry sky130 extracted_sigma_ratio 1.424 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.62 V: 121.4 / 85.2 ps (note Reliability over temperature and supply, section "Stage choice")
+kits::set_entry sky130 extracted_sigma_ratio 1.306 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.62 V: 101.6 / 77.8 ps (note Sizing of the switch stage and the arbiter, section "Arbiter targets")
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
 kits::set_entry sky130 layout [dict create \
@@ -119,7 +119,7 @@ kits::set_rule sky130 poly         poly     ;# Magic's names of poly and its con
 kits::set_rule sky130 poly_contact polycont
 kits::set_rule sky130 metal1_area  0.083 ;# met1.6, which a via1 pad alone (0.32 x 0.26) meets
 kits::set_rule sky130 square_bends 0     ;# the notch at a wire's bend is 0.141 um across, within met1.1 and met2.1
-kits::set_rule sky130 stage_trim   0.545 ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
+kits::set_rule sky130 stage_trim   0.545 ;# um, window trim of the stage; in the compact stage stage_bridge sets the balance of in_t and in_b (note Switch stage and arbiter)
 kits::set_rule sky130 arbiter_trim 0.52  ;# um, the same for the latch nodes q_t and q_b
 kits::set_rule sky130 ring_gap     0.5   ;# um from the wells of an array to its guard ring's p+ diffusion
 kits::set_rule sky130 contact_space 0.19 ;# mcon.2, the larger of it and licon.2 (0.17): a tap column's contacts stop this short of a crossing strip's
@@ -129,7 +129,7 @@ kits::set_rule sky130 poly_space   0.21  ;# poly.2
 kits::set_rule sky130 diff_space   0.27  ;# difftap.3
 kits::set_rule sky130 metal3_space 0.3   ;# met3.2
 kits::set_rule sky130 metal3_area  0.24  ;# met3.6
-kits::set_rule sky130 stage_bridge 1.665 ;# um, height of the stage's ground bridges over the axis, set by extraction with the trim
+kits::set_rule sky130 stage_bridge 1.665 ;# um, height of the stage's metal3 ground bridges in each half, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
 
 # SG13G2
 kits::set_entry ihp signoff_kit      ihp-sg13g2
@@ -192,7 +192,7 @@ kits::set_rule ihp nsub_diff         nsubdiff ;# n+ well tap; Magic's ntap is th
 kits::set_rule ihp nsub_contact      nsubdiffcont ;# Cont on the n+ tap
 kits::set_rule ihp nwell             nwell   ;# NWell
 kits::set_rule ihp nwell_enclosure   0.31    ;# NW.c over p+ diffusion; NW.e over an n+ tap is 0.24
-kits::set_rule ihp stage_trim        0.295   ;# um, window trim of the stage, set by extraction to equal loads on in_t and in_b (note Switch stage and arbiter)
+kits::set_rule ihp stage_trim        0.295   ;# um, window trim of the stage; in the compact stage stage_bridge sets the balance of in_t and in_b (note Switch stage and arbiter)
 kits::set_rule ihp arbiter_trim      0.265   ;# um, the same for the latch nodes q_t and q_b
 kits::set_rule ihp ring_gap          0.5     ;# um from the wells of an array to its guard ring's p+ diffusion
 kits::set_rule ihp diff_to_tap       0.33    ;# pSD.j + pSD.c1 from an nFET to a p+ tap, pSD.i + pSD.d1 from a pFET to an n+ tap
@@ -202,7 +202,7 @@ kits::set_rule ihp poly_space        0.18    ;# Gat.b
 kits::set_rule ihp diff_space        0.21    ;# Act.b
 kits::set_rule ihp metal3_space      0.21    ;# M3.b
 kits::set_rule ihp metal3_area       0.144   ;# M3.d
-kits::set_rule ihp stage_bridge      0.255    ;# um, height of the stage's ground bridges over the axis, set by extraction with the trim
+kits::set_rule ihp stage_bridge      0.255    ;# um, the same; the least height at which the two bridges keep M3.b (note Switch stage and arbiter)
 
 # SG13G2 HAND ANALYSIS (design/sizing.tcl)
 # Device law of a 0.15/0.13 um device, the kit's minimum, fitted as for SKY130. The cgg entries are ac
@@ -246,7 +246,7 @@ kits::set_entry ihp latch_p_size     {w 0.60 l 0.13} ;# um
 kits::set_entry ihp stage_wiring     {input 3.20 mux 2.25 output 0.71} ;# fF on a path input (mean of in_t and in_b), m_t and out_t of the extracted compact stage, coupling counted to ground
 kits::set_entry ihp arbiter_wiring   {input 1.12 sensed 1.22 driven 2.17} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry ihp schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
-kits::set_entry ihp extracted_sigma_ratio 1.406 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.08 V: 86.6 / 61.6 ps (note Reliability over temperature and supply, section "Stage choice")
+kits::set_entry ihp extracted_sigma_ratio 1.139 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.08 V: 66.7 / 58.6 ps (note Sizing of the switch stage and the arbiter, section "Arbiter targets")
 
 proc kits::names {} {
     variable table

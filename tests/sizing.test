@@ -514,6 +514,27 @@ test sizing-1.23 {a ratio below 1 fails} -body {
     targets 0.99
 } -returnCodes error -result {kit 'sky130': 'extracted_sigma_ratio' 0.99 is below 1}
 
+test sizing-1.25 {the drawn stage keeps half of a shared diffusion on m, as its rows draw it} -body {
+    list [format %.3f [sizing::mux_share sky130 [netlist::load_sizes sky130]]] \
+        [format %.3f [sizing::mux_share ihp [netlist::load_sizes ihp]]]
+} -result {0.500 0.647}
+
+test sizing-1.26 {a stage topology that is not drawn keeps a whole contacted diffusion on m} -body {
+    set trial [netlist::load_sizes sky130]
+    dict set trial stage topology tristate
+    sizing::mux_share sky130 $trial
+} -result 1.0
+
+test sizing-1.27 {a shared diffusion longer than a contacted one counts as a contacted one} -body {
+    set trial [netlist::load_sizes sky130]
+    dict set trial stage tg_n {w 0.42 l 0.15}
+    set pitch [kits::value sky130 stage_pitch]
+    kits::set_entry sky130 stage_pitch 0.80
+    set share [sizing::mux_share sky130 $trial]
+    kits::set_entry sky130 stage_pitch $pitch
+    set share
+} -result 1.0
+
 test sizing-1.13 {the written sizes and figures read back unchanged} -body {
     set path [file join $run roundtrip.tcl]
     set figures {tpd_rise_ps 49.62 tpd_fall_ps 66.09 arbiter_offset_ps 2.589}

@@ -28,12 +28,12 @@ set figures {
     sigma_chain_ps           17.51
     energy_stage_fj          9.336
     energy_chain_pj          0.2988
-    drawn_energy_stage_fj    12.15
-    drawn_energy_chain_pj    0.3887
-    drawn_tpd_rise_ps        68.98
-    drawn_tpd_fall_ps        51.68
-    wired_tpd_rise_ps        162.9
-    wired_tpd_fall_ps        117.2
+    drawn_energy_stage_fj    11.88
+    drawn_energy_chain_pj    0.3802
+    drawn_tpd_rise_ps        67.27
+    drawn_tpd_fall_ps        50.3
+    wired_tpd_rise_ps        155
+    wired_tpd_fall_ps        112.1
     arbiter_input_ff         4.242
     arbiter_slope_mv_ps      18.77
     arbiter_ramp_ps          57.54
@@ -44,26 +44,26 @@ set figures {
     arbiter_drive_ps         0.2434
     arbiter_latch_ps         0.4039
     arbiter_edge_ps          0.2016
-    drawn_arbiter_slope_mv_ps 16.81
-    drawn_arbiter_ramp_ps    64.25
-    drawn_arbiter_rise_ps    61.44
-    drawn_arbiter_sigma_mv   17.22
-    drawn_arbiter_offset_ps  1.025
-    drawn_arbiter_sense_ps   0.8228
-    drawn_arbiter_drive_ps   0.2875
-    drawn_arbiter_latch_ps   0.4892
-    drawn_arbiter_edge_ps    0.2262
-    wired_arbiter_slope_mv_ps 9.645
-    wired_arbiter_ramp_ps    112
-    wired_arbiter_rise_ps    106.2
-    wired_arbiter_sigma_mv   14.79
-    wired_arbiter_offset_ps  1.534
-    wired_arbiter_sense_ps   1.257
-    wired_arbiter_drive_ps   0.4053
-    wired_arbiter_latch_ps   0.6986
-    wired_arbiter_edge_ps    0.3445
-    chain_sigma_ss_ps        47.15
-    extracted_chain_sigma_ss_ps 66.29
-    final_target_ps          2.652
-    intermediate_target_ps   2.871
+    drawn_arbiter_slope_mv_ps 17.02
+    drawn_arbiter_ramp_ps    63.46
+    drawn_arbiter_rise_ps    60.63
+    drawn_arbiter_sigma_mv   17.39
+    drawn_arbiter_offset_ps  1.022
+    drawn_arbiter_sense_ps   0.8187
+    drawn_arbiter_drive_ps   0.2873
+    drawn_arbiter_latch_ps   0.4889
+    drawn_arbiter_edge_ps    0.2275
+    wired_arbiter_slope_mv_ps 10.59
+    wired_arbiter_ramp_ps    102
+    wired_arbiter_rise_ps    96.92
+    wired_arbiter_sigma_mv   15.36
+    wired_arbiter_offset_ps  1.451
+    wired_arbiter_sense_ps   1.168
+    wired_arbiter_drive_ps   0.4007
+    wired_arbiter_latch_ps   0.6962
+    wired_arbiter_edge_ps    0.3095
+    chain_sigma_ss_ps        45.82
+    extracted_chain_sigma_ss_ps 52.19
+    final_target_ps          2.088
+    intermediate_target_ps   2.26
 }

@@ -28,12 +28,12 @@ set figures {
     sigma_chain_ps           34.7
     energy_stage_fj          36.68
     energy_chain_pj          1.174
-    drawn_energy_stage_fj    59.83
-    drawn_energy_chain_pj    1.915
-    drawn_tpd_rise_ps        112.4
-    drawn_tpd_fall_ps        88.96
-    wired_tpd_rise_ps        189
-    wired_tpd_fall_ps        144.3
+    drawn_energy_stage_fj    56.65
+    drawn_energy_chain_pj    1.813
+    drawn_tpd_rise_ps        105.3
+    drawn_tpd_fall_ps        82.61
+    wired_tpd_rise_ps        181
+    wired_tpd_fall_ps        138.1
     arbiter_input_ff         6.099
     arbiter_slope_mv_ps      22.25
     arbiter_ramp_ps          72.82
@@ -44,26 +44,26 @@ set figures {
     arbiter_drive_ps         0.3623
     arbiter_latch_ps         0.5007
     arbiter_edge_ps          0.2153
-    drawn_arbiter_slope_mv_ps 17.59
-    drawn_arbiter_ramp_ps    92.12
-    drawn_arbiter_rise_ps    90.15
-    drawn_arbiter_sigma_mv   21.44
-    drawn_arbiter_offset_ps  1.219
-    drawn_arbiter_sense_ps   0.7997
-    drawn_arbiter_drive_ps   0.4676
-    drawn_arbiter_latch_ps   0.743
-    drawn_arbiter_edge_ps    0.277
-    wired_arbiter_slope_mv_ps 12.34
-    wired_arbiter_ramp_ps    131.3
-    wired_arbiter_rise_ps    128
-    wired_arbiter_sigma_mv   19.96
-    wired_arbiter_offset_ps  1.618
-    wired_arbiter_sense_ps   1.043
-    wired_arbiter_drive_ps   0.6003
-    wired_arbiter_latch_ps   1.012
-    wired_arbiter_edge_ps    0.38
-    chain_sigma_ss_ps        85.15
-    extracted_chain_sigma_ss_ps 121.2
-    final_target_ps          4.85
-    intermediate_target_ps   5.25
+    drawn_arbiter_slope_mv_ps 18.25
+    drawn_arbiter_ramp_ps    88.76
+    drawn_arbiter_rise_ps    87.05
+    drawn_arbiter_sigma_mv   22.16
+    drawn_arbiter_offset_ps  1.214
+    drawn_arbiter_sense_ps   0.7917
+    drawn_arbiter_drive_ps   0.4669
+    drawn_arbiter_latch_ps   0.7422
+    drawn_arbiter_edge_ps    0.2794
+    wired_arbiter_slope_mv_ps 13.01
+    wired_arbiter_ramp_ps    124.5
+    wired_arbiter_rise_ps    121.4
+    wired_arbiter_sigma_mv   20.74
+    wired_arbiter_offset_ps  1.594
+    wired_arbiter_sense_ps   1.015
+    wired_arbiter_drive_ps   0.5968
+    wired_arbiter_latch_ps   1.011
+    wired_arbiter_edge_ps    0.3637
+    chain_sigma_ss_ps        78.74
+    extracted_chain_sigma_ss_ps 102.8
+    final_target_ps          4.113
+    intermediate_target_ps   4.453
 }

@@ -294,3 +294,38 @@ What the runs show:
 - **Noise.** The two seeds of a candidate differ by up to 0.8 % in the worst BER with the delay of stages, so the drawn and the non-inverting SG13G2 stages and the third candidate are not told apart.
 
 No candidate meets the `ber` row on both kits. The drawn stage is taken because the non-inverting one cannot meet the `energy` row on SKY130 with any matched delay, the SG13G2 candidates are equal within the noise, and the drawn stage keeps one topology and one model on both kits. Its best figures in the model of this section are a worst BER of 5.7 to 6.0 % on SKY130 and 7.0 to 7.2 % on SG13G2 with the arbiters drawn and an ideal delay, and 7.3 to 7.6 % and 9.2 to 9.3 % with a delay of stages with the select tied. The matched delay needs an element whose random part is small against the race and correlates as the stage does, at under 0.9 pJ for the core on SKY130; that element is the subject of the issue on the XOR, matched delay and launch buffer.
+
+## Compact stage
+
+The stage was then drawn again in the floorplan of one ground rail on the axis (note *Switch stage and arbiter*, section "Layout", commit 5ede457). Run T repeats the model of the stage choice on the extracted compact stage of both kits, with every arbiter drawn from the extracted arbiter, and run U takes the stage's own skews from the stage bench in the extracted row.
+
+| Figure (extracted compact stage) | Run | SKY130, seed 101 | SKY130, seed 202 | SG13G2, seed 101 | SG13G2, seed 202 |
+|---|---|---|---|---|---|
+| BER at -40 C low, -40 C high, 100 C low, 100 C high supply (%) | T | 5.39, 3.67, 3.77, 4.33 | 5.58, 3.66, 3.83, 4.48 | 7.32, 5.18, 3.77, 7.39 | 7.10, 4.88, 3.92, 6.95 |
+| worst BER (%) | T | 5.39 | 5.58 | 7.39 | 7.10 |
+| the same without feed-forward (%) | T | 2.98 | 3.17 | 4.90 | 4.52 |
+| uniformity figure (%) | T | 56.2 | 56.2 | 58.3 | 58.2 |
+| inter-die distance, mean (5th / 50th / 95th) (%) | T | 15.0 (6.4 / 14.2 / 26.4) | 15.0 (6.5 / 14.3 / 26.2) | 15.5 (7.5 / 14.9 / 25.7) | 15.7 (7.5 / 14.9 / 26.5) |
+| chain sigma, tt (ps) | T | 60.9 | 56.1 | 30.6 | 31.6 |
+| sigma of the last stage's constant / of the final arbiter (ps) | T | 4.54 / 1.06 | 4.27 / 1.14 | 3.47 / 1.59 | 3.10 / 1.76 |
+| skew_ratio, tt | U | 0.0015 | 0.0016 | 0.0052 | 0.0050 |
+| chain sigma, ss (ps) | U | 101.8 | 109.6 | 66.6 | 68.1 |
+| skew_ratio, ss | U | 0.0015 | 0.0014 | 0.0036 | 0.0035 |
+
+With a matched delay of twelve stages with the select tied in each block (run T's tables, model as run P):
+
+| Figure | SKY130, seed 101 | SKY130, seed 202 | SG13G2, seed 101 | SG13G2, seed 202 |
+|---|---|---|---|---|
+| BER at the four points (%) | 6.55, 4.43, 4.53, 5.25 | 6.94, 4.47, 4.56, 5.53 | 9.57, 7.02, 4.59, 10.01 | 8.92, 5.95, 4.71, 8.80 |
+| uniformity figure (%) | 54.5 | 54.4 | 55.9 | 55.7 |
+| inter-die distance, mean (5th / 50th / 95th) (%) | 23.4 (7.1 / 22.7 / 42.6) | 23.3 (7.1 / 22.7 / 41.5) | 23.6 (8.1 / 22.8 / 42.3) | 23.6 (7.8 / 22.8 / 42.4) |
+| chain sigma, tt (ps) | 97.0 | 89.7 | 48.3 | 49.0 |
+
+The extracted compact stage does a little better than the schematic of the stage choice (runs L and P): on SKY130 5.39 and 5.58 % against 5.98 and 5.68 %, and with the matched delay 6.55 and 6.94 % against 7.57 and 7.26 %. SG13G2's worst point stays near 7 %, and with the matched delay its 100 C high point rises to 10.0 and 8.8 % against 9.2 %. Neither kit reaches the 5 % of the `ber` row. SG13G2's uniformity figure is 58.3 and 58.2 % on both seeds, where the schematic of the stage choice gave 60.0 and 41.0 %: the final arbiter's sigma is 1.6 to 1.8 ps against a last stage's constant of 3.1 to 3.5 ps. The skew_ratio is under 0.006 at both corners on both kits, against the limit of 0.2. With the matched delay the chain sigma at tt is 97.0 and 89.7 ps on SKY130 and 48.3 and 49.0 ps on SG13G2, against 70.6, 77.3, 42.8 and 42.1 ps for the schematic in run P, the extracted wiring's share.
+
+### Runs
+
+All 2026-12-24 on the compact stage of commit 5ede457, one ngspice thread a process:
+
+- T: `tclsh study/reliability.tcl --kit KIT --netlist CELLS --copies 256 --seed SEED --challenges 1024 --arbiter-copies 100 --jobs 2 --folder RUNS`, seeds 101 and 202, where CELLS holds the extracted `topsal_stage` and `topsal_arbiter` of `signoff extract signoff/topsal_KIT.toml topsal_stage topsal_arbiter`. The second table repeats the command with `--delay-elements 12 --delay-element stage`, which takes the tables again. Each seed took about 70 minutes with four such runs and the arbiter Monte Carlo of the note *Switch stage and arbiter* sharing eight cores.
+- U: `tclsh study/stage_offsets.tcl --kit KIT --corner tt` and `--corner ss` (the offsets files in `study/extracted_offsets/`), then `tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 1024 --offsets study/extracted_offsets/KIT_CORNER.txt`, at tt on run T's table at -40 C and low supply, and at ss on the tables of run N of the note *Sizing of the switch stage and the arbiter* (`study/stage_mc.tcl --corner ss`, 100 C and 10 % low supply, 64 copies of the extracted stage, seed 101, and the same with seed 202).
