@@ -22,14 +22,14 @@ For each width of the stage's output pfet in turn, the generator searches the se
 | Hand time offset at ss (ps) | SKY130 | SG13G2 |
 |---|---|---|
 | schematic, no junctions (`arbiter_offset_ps`) | 0.92 | 0.90 |
-| with junctions (`drawn_arbiter_offset_ps`) | 1.22 | 1.03 |
-| with junctions and the extracted wiring (`wired_arbiter_offset_ps`) | 1.62 | 1.53 |
-| of which sense inverter | 1.04 | 1.26 |
-| of which drive inverter | 0.60 | 0.41 |
+| with junctions (`drawn_arbiter_offset_ps`) | 1.21 | 1.02 |
+| with junctions and the extracted wiring (`wired_arbiter_offset_ps`) | 1.59 | 1.45 |
+| of which sense inverter | 1.02 | 1.17 |
+| of which drive inverter | 0.60 | 0.40 |
 | of which latch | 1.01 | 0.70 |
-| of which the last stage's edge | 0.38 | 0.34 |
+| of which the last stage's edge | 0.36 | 0.31 |
 
-The wiring in the last three rows is that extracted from the cells drawn with the previous output inverters (0.84 um on SKY130, 0.30 um on SG13G2), since the kit table's wiring entries have not been measured again on the redrawn stage.
+The wiring in the last five rows is that of the compact stage and of the arbiter as drawn (`stage_wiring`, `arbiter_wiring`, note *Switch stage and arbiter*, section "Extracted stage"), 2026-12-24.
 
 The note *Switch stage and arbiter*, section "Arbiter offset", sets these against threshold shifts in the extracted netlist and a 50-sample Monte Carlo of the extracted chain end at the same corner: 1.65 and 1.78 ps on SKY130, within 10 % of the hand figure, and 2.30 and 3.31 ps on SG13G2, where the hand model leaves out the mobility and size mismatch that the SG13G2 models draw.
 
@@ -39,16 +39,16 @@ The final arbiter's balance sigma is held to 0.04 of the extracted chain sigma, 
 
 | Figure at ss, 100 C, 10 % low supply | SKY130 | SG13G2 | Run |
 |---|---|---|---|
-| chain sigma of the stage's schematic, by hand (ps) | 85.15 | 47.15 | `tclsh design/sizing.tcl KIT` |
-| the same, stage Monte Carlo of the schematic, 64 copies (ps) | 85.24 | 61.59 | N |
-| the same of the extracted stage (ps) | 121.42 | 86.62 | N |
-| `extracted_sigma_ratio` | 1.424 | 1.406 | N |
-| final target, by hand (ps) | 4.85 | 2.65 | `tclsh design/sizing.tcl KIT` |
-| intermediate target, by hand (ps) | 5.25 | 2.87 | `tclsh design/sizing.tcl KIT` |
-| the final arbiter's hand offset with wiring (ps) | 1.62 | 1.53 | `tclsh design/sizing.tcl KIT` |
-| its balance sigma behind two extracted stages, 50 samples (ps) | 2.17 | 3.30 | note *Switch stage and arbiter*, section "Arbiter offset" |
+| chain sigma of the stage's schematic, by hand (ps) | 78.74 | 45.82 | `tclsh design/sizing.tcl KIT` |
+| the same, stage Monte Carlo of the schematic, 64 copies (ps) | 77.79 | 58.60 | N |
+| the same of the extracted compact stage (ps) | 101.60 | 66.75 | N |
+| `extracted_sigma_ratio` | 1.306 | 1.139 | N |
+| final target, by hand (ps) | 4.11 | 2.09 | `tclsh design/sizing.tcl KIT` |
+| intermediate target, by hand (ps) | 4.45 | 2.26 | `tclsh design/sizing.tcl KIT` |
+| the final arbiter's hand offset with wiring (ps) | 1.59 | 1.45 | `tclsh design/sizing.tcl KIT` |
+| its balance sigma behind two extracted stages, 300 samples (ps) | 2.02 | 2.71 | note *Switch stage and arbiter*, section "Arbiter offset" |
 
-Run N is `tclsh study/stage_mc.tcl --kit KIT --corner ss --copies 64 --seed 101 --reference "100 VLOW" --condition "100 VLOW"`, on the schematic and with `--netlist` on the stage of `signoff extract signoff/topsal_KIT.toml topsal_stage`, each followed by `tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 256 --feed-forward off`, whose `chain_sigma_ps` is the figure (2026-12-24, VLOW 1.62 V on SKY130 and 1.08 V on SG13G2). The hand chain sigma at ss agrees with the Monte Carlo within 0.1 % on SKY130 and lies 23 % low on SG13G2, whose models also draw mobility and width and length offsets that the hand model leaves out (section "Hand figures against simulation"). Both kits' arbiters meet their hand targets. In simulation SKY130's balance sigma is 0.45 of its target taken from the simulated chain sigma, 0.04 x 121.4 = 4.86 ps, and SG13G2's 3.30 ps lies just under its simulated target of 3.46 ps.
+Run N is `tclsh study/stage_mc.tcl --kit KIT --corner ss --copies 64 --seed 101 --reference "100 VLOW" --condition "100 VLOW"`, on the schematic and with `--netlist` on the stage of `signoff extract signoff/topsal_KIT.toml topsal_stage`, each followed by `tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 256 --feed-forward off`, whose `chain_sigma_ps` is the figure (2026-12-24, on the compact stage of commit 5ede457, VLOW 1.62 V on SKY130 and 1.08 V on SG13G2). On the stage of two ground rails it gave 85.24 and 121.42 ps on SKY130 and 61.59 and 86.62 ps on SG13G2, ratios of 1.424 and 1.406. The shared diffusions take the schematic's sigma down by 9 % on SKY130 and 5 % on SG13G2, and the compact wiring the extracted one by 16 and 23 %. The hand chain sigma at ss agrees with the Monte Carlo within 1.3 % on SKY130 and lies 22 % low on SG13G2, whose models also draw mobility and width and length offsets that the hand model leaves out (section "Hand figures against simulation"). Both kits' arbiters meet their hand targets. In simulation SKY130's balance sigma is 0.50 of its target taken from the simulated chain sigma, 0.04 x 101.6 = 4.06 ps, and SG13G2's 2.71 ps lies 0.04 ps over its simulated target of 2.67 ps (300 samples, note *Switch stage and arbiter*, section "Arbiter offset").
 
 ## Energy of the core
 
@@ -77,24 +77,24 @@ Before the overlap and pass charges were counted the SKY130 stage read 0.84 and 
 - **Mismatch.** Each device of the third stage and of its two neighbours is shifted by 20 mV in turn. The change of the third stage's delay times the device's threshold sigma gives its term, and the two paths are independent, which gives a factor of sqrt 2. The threshold sigma follows the kit's models: `avt/sqrt(wl)`, and for the SKY130 nfet also the `delvto` factors that scale its mismatch. The per-stage sigma is the rms of the two edges, since the edges alternate along the chain.
 - **Energy.** Every node of both paths is charged once per launch and reset, so a stage takes `2 C vdd^2` with `C` the output, input and mux node capacitances of one path. The short-circuit current is left out.
 - **Arbiter.** The path model runs at the slow corner with the sense inverter's gate as the last stage's load, and the last stage's output waveform drives the sense and drive inverters, integrated in the same way. Each of the four buffer devices is shifted by 20 mV in turn, and the shift of the time at which the drive output crosses half the supply, times the device's threshold sigma, gives its term. An inverter whose input edge is fast against its own delay moves by its delay change, not by its switching point over the input slope, so both come from the transient. The latch's inputs and nodes sit near one switching threshold at the decision, so each of its four devices refers its threshold error to the latch input with unit weight, and that voltage over the drive output's slope gives the latch term. The skew is taken where the inputs cross half the supply, while the buffer decides later on the edge, so the last stage's output devices, which change the edge's shape, add a term of their own. Each input has its own buffer and each path its own last stage, hence sqrt 2 on those terms. The terms add in quadrature.
-- **Views.** The schematic figures have no junctions. The drawn figures (`drawn_`) add the zero-bias junction capacitance of a contacted diffusion on every source and drain. The wired figures (`wired_`) also add the extracted wiring of the stage's path nodes (`stage_wiring`) and of the arbiter's input, sense and drive nets (`arbiter_wiring`), each summed over every capacitance of the net in the extracted cell with coupling counted to ground. The wiring is that of the cells as drawn with these sizes, so it is measured again whenever the sizes change the layout.
+- **Views.** The schematic figures have no junctions. The drawn figures (`drawn_`) add the zero-bias junction capacitance of a contacted diffusion on every source and drain, except on `m`, where the drawn stage's two transmission gates of a row share one diffusion a `stage_pitch` long between their channels. Each keeps half of it there, 0.50 of a contacted diffusion on SKY130 and 0.65 on SG13G2 (`sizing::mux_share`), as the schematic gives it. The wired figures (`wired_`) also add the extracted wiring of the stage's path nodes (`stage_wiring`) and of the arbiter's input, sense and drive nets (`arbiter_wiring`), each summed over every capacitance of the net in the extracted cell with coupling counted to ground. The wiring is that of the cells as drawn with these sizes, so it is measured again whenever the sizes change the layout.
 
 ## Hand figures against simulation
 
-The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-23 (ngspice-45, one thread, and PSP 103 from the kit's OSDI files for SG13G2). The stage runs used tt at 25 C and nominal supply, the arbiter runs ss at 100 C and a supply 10 % low, and the mismatch runs seed 11 with 32 copies. The schematics of both kits give every device the diffusion areas of its drawn source and drain, so they simulate with junctions and are compared with the hand figures with junctions. The test fails when a ratio is outside 1/(1+t) to 1+t, with t = 0.20 for delay, energy and slope (0.10 for SG13G2's delay, whose two edges differed by 13 % with the first sizing) and t = 0.35 for the sigmas, which carry about 13 % of sampling error at 32 copies. The arbiter runs take ideal ramps of the hand slope, so they have no last stage, and their offset is compared with the hand figure without the last stage's edge term. The 32 arbiters share one transient, whose time step is capped at 1 ps, and a last transient at every arbiter's upper bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
+The simulated figures were printed by `tclsh tests/sizing.test` on 2026-12-24, with the compact stage's shared junctions in the schematic and in the hand model (ngspice-45, one thread, and PSP 103 from the kit's OSDI files for SG13G2). The stage runs used tt at 25 C and nominal supply, the arbiter runs ss at 100 C and a supply 10 % low, and the mismatch runs seed 11 with 32 copies. The schematics of both kits give every device the diffusion areas of its drawn source and drain, so they simulate with junctions and are compared with the hand figures with junctions. The test fails when a ratio is outside 1/(1+t) to 1+t, with t = 0.20 for delay, energy and slope (0.10 for SG13G2's delay, whose two edges differed by 13 % with the first sizing) and t = 0.35 for the sigmas, which carry about 13 % of sampling error at 32 copies. The arbiter runs take ideal ramps of the hand slope, so they have no last stage, and their offset is compared with the hand figure without the last stage's edge term. The 32 arbiters share one transient, whose time step is capped at 1 ps, and a last transient at every arbiter's upper bound gave the right sense in all 32, so the mismatch stayed the same across `alterparam` and `reset`.
 
 | Figure | SKY130 hand | SKY130 simulated | Ratio | SG13G2 hand | SG13G2 simulated | Ratio |
 |---|---|---|---|---|---|---|
-| Stage delay, rising input (ps) | 112.4 | 105.6 | 0.94 | 69.0 | 75.5 | 1.09 |
-| Stage delay, falling input (ps) | 89.0 | 79.8 | 0.90 | 51.7 | 61.1 | 1.18, a listed miss |
-| Energy per evaluation of a stage (fJ) | 59.8 | 55.0 | 0.92 | 12.2 | 12.7 | 1.05 |
-| Threshold sigma of the output nfet (mV) | 55.5 | 51.7 | 0.93 | 27.9 | 28.1 | 1.00 |
-| Threshold sigma of the output pfet (mV) | 9.53 | 9.81 | 1.03 | 6.43 | 6.11 | 0.95 |
-| Per-stage sigma of the path difference (ps) | 8.42 | 9.48 | 1.13 | 3.70 | 4.88 | 1.32 |
-| Slope into the arbiter at ss (mV/ps) | 17.6 | 19.6 | 1.11 | 16.8 | 13.4 | 0.80, a listed miss |
-| Arbiter voltage offset sigma at ss, without the edge term (mV) | 20.9 | 18.3 | 0.87 | 16.8 | 31.5 | 1.87, a listed miss |
+| Stage delay, rising input (ps) | 105.3 | 97.1 | 0.92 | 67.3 | 73.2 | 1.09 |
+| Stage delay, falling input (ps) | 82.6 | 72.7 | 0.88 | 50.3 | 59.1 | 1.18, a listed miss |
+| Energy per evaluation of a stage (fJ) | 56.7 | 50.0 | 0.88 | 11.9 | 12.4 | 1.05 |
+| Threshold sigma of the output nfet (mV) | 55.5 | 49.3 | 0.89 | 27.9 | 28.1 | 1.00 |
+| Threshold sigma of the output pfet (mV) | 13.5 | 12.4 | 0.92 | 6.43 | 6.11 | 0.95 |
+| Per-stage sigma of the path difference (ps) | 7.76 | 8.10 | 1.04 | 3.60 | 4.67 | 1.30 |
+| Slope into the arbiter at ss (mV/ps) | 18.3 | 21.2 | 1.16 | 17.0 | 13.6 | 0.80, a listed miss |
+| Arbiter voltage offset sigma at ss, without the edge term (mV) | 21.6 | 19.0 | 0.88 | 17.0 | 31.8 | 1.87, a listed miss |
 
-The simulated voltage offset is the time offset sigma times the hand slope: 1.04 ps at a 92 ps ramp on SKY130 and 1.87 ps at a 64 ps ramp on SG13G2. The SKY130 output nfet is at the minimum width, where the `delvto` factors of its models more than double its threshold sigma against the 0.84 um device of the previous sizing. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
+The simulated voltage offset is the time offset sigma times the hand slope: 1.04 ps at an 89 ps ramp on SKY130 and 1.87 ps at a 63 ps ramp on SG13G2. The SKY130 output nfet is at the minimum width, where the `delvto` factors of its models more than double its threshold sigma against the 0.84 um device of the previous sizing. The stage delay comes from source, driver, stage and load stages with both halves averaged, the sigmas from 32 copies of driver, stage and load, and the slope from a stage's rising output into the arbiter.
 
 Five comparisons fail and stay in as listed misses (`tests/misses`):
 
@@ -111,10 +111,10 @@ Figures by hand only, from `design/KIT/sizes.tcl`:
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
 | Chain sigma, sqrt(32) times the stage sigma, schematic (ps) | 34.7 | 17.5 |
-| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 1.92 | 0.389 |
+| Energy of a 32-stage chain per evaluation, with junctions (pJ) | 1.81 | 0.380 |
 | Arbiter input capacitance (fF) | 6.10 | 4.24 |
-| Stage delay with junctions and wiring, rising and falling input (ps) | 189, 144 | 163, 117 |
-| Arbiter input rise at ss, 10 to 90 %, with junctions and wiring (ps) | 128 | 106 |
+| Stage delay with junctions and wiring, rising and falling input (ps) | 181, 138 | 155, 112 |
+| Arbiter input rise at ss, 10 to 90 %, with junctions and wiring (ps) | 121 | 97 |
 
 ## Sign-off benches
 

@@ -108,7 +108,7 @@ The skews take opposite signs in the two select states, as an extra load on `in_
 
 The skews before the trim were the window's extra load on `in_b`, which delayed the bottom path. With the loads equal they are under the bench's resolution at every corner. Our own skew rows hold each of them to 0.05 ps at every corner, where 32 stages give 1.6 ps, under 0.05 of the extracted chain sigma. They are binding rows and are met on both kits.
 
-The model's figures on the extracted stage (BER at the four points, uniformity, inter-die distance and skew_ratio) are in the note *Reliability over temperature and supply*, runs F to I, run I being the cell with the trim pair.
+The model's figures on the extracted stage (BER at the four points, uniformity, inter-die distance and skew_ratio) are in the note *Reliability over temperature and supply*, runs F to I for the stage of two ground rails, run I being the cell with the trim pair, and section "Compact stage", runs T and U, for the compact stage.
 
 The rails over the whole width added 1.8 ps at tt on SKY130 and 2.3 ps on SG13G2 against the cells with the ground rail cleared from the window (148.8 and 137.1 ps), and left the area unchanged.
 
@@ -202,6 +202,19 @@ The arbiter's offset is the skew at its inputs, taken at half the supply, at whi
 | the same: mean, least and greatest balance point | 0.01, -3.22, 4.74 | 0.13, -6.86, 8.84 |
 
 The runs are on the present sizes (stage output 0.42/2.52 um on SKY130 and 0.15/0.90 um on SG13G2, 2026-12-23), before the window trims and the rails over the whole width. With them, the same Monte Carlo (`tclsh study/balance.tcl --kit KIT --samples 50 --jobs 3`) gave a sigma of 1.79 ps on SKY130 (mean 0.06, least -3.17, greatest 4.91 ps) and 3.31 ps on SG13G2 (mean 0.21, least -6.82, greatest 8.93 ps), so the trims moved neither figure beyond the runs' noise. On the cells with the trim pair (commit 43294f1, the same command with `--jobs 2`) it gave 2.17 ps on SKY130 (mean -0.02, least -5.80, greatest 4.26 ps) and 3.30 ps on SG13G2 (mean 0.22, least -6.79, greatest 8.98 ps). Fifty samples tell a sigma to about 10 %, so the SKY130 rise of 21 % lies at about two of those steps, and whether it comes from the longer arbiter trim (0.52 against 0.345 um) or from the sampling was not run. SKY130 still meets the 3 ps aim. The hand figure meets the 3 ps aim on both kits. On SKY130 the Monte Carlo (1.78 ps) lies 10 % over the hand figure and 8 % over the sum of the threshold terms. On SG13G2 it is 2.2 times the hand figure and 1.44 times the sum of the threshold terms, so SG13G2 misses the 3 ps aim in simulation by 0.31 ps. The rest is mismatch that neither counts: the SG13G2 models also draw a mobility factor and width and length offsets for every device, and every other device of the two stages varies too. Which of these makes up the difference was not run. The wide output pfet cut the last stage's terms by a factor of four against the first sizing (1.05 to 0.26 ps on SKY130, 1.20 to 0.35 ps on SG13G2) and the sense nfet's by 1.5 and 1.8 times, since both follow the slope of the edge that the stage gives the buffer. The SG13G2 arbiter meets its sign-off rows with all 300 bench samples right (section "Arbiter bench"), but a sigma of 3.31 ps leaves a 10 ps skew at 3.0 sigma. The sense nfet's term is the largest on both kits, and a steeper edge from the last stage, which the compaction of the stage's wiring did not give, is where it can be sharpened further.
+
+Behind the compact stage the final arbiter keeps the sizes of the stage choice, and its aim is 0.04 of the extracted chain sigma at ss, 100 C and 10 % low supply (run N of the note *Sizing of the switch stage and the arbiter*). `tclsh study/balance.tcl --kit KIT --samples 300 --jobs 2` on the cells of commit 5ede457 (2026-12-24) gave:
+
+| Figure at ss (ps) | SKY130 | SG13G2 |
+|---|---|---|
+| extracted chain sigma, run N | 101.6 | 66.7 |
+| aim, 0.04 of it | 4.06 | 2.67 |
+| hand final target, 0.04 of the hand chain sigma times `extracted_sigma_ratio` | 4.11 | 2.09 |
+| hand offset with junctions and extracted wiring | 1.59 | 1.45 |
+| Monte Carlo of the extracted chain end, 300 samples: sigma | 2.02 | 2.71 |
+| the same: mean, least and greatest balance point | 0.17, -6.72, 6.18 | 0.28, -8.26, 8.75 |
+
+SKY130 meets its aim with the sigma at half of it. SG13G2 misses it by 0.04 ps (2.71 against 2.67 ps), within the 4 % that 300 samples tell a sigma to, while its hand offset meets the hand target. The compact stage's lower wiring took SG13G2's extracted chain sigma from 86.6 to 66.7 ps and so tightened its aim from 3.46 ps, and its faster edge took the balance sigma from 3.30 ps (50 samples, stage of two ground rails) to 2.71 ps. The sense nfet's term is the largest, and the mismatch that the SG13G2 models draw besides the threshold (mobility, width and length) is what the hand figure leaves out. The run took about 170 minutes on SG13G2 and 140 on SKY130 with two jobs each, sharing the machine with run T.
 
 The buffer was chosen by these runs. The first sizing's plain 1.30/0.15 um SKY130 latch, driven by the extracted stage, balanced with a sigma of 6.84 ps (`tclsh study/balance.tcl --kit sky130 --samples 50` on the cells of that sizing, 2026-12-23). With the sense and drive inverters but the stage's 0.42 um output inverter (`study/arbiter_trials/sky130_output_0.42.tcl`) it was 3.83 ps, and in 300 samples one sensed wrongly and one stopped with ngspice's "timestep too small" at the bench's former 0.5 ps step. On SG13G2 the same buffer behind the stage's 0.15 um output inverter (`study/arbiter_trials/ihp_output_0.15.tcl`) gave the wrong sense in 1 of the 10 sign-off samples. A trial run copies such a file to `design/KIT/sizes.tcl` and runs `make` before the study or `signoff sim`.
 
