@@ -320,13 +320,7 @@ proc draw::merge_boxes {boxes} {
                 lappend rest $group
             }
         }
-        set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-        foreach part $joined {
-            lassign $part a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-        set groups [concat $rest [list [list $x1 $y1 $x2 $y2]]]
+        set groups [concat $rest [list [bounds $joined]]]
     }
     return $groups
 }

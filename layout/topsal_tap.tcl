@@ -1,4 +1,5 @@
-# A tap strap across the row: the p+ ground rail on the axis with its metal3 bridge, an n+ column in each well from its lower edge to the supply rail, and metal2 that joins the two
+# A tap strap across the row: the p+ ground rail on the axis with its metal3 bridge, an n+
+# column in each well from its lower edge to the supply rail, and metal2 that joins the two
 # supply rails. Its rails and wells are the stage's, so it abuts a stage or a dummy.
 proc topsal_tap {sizes} {
     set levels [draw::levels_of topsal_stage]

@@ -62,6 +62,15 @@ proc netlist::device_size {kit sizes cell device} {
 # and each side then takes half of it. So the schematic carries the junctions of the layout.
 # A device of two fingers is written as two devices of half the width, named NAME_f1 and NAME_f2,
 # that share their drain: each takes half of its area and perimeter, as Magic extracts them.
+# Length of diffusion that each of two gates a stage_pitch apart keeps of the one they share
+proc netlist::shared_length {kit l} {
+    set pitch [kits::value $kit stage_pitch]
+    if {![string is double -strict $pitch]} {
+        error "kit '$kit': 'stage_pitch' is not a number: $pitch"
+    }
+    return [expr {($pitch - $l) / 2.0}]
+}
+
 proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1} {shared {}}} {
     lassign [device_size $kit $sizes $cell $device] w l
     if {$fingers ni {1 2}} {
@@ -83,7 +92,7 @@ proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1}
     }
     foreach side {drain source} {
         if {$side in $shared} {
-            set half [expr {([kits::value $kit stage_pitch] - $l) / 2.0}]
+            set half [shared_length $kit $l]
             set area($side) [format %.6g [expr {$w * $half}]]
             set perimeter($side) [format %.6g [expr {2.0 * $half}]]
         } else {
