@@ -596,6 +596,32 @@ proc sizing::choose {kit} {
     return [lindex $closest 1]
 }
 
+# CELLS AROUND THE RACE
+# The matched delay, the XOR and the launch buffer take their sizes from the kit table, and the
+# delay its inverter count a path, which the feed-forward margin sets.
+proc sizing::add_cells {kit sizes} {
+    foreach cell {delay ffxor launch} {
+        set entry [dict create]
+        set table [kits::value $kit ${cell}_sizes]
+        if {[catch {dict size $table}]} {
+            error "kit '$kit': '${cell}_sizes' is not a list of devices and sizes"
+        }
+        dict for {device size} $table {
+            if {[catch {dict get $size w} w] || [catch {dict get $size l} l] \
+                    || ![string is double -strict $w] || ![string is double -strict $l] \
+                    || $w < [number $kit wmin] - 1e-9 || $l < [number $kit lmin] - 1e-9} {
+                error "kit '$kit': '${cell}_sizes' $device is not a size of w and l at the kit's minimum or more: $size"
+            }
+            dict set entry $device [list w $w l $l]
+        }
+        if {$cell eq "delay"} {
+            dict set entry inverters [kits::value $kit delay_inverters]
+        }
+        dict set sizes $cell $entry
+    }
+    return $sizes
+}
+
 # ARBITER TARGETS
 # The final arbiter's balance sigma is held to a share of the extracted chain sigma, and the
 # intermediate arbiters' to a share of the race sigma at stage 6, sqrt(6/32) of it, all at the
@@ -836,7 +862,11 @@ proc sizing::text {kit sizes figures} {
     dict for {cell devices} $sizes {
         lappend lines "    $cell \{"
         dict for {device size} $devices {
-            lappend lines [format "        %-8s {w %s l %s}" $device [dict get $size w] [dict get $size l]]
+            if {[llength $size] == 1} {
+                lappend lines [format "        %-8s %s" $device $size]
+            } else {
+                lappend lines [format "        %-8s {w %s l %s}" $device [dict get $size w] [dict get $size l]]
+            }
         }
         lappend lines "    \}"
     }
@@ -858,7 +888,11 @@ proc sizing::report {kit sizes result} {
     puts "sizing for $kit"
     dict for {cell devices} $sizes {
         dict for {device size} $devices {
-            puts [format "  %-8s %-8s w %s l %s" $cell $device [dict get $size w] [dict get $size l]]
+            if {[llength $size] == 1} {
+                puts [format "  %-8s %-8s %s" $cell $device $size]
+            } else {
+                puts [format "  %-8s %-8s w %s l %s" $cell $device [dict get $size w] [dict get $size l]]
+            }
         }
     }
     puts "stage delay at tt, [dict get $typical vdd] V, [dict get $typical temp] C: rising input $tpd_rise_ps ps, falling input $tpd_fall_ps ps"
@@ -890,7 +924,7 @@ proc sizing::run {kit {output ""}} {
     if {$output eq ""} {
         set output [file join $::root design $kit sizes.tcl]
     }
-    set sizes [choose $kit]
+    set sizes [add_cells $kit [choose $kit]]
     set result [figures $kit $sizes]
     file mkdir [file dirname $output]
     set channel [open $output w]

@@ -80,6 +80,10 @@ kits::set_entry sky130 stage_wiring     {input 3.28 mux 2.40 output 1.25} ;# fF 
 kits::set_entry sky130 arbiter_wiring   {input 1.13 sensed 2.00 driven 3.43} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry sky130 schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
 kits::set_entry sky130 extracted_sigma_ratio 1.306 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.62 V: 101.6 / 77.8 ps (note Sizing of the switch stage and the arbiter, section "Arbiter targets")
+kits::set_entry sky130 delay_sizes      {carry_n {w 0.42 l 4.00} carry_p {w 0.42 l 0.15} restore_n {w 0.42 l 0.15} restore_p {w 1.26 l 0.15}} ;# um, the matched delay's pair of the stage choice (note Reliability over temperature and supply)
+kits::set_entry sky130 delay_inverters  4      ;# a path of the matched delay, restore and carry in turn; the count and the carry length hold the feed-forward margin (note Feed-forward margin)
+kits::set_entry sky130 ffxor_sizes      {bit_n {w 0.42 l 0.15} bit_p {w 0.42 l 0.15} input_n {w 0.42 l 0.15} input_p {w 0.42 l 0.15} pass_n {w 0.42 l 0.15} pass_p {w 0.42 l 0.15} buffer_n {w 0.42 l 0.15} buffer_p {w 0.84 l 0.15}} ;# um
+kits::set_entry sky130 launch_sizes     {first_n {w 0.42 l 0.15} first_p {w 0.84 l 0.15} drive_n {w 0.42 l 0.15} drive_p {w 2.52 l 0.15}} ;# um; the drive inverter is the stage's output inverter, so stage 1 gets a stage's edge
 
 # SKY130 LAYOUT RULES (um, from the kit's Magic technology file)
 kits::set_entry sky130 layout [dict create \
@@ -247,6 +251,10 @@ kits::set_entry ihp stage_wiring     {input 3.20 mux 2.25 output 0.71} ;# fF on 
 kits::set_entry ihp arbiter_wiring   {input 1.12 sensed 1.22 driven 2.17} ;# fF on in_t, sensed_t and driven_t of the extracted arbiter as drawn with its sizes, coupling counted to ground
 kits::set_entry ihp schematic_junctions 1 ;# the schematic gives every device its diffusion areas, so it simulates with junctions
 kits::set_entry ihp extracted_sigma_ratio 1.139 ;# chain sigma of the extracted stage over the schematic's at ss, 100 C, 1.08 V: 66.7 / 58.6 ps (note Sizing of the switch stage and the arbiter, section "Arbiter targets")
+kits::set_entry ihp delay_sizes      {carry_n {w 0.30 l 5.00} carry_p {w 0.30 l 0.13} restore_n {w 0.30 l 0.13} restore_p {w 0.45 l 0.13}} ;# um, the matched delay's pair of the stage choice with a longer carry nmos (note Feed-forward margin)
+kits::set_entry ihp delay_inverters  4      ;# a path of the matched delay, restore and carry in turn (note Feed-forward margin)
+kits::set_entry ihp ffxor_sizes      {bit_n {w 0.15 l 0.13} bit_p {w 0.15 l 0.13} input_n {w 0.15 l 0.13} input_p {w 0.15 l 0.13} pass_n {w 0.15 l 0.13} pass_p {w 0.15 l 0.13} buffer_n {w 0.15 l 0.13} buffer_p {w 0.30 l 0.13}} ;# um
+kits::set_entry ihp launch_sizes     {first_n {w 0.15 l 0.13} first_p {w 0.30 l 0.13} drive_n {w 0.15 l 0.13} drive_p {w 0.90 l 0.13}} ;# um; the drive inverter is the stage's output inverter
 
 proc kits::names {} {
     variable table

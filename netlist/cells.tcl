@@ -197,6 +197,75 @@ proc netlist::delay_element {kit sizes} {
     return [join $lines \n]
 }
 
+# TOPSAL_DELAY
+# The matched delay: the sizes' count of inverters a path, restore and carry inverters in turn
+# as in the element above. The inverters invert, so an odd count is refused: it would hand
+# stage 8 and every later block the other edge.
+proc netlist::delay_count {sizes} {
+    if {[catch {dict get $sizes delay inverters} count]} {
+        error "the delay's sizes have no inverter count"
+    }
+    if {![string is integer -strict $count] || $count < 2} {
+        error "the delay needs 2 or more inverters a path, not '$count'"
+    }
+    if {$count % 2} {
+        error "the delay's inverters invert, so their count must be even, not $count"
+    }
+    return $count
+}
+
+proc netlist::delay {kit sizes} {
+    set count [delay_count $sizes]
+    set kinds [expr {[inverting $sizes] ? {restore carry} : {carry restore}}]
+    set lines [list ".subckt topsal_delay in_t in_b out_t out_b vdd vss"]
+    foreach half {t b} {
+        lappend lines "* half $half"
+        set previous in_$half
+        for {set index 1} {$index <= $count} {incr index} {
+            set kind [lindex $kinds [expr {($index - 1) % 2}]]
+            set node [expr {$index == $count ? "out_$half" : "d${index}_$half"}]
+            lappend lines {*}[inverter $kit $sizes delay ${kind}${index}_$half ${kind}_n ${kind}_p $previous $node]
+            set previous $node
+        }
+    }
+    lappend lines ".ends topsal_delay"
+    return [join $lines \n]
+}
+
+# TOPSAL_FFXOR
+# sel = r xor bit. Transmission gates that r switches pass bit or its inverse to x, and an
+# inverter drives stage 8's c. rb of the same arbiter drives a copy of the whole half, whose
+# output (spare) goes nowhere, so that r and rb carry equal loads.
+proc netlist::ffxor {kit sizes} {
+    set lines [list ".subckt topsal_ffxor r rb bit sel vdd vss"]
+    foreach half {t b} input {r rb} output {sel spare} {
+        lappend lines "* half $half"
+        lappend lines {*}[inverter $kit $sizes ffxor bit_$half bit_n bit_p bit bitb_$half]
+        lappend lines {*}[inverter $kit $sizes ffxor input_$half input_n input_p $input inb_$half]
+        lappend lines [mos $kit $sizes ffxor pass_high_n_$half nmos pass_n bit $input x_$half]
+        lappend lines [mos $kit $sizes ffxor pass_high_p_$half pmos pass_p bit inb_$half x_$half]
+        lappend lines [mos $kit $sizes ffxor pass_low_n_$half nmos pass_n bitb_$half inb_$half x_$half]
+        lappend lines [mos $kit $sizes ffxor pass_low_p_$half pmos pass_p bitb_$half $input x_$half]
+        lappend lines {*}[inverter $kit $sizes ffxor buffer_$half buffer_n buffer_p x_$half $output]
+    }
+    lappend lines ".ends topsal_ffxor"
+    return [join $lines \n]
+}
+
+# TOPSAL_LAUNCH
+# One first inverter a half, both on the shared node launch_b, then the stage's output inverter
+# on each path, so the buffer passes launch unchanged to both outputs.
+proc netlist::launch {kit sizes} {
+    set lines [list ".subckt topsal_launch launch out_t out_b vdd vss"]
+    foreach half {t b} {
+        lappend lines "* half $half"
+        lappend lines {*}[inverter $kit $sizes launch first_$half first_n first_p launch launch_b]
+        lappend lines {*}[inverter $kit $sizes launch drive_$half drive_n drive_p launch_b out_$half]
+    }
+    lappend lines ".ends topsal_launch"
+    return [join $lines \n]
+}
+
 # STAND-INS
 # The XOR and select buffer, and the launch buffer, as the studies take them until their cells
 # are drawn. A transmission-gate XOR passes r while the challenge bit is low and r inverted

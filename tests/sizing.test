@@ -551,6 +551,12 @@ test sizing-1.13 {the written sizes and figures read back unchanged} -body {
     set same_sizes [expr {[dict keys [lindex $back 0]] eq [dict keys $sky]}]
     dict for {cell devices} $sky {
         dict for {device size} $devices {
+            if {[llength $size] == 1} {
+                if {[dict get [lindex $back 0] $cell $device] ne $size} {
+                    set same_sizes 0
+                }
+                continue
+            }
             foreach key {w l} {
                 if {[dict get [lindex $back 0] $cell $device $key] != [dict get $size $key]} {
                     set same_sizes 0

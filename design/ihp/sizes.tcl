@@ -18,6 +18,29 @@ set sizes {
         out_n    {w 0.15 l 0.13}
         out_p    {w 0.3 l 0.13}
     }
+    delay {
+        carry_n  {w 0.30 l 5.00}
+        carry_p  {w 0.30 l 0.13}
+        restore_n {w 0.30 l 0.13}
+        restore_p {w 0.45 l 0.13}
+        inverters 4
+    }
+    ffxor {
+        bit_n    {w 0.15 l 0.13}
+        bit_p    {w 0.15 l 0.13}
+        input_n  {w 0.15 l 0.13}
+        input_p  {w 0.15 l 0.13}
+        pass_n   {w 0.15 l 0.13}
+        pass_p   {w 0.15 l 0.13}
+        buffer_n {w 0.15 l 0.13}
+        buffer_p {w 0.30 l 0.13}
+    }
+    launch {
+        first_n  {w 0.15 l 0.13}
+        first_p  {w 0.30 l 0.13}
+        drive_n  {w 0.15 l 0.13}
+        drive_p  {w 0.90 l 0.13}
+    }
 }
 set figures {
     tpd_rise_ps              54.9
