@@ -131,7 +131,7 @@ set arbiter_pairs {in_t in_b sensed_t sensed_b driven_t driven_b q_t q_b x_t x_b
 test netlist-1.1 {every cell is written} -body {
     netlist::write sky130 $scratch
     lsort [glob -tails -directory $scratch *.spice]
-} -result {topsal_arbiter.spice topsal_dummy.spice topsal_ring.spice topsal_row.spice topsal_stage.spice topsal_stage_pair.spice topsal_tap.spice}
+} -result {topsal_arbiter.spice topsal_delay.spice topsal_dummy.spice topsal_ffxor.spice topsal_launch.spice topsal_ring.spice topsal_row.spice topsal_stage.spice topsal_stage_pair.spice topsal_tap.spice}
 
 test netlist-1.6 {the pair chains two stages, the first's outputs into the second's inputs} -body {
     set channel [open [file join $scratch topsal_stage_pair.spice]]
@@ -291,5 +291,76 @@ test netlist-5.5 {the stage's layout generator refuses a topology that it does n
     source [file join $root layout topsal_stage.tcl]
     topsal_stage {stage {topology tristate}}
 } -returnCodes error -result {the stage generator draws the transmission-gate stage only, not 'tristate'}
+
+# MATCHED DELAY, XOR AND LAUNCH BUFFER
+proc delay_with {count} {
+    set sizes [netlist::load_sizes sky130]
+    dict set sizes delay inverters $count
+    return [netlist::delay sky130 $sizes]
+}
+
+proc cell_of {text} {
+    file mkdir $::scratch
+    set path [file join $::scratch cell-[incr ::cell_count].spice]
+    set channel [open $path w]
+    puts $channel $text
+    close $channel
+    return [read_cell $path]
+}
+
+test netlist-6.1 {the delay takes restore and carry inverters in turn, its paths mirror images} -body {
+    set cell [cell_of [delay_with 4]]
+    set pairs {in_t in_b out_t out_b d1_t d1_b d2_t d2_b d3_t d3_b}
+    list [dict get $cell ports] [lmap device [dict get $cell devices] {lindex $device 0}] \
+        [unmirrored [dict get $cell devices] $pairs] \
+        [lmap device [lsearch -all -inline -index 0 [dict get $cell devices] *_t_n] {lrange $device 1 3}]
+} -result {{in_t in_b out_t out_b vdd vss} {restore1_t_n restore1_t_p carry2_t_n carry2_t_p restore3_t_n restore3_t_p carry4_t_n carry4_t_p restore1_b_n restore1_b_p carry2_b_n carry2_b_p restore3_b_n restore3_b_p carry4_b_n carry4_b_p} {} {{d1_t in_t vss} {d2_t d1_t vss} {d3_t d2_t vss} {out_t d3_t vss}}}
+
+test netlist-6.2 {the delay's count is read from the sizes, and the carry inverter has the long nfet} -body {
+    set cell [cell_of [delay_with 6]]
+    list [llength [dict get $cell devices]] [lrange [lsearch -inline -index 0 [dict get $cell devices] carry6_b_n] 6 7]
+} -result {24 {0.42 4.00}}
+
+test netlist-6.3 {an odd count of inverting inverters is refused, just past an even one either way} -body {
+    lmap count {3 5} {catch {delay_with $count} message; set message}
+} -result {{the delay's inverters invert, so their count must be even, not 3} {the delay's inverters invert, so their count must be even, not 5}}
+
+test netlist-6.4 {a missing, short or garbled count is refused} -body {
+    set sizes [netlist::load_sizes sky130]
+    dict unset sizes delay inverters
+    list [catch {netlist::delay sky130 $sizes} missing] $missing \
+        [catch {delay_with 0} none] $none [catch {delay_with four} garbled] $garbled
+} -result {1 {the delay's sizes have no inverter count} 1 {the delay needs 2 or more inverters a path, not '0'} 1 {the delay needs 2 or more inverters a path, not 'four'}}
+
+test netlist-6.5 {the launch buffer drives both paths from one shared node, two inversions from launch} -body {
+    set cell [cell_of [netlist::launch sky130 [netlist::load_sizes sky130]]]
+    list [dict get $cell ports] [unmirrored [dict get $cell devices] {out_t out_b}] \
+        [lsort -unique [lmap device [lsearch -all -inline -index 0 [dict get $cell devices] first_*] {lindex $device 1}]] \
+        [lmap device [lsearch -all -inline -index 0 [dict get $cell devices] drive_*_n] {lrange $device 1 2}]
+} -result {{launch out_t out_b vdd vss} {} launch_b {{out_t launch_b} {out_b launch_b}}}
+
+test netlist-6.6 {the XOR's two halves mirror each other, r and rb in the same places} -body {
+    set cell [cell_of [netlist::ffxor sky130 [netlist::load_sizes sky130]]]
+    list [dict get $cell ports] [unmirrored [dict get $cell devices] {r rb sel spare bitb_t bitb_b inb_t inb_b x_t x_b}]
+} -result {{r rb bit sel vdd vss} {}}
+
+# sel is r xor bit and the spare output rb xor bit, with rb the inverse of r here
+test netlist-6.7 {the XOR's truth table at tt} -body {
+    source [file join $root study spice.tcl]
+    set deck [list "* xor truth table" [spice::header sky130 tt 1 25 1.8 0] \
+        [netlist::ffxor sky130 [netlist::load_sizes sky130]] \
+        ".param rv=0 bv=0 rbv=0" "vsupply vdd 0 1.8" "vr r 0 {rv}" "vrb rb 0 {rbv}" "vbit bit 0 {bv}" \
+        "xxor r rb bit sel vdd 0 topsal_ffxor" ".control" "set num_threads=1"]
+    foreach {r bit} {0 0 0 1 1 0 1 1} {
+        lappend deck "alterparam rv=[expr {1.8 * $r}]" "alterparam rbv=[expr {1.8 * (1 - $r)}]" \
+            "alterparam bv=[expr {1.8 * $bit}]" reset op "let sel_${r}$bit = v(sel)" "let spare_${r}$bit = v(xxor.spare)" \
+            "print sel_${r}$bit spare_${r}$bit"
+    }
+    lappend deck .endc .end
+    set values [spice::values [spice::run sky130 [file join $scratch xor] xor [join $deck \n]]]
+    lmap {r bit} {0 0 0 1 1 0 1 1} {
+        list [expr {[dict get $values sel_${r}$bit] > 0.9}] [expr {[dict get $values spare_${r}$bit] > 0.9}]
+    }
+} -result {{0 1} {1 0} {1 0} {0 1}}
 
 cleanupTests

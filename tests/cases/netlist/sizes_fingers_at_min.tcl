@@ -18,4 +18,27 @@ set sizes {
         out_n   {w 0.42 l 0.15}
         out_p   {w 0.42 l 0.15}
     }
+    delay {
+        carry_n   {w 0.42 l 0.15}
+        carry_p   {w 0.42 l 0.15}
+        restore_n {w 0.42 l 0.15}
+        restore_p {w 0.42 l 0.15}
+        inverters 2
+    }
+    ffxor {
+        bit_n    {w 0.42 l 0.15}
+        bit_p    {w 0.42 l 0.15}
+        input_n  {w 0.42 l 0.15}
+        input_p  {w 0.42 l 0.15}
+        pass_n   {w 0.42 l 0.15}
+        pass_p   {w 0.42 l 0.15}
+        buffer_n {w 0.42 l 0.15}
+        buffer_p {w 0.42 l 0.15}
+    }
+    launch {
+        first_n {w 0.42 l 0.15}
+        first_p {w 0.42 l 0.15}
+        drive_n {w 0.42 l 0.15}
+        drive_p {w 0.42 l 0.15}
+    }
 }
