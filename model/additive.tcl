@@ -9,7 +9,7 @@ namespace eval additive {
     variable defaults {
         instances 1000 challenges 256 seed 1 lfsr-seed 0x9E3779B9 feed-forward on
         offsets {} arbiter-sigma 0 delay-sigma 0 delay-drift-sigma 0 tap-scale 1
-        arbiters {} final {} delay {} delay-elements 0
+        arbiters {} final {} delay {} delay-elements 0 launch {}
     }
     variable arbiter_columns {ref cond}
     variable element_columns {rise_ref fall_ref rise_cond fall_cond}
@@ -341,7 +341,8 @@ proc additive::seed {seed} {
         error "model seed '$seed' is not an integer from 0 to 2^64 - 1"
     }
     set state [expr {$seed + 0}]
-    set streams [dict create parts [expr {$seed ^ $stream_salt}]]
+    set streams [dict create parts [expr {$seed ^ $stream_salt}] \
+        launch [expr {$seed ^ (($stream_salt << 1) & 0xFFFFFFFFFFFFFFFF)}]]
 }
 
 # Draws from a named stream, which leaves the main stream where it was
@@ -384,16 +385,17 @@ proc additive::normals {count} {
 # at the condition (flat, 64 each), intermediate arbiter offsets, final arbiter offset,
 # the matched delay of every block at the reference and at the condition, and the
 # intermediate and final arbiter offsets at the condition, which default to those at the
-# reference.
+# reference, and the launch buffer's skew into stage 1 at the reference and at the condition.
 proc additive::instance {reference condition arbiters final {matched_reference {0 0 0 0}} {matched_condition {0 0 0 0}}
-        {arbiters_condition {}} {final_condition {}}} {
+        {arbiters_condition {}} {final_condition {}} {launch {0.0 0.0}}} {
     if {![llength $arbiters_condition]} {
         set arbiters_condition $arbiters
     }
     if {$final_condition eq ""} {
         set final_condition $final
     }
-    list $reference $condition $arbiters $final $matched_reference $matched_condition $arbiters_condition $final_condition
+    list $reference $condition $arbiters $final $matched_reference $matched_condition $arbiters_condition $final_condition \
+        $launch
 }
 
 # A fitted pair of a part at the reference and at the condition: its mean and the lower
@@ -468,6 +470,18 @@ proc additive::delay_fit {table count} {
     dict create mean $mean lower [cholesky $covariance]
 }
 
+# The launch buffer's skew at its rising edge, the one that starts the race, at the reference
+# and at the condition. Only a table of the drawn cell's own Monte Carlo will do.
+proc additive::launch_fit {table path} {
+    variable element_columns
+    if {![dict exists $table kind] || [dict get $table kind] ne "element" \
+            || ![dict exists $table metadata cell] || [dict get $table metadata cell] ne "topsal_launch"} {
+        error "launch table $path: not a Monte Carlo of topsal_launch (no '# cell topsal_launch' line)"
+    }
+    set indices [lmap name {rise_ref rise_cond} {lsearch -exact $element_columns $name}]
+    pair_fit [lmap row [dict get $table rows] {lmap index $indices {lindex $row $index}}]
+}
+
 # Each stage sees one edge, so it draws only that edge's four columns, from their own
 # marginal fit. Only the falling edge out of stage 7 passes the matched delay, so a block
 # draws one matched delay and one drift. The draws per instance are fixed in number and
@@ -539,8 +553,12 @@ proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {ta
             lassign [add_pairs [dict get $parts delay] $matched_reference $matched_condition \
                 [lrange $normal [expr {2 * $blocks + 2}] end]] matched_reference matched_condition
         }
+        set launch {0.0 0.0}
+        if {[dict exists $parts launch]} {
+            set launch [pair_draw [dict get $parts launch] [stream_normals launch 2]]
+        }
         lappend instances [instance $reference $condition $arbiters $final \
-            $matched_reference $matched_condition $arbiters_condition $final_condition]
+            $matched_reference $matched_condition $arbiters_condition $final_condition $launch]
     }
     return $instances
 }
@@ -549,19 +567,23 @@ proc additive::draw {fit count offsets arbiter_sigma delay_sigma drift_sigma {ta
 # Returns delta at the final arbiter, the response and the four intermediate decisions.
 proc additive::evaluate {instance which challenge feed_forward} {
     variable stages
-    lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition
+    lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition \
+        launch
+    if {$launch eq ""} {
+        set launch {0.0 0.0}
+    }
     switch -- $which {
-        reference {set values $reference; set matched $matched_reference}
+        reference {set values $reference; set matched $matched_reference; set delta [lindex $launch 0]}
         condition {
             set values $condition
             set matched $matched_condition
+            set delta [lindex $launch 1]
             set arbiters $arbiters_condition
             set final $final_condition
         }
         default {error "unknown condition '$which', expected reference or condition"}
     }
 
-    set delta 0.0
     set decisions {}
     for {set index 0} {$index < $stages} {incr index} {
         set block [expr {$index / 8}]
@@ -613,8 +635,8 @@ proc additive::block_table {values block} {
 }
 
 # Delta at the final arbiter for every challenge; agrees with evaluate
-proc additive::deltas {values arbiters matched codes feed_forward} {
-    set deltas [lrepeat [llength [lindex $codes 0]] 0.0]
+proc additive::deltas {values arbiters matched codes feed_forward {start 0.0}} {
+    set deltas [lrepeat [llength [lindex $codes 0]] $start]
     set block 0
     foreach {patterns sevens eights} $codes offset $arbiters delay $matched {
         lassign [block_table $values $block] table signs
@@ -682,10 +704,16 @@ proc additive::figures {instances challenges feed_forward offsets} {
     set finals {}
     set constants {}
     foreach instance $instances {
-        lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition
-        set reference_deltas [deltas $reference $arbiters $matched_reference $codes $feed_forward]
+        lassign $instance reference condition arbiters final matched_reference matched_condition arbiters_condition final_condition \
+            launch
+        if {$launch eq ""} {
+            set launch {0.0 0.0}
+        }
+        lassign $launch launch_reference launch_condition
+        set reference_deltas [deltas $reference $arbiters $matched_reference $codes $feed_forward $launch_reference]
         set reference_bits [bits $reference_deltas $final]
-        set condition_bits [bits [deltas $condition $arbiters_condition $matched_condition $codes $feed_forward] $final_condition]
+        set condition_bits [bits [deltas $condition $arbiters_condition $matched_condition $codes $feed_forward \
+            $launch_condition] $final_condition]
         lappend finals $final
         # the last stage's mean over its two select states, which no challenge changes
         lappend constants [expr {([lindex $reference end-1] + [lindex $reference end]) / 2.0}]
@@ -697,7 +725,7 @@ proc additive::figures {instances challenges feed_forward offsets} {
 
         # Chain sigma is taken on the plain chain, with feed-forward off.
         if {$feed_forward} {
-            lappend plain [deltas $reference $arbiters $matched_reference $codes 0]
+            lappend plain [deltas $reference $arbiters $matched_reference $codes 0 $launch_reference]
         } else {
             lappend plain $reference_deltas
         }
@@ -794,6 +822,12 @@ proc additive::parts {options table} {
         match_tables $table $path $part $file {kit corner reference condition}
         dict set parts delay [delay_fit $part [dict get $options delay-elements]]
     }
+    set file [dict get $options launch]
+    if {$file ne ""} {
+        set part [read_delay_table $file]
+        match_tables $table $path $part $file {kit corner reference condition}
+        dict set parts launch [launch_fit $part $file]
+    }
     return $parts
 }
 
@@ -819,7 +853,7 @@ proc additive::usage {} {
     return "usage: tclsh model/additive.tcl --table FILE ?--instances N? ?--challenges M? ?--seed S?\
         ?--lfsr-seed S? ?--feed-forward on|off? ?--offsets FILE? ?--arbiter-sigma PS?\
         ?--delay-sigma PS? ?--delay-drift-sigma PS? ?--tap-scale FACTOR? ?--arbiters TABLE? ?--final TABLE?\
-        ?--delay TABLE --delay-elements N?"
+        ?--delay TABLE --delay-elements N? ?--launch TABLE?"
 }
 
 proc additive::parse {arguments} {

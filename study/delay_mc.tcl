@@ -29,6 +29,124 @@ proc delay_mc::deck {kit sizes copies header element} {
     return [join $lines \n]
 }
 
+# DRAWN CELLS
+# The extracted matched delay is driven by a stage, as stage 7 drives it, and each of its paths
+# is timed from its own input, so the driver's skew drops out. The launch buffer takes the
+# controller's ramp on launch. Each copy's outputs load a stage, as stage 8 or stage 1 does.
+# Both cells pass the edge they get; the launch rises first and the delay's inputs fall first.
+proc delay_mc::cell_deck {kit cell copies header netlist} {
+    set lines [list "* $cell Monte Carlo, $copies copies" $header $netlist]
+    lappend lines ".param supply={vdd}" "vsupply vdd 0 {supply}"
+    if {$cell eq "topsal_launch"} {
+        lappend lines "vlaunch launch 0 pwl(0 0 200p 0 250p {supply} 2700p {supply} 2750p 0)"
+    } else {
+        lappend lines "vlaunch launch 0 pwl(0 0 200p 0 250p {supply} 4200p {supply} 4250p 0)"
+    }
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        if {$cell eq "topsal_launch"} {
+            lappend lines "xcell$copy launch top$copy bottom$copy vdd 0 topsal_launch"
+        } else {
+            lappend lines "xdriver$copy launch launch 0 in_top$copy in_bottom$copy vdd 0 topsal_stage"
+            lappend lines "xcell$copy in_top$copy in_bottom$copy top$copy bottom$copy vdd 0 topsal_delay"
+        }
+        lappend lines "xload$copy top$copy bottom$copy 0 load_top$copy load_bottom$copy vdd 0 topsal_stage"
+    }
+    return [join $lines \n]
+}
+
+proc delay_mc::cell_run_lines {cell run copies temp vdd} {
+    set half [expr {$vdd / 2.0}]
+    set stop [expr {$cell eq "topsal_launch" ? "5.5n" : "9n"}]
+    set lines [list "alterparam supply=$vdd" "reset" "option temp=$temp" "tran 5p $stop"]
+    set sides [expr {$cell eq "topsal_launch" ? {launch top bottom} : {in_top in_bottom top bottom}}]
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        foreach edge {rise fall} {
+            foreach side $sides {
+                set node [expr {$side eq "launch" ? "launch" : "$side$copy"}]
+                lappend lines "meas tran ${run}_${edge}_${side}_$copy when v($node)=$half $edge=1"
+            }
+        }
+    }
+    return $lines
+}
+
+# Every measure of a copy, or an error naming the first one missing
+proc delay_mc::times {values names} {
+    set times {}
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "the cell Monte Carlo printed no $name"
+        }
+        lappend times [dict get $values $name]
+    }
+    return $times
+}
+
+# Rows and mean delays of a cell's copies, from what ngspice printed
+proc delay_mc::cell_rows {cell values first copies} {
+    set rows {}
+    set delays {}
+    for {set copy 0} {$copy < $copies} {incr copy} {
+        set row [list [expr {$first + $copy}]]
+        foreach run {ref cond} {
+            foreach edge {rise fall} {
+                set prefix ${run}_${edge}
+                if {$cell eq "topsal_launch"} {
+                    lassign [times $values [lmap side {launch top bottom} {string cat ${prefix}_${side}_$copy}]] \
+                        launch top bottom
+                    lappend row [expr {($top - $bottom) * 1e12}]
+                    dict lappend delays ${edge}_$run [expr {(($top + $bottom) / 2.0 - $launch) * 1e12}]
+                } else {
+                    lassign [times $values [lmap side {in_top in_bottom top bottom} {string cat ${prefix}_${side}_$copy}]] \
+                        in_top in_bottom top bottom
+                    lappend row [expr {(($top - $in_top) - ($bottom - $in_bottom)) * 1e12}]
+                    dict lappend delays ${edge}_$run [expr {(($top - $in_top) + ($bottom - $in_bottom)) / 2.0 * 1e12}]
+                }
+            }
+        }
+        lappend rows $row
+    }
+    return [list $rows $delays]
+}
+
+proc delay_mc::simulate_cell {kit process cell copies_count seed reference condition folder netlist {chunk 8} {jobs 1}} {
+    if {$copies_count < 3} {
+        error "the cell Monte Carlo needs at least 3 copies, not $copies_count"
+    }
+    foreach name [list $cell topsal_stage] {
+        if {[catch {spice::subcircuit $netlist $name}]} {
+            error "the netlist holds no subcircuit $name"
+        }
+    }
+    lassign $reference temp_ref vdd_ref
+    lassign $condition temp_cond vdd_cond
+    set decks {}
+    set parts {}
+    for {set first 0} {$first < $copies_count} {incr first $chunk} {
+        set part [expr {$first / $chunk}]
+        set copies [expr {min($chunk, $copies_count - $first)}]
+        set header [spice::header $kit $process [expr {$seed * 1000 + $part}] $temp_ref $vdd_ref]
+        set deck [cell_deck $kit $cell $copies $header $netlist]
+        append deck "\n.control\nset num_threads=1\n"
+        foreach run {ref cond} temp [list $temp_ref $temp_cond] vdd [list $vdd_ref $vdd_cond] {
+            append deck [join [cell_run_lines $cell $run $copies $temp $vdd] \n] \n
+        }
+        append deck ".endc\n.end\n"
+        lappend decks [list [file join $folder part$part] $deck]
+        lappend parts [list $first $copies]
+    }
+    set rows {}
+    set delays {}
+    foreach output [spice::run_parallel $kit cell_mc $jobs $decks] part $parts {
+        lassign [cell_rows $cell [spice::values $output] {*}$part] part_rows part_delays
+        lappend rows {*}$part_rows
+        dict for {key values} $part_delays {
+            dict lappend delays $key {*}$values
+        }
+    }
+    return [list $rows $delays]
+}
+
 # One transient at one condition; the element passes the edge it gets
 proc delay_mc::run_lines {run copies temp vdd} {
     set half [expr {$vdd / 2.0}]
@@ -85,11 +203,15 @@ proc delay_mc::simulate {kit process copies_count seed reference condition folde
     return [list $rows $delays]
 }
 
-proc delay_mc::write {path kit process seed reference condition rows delays element} {
+proc delay_mc::write {path kit process seed reference condition rows delays element {cell ""}} {
     variable columns
     file mkdir [file dirname $path]
     set channel [open $path.new w]
-    puts $channel "# written by study/delay_mc.tcl: delay differences (top minus bottom output) of the matched delay's element in ps"
+    if {$cell eq ""} {
+        puts $channel "# written by study/delay_mc.tcl: delay differences (top minus bottom output) of the matched delay's element in ps"
+    } else {
+        puts $channel "# written by study/delay_mc.tcl: delay differences (top minus bottom path) of $cell in ps"
+    }
     puts $channel "# kit $kit"
     puts $channel "# corner $process"
     puts $channel "# seed $seed"
@@ -97,6 +219,9 @@ proc delay_mc::write {path kit process seed reference condition rows delays elem
     puts $channel "# condition $condition"
     puts $channel "# netlist_hash [spice::hash $element]"
     puts $channel "# element non-inverting"
+    if {$cell ne ""} {
+        puts $channel "# cell $cell"
+    }
     foreach key [lsort [dict keys $delays]] {
         puts $channel "# delay_${key}_ps [format %.3f [stage_mc::mean [dict get $delays $key]]]"
     }
@@ -118,7 +243,7 @@ proc delay_mc::write {path kit process seed reference condition rows delays elem
 
 proc delay_mc::main {arguments} {
     set options [dict create --kit "" --corner tt --copies 32 --seed 1 --reference "" --condition "" \
-        --out "" --folder "" --sizes ""]
+        --out "" --folder "" --sizes "" --cell element --netlist "" --jobs 1]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -143,13 +268,31 @@ proc delay_mc::main {arguments} {
             error "'$value' is not a number"
         }
     }
-    foreach name {--copies --seed} {
+    foreach name {--copies --seed --jobs} {
         if {![string is integer -strict [dict get $options $name]] || [dict get $options $name] < 1} {
             error "$name needs a whole number of 1 or more"
         }
     }
     if {${--out} eq "" || ${--folder} eq ""} {
         error "--out and --folder are required"
+    }
+    if {${--cell} ni {element topsal_delay topsal_launch}} {
+        error "--cell is element, topsal_delay or topsal_launch, not '${--cell}'"
+    }
+    if {${--cell} ne "element"} {
+        if {${--netlist} eq ""} {
+            error "--cell ${--cell} needs --netlist, a file with the cell and topsal_stage"
+        }
+        if {![file readable ${--netlist}]} {
+            error "no netlist ${--netlist}"
+        }
+        set channel [open ${--netlist}]
+        set netlist [read $channel]
+        close $channel
+        lassign [simulate_cell $kit ${--corner} ${--cell} ${--copies} ${--seed} $reference ${--condition} \
+            ${--folder} $netlist 8 ${--jobs}] rows delays
+        write ${--out} $kit ${--corner} ${--seed} $reference ${--condition} $rows $delays $netlist ${--cell}
+        return
     }
     set sizes [netlist::load_sizes $kit ${--sizes}]
     if {![dict exists $sizes delay]} {

@@ -672,4 +672,53 @@ test delay-1.4 {a delay element at another condition fails} -body {
     run_parts delay [case rho099_hot.csv] delay-elements 2
 } -returnCodes error -match glob -result {*rho099_hot.csv: condition '100 1.98' is not the stage table's '-40 1.62'}
 
+# DRAWN DELAY AND LAUNCH BUFFER
+# Tables of study/delay_mc.tcl --cell: the delay's falling input (the edge out of stage 7) and
+# the launch buffer's rising edge each spread 12 and 15 ps (sample sigma 3 ps times 4 and 5).
+proc drawn_parts {args} {
+    set table [additive::read_table [case rho099_hashed.csv]]
+    set options [additive::check_options [dict create table [case rho099_hashed.csv] {*}$args]]
+    additive::draw [additive::fit [dict get $table rows]] 3000 [additive::zero_offsets] 0 0 0 1.0 \
+        [additive::parts $options $table]
+}
+
+test drawn-1.1 {the model draws each block's delay from the drawn delay's table at the race edge} -body {
+    set instances [drawn_parts delay [case delay_cell.csv] delay-elements 1]
+    set delays [concat {*}[lmap instance $instances {lindex $instance 4}]]
+    near [stats::stdev $delays] 12.0 0.6
+} -result ok
+
+test drawn-1.2 {the model draws one launch skew an instance at the rising edge, at both conditions} -body {
+    set instances [drawn_parts launch [case launch_cell.csv]]
+    set reference [lmap instance $instances {lindex $instance 8 0}]
+    set condition [lmap instance $instances {lindex $instance 8 1}]
+    list [near [stats::stdev $reference] 15.0 0.75] [near [stats::stdev $condition] [expr {5.0 * sqrt(1.21 * 9.0 + 0.09 * 8 / 7)}] 0.9]
+} -result {ok ok}
+
+test drawn-1.3 {a launch skew enters stage 1, so a lone launch skew reaches the arbiter through the challenge's signs} -body {
+    set values [lrepeat 64 0.0]
+    set instance [additive::instance $values $values {0 0 0 0} 0.0 {0 0 0 0} {0 0 0 0} {} {} {2.5 -1.5}]
+    list [lindex [additive::evaluate $instance reference 0 0] 0] [lindex [additive::evaluate $instance condition 1 0] 0]
+} -result {2.5 1.5}
+
+test drawn-1.4 {a missing delay table fails} -body {
+    drawn_parts delay [case nofile.csv] delay-elements 1
+} -returnCodes error -match glob -result {delay table */nofile.csv: no such file}
+
+test drawn-1.5 {an empty delay table fails} -body {
+    drawn_parts delay [case delay_empty.csv] delay-elements 1
+} -returnCodes error -match glob -result {*delay_empty.csv: no header line}
+
+test drawn-1.6 {a garbled delay table fails at its line} -body {
+    drawn_parts delay [case delay_garbled.csv] delay-elements 1
+} -returnCodes error -match glob -result {*delay_garbled.csv:15: rise_cond*}
+
+test drawn-1.7 {a launch table of another cell, or of none, fails} -body {
+    list [catch {drawn_parts launch [case delay_cell.csv]} first] $first [catch {drawn_parts launch [case launch_no_cell.csv]} second] $second
+} -match glob -result {1 {launch table */delay_cell.csv: not a Monte Carlo of topsal_launch*} 1 {launch table */launch_no_cell.csv: not a Monte Carlo of topsal_launch*}}
+
+test drawn-1.8 {a missing launch table fails} -body {
+    drawn_parts launch [case nofile.csv]
+} -returnCodes error -match glob -result {delay table */nofile.csv: no such file}
+
 cleanupTests
