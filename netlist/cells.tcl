@@ -235,17 +235,18 @@ proc netlist::delay {kit sizes} {
 # TOPSAL_FFXOR
 # sel = r xor bit. Transmission gates that r switches pass bit or its inverse to x, and an
 # inverter drives stage 8's c. rb of the same arbiter drives a copy of the whole half, whose
-# output (spare) goes nowhere, so that r and rb carry equal loads.
+# output (spare) goes nowhere, so that r and rb carry equal loads. The drawn rows share x and
+# bitb; the input inverter and the buffer stand alone.
 proc netlist::ffxor {kit sizes} {
     set lines [list ".subckt topsal_ffxor r rb bit sel vdd vss"]
     foreach half {t b} input {r rb} output {sel spare} {
         lappend lines "* half $half"
-        lappend lines {*}[inverter $kit $sizes ffxor bit_$half bit_n bit_p bit bitb_$half]
+        lappend lines {*}[inverter $kit $sizes ffxor bit_$half bit_n bit_p bit bitb_$half 1 drain]
         lappend lines {*}[inverter $kit $sizes ffxor input_$half input_n input_p $input inb_$half]
-        lappend lines [mos $kit $sizes ffxor pass_high_n_$half nmos pass_n bit $input x_$half]
-        lappend lines [mos $kit $sizes ffxor pass_high_p_$half pmos pass_p bit inb_$half x_$half]
-        lappend lines [mos $kit $sizes ffxor pass_low_n_$half nmos pass_n bitb_$half inb_$half x_$half]
-        lappend lines [mos $kit $sizes ffxor pass_low_p_$half pmos pass_p bitb_$half $input x_$half]
+        lappend lines [mos $kit $sizes ffxor pass_high_n_$half nmos pass_n bit $input x_$half 1 source]
+        lappend lines [mos $kit $sizes ffxor pass_high_p_$half pmos pass_p bit inb_$half x_$half 1 source]
+        lappend lines [mos $kit $sizes ffxor pass_low_n_$half nmos pass_n bitb_$half inb_$half x_$half 1 {drain source}]
+        lappend lines [mos $kit $sizes ffxor pass_low_p_$half pmos pass_p bitb_$half $input x_$half 1 {drain source}]
         lappend lines {*}[inverter $kit $sizes ffxor buffer_$half buffer_n buffer_p x_$half $output]
     }
     lappend lines ".ends topsal_ffxor"

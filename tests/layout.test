@@ -67,4 +67,13 @@ test layout-2.4 {an output pMOS wide enough for the track draws} -body {
     lindex [draw_change ihp {} topsal_stage out_p {w 0.60 l 0.13}] 0
 } -result 0
 
+# FEED-FORWARD XOR
+test layout-3.1 {a stage pitch just under what the XOR's devices need stops its generator} -body {
+    draw_change ihp {kits::set_entry ihp stage_pitch 0.565} topsal_ffxor
+} -result {1 {{layout/build.tcl: the kit's stage_pitch 0.565 um is below the 0.570 um that the XOR's devices need}}}
+
+test layout-3.2 {the XOR draws on both kits} -body {
+    list [lindex [draw_change sky130 {} topsal_ffxor] 0] [lindex [draw_change ihp {} topsal_ffxor] 0]
+} -result {0 0}
+
 cleanupTests
