@@ -722,11 +722,18 @@ proc sizing::loser_quiet {net} {
     expr {$net in {vdd vss q_b x_b rb}}
 }
 
+# One half of the XOR switches in every evaluation, the half on the arbiter's winning output.
+proc sizing::ffxor_quiet {net} {
+    expr {$net in {vdd vss bit bitb_t bitb_b rb inb_b x_b spare}}
+}
+
 # Energy of one evaluation of the whole core, launch and reset, in fJ by part. Every switched
-# node is charged once and discharged once. Stages, delay elements, the select paths and the
-# launch buffer carry the wiring that the aim of 1.5 between extracted and schematic delay
-# allows, and the arbiters their extracted wiring. A select path, with stage 8's own select
-# buffer, switches when its arbiter decides for the top path, in half of the evaluations.
+# node is charged once and discharged once. Stages, delays, the select paths and the launch
+# buffer carry the wiring that the aim of 1.5 between extracted and schematic delay allows, and
+# the arbiters their extracted wiring. The delay is the drawn topsal_delay (element drawn, one
+# a block) or a count of the stage choice's elements. Stage 8's own select buffer switches when
+# its arbiter decides for the top path, in half of the evaluations. Sizes without the drawn XOR
+# or launch buffer take the stand-ins of the stage choice.
 proc sizing::core_energy {kit sizes elements {element pair}} {
     variable stages
     variable wiring_factor
@@ -735,11 +742,13 @@ proc sizing::core_energy {kit sizes elements {element pair}} {
     set parts [dict create]
     dict set parts stages [expr {$stages * [dict get [tally $kit [netlist::stage $kit $sizes] sizing::path_quiet] capacitance_ff] \
         * $wiring_factor}]
-    if {$element ni {pair stage}} {
-        error "the delay element is pair or stage, not '$element'"
+    if {$element ni {pair stage drawn}} {
+        error "the delay element is pair, stage or drawn, not '$element'"
     }
     if {$elements > 0} {
-        if {$element eq "pair"} {
+        if {$element eq "drawn"} {
+            set each [dict get [tally $kit [netlist::delay $kit $sizes] sizing::supply_net] capacitance_ff]
+        } elseif {$element eq "pair"} {
             set each [dict get [tally $kit [netlist::delay_element $kit $sizes] sizing::supply_net] capacitance_ff]
         } else {
             # a stage with its select tied switches as a stage in the chain does
@@ -753,11 +762,21 @@ proc sizing::core_energy {kit sizes elements {element pair}} {
     set arbiter [expr {[dict get [tally $kit [netlist::arbiter $kit $sizes] sizing::loser_quiet] capacitance_ff] \
         + 2.0 * ([dict get $wiring input] + [dict get $wiring sensed] + [dict get $wiring driven])}]
     dict set parts arbiters [expr {($blocks + 1) * $arbiter}]
-    set select [expr {[dict get [tally $kit [netlist::select_path $kit $sizes] sizing::supply_net] capacitance_ff] \
-        + [dict get [tally $kit [netlist::stage $kit $sizes] sizing::select_quiet] capacitance_ff]}]
-    dict set parts select [expr {0.5 * $blocks * $select * $wiring_factor}]
-    dict set parts launch [expr {[dict get [tally $kit [netlist::launch_buffer $kit $sizes] sizing::supply_net] capacitance_ff] \
-        * $wiring_factor}]
+    set stage_select [dict get [tally $kit [netlist::stage $kit $sizes] sizing::select_quiet] capacitance_ff]
+    if {[dict exists $sizes ffxor]} {
+        set select [expr {[dict get [tally $kit [netlist::ffxor $kit $sizes] sizing::ffxor_quiet] capacitance_ff] \
+            + 0.5 * $stage_select}]
+    } else {
+        set select [expr {0.5 * ([dict get [tally $kit [netlist::select_path $kit $sizes] sizing::supply_net] capacitance_ff] \
+            + $stage_select)}]
+    }
+    dict set parts select [expr {$blocks * $select * $wiring_factor}]
+    if {[dict exists $sizes launch]} {
+        set launch [netlist::launch $kit $sizes]
+    } else {
+        set launch [netlist::launch_buffer $kit $sizes]
+    }
+    dict set parts launch [expr {[dict get [tally $kit $launch sizing::supply_net] capacitance_ff] * $wiring_factor}]
     set total 0.0
     dict for {part capacitance} $parts {
         dict set parts $part [expr {$capacitance * $vdd * $vdd}]
@@ -850,6 +869,12 @@ proc sizing::figures {kit sizes} {
     dict for {key value} [arbiter_targets $kit $sizes] {
         dict set figures $key $value
     }
+    if {[dict exists $sizes delay inverters]} {
+        set energy [core_energy $kit $sizes 1 drawn]
+        foreach part {stages delays arbiters select launch total} {
+            dict set figures energy_core_${part}_pj [expr {[dict get $energy $part] * 1e-3}]
+        }
+    }
     dict for {key value} $figures {
         dict set figures $key [format %.4g $value]
     }
@@ -911,6 +936,11 @@ proc sizing::report {kit sizes result} {
     }
     puts "chain sigma at ss by hand, with junctions: $chain_sigma_ss_ps ps, $extracted_chain_sigma_ss_ps ps extracted;\
         arbiter targets: final $final_target_ps ps, intermediate $intermediate_target_ps ps"
+    if {[info exists energy_core_total_pj]} {
+        puts "energy per response bit of the core with the drawn delay, XOR and launch buffer: $energy_core_total_pj pJ\
+            (stages $energy_core_stages_pj, delays $energy_core_delays_pj, arbiters $energy_core_arbiters_pj,\
+            select paths $energy_core_select_pj, launch $energy_core_launch_pj)"
+    }
     puts "sensitivity of the stage delay in ps/mV (rising, falling input), by stage and device:"
     dict for {offset devices} [dict get $result sensitivities] {
         dict for {device pair} $devices {
@@ -936,7 +966,7 @@ proc sizing::run {kit {output ""}} {
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[lindex $argv 1] eq "--energy"} {
         if {[llength $argv] ni {4 5} || ![string is integer -strict [lindex $argv 3]] || [lindex $argv 3] < 0} {
-            puts stderr "usage: tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?"
+            puts stderr "usage: tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage|drawn?"
             exit 2
         }
         if {[catch {sizing::energy_report {*}[lreplace $argv 1 1]} message]} {
@@ -946,7 +976,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 0
     }
     if {[llength $argv] < 1 || [llength $argv] > 2} {
-        puts stderr "usage: tclsh design/sizing.tcl KIT ?OUTPUT?\n       tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?"
+        puts stderr "usage: tclsh design/sizing.tcl KIT ?OUTPUT?\n       tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage|drawn?"
         exit 2
     }
     if {[catch {sizing::run {*}$argv} outcome]} {

@@ -89,4 +89,10 @@ set figures {
     extracted_chain_sigma_ss_ps 52.19
     final_target_ps          2.088
     intermediate_target_ps   2.26
+    energy_core_stages_pj    0.5025
+    energy_core_delays_pj    0.7745
+    energy_core_arbiters_pj  0.3524
+    energy_core_select_pj    0.0588
+    energy_core_launch_pj    0.01685
+    energy_core_total_pj     1.705
 }

@@ -89,4 +89,10 @@ set figures {
     extracted_chain_sigma_ss_ps 102.8
     final_target_ps          4.113
     intermediate_target_ps   4.453
+    energy_core_stages_pj    2.483
+    energy_core_delays_pj    1.426
+    energy_core_arbiters_pj  1.29
+    energy_core_select_pj    0.2984
+    energy_core_launch_pj    0.0846
+    energy_core_total_pj     5.583
 }
