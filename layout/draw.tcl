@@ -203,7 +203,15 @@ proc draw::device_geometry {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
+
+    # mag_unit is the unit at magscale 1 2. Magic saves a cell whose coordinates all fall on
+    # whole lambda at scale 1 1, as it does a 4 um gate, so the scale is read from the file.
     set scale [rule mag_unit]
+    if {[regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
+        set scale [expr {2.0 * $scale * $numerator / $denominator}]
+    } else {
+        set scale [expr {2.0 * $scale}]
+    }
     set pads {}
     set gate {}
     set wells {}

@@ -276,7 +276,7 @@ proc topsal_stage {sizes {kind stage}} {
     draw::half 1
     set bridge [draw::rule stage_bridge]
     set levels [dict create vss 0 vdd $vdd top $top well $well n_bottom $n_bottom n_top $n_top \
-        p_bottom $p_bottom p_top $p_top bridge $bridge]
+        p_bottom $p_bottom p_top $p_top p_via $p_via bridge $bridge]
     draw::set_width $width
     draw::set_levels $levels
     draw::window $x_in $x_c $offset $run $edge [draw::rule stage_trim]
