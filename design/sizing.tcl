@@ -86,7 +86,7 @@ proc sizing::mux_share {kit sizes} {
     if {[dict exists $sizes stage topology] && [dict get $sizes stage topology] ne "tg"} {
         return 1.0
     }
-    set half [netlist::shared_length $kit [dict get $sizes stage tg_n l]]
+    set half [netlist::shared_length $kit]
     return [expr {min(1.0, $half / [number $kit diffusion_length])}]
 }
 

@@ -62,13 +62,15 @@ proc netlist::device_size {kit sizes cell device} {
 # and each side then takes half of it. So the schematic carries the junctions of the layout.
 # A device of two fingers is written as two devices of half the width, named NAME_f1 and NAME_f2,
 # that share their drain: each takes half of its area and perimeter, as Magic extracts them.
-# Length of diffusion that each of two gates a stage_pitch apart keeps of the one they share
-proc netlist::shared_length {kit l} {
+# Length of diffusion that each of two gates keeps of the one they share. The stage's gates stand
+# a stage_pitch apart at the least length, and the delay keeps the same diffusion between the edges
+# of its longer gates, so the shared diffusion is stage_pitch less lmin whatever the gates' length.
+proc netlist::shared_length {kit} {
     set pitch [kits::value $kit stage_pitch]
     if {![string is double -strict $pitch]} {
         error "kit '$kit': 'stage_pitch' is not a number: $pitch"
     }
-    return [expr {($pitch - $l) / 2.0}]
+    return [expr {($pitch - [kits::value $kit lmin]) / 2.0}]
 }
 
 proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1} {shared {}}} {
@@ -92,7 +94,7 @@ proc netlist::mos {kit sizes cell name type device drain gate source {fingers 1}
     }
     foreach side {drain source} {
         if {$side in $shared} {
-            set half [shared_length $kit $l]
+            set half [shared_length $kit]
             set area($side) [format %.6g [expr {$w * $half}]]
             set perimeter($side) [format %.6g [expr {2.0 * $half}]]
         } else {
@@ -200,7 +202,8 @@ proc netlist::delay_element {kit sizes} {
 # TOPSAL_DELAY
 # The matched delay: the sizes' count of inverters a path, restore and carry inverters in turn
 # as in the element above. The inverters invert, so an odd count is refused: it would hand
-# stage 8 and every later block the other edge.
+# stage 8 and every later block the other edge. The layout pairs the inverters, and the nfets of
+# a pair share their ground diffusion; the pfets stand apart.
 proc netlist::delay_count {sizes} {
     if {[catch {dict get $sizes delay inverters} count]} {
         error "the delay's sizes have no inverter count"
@@ -224,7 +227,8 @@ proc netlist::delay {kit sizes} {
         for {set index 1} {$index <= $count} {incr index} {
             set kind [lindex $kinds [expr {($index - 1) % 2}]]
             set node [expr {$index == $count ? "out_$half" : "d${index}_$half"}]
-            lappend lines {*}[inverter $kit $sizes delay ${kind}${index}_$half ${kind}_n ${kind}_p $previous $node]
+            lappend lines [mos $kit $sizes delay ${kind}${index}_${half}_n nmos ${kind}_n $node $previous vss 1 source]
+            lappend lines [mos $kit $sizes delay ${kind}${index}_${half}_p pmos ${kind}_p $node $previous vdd]
             set previous $node
         }
     }
@@ -254,13 +258,15 @@ proc netlist::ffxor {kit sizes} {
 
 # TOPSAL_LAUNCH
 # One first inverter a half, both on the shared node launch_b, then the stage's output inverter
-# on each path, so the buffer passes launch unchanged to both outputs.
+# on each path, so the buffer passes launch unchanged to both outputs. Its pfet is drawn in the
+# stage's fingers, since the buffer stands in the stage's frame.
 proc netlist::launch {kit sizes} {
     set lines [list ".subckt topsal_launch launch out_t out_b vdd vss"]
     foreach half {t b} {
         lappend lines "* half $half"
         lappend lines {*}[inverter $kit $sizes launch first_$half first_n first_p launch launch_b]
-        lappend lines {*}[inverter $kit $sizes launch drive_$half drive_n drive_p launch_b out_$half]
+        lappend lines {*}[inverter $kit $sizes launch drive_$half drive_n drive_p launch_b out_$half \
+            [kits::value $kit stage_out_fingers]]
     }
     lappend lines ".ends topsal_launch"
     return [join $lines \n]

@@ -339,6 +339,31 @@ test netlist-6.5 {the launch buffer drives both paths from one shared node, two 
         [lmap device [lsearch -all -inline -index 0 [dict get $cell devices] drive_*_n] {lrange $device 1 2}]
 } -result {{launch out_t out_b vdd vss} {} launch_b {{out_t launch_b} {out_b launch_b}}}
 
+test netlist-6.8 {the delay's nfets keep half of the ground diffusion a pair shares whatever their length, its pfets their own} -body {
+    lmap each {sky130 ihp} {
+        set cell [cell_of [netlist::delay $each [netlist::load_sizes $each]]]
+        set unit [kits::value $each size_suffix]
+        set half [expr {([kits::value $each stage_pitch] - [kits::value $each lmin]) / 2.0}]
+        set wrong {}
+        foreach device [dict get $cell devices] {
+            lassign $device name drain gate source bulk model w l ad as pd ps
+            set w [string map [list $unit {}] $w]
+            set length [expr {[string match *_n $name] ? $half : [kits::value $each diffusion_length]}]
+            if {$as ne "[format %.6g [expr {$w * $length}]][kits::value $each area_suffix]"} {
+                lappend wrong $name
+            }
+        }
+        set wrong
+    }
+} -result {{} {}}
+
+test netlist-6.9 {the launch buffer's drive pfet takes the stage's output fingers} -body {
+    lmap each {sky130 ihp} {
+        set cell [cell_of [netlist::launch $each [netlist::load_sizes $each]]]
+        lmap device [lsearch -all -inline -index 0 [dict get $cell devices] drive_t_p*] {lindex $device 0}
+    }
+} -result {{drive_t_p_f1 drive_t_p_f2} drive_t_p}
+
 test netlist-6.6 {the XOR's two halves mirror each other, r and rb in the same places} -body {
     set cell [cell_of [netlist::ffxor sky130 [netlist::load_sizes sky130]]]
     list [dict get $cell ports] [unmirrored [dict get $cell devices] {r rb sel spare bitb_t bitb_b inb_t inb_b x_t x_b}]

@@ -1,4 +1,4 @@
-# Every device at the kit's minimum, and the stage's output pfet at twice it, so that each of its two fingers is at the minimum
+# Every device at the kit's minimum, and the stage's output pfet and the launch buffer's drive pfet at twice it, so that each of their two fingers is at the minimum
 set sizes {
     stage {
         sel_n {w 0.42 l 0.15}
@@ -39,6 +39,6 @@ set sizes {
         first_n {w 0.42 l 0.15}
         first_p {w 0.42 l 0.15}
         drive_n {w 0.42 l 0.15}
-        drive_p {w 0.42 l 0.15}
+        drive_p {w 0.84 l 0.15}
     }
 }
