@@ -843,3 +843,206 @@ proc draw::ground_bridge {x1 x2 x y} {
     via via1 $x 0
     via via2 $x 0
 }
+
+# INVERTERS IN THE STAGE'S FRAME
+# Cells that abut the stage take its rails, taps, well and rows. Their inverters stand in
+# columns: the nMOS hangs from the top of the nMOS row and the pMOS stands on the bottom of the
+# pMOS row, and an inverter's gate contact sits at one of two levels between the rows, low or
+# high. Signal pads of the two rows meet on a metal2 strap, and metal1 at low or high carries
+# a net from a strap to the gate contacts beyond it.
+
+# The stage's levels with those of the inverters' devices. The devices are geometries drawn with
+# side none; the frame's rows, rails, well and port level are the stage's, so a device that they
+# cannot hold stops the generator.
+proc draw::inverter_levels {nmos_list pmos_list} {
+    set levels [levels_of topsal_stage]
+    set kit $draw::kit
+    set space [rule space]
+    set wire [rule wire]
+    lassign [rule via1_pad] via_w via_h
+    lassign [contact_pad poly] poly_w poly_h
+    lassign [contact_pad metal1] metal_w metal_h
+    set offset_n [contact_offset [device nmos [kits::value $kit wmin] [kits::value $kit lmin] top]]
+    set offset_p [contact_offset [device pmos [kits::value $kit wmin] [kits::value $kit lmin] bottom]]
+
+    # ROW WIDTHS
+    set widest_n 0
+    set narrowest_n 1e9
+    foreach geometry $nmos_list {
+        lassign [dict get $geometry channel] x1 y1 x2 y2
+        set widest_n [expr {max($widest_n, $y2 - $y1)}]
+        set narrowest_n [expr {min($narrowest_n, $y2 - $y1)}]
+    }
+    set widest_p 0
+    set narrowest_p 1e9
+    foreach geometry $pmos_list {
+        lassign [dict get $geometry channel] x1 y1 x2 y2
+        set widest_p [expr {max($widest_p, $y2 - $y1)}]
+        set narrowest_p [expr {min($narrowest_p, $y2 - $y1)}]
+    }
+
+    # LOW AND HIGH
+    set n_top [expr {[dict get $levels n_bottom] + $widest_n}]
+    set n_via [expr {$n_top - $narrowest_n / 2.0}]
+    set low [snap [expr {max($n_top + $offset_n, $n_via + $via_h / 2.0 + $space + $wire / 2.0)}]]
+    set step [expr {max($poly_h + [rule poly_space], $via_h + $space, $metal_h + $space)}]
+    set high [snap [expr {$low + $step}]]
+
+    # FIT IN THE STAGE'S ROWS
+    set p_bottom [dict get $levels p_bottom]
+    set p_via [dict get $levels p_via]
+    set p_top [expr {$p_bottom + $widest_p}]
+    set p_limit [expr {[dict get $levels vdd] - [rule tap_height] / 2.0 - [rule diff_to_tap]}]
+    if {$p_top > $p_limit + 1e-9} {
+        error [format "the stage's frame holds pMOS up to %.3f um wide, not %.3f um" [expr {$p_limit - $p_bottom}] $widest_p]
+    }
+    if {$p_bottom < $high + $offset_p - 1e-9 || $p_via < $high + $via_h + $space - 1e-9} {
+        error [format "an nMOS row of %.3f um leaves no room for the gate contacts under the stage's pMOS row" $widest_n]
+    }
+    if {$p_via > $p_bottom + $narrowest_p + 1e-9} {
+        error [format "a pMOS of %.3f um does not reach the stage's port level" $narrowest_p]
+    }
+    foreach geometry $pmos_list {
+        if {[dict exists $geometry well]} {
+            lassign [dict get $geometry channel] x1 y1 x2 y2
+            set below [expr {$y1 - [lindex [dict get $geometry well] 1]}]
+            if {$p_bottom - $below < [dict get $levels well] - 1e-9} {
+                error "a pMOS's own well reaches below the stage's well"
+            }
+        }
+    }
+    return [dict merge $levels [dict create n_top $n_top n_via $n_via low $low high $high]]
+}
+
+# Least distance from a cell edge to a diffusion, well or inner wire, so that abutted cells keep
+# their spacings
+proc draw::edge_margin {} {
+    return [expr {max([rule diff_space] / 2.0, [rule nwell_enclosure])}]
+}
+
+proc draw::gate_length {geometry} {
+    lassign [dict get $geometry channel] x1 y1 x2 y2
+    return [expr {$x2 - $x1}]
+}
+
+# Distance from a device's gate edge to the centre of its source or drain pad
+proc draw::pad_reach {geometry} {
+    return [expr {([finger_shift $geometry] - [gate_length $geometry]) / 2.0}]
+}
+
+# One inverter, its nMOS channel centred at x. The signal pad is on side left or right, and the
+# pMOS stands at that end of a longer nMOS gate, so that both signal pads meet one strap. The gate
+# contact sits at the level given, on the pMOS's poly, or on a stub at the far end of a long nMOS
+# gate, nearer the net that drives it. A column to the left ({x length} of its pMOS poly) keeps
+# the contact and stub its poly spacing away. With fingers 2 a second pMOS to the right shares
+# the signal pad, its gate joined by a poly bar at the contact's level.
+# Returns the pads (n_left n_right p_left p_right, and p_end of a second finger), the contact's
+# x and the pMOS poly's {x length}.
+proc draw::inverter_column {levels nmos pmos x side level {left ""} {fingers 1}} {
+    set length_n [gate_length $nmos]
+    set length_p [gate_length $pmos]
+    set poly [expr {min($length_n, $length_p)}]
+    set overhang [expr {max(0.0, ($length_n - $length_p) / 2.0)}]
+    set x_p [expr {$side eq "right" ? $x + $overhang : $x - $overhang}]
+    lassign [dict get $nmos channel] x1 y1 x2 y2
+    set n_y [expr {[dict get $levels n_top] - ($y2 - $y1) / 2.0}]
+    lassign [dict get $pmos channel] x1 y1 x2 y2
+    set p_y [expr {[dict get $levels p_bottom] + ($y2 - $y1) / 2.0}]
+    paint_device $nmos $x $n_y
+    paint_device $pmos $x_p $p_y
+
+    # CONTACT
+    lassign [contact_pad poly] pad_w pad_h
+    set space [rule poly_space]
+    set x_c $x_p
+    if {$side eq "right"} {
+        set x_c [expr {$x - $length_n / 2.0 + $poly / 2.0}]
+    }
+    if {$left ne ""} {
+        lassign $left left_x left_length
+        set least [expr {$left_x + max($left_length / 2.0 + $space + $pad_w / 2.0, $pad_w / 2.0 + $space + $poly / 2.0)}]
+        set x_c [expr {max($x_c, $least)}]
+        if {$x_c > $x_p + 1e-9} {
+            error [format "an inverter at %.3f um stands too close to the column at %.3f um for its gate contact" $x $left_x]
+        }
+    }
+    if {$x_p - $x_c < $length_p / 2.0 + $space + $pad_w / 2.0} {
+        set x_c $x_p
+    }
+
+    # POLY
+    set n_top [dict get $levels n_top]
+    set p_bottom [dict get $levels p_bottom]
+    vwire [rule poly] $x_p $n_top $p_bottom $poly
+    if {$x_c != $x_p} {
+        vwire [rule poly] $x_c $n_top $level $poly
+    }
+    gate_contact $x_c $level
+
+    set pads {}
+    foreach which {left right} {
+        dict set pads n_$which [pad_box $nmos $which $x $n_y]
+        dict set pads p_$which [pad_box $pmos $which $x_p $p_y]
+    }
+    if {$fingers == 2} {
+        set x_f [expr {$x_p + [finger_shift $pmos]}]
+        paint_device $pmos $x_f $p_y
+        hwire [rule poly] $level $x_p $x_f $poly
+        vwire [rule poly] $x_f [expr {$level - $poly / 2.0}] $p_bottom $poly
+        dict set pads p_end [pad_box $pmos right $x_f $p_y]
+    }
+    dict set pads contact $x_c
+    dict set pads poly [list $x_p $length_p]
+    return $pads
+}
+
+# The strap of a signal net at x: via1 on the nMOS and pMOS pads, each with metal1 grown away
+# from the channel to the kit's area, and metal2 between them
+proc draw::strap {x levels} {
+    lassign [rule via1_pad] width height
+    set n_via [dict get $levels n_via]
+    set p_via [dict get $levels p_via]
+    set patch [expr {max($height, [rule metal1_area] / $width)}]
+    via via1 $x $n_via
+    via via1 $x $p_via
+    rect metal1 [expr {$x - $width / 2.0}] [expr {$n_via + $height / 2.0 - $patch}] \
+        [expr {$x + $width / 2.0}] [expr {$n_via + $height / 2.0}]
+    rect metal1 [expr {$x - $width / 2.0}] [expr {$p_via - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$p_via - $height / 2.0 + $patch}]
+    vwire metal2 $x $n_via $p_via $width
+}
+
+# Rails, taps, ground bridges at both edges and the supply strap of a cell in the stage's frame,
+# drawn after both halves. The bridges stand at x_left and x_right, the strap that joins the two
+# supply rails on metal3 at x_strap.
+proc draw::inverter_frame {width levels x_left x_right x_strap} {
+    set bridge [dict get $levels bridge]
+    set vdd [dict get $levels vdd]
+    set stub [metal3_stub]
+    axis_strip $width 0
+    ground_bridge 0 [expr {max($x_left, $stub)}] $x_left $bridge
+    ground_bridge [expr {min($x_right, $width - $stub)}] $width $x_right $bridge
+    foreach sign {1 -1} {
+        half $sign
+        via via1 $x_strap $vdd
+        via via2 $x_strap $vdd
+        label vdd metal1 [expr {$width - 0.3}] $vdd
+    }
+    half 1
+    vwire metal3 $x_strap [expr {-$vdd}] $vdd [rule metal3_wire]
+    label vss metal1 $x_strap 0
+}
+
+# Length of a metal3 wire that meets the kit's area rule alone
+proc draw::metal3_stub {} {
+    return [expr {[rule metal3_area] / [rule metal3_wire]}]
+}
+
+# The supply strap's place between two edges of metal3: midway, or an error where it has no room
+proc draw::strap_between {first second} {
+    set clear [expr {[rule metal3_space] + [rule metal3_wire] / 2.0}]
+    if {$second - $first < 2 * $clear - 1e-9} {
+        error [format "no room on metal3 for the supply strap between %.3f and %.3f um" $first $second]
+    }
+    return [snap [expr {($first + $second) / 2.0}]]
+}

@@ -5,8 +5,8 @@ tcltest::configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # A copy of the kit table, sizes and generators, drawn by layout/run.tcl after a line is added
-# to the kit table and, if given, one device of the stage's sizes is set anew. Returns the exit
-# code and the output's lines that name the generator's error.
+# to the kit table and, if given, one entry of the sizes (a device's size or a count) is set
+# anew. Returns the exit code and the output's lines that name the generator's error.
 proc draw_change {kit line cells {device ""} {size ""}} {
     set copy [file join $::root build tests topsal_layout_[pid]]
     file delete -force $copy
@@ -22,7 +22,7 @@ proc draw_change {kit line cells {device ""} {size ""}} {
         set channel [open $path]
         set text [read $channel]
         close $channel
-        if {![regsub "\n(\\s*)$device\\s+\\{\[^\}\]*\\}" $text "\n\\1$device [list $size]" text]} {
+        if {![regsub "\n(\\s*)$device\\s+(\\{\[^\}\]*\\}|\\S+)" $text "\n\\1$device [list $size]" text]} {
             error "no device $device in $path"
         }
         set channel [open $path w]
@@ -66,5 +66,19 @@ test layout-2.3 {an output pMOS just too narrow to hold the track of m under the
 test layout-2.4 {an output pMOS wide enough for the track draws} -body {
     lindex [draw_change ihp {} topsal_stage out_p {w 0.60 l 0.13}] 0
 } -result 0
+
+# MATCHED DELAY
+test layout-3.1 {an odd inverter count on a copy of the sizes stops the delay's generator} -body {
+    draw_change sky130 {} {topsal_stage topsal_delay} inverters 3
+} -result {1 {{layout/build.tcl: the delay's inverters invert, so their count must be even, not 3}}}
+
+test layout-3.2 {a count under two or not a whole number stops it too} -body {
+    lmap count {0 4.5} {draw_change sky130 {} {topsal_stage topsal_delay} inverters $count}
+} -result {{1 {{layout/build.tcl: the delay needs 2 or more inverters a path, not 0}}} {1 {{layout/build.tcl: the delay's inverter count must be a whole number, not '4.5'}}}}
+
+test layout-3.3 {the committed sizes draw, and so does a count of six read from a copy} -body {
+    list [lindex [draw_change sky130 {} {topsal_stage topsal_delay}] 0] \
+        [lindex [draw_change ihp {} {topsal_stage topsal_delay} inverters 6] 0]
+} -result {0 0}
 
 cleanupTests
