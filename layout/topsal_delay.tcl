@@ -2,7 +2,8 @@
 # its inverters in pairs, [b] restore [vss] carry [c], whose nMOS share the ground diffusion, with
 # a diffusion gap between pairs. The carry pMOS stands over the right end of its long nMOS gate,
 # above the pair's output, and the carry's gate contact on a stub at the left end, next to the
-# strap that drives it.
+# strap that drives it. The last pair ends in the short output inverter in place of a carry, and
+# its two pMOS share their supply diffusion as the nMOS do.
 
 # Inverters a path, from the sizes
 proc topsal_delay_count {size} {
@@ -30,7 +31,7 @@ proc topsal_delay {sizes} {
     # The drawn stage inverts, so the restore inverter comes first, as in the schematic.
     set first restore
     set second carry
-    foreach kind [list $first $second] {
+    foreach kind [list $first $second output] {
         foreach type {n p} model {nmos pmos} {
             set device ${kind}_$type
             if {![dict exists $size $device]} {
@@ -53,7 +54,8 @@ proc topsal_delay {sizes} {
     set via_w [lindex [draw::rule via1_pad] 0]
     set via2_w [lindex [draw::rule via2_pad] 0]
     set gap [expr {[kits::value $draw::kit stage_pitch] - [kits::value $draw::kit lmin]}]
-    set reach [expr {[draw::pad_reach $geometry(${first}_n)] + [draw::pad_reach $geometry(${second}_n)]}]
+    set reach [expr {[draw::pad_reach $geometry(${first}_n)] + max([draw::pad_reach $geometry(${second}_n)], \
+        [draw::pad_reach $geometry(output_n)])}]
     if {$gap < $reach - 1e-9} {
         error [format "the kit's stage_pitch leaves %.3f um between the delay's gates, under the %.3f um of their pads" $gap $reach]
     }
@@ -66,11 +68,12 @@ proc topsal_delay {sizes} {
     set strap [expr {$x_in + max($via_w, $via2_w) / 2.0 + $space + $via_w / 2.0}]
     set pairs {}
     for {set pair 0} {$pair < $count / 2} {incr pair} {
+        set kind [expr {$pair == $count / 2 - 1 ? "output" : $second}]
         set x_first [expr {$strap + [draw::finger_shift $geometry(${first}_n)] / 2.0}]
         set x_second [expr {$x_first + [draw::gate_length $geometry(${first}_n)] / 2.0 + $gap \
-            + [draw::gate_length $geometry(${second}_n)] / 2.0}]
-        set output [expr {$x_second + [draw::finger_shift $geometry(${second}_n)] / 2.0}]
-        lappend pairs [list $strap $x_first $x_second $output]
+            + [draw::gate_length $geometry(${kind}_n)] / 2.0}]
+        set output [expr {$x_second + [draw::finger_shift $geometry(${kind}_n)] / 2.0}]
+        lappend pairs [list $strap $x_first $x_second $output $kind]
         set strap [expr {$output + 2 * $ext + [draw::rule diff_space]}]
     }
     set width [expr {ceil(($output + max($ext, $via2_w / 2.0) + $margin) / $grid - 1e-6) * $grid}]
@@ -84,16 +87,23 @@ proc topsal_delay {sizes} {
 
         set from $x_in
         foreach pair $pairs {
-            lassign $pair strap x_first x_second output
+            lassign $pair strap x_first x_second output kind
             set a [draw::inverter_column $levels $geometry(${first}_n) $geometry(${first}_p) $x_first left $low]
-            set b [draw::inverter_column $levels $geometry(${second}_n) $geometry(${second}_p) $x_second right $high \
+            set b [draw::inverter_column $levels $geometry(${kind}_n) $geometry(${kind}_p) $x_second right $high \
                 [dict get $a poly]]
 
-            # pMOS of a pair apart
-            set apart [expr {[lindex [draw::centre [dict get $b p_left]] 0] - [draw::diffusion_end $geometry(${second}_p)] \
+            # pMOS of a pair apart, or sharing their supply diffusion where their pads overlap, as the
+            # nMOS pads do (the kit's contacts need not sit in the middle of a shared diffusion)
+            lassign [dict get $a p_right] x1 y1 x2 y2
+            lassign [dict get $b p_left] x3 y3 x4 y4
+            set shared [expr {$x3 < $x2 - 1e-9 && $x1 < $x4 - 1e-9}]
+            if {$shared && [dict get $size ${kind}_p w] != [dict get $size ${first}_p w]} {
+                error "the delay's $kind pMOS shares its supply pad with the $first pMOS, so their widths must be equal"
+            }
+            set apart [expr {[lindex [draw::centre [dict get $b p_left]] 0] - [draw::diffusion_end $geometry(${kind}_p)] \
                 - [lindex [draw::centre [dict get $a p_right]] 0] - [draw::diffusion_end $geometry(${first}_p)]}]
-            if {$apart < [draw::rule diff_space] - 1e-9} {
-                error [format "the delay's %s nMOS is too short to keep its pair's pMOS apart" $second]
+            if {!$shared && $apart < [draw::rule diff_space] - 1e-9} {
+                error [format "the delay's %s nMOS is too short to keep its pair's pMOS apart" $kind]
             }
 
             # SUPPLIES

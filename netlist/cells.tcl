@@ -201,9 +201,11 @@ proc netlist::delay_element {kit sizes} {
 
 # TOPSAL_DELAY
 # The matched delay: the sizes' count of inverters a path, restore and carry inverters in turn
-# as in the element above. The inverters invert, so an odd count is refused: it would hand
-# stage 8 and every later block the other edge. The layout pairs the inverters, and the nfets of
-# a pair share their ground diffusion; the pfets stand apart.
+# as in the element above, but the last inverter is a short output inverter, so that stage 8
+# gets a sharp edge and the carry's slow edge stays inside the cell, where both paths load it
+# alike. The inverters invert, so an odd count is refused: it would hand stage 8 and every later
+# block the other edge. The layout pairs the inverters, and the nfets of a pair share their
+# ground diffusion; the pfets of the last pair, both short, share their supply diffusion too.
 proc netlist::delay_count {sizes} {
     if {[catch {dict get $sizes delay inverters} count]} {
         error "the delay's sizes have no inverter count"
@@ -226,9 +228,14 @@ proc netlist::delay {kit sizes} {
         set previous in_$half
         for {set index 1} {$index <= $count} {incr index} {
             set kind [lindex $kinds [expr {($index - 1) % 2}]]
+            set last_pair [expr {$index > $count - 2}]
+            if {$index == $count} {
+                set kind output
+            }
             set node [expr {$index == $count ? "out_$half" : "d${index}_$half"}]
             lappend lines [mos $kit $sizes delay ${kind}${index}_${half}_n nmos ${kind}_n $node $previous vss 1 source]
-            lappend lines [mos $kit $sizes delay ${kind}${index}_${half}_p pmos ${kind}_p $node $previous vdd]
+            lappend lines [mos $kit $sizes delay ${kind}${index}_${half}_p pmos ${kind}_p $node $previous vdd 1 \
+                [expr {$last_pair ? "source" : ""}]]
             set previous $node
         }
     }

@@ -23,6 +23,8 @@ set sizes {
         carry_p  {w 0.30 l 0.13}
         restore_n {w 0.30 l 0.13}
         restore_p {w 0.45 l 0.13}
+        output_n {w 0.30 l 0.13}
+        output_p {w 0.45 l 0.13}
         inverters 4
     }
     ffxor {
@@ -90,9 +92,9 @@ set figures {
     final_target_ps          2.088
     intermediate_target_ps   2.26
     energy_core_stages_pj    0.5025
-    energy_core_delays_pj    0.7745
+    energy_core_delays_pj    0.4599
     energy_core_arbiters_pj  0.3524
     energy_core_select_pj    0.0588
     energy_core_launch_pj    0.01685
-    energy_core_total_pj     1.705
+    energy_core_total_pj     1.39
 }

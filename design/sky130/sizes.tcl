@@ -23,6 +23,8 @@ set sizes {
         carry_p  {w 0.42 l 0.15}
         restore_n {w 0.42 l 0.15}
         restore_p {w 1.26 l 0.15}
+        output_n {w 0.42 l 0.15}
+        output_p {w 1.26 l 0.15}
         inverters 4
     }
     ffxor {
@@ -90,9 +92,9 @@ set figures {
     final_target_ps          4.113
     intermediate_target_ps   4.453
     energy_core_stages_pj    2.483
-    energy_core_delays_pj    1.426
+    energy_core_delays_pj    0.9923
     energy_core_arbiters_pj  1.29
     energy_core_select_pj    0.2984
     energy_core_launch_pj    0.0846
-    energy_core_total_pj     5.583
+    energy_core_total_pj     5.149
 }
