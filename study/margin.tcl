@@ -17,6 +17,19 @@ namespace eval margin {
         fine   {tmax 0.2p options {reltol=1e-6}}
         half   {tmax 0.1p options {reltol=1e-6}}
     }
+    variable cell_ports {
+        topsal_stage   {in_t in_b c out_t out_b vdd vss}
+        topsal_arbiter {in_t in_b r rb vdd vss}
+        topsal_ffxor   {r rb bit sel vdd vss}
+        topsal_delay   {in_t in_b out_t out_b vdd vss}
+    }
+    variable cases {{0 0} {0 1} {1 0} {1 1}}  ;# stage 7's select and the XOR's bit
+    variable cells {}
+    variable result_keys {
+        balance_skew_ps balance_skew_half_step_ps balance_bracket_ps input_race_ps moving_side resolve_ps
+        resolve_convergence_ps loser_peak_v select_arc_ps select_arc_internal_ps left_ps left_internal_ps
+        stage7_ps delay_ps right_ps margin_ps margin_internal_ps select_glitch_v
+    }
 }
 
 proc margin::corners {kit} {
@@ -60,6 +73,132 @@ proc margin::deck {kit sizes header inverters} {
     return [join $lines \n]
 }
 
+# DRAWN CELLS
+# Every subcircuit of a netlist's text, by its name in lower case. Only comments, blank lines
+# and .end may stand outside them.
+proc margin::subcircuits {text where} {
+    set parts [dict create]
+    set name ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {$name eq ""} {
+            if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> found]} {
+                set name [string tolower $found]
+                if {[dict exists $parts $name]} {
+                    error "$where: subcircuit $name is defined twice"
+                }
+                set body [list $line]
+            } elseif {[string trim $line] ne "" && ![regexp {^\s*\*} $line]
+                    && ![regexp -nocase {^\s*\.end\s*$} $line]} {
+                error "$where: line $number stands outside any subcircuit: [string trim $line]"
+            }
+            continue
+        }
+        if {[regexp -nocase {^\s*\.subckt\M} $line]} {
+            error "$where: line $number opens a subcircuit inside $name"
+        }
+        lappend body $line
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            dict set parts $name [join $body \n]
+            set name ""
+        }
+    }
+    if {$name ne ""} {
+        error "$where: subcircuit $name has no .ends"
+    }
+    return $parts
+}
+
+# Port names of a subcircuit, in order, from its .subckt line and any continuation lines
+proc margin::subcircuit_ports {text} {
+    set lines [split $text \n]
+    set header [lindex $lines 0]
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^\s*\+(.*)$} $line -> rest]} {
+            break
+        }
+        append header " " $rest
+    }
+    set ports {}
+    foreach word [lrange [regexp -all -inline {\S+} $header] 2 end] {
+        if {[string match -nocase params:* $word] || [string first = $word] >= 0} {
+            break
+        }
+        lappend ports [string tolower $word]
+    }
+    return $ports
+}
+
+# The cells of the deck, from a netlist file or from the schematic writer with the sizes. Each
+# instance is wired by port name, since an extracted cell may list its ports in another order.
+proc margin::cells_from {kit sizes netlist} {
+    variable cell_ports
+    if {$netlist eq ""} {
+        set where "the schematic writer"
+        set text [join [list [netlist::stage $kit $sizes] [netlist::arbiter $kit $sizes] \
+            [netlist::ffxor $kit $sizes] [netlist::delay $kit $sizes]] \n]
+    } else {
+        set where "netlist $netlist"
+        if {![file readable $netlist]} {
+            error "$where: no such file"
+        }
+        set channel [open $netlist]
+        set text [read $channel]
+        close $channel
+    }
+    set parts [subcircuits $text $where]
+    set ports {}
+    dict for {cell expected} $cell_ports {
+        if {![dict exists $parts $cell]} {
+            error "$where has no subcircuit $cell"
+        }
+        set found [subcircuit_ports [dict get $parts $cell]]
+        if {[lsort $found] ne [lsort $expected]} {
+            error "$where: $cell has the ports '$found', not '$expected' in some order"
+        }
+        dict set ports $cell $found
+    }
+    if {![regexp -nocase -line {^[^*].*\ms_t\M} [join [lrange [split [dict get $parts topsal_stage] \n] 1 end] \n]]} {
+        error "$where: topsal_stage has no net s_t, to which the budget is also counted"
+    }
+    return [dict create text [join [dict values $parts] \n] ports $ports]
+}
+
+proc margin::instance {cells name cell connections} {
+    set nets {}
+    foreach port [dict get $cells ports $cell] {
+        if {![dict exists $connections $port]} {
+            error "no net for port $port of $cell"
+        }
+        lappend nets [dict get $connections $port]
+    }
+    return "$name [join $nets] $cell"
+}
+
+# The same slice with the drawn cells: the arbiter's r and rb drive topsal_ffxor, whose sel is
+# stage 8's c, and topsal_delay stands between stages 7 and 8. Stage 7's select is a parameter.
+proc margin::cells_deck {cells header} {
+    set lines [list "* feed-forward margin with the drawn cells" $header [dict get $cells text]]
+    lappend lines ".param skew=0 bit=0 select7=0 start=100p ramp=100p fall=10n"
+    lappend lines "vsupply vdd 0 {vdd}" "vground vss 0 0" "vbit bit 0 {bit*vdd}" "vselect7 c7 0 {select7*vdd}"
+    lappend lines "vlaunch_t launch_t 0 pwl(0 0 {start} 0 {start+ramp} {vdd} {fall} {vdd} {fall+ramp} 0)"
+    lappend lines "vlaunch_b launch_b 0 pwl(0 0 {start+skew} 0 {start+skew+ramp} {vdd} {fall+skew} {vdd} {fall+skew+ramp} 0)"
+    foreach {name cell nets} {
+        xstage5  topsal_stage   {in_t launch_t in_b launch_b c vss out_t p_t out_b p_b}
+        xstage6  topsal_stage   {in_t p_t in_b p_b c vss out_t a_t out_b a_b}
+        xarbiter topsal_arbiter {in_t a_t in_b a_b r r rb rb}
+        xffxor   topsal_ffxor   {r r rb rb bit bit sel select}
+        xstage7  topsal_stage   {in_t a_t in_b a_b c c7 out_t d_t out_b d_b}
+        xdelay   topsal_delay   {in_t d_t in_b d_b out_t e_t out_b e_b}
+        xstage8  topsal_stage   {in_t e_t in_b e_b c select out_t o_t out_b o_b}
+        xstage9  topsal_stage   {in_t o_t in_b o_b c vss out_t q_t out_b q_b}
+    } {
+        lappend lines [instance $cells $name $cell [dict merge {vdd vdd vss vss} $nets]]
+    }
+    return [join $lines \n]
+}
+
 # One transient a run, each written to its own wave file
 proc margin::control {runs setting} {
     variable columns
@@ -67,7 +206,11 @@ proc margin::control {runs setting} {
     foreach run $runs {
         dict with run {}
         lappend lines "alterparam skew=[format %.9e [expr {$skew * 1e-12}]]" "alterparam bit=$bit" \
-            "alterparam fall=$fall" "reset"
+            "alterparam fall=$fall"
+        if {[dict exists $run select7]} {
+            lappend lines "alterparam select7=[dict get $run select7]"
+        }
+        lappend lines "reset"
         lappend lines "tran 0.1p $stop 0 [dict get $setting tmax]"
         lappend lines "wrdata $name.txt [join [lmap column $columns {string cat v( $column )}]]"
     }
@@ -333,13 +476,20 @@ proc margin::choose_count {right left} {
 }
 
 # SIMULATION
-# runs is a list of dictionaries (name skew bit fall stop); the result maps each name to its wave.
-proc margin::simulate {kit corner setting inverters runs folder} {
+# runs is a list of dictionaries (name skew bit fall stop, and select7 for the drawn cells); the
+# result maps each name to its wave. form is the inverter count of the stand-in delay, or cells.
+proc margin::simulate {kit corner setting form runs folder} {
     variable settings
     variable sizes
+    variable cells
     lassign $corner process temp vdd
     set options [dict get $settings $setting]
-    set deck [deck $kit $sizes [spice::header $kit $process 1 $temp $vdd 0] $inverters]
+    set header [spice::header $kit $process 1 $temp $vdd 0]
+    if {$form eq "cells"} {
+        set deck [cells_deck $cells $header]
+    } else {
+        set deck [deck $kit $sizes $header $form]
+    }
     append deck \n ".option [dict get $options options]" \n [control $runs $options] \n
     spice::run $kit $folder margin $deck
     set waves [dict create]
@@ -352,19 +502,32 @@ proc margin::simulate {kit corner setting inverters runs folder} {
     return $waves
 }
 
-proc margin::race_run {name skew stop} {
-    return [dict create name $name skew $skew bit 0 fall 20e-9 stop $stop]
+# A case holds the form of the deck and, for the drawn cells, the challenge bits of stage 7's
+# select and of the XOR
+proc margin::race_run {name skew stop {case {}}} {
+    set run [dict create name $name skew $skew bit 0 fall 20e-9 stop $stop]
+    foreach key {bit select7} {
+        if {[dict exists $case $key]} {
+            dict set run $key [dict get $case $key]
+        }
+    }
+    return $run
+}
+
+proc margin::form {case} {
+    expr {[dict exists $case form] ? [dict get $case form] : 2}
 }
 
 # The decision of one run at a skew, for the bisection
-proc margin::decide {kit corner setting folder skew} {
+proc margin::decide {kit corner setting folder case skew} {
     variable step_count
     variable race_stop
     variable lengthenings
     set name step[format %02d [incr step_count]]
     set run_folder [file join $folder $name]
     try {
-        set result [lengthened [list decide_once $kit $corner $setting $run_folder $name $skew] $race_stop $lengthenings]
+        set result [lengthened [list decide_once $kit $corner $setting $run_folder $name $case $skew] \
+            $race_stop $lengthenings]
     } trap {MARGIN UNDECIDED} message {
         log [format "  %s skew %+.5f ps: undecided (%s)" $name $skew $message]
         return 0
@@ -373,8 +536,8 @@ proc margin::decide {kit corner setting folder skew} {
     return [dict get $result sign]
 }
 
-proc margin::decide_once {kit corner setting folder name skew stop} {
-    set waves [simulate $kit $corner $setting 2 [list [race_run $name $skew $stop]] $folder]
+proc margin::decide_once {kit corner setting folder name case skew stop} {
+    set waves [simulate $kit $corner $setting [form $case] [list [race_run $name $skew $stop $case]] $folder]
     file delete [file join $folder $name.txt]
     return [decision [dict get $waves $name] [lindex $corner 2]]
 }
@@ -383,16 +546,16 @@ proc margin::log {text} {
     puts stderr $text
 }
 
-proc margin::balance {kit corner folder {settings {fine half}}} {
+proc margin::balance {kit corner folder {settings {fine half}} {case {}}} {
     variable bracket
     variable bisection_steps
     variable step_count 0
-    set coarse [lindex [bisect [list decide $kit $corner coarse [file join $folder coarse]] \
+    set coarse [lindex [bisect [list decide $kit $corner coarse [file join $folder coarse] $case] \
         -$bracket $bracket 10] 0]
     set result {}
     foreach setting $settings {
         set step_count 0
-        lassign [bisect [list decide $kit $corner $setting [file join $folder $setting]] \
+        lassign [bisect [list decide $kit $corner $setting [file join $folder $setting] $case] \
             [expr {$coarse - 0.25}] [expr {$coarse + 0.25}] $bisection_steps] skew width
         dict set result $setting $skew
         dict set result width $width
@@ -573,11 +736,301 @@ proc margin::left_only {kit folder} {
     }
 }
 
+# DRAWN CELLS: FIGURES OF A RACE
+# First edge of any of the nodes, in either direction: each node of the path makes one edge
+# a launch, and the stage's polarity sets its direction
+proc margin::first_edge {wave names level} {
+    set times {}
+    foreach name $names {
+        set found [crossings [dict get $wave time] [dict get $wave $name] $level]
+        if {![llength $found]} {
+            error "$name never crosses $level V"
+        }
+        lappend times [lindex $found 0 0]
+    }
+    least $times
+}
+
+proc margin::level {high} {
+    expr {$high ? "high" : "low"}
+}
+
+# From one race: the decision, whether the select moves, the arcs from r to the select and to
+# stage 8's s_t where it does, the select's largest excursion from rest, and stage 7 and the
+# delay from the first edge at stage 6's outputs to the first at stage 7's and stage 8's inputs
+proc margin::race_figures {wave vdd bit} {
+    set half [expr {$vdd / 2.0}]
+    set found [decision $wave $vdd]
+    set select [dict get $wave select]
+    set rest [expr {[lindex $select 0] > $half}]
+    set final [expr {[lindex $select end] > $half}]
+    set decided [expr {[dict get $found sign] > 0}]
+    if {$rest != $bit} {
+        error "the select rests [level $rest] with the bit [level $bit]"
+    }
+    if {$final != ($decided ^ $bit)} {
+        error "the select ends [level $final] with r [level $decided] and the bit [level $bit]"
+    }
+    set start [lindex $select 0]
+    dict set found excursion [greatest [lmap value $select {expr {abs($value - $start)}}]]
+    dict set found moves [expr {$final != $rest}]
+    if {$final != $rest} {
+        set r_time [crossing $wave r $half [expr {$decided ? 1 : -1}] last]
+        set direction [expr {$final ? 1 : -1}]
+        set select_time [crossing $wave select $half $direction last]
+        set internal_time [crossing $wave xstage8.s_t $half $direction last]
+        if {$select_time < $r_time || $internal_time < $select_time} {
+            error "the select settles before r, or stage 8's s_t before the select"
+        }
+        dict set found arc [expr {($select_time - $r_time) * 1e12}]
+        dict set found arc_internal [expr {($internal_time - $r_time) * 1e12}]
+    }
+    set launch [first_edge $wave {a_t a_b} $half]
+    set stage [first_edge $wave {d_t d_b} $half]
+    set delay [first_edge $wave {e_t e_b} $half]
+    dict set found stage [expr {($stage - $launch) * 1e12}]
+    dict set found delay [expr {($delay - $stage) * 1e12}]
+    dict set found right [expr {($delay - $launch) * 1e12}]
+    return $found
+}
+
+# The sign that moves the select, and the other. With the XOR after r the select moves when r
+# does, whatever the bit, so a netlist in which both signs move it or neither is refused.
+proc margin::moving_side {races} {
+    set moving [lmap side {top bottom} {
+        if {![dict get $races $side moves]} continue
+        set side
+    }]
+    if {[llength $moving] != 1} {
+        error "the select moves in [expr {[llength $moving] ? "both signs" : "neither sign"}] of the race"
+    }
+    set moving [lindex $moving 0]
+    return [list $moving [expr {$moving eq "top" ? "bottom" : "top"}]]
+}
+
+# Both signs of the budget's race from the balance point, for one case
+proc margin::race_once {kit corner setting balance case folder stop} {
+    variable budget_race
+    set runs {}
+    foreach sign {1 -1} side {top bottom} {
+        lappend runs [race_run $side [expr {$balance + $sign * $budget_race}] $stop $case]
+    }
+    set waves [simulate $kit $corner $setting cells $runs $folder]
+    set result {}
+    foreach sign {1 -1} side {top bottom} {
+        set found [race_figures [dict get $waves $side] [lindex $corner 2] [dict get $case bit]]
+        if {[dict get $found sign] != $sign} {
+            error "a race of $budget_race ps with the $side path first was decided the other way"
+        }
+        dict set result $side $found
+    }
+    return $result
+}
+
+# DRAWN CELLS: ONE CASE AT ONE CORNER
+proc margin::case_study {kit name corner case folder} {
+    variable race_stop
+    variable lengthenings
+    set balance [balance $kit $corner [file join $folder balance] {fine half} $case]
+    converged "$name balance skew" [dict get $balance fine] [dict get $balance half] 0.003
+    foreach setting {fine half} {
+        set races($setting) [lengthened [list race_once $kit $corner $setting [dict get $balance $setting] $case \
+            [file join $folder race_$setting]] $race_stop $lengthenings]
+    }
+    set convergence 0.0
+    foreach side {top bottom} {
+        set value [expr {[dict get $races(fine) $side resolve] * 1e12}]
+        set other [expr {[dict get $races(half) $side resolve] * 1e12}]
+        set convergence [expr {max($convergence, [converged "$name resolve time, $side first" $value $other \
+            [expr {max(2.0, 0.01 * $value)}]])}]
+    }
+    lassign [moving_side $races(fine)] moving resting
+    set found [dict get $races(fine) $moving]
+    set resolve [expr {[dict get $found resolve] * 1e12}]
+    set left [expr {$resolve + [dict get $found arc]}]
+    set left_internal [expr {$resolve + [dict get $found arc_internal]}]
+    return [dict create \
+        balance_skew_ps [dict get $balance fine] \
+        balance_skew_half_step_ps [dict get $balance half] \
+        balance_bracket_ps [dict get $balance width] \
+        input_race_ps [expr {([dict get $races(fine) top race] - [dict get $races(fine) bottom race]) / 2.0 * 1e12}] \
+        moving_side $moving \
+        resolve_ps $resolve \
+        resolve_convergence_ps $convergence \
+        loser_peak_v [dict get $found peak] \
+        select_arc_ps [dict get $found arc] \
+        select_arc_internal_ps [dict get $found arc_internal] \
+        left_ps $left \
+        left_internal_ps $left_internal \
+        stage7_ps [dict get $found stage] \
+        delay_ps [dict get $found delay] \
+        right_ps [dict get $found right] \
+        margin_ps [expr {[dict get $found right] - $left}] \
+        margin_internal_ps [expr {[dict get $found right] - $left_internal}] \
+        select_glitch_v [dict get $races(fine) $resting excursion]]
+}
+
+# Name of a case's figures, as in slow_select7_0_bit_1
+proc margin::case_name {name case} {
+    return ${name}_select7_[dict get $case select7]_bit_[dict get $case bit]
+}
+
+proc margin::write_result {path result} {
+    set channel [open $path.new w]
+    puts $channel $result
+    close $channel
+    file rename -force $path.new $path
+}
+
+# A case's result must come from the run's own cells
+proc margin::read_result {path hash} {
+    variable result_keys
+    if {![file readable $path]} {
+        error "no result $path"
+    }
+    set channel [open $path]
+    set result [string trim [read $channel]]
+    close $channel
+    if {[catch {dict size $result}]} {
+        error "$path is not a list of names and figures"
+    }
+    if {![dict exists $result cells_hash] || [dict get $result cells_hash] ne $hash} {
+        error "$path comes from other cells than the run's"
+    }
+    set result [dict remove $result cells_hash]
+    foreach key $result_keys {
+        if {![dict exists $result $key]} {
+            error "$path has no $key"
+        }
+        if {$key ne "moving_side" && ![finite [dict get $result $key]]} {
+            error "$path: $key '[dict get $result $key]' is not a finite number"
+        }
+    }
+    return $result
+}
+
+# WORKERS
+# Each case at each corner runs in its own process and folder, jobs at a time. After a failure
+# no worker is started, and those running are waited for, so that none is left behind.
+proc margin::run_workers {jobs units arguments} {
+    set running {}
+    set index 0
+    set failure ""
+    while {($failure eq "" && $index < [llength $units]) || [llength $running]} {
+        while {$failure eq "" && $index < [llength $units] && [llength $running] < $jobs} {
+            lassign [lindex $units $index] name case folder
+            file mkdir $folder
+            set command [list [info nameofexecutable] [file join $::root study margin.tcl] {*}$arguments \
+                --folder $folder --case [list $name [dict get $case select7] [dict get $case bit]]]
+            lappend running [list [open |[concat $command [list >& [file join $folder worker.log]]] w] $folder]
+            incr index
+        }
+        lassign [lindex $running 0] pipe folder
+        set running [lrange $running 1 end]
+        if {[catch {close $pipe}] && $failure eq ""} {
+            set channel [open [file join $folder worker.log]]
+            set lines [split [string trim [read $channel]] \n]
+            close $channel
+            set failure "the worker in $folder failed: [lindex $lines end]"
+        }
+    }
+    if {$failure ne ""} {
+        error $failure
+    }
+}
+
+# DRAWN CELLS: EVERY CASE AT EVERY CORNER
+proc margin::cells_study {kit folder jobs arguments} {
+    variable cases
+    set start [clock seconds]
+    set units {}
+    foreach {name corner} [corners $kit] {
+        foreach pair $cases {
+            lassign $pair select7 bit
+            set case [dict create form cells select7 $select7 bit $bit]
+            set unit_folder [file join $folder $name select7_${select7}_bit_$bit]
+            file delete [file join $unit_folder result.txt]
+            lappend units [list $name $case $unit_folder]
+        }
+    }
+    if {$jobs == 1} {
+        foreach unit $units {
+            lassign $unit name case unit_folder
+            log "$kit [case_name $name $case]: [join [dict get [corners $kit] $name] { }]"
+            run_case $kit $name $case $unit_folder
+        }
+    } else {
+        run_workers $jobs $units $arguments
+    }
+    variable cells
+    set lines [cells_report $kit $units [spice::hash [dict get $cells text]]]
+    lappend lines "run_time_s = [expr {[clock seconds] - $start}]"
+    set channel [open [file join $folder figures.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+}
+
+# Lines of the report from each case's result file, and the worst margins
+proc margin::cells_report {kit units hash} {
+    variable settings
+    variable result_keys
+    set lines [list "kit = $kit" "cells_hash = $hash"]
+    dict for {setting values} $settings {
+        lappend lines "${setting}_tmax = [dict get $values tmax]" "${setting}_options = [dict get $values options]"
+    }
+    set margins {}
+    set internal {}
+    foreach {name corner} [corners $kit] {
+        lassign $corner process temp vdd
+        lappend lines "${name}_process = $process" [figure ${name}_temp_c $temp] [figure ${name}_vdd_v $vdd]
+    }
+    foreach unit $units {
+        lassign $unit name case unit_folder
+        set prefix [case_name $name $case]
+        set result [read_result [file join $unit_folder result.txt] $hash]
+        foreach key $result_keys {
+            set value [dict get $result $key]
+            lappend lines [expr {$key eq "moving_side" ? "${prefix}_$key = $value" : [figure ${prefix}_$key $value]}]
+        }
+        dict set margins $prefix [dict get $result margin_ps]
+        dict set internal $prefix [dict get $result margin_internal_ps]
+    }
+    foreach {label values} [list margin $margins margin_internal $internal] {
+        lassign [worst $values] case value
+        lappend lines [figure worst_${label}_ps $value] "worst_${label}_case = $case"
+    }
+    return $lines
+}
+
+# The least of named values, with its name; the first of equal ones
+proc margin::worst {values} {
+    set least [least [dict values $values]]
+    dict for {name value} $values {
+        if {$value == $least} {
+            return [list $name $value]
+        }
+    }
+}
+
+proc margin::figure {name value} {
+    format "%s = %.4g" $name $value
+}
+
+proc margin::run_case {kit name case folder} {
+    variable cells
+    file mkdir $folder
+    set result [case_study $kit [case_name $name $case] [dict get [corners $kit] $name] $case $folder]
+    write_result [file join $folder result.txt] \
+        [dict merge $result [dict create cells_hash [spice::hash [dict get $cells text]]]]
+    return $result
+}
+
 proc margin::main {arguments} {
     variable races
     variable budget_race
     variable count_limit
-    set options [dict create --kit "" --folder "" --sizes "" --part all]
+    set options [dict create --kit "" --folder "" --sizes "" --part "" --netlist "" --jobs 1 --case ""]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -592,11 +1045,35 @@ proc margin::main {arguments} {
         error "--kit is required"
     }
     kits::get $kit
-    if {[dict get $options --part] ni {all left}} {
-        error "--part is all or left, not '[dict get $options --part]'"
+    set netlist [dict get $options --netlist]
+    set part [dict get $options --part]
+    if {$part eq ""} {
+        set part [expr {$netlist eq "" ? "all" : "cells"}]
+    }
+    if {$part ni {all left cells}} {
+        error "--part is all, left or cells, not '$part'"
+    }
+    if {$part ne "cells"} {
+        foreach key {--netlist --case} {
+            if {[dict get $options $key] ne ""} {
+                error "$key serves only --part cells"
+            }
+        }
+    }
+    set jobs [dict get $options --jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        error "--jobs is a count of 1 or more, not '$jobs'"
+    }
+    set case [dict get $options --case]
+    if {$case ne ""} {
+        if {[catch {llength $case} count] || $count != 3 || ![dict exists [corners $kit] [lindex $case 0]]
+                || [lindex $case 1] ni {0 1} || [lindex $case 2] ni {0 1}} {
+            error "--case is a corner ([join [dict keys [corners $kit]] { or }]), stage 7's select and the bit, not '$case'"
+        }
     }
     variable sizes [netlist::load_sizes $kit [dict get $options --sizes]]
-    set folder [expr {[dict get $options --folder] eq "" ? [file join $::root build study margin $kit] : [dict get $options --folder]}]
+    set default [expr {$part eq "cells" ? "margin_cells" : "margin"}]
+    set folder [file normalize [expr {[dict get $options --folder] eq "" ? [file join $::root build study $default $kit] : [dict get $options --folder]}]]
     file mkdir $folder
 
     # Sizes are read once and kept with the runs, so a run sees one set even if the sizing
@@ -604,8 +1081,29 @@ proc margin::main {arguments} {
     set channel [open [file join $folder sizes.txt] w]
     puts $channel $sizes
     close $channel
-    if {[dict get $options --part] eq "left"} {
+    if {$part eq "left"} {
         left_only $kit $folder
+        return
+    }
+
+    # DRAWN CELLS
+    # Workers read the cells that the run wrote, so every case sees the same netlist.
+    if {$part eq "cells"} {
+        variable cells [cells_from $kit $sizes $netlist]
+        if {$case ne ""} {
+            lassign $case name select7 bit
+            set case [dict create form cells select7 $select7 bit $bit]
+            log "$kit [case_name $name $case]: [join [dict get [corners $kit] $name] { }]"
+            dict for {key value} [run_case $kit $name $case $folder] {
+                puts [expr {$key eq "moving_side" ? "$key = $value" : [figure $key $value]}]
+            }
+            return
+        }
+        set path [file join $folder cells.spice]
+        set channel [open $path w]
+        puts $channel [dict get $cells text]
+        close $channel
+        cells_study $kit $folder $jobs [list --kit $kit --part cells --netlist $path]
         return
     }
 

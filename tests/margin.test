@@ -413,4 +413,218 @@ test command-10.2 {no kit and an unknown option fail} -body {
     list [command] [command --kit sky130 --corner slow]
 } -result {{1 {study/margin.tcl: --kit is required}} {1 {study/margin.tcl: unknown option --corner}}}
 
+# DRAWN CELLS: NETLISTS
+set scratch [file join $root build tests margin-[pid]]
+file mkdir $scratch
+
+test cells-11.1 {a netlist's subcircuits are read whole, by name, and the ports wired by name} -body {
+    set cells [margin::cells_from sky130 {} [case cells_good.spice]]
+    list [dict get $cells ports] [llength [regexp -all -inline -line {^\.ends} [dict get $cells text]]]
+} -result {{topsal_stage {in_t in_b c out_t out_b vdd vss} topsal_arbiter {in_t in_b r rb vdd vss} topsal_ffxor {sel bit r rb vss vdd} topsal_delay {in_t in_b out_t out_b vdd vss}} 4}
+
+test cells-11.2 {ports end at a parameter, and continuation lines count} -body {
+    list [margin::subcircuit_ports ".subckt cell a B c w=1\n+ d"] \
+        [margin::subcircuit_ports ".subckt cell a b params: w=1"] \
+        [margin::subcircuit_ports ".subckt cell a\n+ b\n+ c\nX1 a b c model"]
+} -result {{a b c} {a b} {a b c}}
+
+test cells-11.3 {a netlist without topsal_delay fails} -body {
+    margin::cells_from sky130 {} [case cells_no_delay.spice]
+} -returnCodes error -match glob -result {netlist */cells_no_delay.spice has no subcircuit topsal_delay}
+
+test cells-11.4 {a missing netlist fails} -body {
+    margin::cells_from sky130 {} [case no_such_cells.spice]
+} -returnCodes error -match glob -result {netlist */no_such_cells.spice: no such file}
+
+test cells-11.5 {a device outside a subcircuit, an unclosed, a nested and a repeated subcircuit fail} -body {
+    lmap name {cells_outside cells_unclosed cells_nested cells_twice} {
+        catch {margin::cells_from sky130 {} [case $name.spice]} message
+        lindex [split $message :] end
+    }
+} -result {{ Xstray r bit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15} { subcircuit topsal_delay has no .ends} { line 8 opens a subcircuit inside topsal_stage} { subcircuit topsal_arbiter is defined twice}}
+
+test cells-11.6 {a cell with another port fails, and so does a stage without s_t} -body {
+    list [catch {margin::cells_from sky130 {} [case cells_ports.spice]} one] [lindex [split $one :] end] \
+        [catch {margin::cells_from sky130 {} [case cells_no_select.spice]} two] [lindex [split $two :] end]
+} -result {1 { topsal_ffxor has the ports 'out bit r rb vss vdd', not 'r rb bit sel vdd vss' in some order} 1 { topsal_stage has no net s_t, to which the budget is also counted}}
+
+test cells-11.7 {the schematic writer gives all four cells} -body {
+    set sizes [netlist::load_sizes sky130]
+    dict keys [dict get [margin::cells_from sky130 $sizes ""] ports]
+} -result {topsal_stage topsal_arbiter topsal_ffxor topsal_delay}
+
+test cells-11.8 {the deck puts the XOR between the arbiter and stage 8 and the delay between stages 7 and 8} -body {
+    set deck [margin::cells_deck [margin::cells_from sky130 {} [case cells_good.spice]] "* header"]
+    lmap pattern {{^xffxor select bit r rb vss vdd topsal_ffxor$} {^xarbiter a_t a_b r rb vdd vss topsal_arbiter$}
+            {^xstage7 a_t a_b c7 d_t d_b vdd vss topsal_stage$} {^xdelay d_t d_b e_t e_b vdd vss topsal_delay$}
+            {^xstage8 e_t e_b select o_t o_b vdd vss topsal_stage$} {^vselect7 c7 0 \{select7\*vdd\}$} {^xload} {select_path}} {
+        regexp -line $pattern $deck
+    }
+} -result {1 1 1 1 1 1 0 0}
+
+test cells-11.9 {a run's control sets stage 7's select only where the run gives it} -body {
+    set settings {tmax 0.2p}
+    set cells [margin::control [list [margin::race_run top 0.03 4e-9 {form cells bit 1 select7 1}]] $settings]
+    set plain [margin::control [list [margin::race_run top 0.03 4e-9]] $settings]
+    list [regexp -line {^alterparam select7=1$} $cells] [regexp -line {^alterparam bit=1$} $cells] \
+        [regexp {select7} $plain] [regexp -line {^alterparam bit=0$} $plain] \
+        [margin::form {form cells bit 0 select7 0}] [margin::form {}]
+} -result {1 1 0 1 cells 2}
+
+# DRAWN CELLS: FIGURES OF A RACE
+# On a 1.8 V supply the arbiter's inputs cross at 1.0 ns, stage 7's outputs fall through
+# 0.9 V at 1.15 and 1.16 ns and stage 8's inputs at 1.65 and 1.66 ns. r crosses at 1.25 ns.
+proc race_wave {race r rb select internal {e_t {0 1.8 1.6e-9 1.8 1.7e-9 0}} {e_b {0 1.8 1.61e-9 1.8 1.71e-9 0}}} {
+    set signals [dict create a_t {0 0 0.9e-9 0 1.1e-9 1.8 10e-9 1.8} \
+        a_b [list 0 0 [expr {0.9e-9 + $race}] 0 [expr {1.1e-9 + $race}] 1.8 10e-9 1.8]]
+    foreach {name points} [list r $r rb $rb select $select xstage8.s_t $internal d_t {0 1.8 1.1e-9 1.8 1.2e-9 0} \
+            d_b {0 1.8 1.11e-9 1.8 1.21e-9 0} e_t $e_t e_b $e_b] {
+        dict set signals $name [concat $points 10e-9 [lindex $points end]]
+    }
+    wave $signals
+}
+
+set r_up {0 0 1.2e-9 0 1.3e-9 1.8}
+set low {0 0}
+
+proc figures {found} {
+    dict map {key value} [dict remove $found first settled race] {rounded $value}
+}
+
+test race-12.1 {bit low, top first: the select follows r and moves} -body {
+    figures [margin::race_figures [race_wave 0.03e-12 $r_up $low {0 0 1.4e-9 0 1.5e-9 1.8} {0 0 1.5e-9 0 1.6e-9 1.8}] 1.8 0]
+} -result {sign 1 resolve 2.5e-10 peak 0 excursion 1.8 moves 1 arc 200 arc_internal 300 stage 150 delay 500 right 650}
+
+test race-12.2 {bit high, top first: the select rests high and falls, so it moves} -body {
+    figures [margin::race_figures [race_wave 0.03e-12 $r_up $low {0 1.8 1.4e-9 1.8 1.5e-9 0} {0 1.8 1.5e-9 1.8 1.6e-9 0}] 1.8 1]
+} -result {sign 1 resolve 2.5e-10 peak 0 excursion 1.8 moves 1 arc 200 arc_internal 300 stage 150 delay 500 right 650}
+
+test race-12.3 {bit high, bottom first: the select stays high, and its dip is the excursion} -body {
+    set found [margin::race_figures [race_wave -0.03e-12 {0 0 1.2e-9 0 1.25e-9 0.4 1.3e-9 0} $r_up \
+        {0 1.8 1.4e-9 1.8 1.45e-9 1.5 1.5e-9 1.8} {0 1.8}] 1.8 1]
+    list [dict get $found sign] [dict get $found moves] [rounded [dict get $found excursion]] [dict exists $found arc] \
+        [rounded [dict get $found right]]
+} -result {-1 0 0.3 0 650.03}
+
+test race-12.4 {a select resting at the other level, or ending at the wrong one, fails} -body {
+    set rests_high [race_wave 0.03e-12 $r_up $low {0 1.8 1.4e-9 1.8 1.5e-9 0} {0 1.8 1.5e-9 1.8 1.6e-9 0}]
+    set stays_low [race_wave 0.03e-12 $r_up $low {0 0} {0 0}]
+    list [catch {margin::race_figures $rests_high 1.8 0} one] $one [catch {margin::race_figures $stays_low 1.8 0} two] $two
+} -result {1 {the select rests high with the bit low} 1 {the select ends low with r high and the bit low}}
+
+test race-12.5 {a select that settles just after r passes, just before it fails} -body {
+    set after [race_wave 0.03e-12 $r_up $low {0 0 1.2001e-9 0 1.3001e-9 1.8} {0 0 1.3e-9 0 1.4e-9 1.8}]
+    set before [race_wave 0.03e-12 $r_up $low {0 0 1.1999e-9 0 1.2999e-9 1.8} {0 0 1.3e-9 0 1.4e-9 1.8}]
+    list [rounded [dict get [margin::race_figures $after 1.8 0] arc] 3] \
+        [catch {margin::race_figures $before 1.8 0} message] $message
+} -result {0.1 1 {the select settles before r, or stage 8's s_t before the select}}
+
+test race-12.6 {the right side runs from the first edge of each pair, in both orders of the pair} -body {
+    set early {0 1.8 1.6e-9 1.8 1.7e-9 0}
+    set late {0 1.8 1.8e-9 1.8 1.9e-9 0}
+    set select {0 0 1.4e-9 0 1.5e-9 1.8}
+    set internal {0 0 1.5e-9 0 1.6e-9 1.8}
+    lmap pair [list [list $early $late] [list $late $early]] {
+        rounded [dict get [margin::race_figures [race_wave 0.03e-12 $r_up $low $select $internal {*}$pair] 1.8 0] right]
+    }
+} -result {650 650}
+
+test race-12.7 {a first edge is taken in either direction, and a node that never moves fails} -body {
+    set wave [wave {up {0 0 1e-9 0 2e-9 1.8} down {0 1.8 0.5e-9 1.8 1.5e-9 0} still {0 0.2}}]
+    list [rounded [margin::first_edge $wave {up down} 0.9]] [rounded [margin::first_edge $wave {down up} 0.9]] \
+        [catch {margin::first_edge $wave {up still} 0.9} message] $message
+} -result {1e-09 1e-09 1 {still never crosses 0.9 V}}
+
+test race-12.8 {the moving sign is the one that moves the select; both or neither fails} -body {
+    list [margin::moving_side {top {moves 1} bottom {moves 0}}] [margin::moving_side {top {moves 0} bottom {moves 1}}] \
+        [catch {margin::moving_side {top {moves 1} bottom {moves 1}}} one] $one \
+        [catch {margin::moving_side {top {moves 0} bottom {moves 0}}} two] $two
+} -result {{top bottom} {bottom top} 1 {the select moves in both signs of the race} 1 {the select moves in neither sign of the race}}
+
+# DRAWN CELLS: RESULTS AND REPORT
+proc result_file {folder margin internal {hash abc}} {
+    file mkdir $folder
+    set result {}
+    foreach key $margin::result_keys {
+        dict set result $key 1.5
+    }
+    dict set result moving_side top
+    dict set result margin_ps $margin
+    dict set result margin_internal_ps $internal
+    dict set result cells_hash $hash
+    margin::write_result [file join $folder result.txt] $result
+    file join $folder result.txt
+}
+
+test result-13.1 {a result reads back without its hash} -body {
+    set path [result_file [file join $scratch read] 80.5 -20.25]
+    set result [margin::read_result $path abc]
+    list [dict get $result margin_ps] [dict get $result moving_side] [dict exists $result cells_hash]
+} -result {80.5 top 0}
+
+test result-13.2 {a missing, garbled, incomplete, unfinished or foreign result fails} -body {
+    set folder [file join $scratch bad]
+    file mkdir $folder
+    set garbled [file join $folder garbled.txt]
+    set channel [open $garbled w]
+    puts $channel "margin_ps \{80"
+    close $channel
+    set short [result_file [file join $folder short] 80 70]
+    set channel [open $short w]
+    puts $channel "margin_ps 80 cells_hash abc"
+    close $channel
+    set nan [result_file [file join $folder nan] NaN 70]
+    set foreign [result_file [file join $folder foreign] 80 70 other]
+    lmap path [list [file join $folder none.txt] $garbled $short $nan $foreign] {
+        catch {margin::read_result $path abc} message
+        lrange [split $message] 1 end
+    }
+} -match glob -result {{result *none.txt} {is not a list of names and figures} {has no balance_skew_ps} {margin_ps 'NaN' is not a finite number} {comes from other cells than the run's}}
+
+test result-13.3 {the worst margins over the cases, with unequal values in both orders} -body {
+    lmap values {{slow_a 80 cold_b 40.5} {cold_b 40.5 slow_a 80} {slow_a -12 cold_b 3}} {
+        margin::worst $values
+    }
+} -result {{cold_b 40.5} {cold_b 40.5} {slow_a -12}}
+
+test result-13.4 {the report takes each case's figures and its worst margins, whichever corner holds them} -body {
+    set units {}
+    foreach name {slow cold} margin {312.5 80.25} internal {-10 40} {
+        set case {form cells select7 1 bit 0}
+        set folder [file join $scratch report $name]
+        result_file $folder $margin $internal
+        lappend units [list $name $case $folder]
+    }
+    set lines [margin::cells_report sky130 $units abc]
+    lmap pattern {{^slow_select7_1_bit_0_margin_ps = 312.5$} {^cold_select7_1_bit_0_moving_side = top$}
+            {^worst_margin_ps = 80.25$} {^worst_margin_case = cold_select7_1_bit_0$}
+            {^worst_margin_internal_ps = -10$} {^worst_margin_internal_case = slow_select7_1_bit_0$}} {
+        regexp -line $pattern [join $lines \n]
+    }
+} -result {1 1 1 1 1 1}
+
+test result-13.5 {a case without its result fails the report} -body {
+    set units [list [list slow {form cells select7 0 bit 1} [file join $scratch report empty]]]
+    margin::cells_report sky130 $units abc
+} -returnCodes error -match glob -result {no result *empty/result.txt}
+
+test command-10.3 {the drawn cells' options are refused with the stand-ins, and checked} -body {
+    list [command --kit sky130 --part all --netlist [case cells_good.spice]] \
+        [command --kit sky130 --part wide] [command --kit sky130 --part cells --jobs 0] \
+        [command --kit sky130 --part cells --case {warm 0 1}]
+} -result {{1 {study/margin.tcl: --netlist serves only --part cells}} {1 {study/margin.tcl: --part is all, left or cells, not 'wide'}} {1 {study/margin.tcl: --jobs is a count of 1 or more, not '0'}} {1 {study/margin.tcl: --case is a corner (slow or cold), stage 7's select and the bit, not 'warm 0 1'}}}
+
+test command-10.4 {a netlist without topsal_delay fails before any run} -body {
+    set folder [file join $scratch no_delay]
+    list [command --kit sky130 --netlist [case cells_no_delay.spice] --folder $folder] [file exists [file join $folder slow]]
+} -match glob -result {{1 {study/margin.tcl: netlist */cells_no_delay.spice has no subcircuit topsal_delay}} 0}
+
+test command-10.5 {a failed worker fails the run and names its folder, after the others end} -body {
+    set folder [file join $scratch unrunnable]
+    lassign [command --kit sky130 --netlist [case cells_unrunnable.spice] --jobs 2 --folder $folder] status message
+    list $status $message [lsort [glob -tails -directory [file join $folder slow] *]]
+} -match glob -result {1 {study/margin.tcl: the worker in */unrunnable/slow/select7_0_bit_0 failed: *ngspice*} {select7_0_bit_0 select7_0_bit_1}}
+
+file delete -force $scratch
+
 cleanupTests
