@@ -308,18 +308,19 @@ proc cell_of {text} {
     return [read_cell $path]
 }
 
-test netlist-6.1 {the delay takes restore and carry inverters in turn, its paths mirror images} -body {
+test netlist-6.1 {the delay takes restore and carry inverters in turn and ends in its output inverter, its paths mirror images} -body {
     set cell [cell_of [delay_with 4]]
     set pairs {in_t in_b out_t out_b d1_t d1_b d2_t d2_b d3_t d3_b}
     list [dict get $cell ports] [lmap device [dict get $cell devices] {lindex $device 0}] \
         [unmirrored [dict get $cell devices] $pairs] \
         [lmap device [lsearch -all -inline -index 0 [dict get $cell devices] *_t_n] {lrange $device 1 3}]
-} -result {{in_t in_b out_t out_b vdd vss} {restore1_t_n restore1_t_p carry2_t_n carry2_t_p restore3_t_n restore3_t_p carry4_t_n carry4_t_p restore1_b_n restore1_b_p carry2_b_n carry2_b_p restore3_b_n restore3_b_p carry4_b_n carry4_b_p} {} {{d1_t in_t vss} {d2_t d1_t vss} {d3_t d2_t vss} {out_t d3_t vss}}}
+} -result {{in_t in_b out_t out_b vdd vss} {restore1_t_n restore1_t_p carry2_t_n carry2_t_p restore3_t_n restore3_t_p output4_t_n output4_t_p restore1_b_n restore1_b_p carry2_b_n carry2_b_p restore3_b_n restore3_b_p output4_b_n output4_b_p} {} {{d1_t in_t vss} {d2_t d1_t vss} {d3_t d2_t vss} {out_t d3_t vss}}}
 
 test netlist-6.2 {the delay's count is read from the sizes, and the carry inverter has the long nfet} -body {
     set cell [cell_of [delay_with 6]]
-    list [llength [dict get $cell devices]] [lrange [lsearch -inline -index 0 [dict get $cell devices] carry6_b_n] 6 7]
-} -result {24 {0.42 4.00}}
+    list [llength [dict get $cell devices]] [lrange [lsearch -inline -index 0 [dict get $cell devices] carry4_b_n] 6 7] \
+        [lrange [lsearch -inline -index 0 [dict get $cell devices] output6_b_n] 6 7]
+} -result {24 {0.42 4.00} {0.42 0.15}}
 
 test netlist-6.3 {an odd count of inverting inverters is refused, just past an even one either way} -body {
     lmap count {3 5} {catch {delay_with $count} message; set message}
@@ -339,7 +340,7 @@ test netlist-6.5 {the launch buffer drives both paths from one shared node, two 
         [lmap device [lsearch -all -inline -index 0 [dict get $cell devices] drive_*_n] {lrange $device 1 2}]
 } -result {{launch out_t out_b vdd vss} {} launch_b {{out_t launch_b} {out_b launch_b}}}
 
-test netlist-6.8 {the delay's nfets keep half of the ground diffusion a pair shares whatever their length, its pfets their own} -body {
+test netlist-6.8 {the delay's nfets keep half of the ground diffusion a pair shares whatever their length, its pfets their own but in the last pair} -body {
     lmap each {sky130 ihp} {
         set cell [cell_of [netlist::delay $each [netlist::load_sizes $each]]]
         set unit [kits::value $each size_suffix]
@@ -348,7 +349,8 @@ test netlist-6.8 {the delay's nfets keep half of the ground diffusion a pair sha
         foreach device [dict get $cell devices] {
             lassign $device name drain gate source bulk model w l ad as pd ps
             set w [string map [list $unit {}] $w]
-            set length [expr {[string match *_n $name] ? $half : [kits::value $each diffusion_length]}]
+            set shared [expr {[string match *_n $name] || [regexp {^(restore3|output4)_} $name]}]
+            set length [expr {$shared ? $half : [kits::value $each diffusion_length]}]
             if {$as ne "[format %.6g [expr {$w * $length}]][kits::value $each area_suffix]"} {
                 lappend wrong $name
             }

@@ -23,6 +23,8 @@ set sizes {
         carry_p   {w 0.42 l 0.15}
         restore_n {w 0.42 l 0.15}
         restore_p {w 0.42 l 0.15}
+        output_n  {w 0.42 l 0.15}
+        output_p  {w 0.42 l 0.15}
         inverters 2
     }
     ffxor {
