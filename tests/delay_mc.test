@@ -86,5 +86,67 @@ test delay_mc-3.1 {a table names the element non-inverting, and the model draws 
         [dict exists [additive::delay_fit $table 3] lower]
 } -result {non-inverting 101.000 3 1}
 
+# DRAWN CELLS
+test delay_mc-4.1 {every copy of the drawn delay has a driving stage, the cell and a loading stage; the launch buffer no driver} -body {
+    set delay [delay_mc::cell_deck sky130 topsal_delay 3 "* header" "* cells"]
+    set launch [delay_mc::cell_deck sky130 topsal_launch 3 "* header" "* cells"]
+    list [regexp -all -line {^xdriver(\d+) launch launch 0 in_top\1 in_bottom\1 vdd 0 topsal_stage$} $delay] \
+        [regexp -all -line {^xcell(\d+) in_top\1 in_bottom\1 top\1 bottom\1 vdd 0 topsal_delay$} $delay] \
+        [regexp -all -line {^xload(\d+) top\1 bottom\1 0 load_top\1 load_bottom\1 vdd 0 topsal_stage$} $delay] \
+        [regexp -all -line {^xdriver} $launch] [regexp -all -line {^xcell(\d+) launch top\1 bottom\1 vdd 0 topsal_launch$} $launch]
+} -result {3 3 3 0 3}
+
+# Times in s: the top path's input 1 ps after the bottom's and its output 3 ps after, so the top
+# path is 2 ps slower; the same copy with the paths exchanged gives -2 ps.
+proc delay_values {top_in bottom_in top_out bottom_out} {
+    set values {}
+    foreach run {ref cond} {
+        foreach edge {rise fall} {
+            dict set values ${run}_${edge}_in_top_0 $top_in
+            dict set values ${run}_${edge}_in_bottom_0 $bottom_in
+            dict set values ${run}_${edge}_top_0 $top_out
+            dict set values ${run}_${edge}_bottom_0 $bottom_out
+        }
+    }
+    return $values
+}
+
+test delay_mc-4.2 {a delay copy's difference is its two paths' own delays apart, in either order} -body {
+    set slow_top [delay_mc::cell_rows topsal_delay [delay_values 101e-12 100e-12 1103e-12 1100e-12] 5 1]
+    set slow_bottom [delay_mc::cell_rows topsal_delay [delay_values 100e-12 101e-12 1100e-12 1103e-12] 5 1]
+    list [lmap value [lindex $slow_top 0 0] {format %.3f $value}] [lmap value [lindex $slow_bottom 0 0] {format %.3f $value}] \
+        [format %.1f [lindex [dict get [lindex $slow_top 1] fall_ref] 0]]
+} -result {{5.000 2.000 2.000 2.000 2.000} {5.000 -2.000 -2.000 -2.000 -2.000} 1001.0}
+
+test delay_mc-4.3 {a launch copy's difference is its outputs' arrivals apart} -body {
+    set values {}
+    foreach run {ref cond} {
+        foreach edge {rise fall} {
+            dict set values ${run}_${edge}_launch_0 100e-12
+            dict set values ${run}_${edge}_top_0 160e-12
+            dict set values ${run}_${edge}_bottom_0 [expr {$edge eq "rise" ? 161e-12 : 159e-12}]
+        }
+    }
+    lmap value [lindex [delay_mc::cell_rows topsal_launch $values 0 1] 0 0] {format %.3f $value}
+} -result {0.000 -1.000 1.000 -1.000 1.000}
+
+test delay_mc-4.4 {a measure that ngspice did not print fails} -body {
+    set values [delay_values 101e-12 100e-12 1103e-12 1100e-12]
+    dict unset values cond_fall_top_0
+    delay_mc::cell_rows topsal_delay $values 0 1
+} -returnCodes error -result {the cell Monte Carlo printed no cond_fall_top_0}
+
+test delay_mc-4.5 {a netlist without the cell or without the stage fails} -body {
+    list [catch {delay_mc::simulate_cell sky130 tt topsal_delay 3 1 {25 1.8} {-40 1.62} runs ".subckt topsal_stage a\n.ends"} first] $first \
+        [catch {delay_mc::simulate_cell sky130 tt topsal_launch 3 1 {25 1.8} {-40 1.62} runs ".subckt topsal_launch a\n.ends"} second] $second
+} -result {1 {the netlist holds no subcircuit topsal_delay} 1 {the netlist holds no subcircuit topsal_stage}}
+
+test delay_mc-4.6 {another cell, a cell without a netlist and a missing netlist fail} -body {
+    lmap options [list {--cell topsal_stage} {--cell topsal_delay} {--cell topsal_delay --netlist nofile.spice}] {
+        catch {delay_mc::main [concat {--kit sky130 --condition {-40 1.62} --out x.csv --folder runs} $options]} message
+        set message
+    }
+} -result {{--cell is element, topsal_delay or topsal_launch, not 'topsal_stage'} {--cell topsal_delay needs --netlist, a file with the cell and topsal_stage} {no netlist nofile.spice}}
+
 file delete -force [file join [tcltest::temporaryDirectory] delay_mc_[pid]]
 cleanupTests

@@ -28,6 +28,11 @@ proc simulated {kit sizes cell} {
             lappend lines "x1 in in a_t a_b vdd 0 topsal_delay_element" "x2 a_t a_b b_t b_b vcell 0 topsal_delay_element" \
                 "x3 b_t b_b c_t c_b vdd 0 topsal_delay_element"
         }
+        delay {
+            lappend lines [netlist::delay $kit $sizes] "vsupply vdd 0 {vdd}" "vcell vcell 0 {vdd}" "vin in 0 $ramp"
+            lappend lines "x1 in in a_t a_b vdd 0 topsal_delay" "x2 a_t a_b b_t b_b vcell 0 topsal_delay" \
+                "x3 b_t b_b c_t c_b vdd 0 topsal_delay"
+        }
         arbiter {
             lappend lines [netlist::arbiter $kit $sizes] "vcell vcell 0 {vdd}" "vin_t in_t 0 $ramp" \
                 "vin_b in_b 0 pwl(0 0 130p 0 180p {vdd} 3n {vdd} 3.05n 0)"
@@ -52,13 +57,19 @@ proc hand {kit sizes cell} {
     switch -- $cell {
         stage {set text [netlist::stage $kit $sizes]; set quiet sizing::path_quiet}
         element {set text [netlist::delay_element $kit $sizes]; set quiet sizing::supply_net}
+        delay {set text [netlist::delay $kit $sizes]; set quiet sizing::supply_net}
         arbiter {set text [netlist::arbiter $kit $sizes]; set quiet arbiter_quiet}
     }
     expr {[dict get [sizing::tally $kit $text $quiet] capacitance_ff] * $vdd * $vdd}
 }
 
+# The drawn delay is compared on the design's own sizes, the other cells on the study's case.
 proc compare {kit cell} {
-    set sizes [netlist::load_sizes $kit [file join $::cases ${kit}_element.tcl]]
+    if {$cell eq "delay"} {
+        set sizes [netlist::load_sizes $kit]
+    } else {
+        set sizes [netlist::load_sizes $kit [file join $::cases ${kit}_element.tcl]]
+    }
     set by_hand [hand $kit $sizes $cell]
     set by_simulation [simulated $kit $sizes $cell]
     puts [format "%s %s: hand %.2f fJ, simulated %.2f fJ, ratio %.3f" $kit $cell $by_hand $by_simulation \
@@ -72,7 +83,7 @@ proc compare {kit cell} {
 
 # HAND ENERGY AGAINST SIMULATION
 foreach kit {sky130 ihp} {
-    foreach cell {stage element arbiter} {
+    foreach cell {stage element delay arbiter} {
         test sizing_energy-$kit-$cell "the hand energy of the $kit $cell against its supply charge" -body {
             compare $kit $cell
         } -result ok
