@@ -201,6 +201,21 @@ proc reliability::arbiters {kit options folder} {
     return $tables
 }
 
+# The drawn delay's and launch buffer's tables of every point, from study/delay_mc.tcl --cell,
+# named topsal_delay_POINT.csv and topsal_launch_POINT.csv in one folder
+proc reliability::cell_tables {folder cell} {
+    variable points
+    set tables {}
+    foreach name [dict keys $points] {
+        set path [file join $folder ${cell}_$name.csv]
+        if {![file isfile $path]} {
+            error "no $cell table $path"
+        }
+        dict set tables $name $path
+    }
+    return $tables
+}
+
 # Figures of the model on one table, as a dictionary. parts holds the model's options for the
 # arbiter and delay tables.
 proc reliability::model {table options feed_forward {parts {}} {tag ""}} {
@@ -246,7 +261,8 @@ proc reliability::uniformity_binomial_pct {challenges} {
 
 proc reliability::main {arguments} {
     set options [dict create --kit "" --sizes "" --netlist "" --corner tt --copies 64 --seed 101 \
-        --instances 1000 --challenges 256 --jobs 4 --folder "" --arbiter-copies 0 --delay-elements 0 --delay-element pair]
+        --instances 1000 --challenges 256 --jobs 4 --folder "" --arbiter-copies 0 --delay-elements 0 --delay-element pair \
+        --cells ""]
     if {[llength $arguments] % 2} {
         error "options come in pairs"
     }
@@ -266,8 +282,14 @@ proc reliability::main {arguments} {
             error "$key needs a whole number of 1 or more"
         }
     }
-    if {[dict get $options --delay-element] ni {pair stage}} {
-        error "--delay-element is pair or stage, not '[dict get $options --delay-element]'"
+    if {[dict get $options --delay-element] ni {pair stage drawn}} {
+        error "--delay-element is pair, stage or drawn, not '[dict get $options --delay-element]'"
+    }
+    if {([dict get $options --delay-element] eq "drawn") != ([dict get $options --cells] ne "")} {
+        error "--delay-element drawn and --cells go together, the drawn cells' tables and their folder"
+    }
+    if {[dict get $options --delay-element] eq "drawn" && [dict get $options --delay-elements] != 1} {
+        error "the drawn delay is one element a block, not [dict get $options --delay-elements]"
     }
     foreach key {--arbiter-copies --delay-elements} {
         if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
@@ -291,11 +313,15 @@ proc reliability::main {arguments} {
     # The matched delay's element is the pair of study/delay_mc.tcl, or a stage with its select
     # tied low, whose table is the point's own stage table.
     set delays {}
+    set launches {}
     if {[dict get $options --delay-elements] > 0} {
-        if {[dict get $options --delay-element] eq "pair"} {
-            set delays [tables $kit $options $folder delay]
-        } else {
-            set delays $tables
+        switch -- [dict get $options --delay-element] {
+            pair {set delays [tables $kit $options $folder delay]}
+            stage {set delays $tables}
+            drawn {
+                set delays [cell_tables [dict get $options --cells] topsal_delay]
+                set launches [cell_tables [dict get $options --cells] topsal_launch]
+            }
         }
     }
     set bers {}
@@ -307,6 +333,9 @@ proc reliability::main {arguments} {
         }
         if {[llength $delays]} {
             lappend parts --delay [dict get $delays $name] --delay-elements [dict get $options --delay-elements]
+        }
+        if {[llength $launches]} {
+            lappend parts --launch [dict get $launches $name]
         }
         set values [model $table $options on $parts]
         dict set bers $name [dict get $values ber_pct]

@@ -132,4 +132,24 @@ test reliability-6.5 {a stage netlist with a title line is named by its subcircu
 } -result 1
 
 file delete -force [file join [tcltest::temporaryDirectory] reliability_[pid]]
+# DRAWN CELLS
+test reliability-5.1 {the drawn delay needs its tables' folder, the folder needs the drawn delay, and it is one element} -body {
+    lmap options {{--delay-element drawn --delay-elements 1} {--cells tables --delay-elements 1} {--delay-element drawn --cells tables --delay-elements 2}} {
+        catch {reliability::main [concat --kit sky130 $options]} message
+        set message
+    }
+} -result {{--delay-element drawn and --cells go together, the drawn cells' tables and their folder} {--delay-element drawn and --cells go together, the drawn cells' tables and their folder} {the drawn delay is one element a block, not 2}}
+
+test reliability-5.2 {every point needs its table of each drawn cell} -body {
+    set folder [file join [tcltest::temporaryDirectory] reliability_cells_[pid]]
+    file mkdir $folder
+    foreach name {cold_low cold_high hot_low} {
+        close [open [file join $folder topsal_delay_$name.csv] w]
+    }
+    list [catch {reliability::cell_tables $folder topsal_delay} message] [file tail [lindex $message end]] \
+        [catch {reliability::cell_tables $folder topsal_launch}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 topsal_delay_hot_high.csv 1}
+
 cleanupTests
