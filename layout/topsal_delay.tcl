@@ -24,6 +24,9 @@ proc topsal_delay_count {size} {
 }
 
 proc topsal_delay {sizes} {
+    if {[dict exists $sizes stage topology] && [dict get $sizes stage topology] eq "tg_buffered"} {
+        error "the delay's generator puts the restore inverter first, for a stage that inverts, and the stage's topology 'tg_buffered' does not"
+    }
     set size [dict get $sizes delay]
     set count [topsal_delay_count $size]
 

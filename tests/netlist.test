@@ -292,6 +292,11 @@ test netlist-5.5 {the stage's layout generator refuses a topology that it does n
     topsal_stage {stage {topology tristate}}
 } -returnCodes error -result {the stage generator draws the transmission-gate stage only, not 'tristate'}
 
+test netlist-5.6 {the delay's generator refuses a stage that does not invert, whose carry would switch only on reset} -body {
+    source [file join $root layout topsal_delay.tcl]
+    topsal_delay {stage {topology tg_buffered} delay {inverters 4}}
+} -returnCodes error -result {the delay's generator puts the restore inverter first, for a stage that inverts, and the stage's topology 'tg_buffered' does not}
+
 # MATCHED DELAY, XOR AND LAUNCH BUFFER
 proc delay_with {count} {
     set sizes [netlist::load_sizes sky130]
