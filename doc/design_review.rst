@@ -243,3 +243,57 @@ The plan for the geometric check first kept the stage's and the arbiter's window
      - moderate
      - open: a keep-out over each window, proved by the check, or a lid drawn in the cell, and the trim sized by extracting a row, before the block is routed
 
+
+Review of the matched delay
+---------------------------
+
+The matched delay was first drawn as two restore-carry pairs a path, the second carry driving stage 8. Its slow output edge turned the small load difference between stage 8's two inputs into a skew over the cell's own rows, so the last carry was replaced by a short output inverter and one carry now holds the delay (note *Matched delay and launch buffer*). The review on 2026-12-24 took the specification (*TOPSAL architecture* and the locked limits) and that changed plan alone, and worked cases through them by hand. It ran no simulation and read no code. Its findings and what we did:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 50
+
+   * - No.
+     - Finding
+     - Severity
+     - State
+   * - 1
+     - With a stage that does not invert, stage 7 hands the delay a rising edge, the long nfet switches only on reset, a minimum pfet carries the race and the delay at launch shrinks to a few hundred ps.
+     - serious
+     - fixed for the drawn stage, which inverts: the schematic writer orders the inverters by the stage's polarity, and the generator refuses a stage topology that does not invert (``netlist-5.6``)
+   * - 2
+     - One long carry does not average its mismatch away, and the restore inverter that switches on its slow edge adds its trip-point mismatch divided by the slope, so the delay's path difference can be several stage sigmas a block, after the tap, with a gain between conditions unlike the stage's. The ``ber`` row, already over its limit, rises further.
+     - serious
+     - measured: the Monte Carlo of the extracted cell at the reference and the four points of the ``ber`` row and the model with that table are in the note *Reliability over temperature and supply*, section "Drawn delay and launch buffer"; the ``ber`` rows stay pending with those figures
+   * - 3
+     - The core's energy with this delay is over the 5 pJ of the ``energy`` row on SKY130 at nominal supply, and about 1.21 times higher at the fast corner's 1.98 V.
+     - serious
+     - open: the hand figure with the drawn cells stands in the pending ``energy`` row and the note *Sizing of the switch stage and the arbiter*; the energy bench of the macro measures it at every corner
+   * - 4
+     - A carry length set at slow and cold can fall short at ff (-40 C, 1.98 V) or fs, where the long device gains more than the logic, and no allowance is made for the delay's own mismatch.
+     - moderate
+     - open: the margin note gives slow and slow-cold with the extracted cells; the ``ffblock`` bench of the block runs every corner and the mismatch samples of the limits file
+   * - 5
+     - On SG13G2 the restore pfet is 1.5 times the nfet, not three times, and neither is the kit's minimum width.
+     - moderate
+     - noted: the pair of the stage choice is kept as it was studied (0.30 and 0.45 um), and the note gives its sizes as they are
+   * - 6
+     - The delay's tables come from the typical corner alone, while ``uniformity`` and ``skew_ratio`` also run at ss and ff.
+     - moderate
+     - open, for the ``puf_model`` bench: its random part is drawn from the Monte Carlo at the typical corner, as the stage's is; the cell's systematic skew is under 0.03 ps at every corner (``delay_skew_*``)
+   * - 7
+     - Coupling from the XOR, the select wire or the arbiter onto the carry's slow node while it crosses the next inverter's trip point would add a skew that depends on the decision.
+     - moderate
+     - open, for the block: the slow nodes lie inside the cell next to the axis rail, and the ``ffblock`` bench on the extracted block must show stage 8's input skew without mismatch for small and large races of both signs
+   * - 8
+     - The delay is about twice as slow on launch as on reset, so the launch pulse must cover the chain's launch delay and the final arbiter's resolve time.
+     - minor
+     - open, for the controller: the launch pulse's counts come from the extracted macro's times at every corner
+   * - 9
+     - The 1.2 ns of the carry was not shown.
+     - minor
+     - fixed: the ``delay`` bench prints the extracted delay at every corner (note *Matched delay and launch buffer*)
+   * - 10
+     - "Identical inverters on each path" no longer holds along a path.
+     - minor
+     - noted: the inverters are identical between the two paths, not along a path

@@ -39,18 +39,19 @@ tclsh study/balance.tcl --kit KIT ?--samples 50? ?--jobs 1? ?--netlist extracted
 tclsh study/arbiter_parts.tcl --kit KIT ?--netlist NETLIST? ?--sizes SIZES? ?--folder RUNS?
 tclsh study/length_law.tcl --kit KIT --length L --gates "VGS ..." ?--type n|p? ?--width 1.0? ?--folder RUNS?
 tclsh study/reliability.tcl --kit KIT ?--sizes SIZES? ?--netlist STAGE? ?--copies 64? ?--seed 101? ?--challenges 256? ?--jobs 4? ?--folder RUNS?
-    ?--arbiter-copies 0? ?--delay-elements 0? ?--delay-element pair|stage?
+    ?--arbiter-copies 0? ?--delay-elements 0? ?--delay-element pair|stage|drawn? ?--cells FOLDER?
 tclsh study/arbiter_mc.tcl --kit KIT --conditions "TEMP VDD ..." --out TABLE_%d.csv --folder RUNS ?--corner tt? ?--copies 32? ?--seed 101?
     ?--sizes SIZES? ?--netlist CELLS? ?--method balance|buffer|trip? ?--jobs 1?
 tclsh study/delay_mc.tcl --kit KIT --condition "TEMP VDD" --sizes SIZES --out TABLE --folder RUNS ?--corner tt? ?--copies 32? ?--seed 1?
+    ?--cell element|topsal_delay|topsal_launch --netlist CELLS? ?--jobs 1?
 tclsh study/stage_parts.tcl --kit KIT ?--sizes SIZES? ?--compare TABLE? ?--conditions "TEMP VDD ..."? ?--folder RUNS?
 tclsh study/stage_cost.tcl --kit KIT ?--sizes SIZES?
-tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?
+tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage|drawn?
 tclsh study/net_load.tcl NETLIST FIRST SECOND ?FIRST SECOND ...?
 tclsh study/stage_offsets.tcl --kit KIT ?--corner tt?
 ```
 
-`study/stage_mc.tcl` simulates mismatched copies of the stage at 25 C and nominal supply and at the condition given, and writes a table of their delay differences whose header holds the mean delays, the sigma of the differences and their drift to the condition. `model/additive.tcl` draws chains from such a table and prints the PUF's figures. Its further options (`--offsets`, `--arbiter-sigma`, `--delay-sigma`, `--delay-drift-sigma`, `--tap-scale`) serve the model study's attempts. `study/widening.tcl` sizes the planted widening of a mux transistor, and `study/margin.tcl` the matched delay of the feed-forward tap, with its runs in `build/study/margin/KIT/`. With `--part cells` it takes the same budget with `topsal_ffxor` and `topsal_delay` in place of the stand-in select path and inverter chain, for both values of stage 7's select and of the XOR's bit, from the schematic writer or from a netlist file that holds the four cells (`--netlist`, which implies `--part cells`), each case and corner in a process of its own with `--jobs` above 1, and its runs in `build/study/margin_cells/KIT/`. `study/balance.tcl` finds the balance point of mismatched arbiters behind two extracted stages at the slow corner by bisection and prints their sigma, and `study/arbiter_parts.tcl` shifts the threshold of each device of the extracted arbiter and of the last stage's output pair in turn and prints its share of that sigma. `study/length_law.tcl` fits the kit table's length law of a device type to op currents of the kit's models. `study/reliability.tcl` makes a stage table at each of the four points of the `ber` row (-40 and 100 C, supply 10 % low and high) and prints the model's BER at each, with and without feed-forward, and the other figures of the chain. With `--arbiter-copies` it also runs `study/arbiter_mc.tcl`, which bisects the balance points of mismatched arbiters behind two stages at the reference and at the four points in one process a chunk, and the model draws every arbiter from those tables. With `--delay-elements` the model draws each block's matched delay as that many elements, either the pair of inverters of the sizes' `delay` entry, whose tables `study/delay_mc.tcl` makes, or stages with the select tied low, taken from the stage tables. Tables already in the run folder are used again when their header names the same corner, seed, condition and netlist hash. `study/arbiter_mc.tcl --method buffer` takes each copy's offset from the delays of its two input buffers in one transient a condition, and `--method trip` from one dc sweep, both without the latch's own offset. `tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS` prints the energy of one evaluation of the whole core by part, and `study/margin.tcl --part left` the left side of the feed-forward budget alone, for the sizes given. `study/stage_parts.tcl` shifts the threshold and current factor of each device of the stage in turn, at the reference and at those points, and predicts from the kit's mismatch sigmas how each delay difference correlates between them, and `study/stage_cost.tcl` sums a stage's switched capacitance, energy and device area from its netlist. `study/net_load.tcl` sums the capacitance of each net of an extracted netlist and prints the difference of each pair of nets given, by which the window trims are sized. `study/stage_offsets.tcl` writes the extracted stage's own skews from the stage bench at a corner to every stage of an offsets file for the model, in `study/extracted_offsets/`. The trial sizes of the reliability study are in `study/stage_trials/`, and a sizes file may set the stage's `topology` to `tg` (the drawn stage), `tristate` or `tg_buffered` for the study.
+`study/stage_mc.tcl` simulates mismatched copies of the stage at 25 C and nominal supply and at the condition given, and writes a table of their delay differences whose header holds the mean delays, the sigma of the differences and their drift to the condition. `model/additive.tcl` draws chains from such a table and prints the PUF's figures. Its further options (`--offsets`, `--arbiter-sigma`, `--delay-sigma`, `--delay-drift-sigma`, `--tap-scale`) serve the model study's attempts. `study/widening.tcl` sizes the planted widening of a mux transistor, and `study/margin.tcl` the matched delay of the feed-forward tap, with its runs in `build/study/margin/KIT/`. With `--part cells` it takes the same budget with `topsal_ffxor` and `topsal_delay` in place of the stand-in select path and inverter chain, for both values of stage 7's select and of the XOR's bit, from the schematic writer or from a netlist file that holds the four cells (`--netlist`, which implies `--part cells`), each case and corner in a process of its own with `--jobs` above 1, and its runs in `build/study/margin_cells/KIT/`. `study/balance.tcl` finds the balance point of mismatched arbiters behind two extracted stages at the slow corner by bisection and prints their sigma, and `study/arbiter_parts.tcl` shifts the threshold of each device of the extracted arbiter and of the last stage's output pair in turn and prints its share of that sigma. `study/length_law.tcl` fits the kit table's length law of a device type to op currents of the kit's models. `study/reliability.tcl` makes a stage table at each of the four points of the `ber` row (-40 and 100 C, supply 10 % low and high) and prints the model's BER at each, with and without feed-forward, and the other figures of the chain. With `--arbiter-copies` it also runs `study/arbiter_mc.tcl`, which bisects the balance points of mismatched arbiters behind two stages at the reference and at the four points in one process a chunk, and the model draws every arbiter from those tables. With `--delay-elements` the model draws each block's matched delay as that many elements, either the pair of inverters of the sizes' `delay` entry, whose tables `study/delay_mc.tcl` makes, or stages with the select tied low, taken from the stage tables, or with `--delay-element drawn --cells FOLDER` the drawn delay and launch buffer from their own tables in FOLDER (`topsal_delay_POINT.csv`, `topsal_launch_POINT.csv`), which `study/delay_mc.tcl --cell` makes from an extracted netlist of the cell and `topsal_stage`. Tables already in the run folder are used again when their header names the same corner, seed, condition and netlist hash. `study/arbiter_mc.tcl --method buffer` takes each copy's offset from the delays of its two input buffers in one transient a condition, and `--method trip` from one dc sweep, both without the latch's own offset. `tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS` prints the energy of one evaluation of the whole core by part, and `study/margin.tcl --part left` the left side of the feed-forward budget alone, for the sizes given. `study/stage_parts.tcl` shifts the threshold and current factor of each device of the stage in turn, at the reference and at those points, and predicts from the kit's mismatch sigmas how each delay difference correlates between them, and `study/stage_cost.tcl` sums a stage's switched capacitance, energy and device area from its netlist. `study/net_load.tcl` sums the capacitance of each net of an extracted netlist and prints the difference of each pair of nets given, by which the window trims are sized. `study/stage_offsets.tcl` writes the extracted stage's own skews from the stage bench at a corner to every stage of an offsets file for the model, in `study/extracted_offsets/`. The trial sizes of the reliability study are in `study/stage_trials/`, and a sizes file may set the stage's `topology` to `tg` (the drawn stage), `tristate` or `tg_buffered` for the study.
 
 
 ## Tools

@@ -14,6 +14,12 @@ A stage is two mirrored halves. Each half has a select buffer of two inverters (
 | | `drive_n`, `drive_p` | 0.84/0.15, 5.04/0.15 | 0.30/0.13, 1.80/0.13 | The drive pfet raises the latch input, so it is the kit table's `drive_ratio` (6) times the drive nfet, whose width is searched. |
 | | `latch_n`, `latch_p` | 2.00/0.15, 1.30/0.15 | 1.50/0.13, 0.60/0.13 | From the kit table. The latch's nfet stack takes the sharp edge of the drive inverter, so its threshold errors count in full, and it is the wider half. The shortest channel regenerates fastest. |
 | | `out_n`, `out_p` | 0.42/0.15, 0.84/0.15 | 0.15/0.13, 0.30/0.13 | The decision is a rising edge on `r` or `rb`, so the pfet is the wider one. |
+| `topsal_delay` | `restore_n`, `restore_p`, `output_n`, `output_p` | 0.42/0.15, 1.26/0.15 | 0.30/0.13, 0.45/0.13 | The pair of the stage choice, whose restore pfet pulls up on the falling race edge. From the kit table's `delay_sizes`. |
+| | `carry_n`, `carry_p` | 0.42/4.00, 0.42/0.15 | 0.30/5.00, 0.30/0.13 | The long nfet carries the delay. Its length and the count of inverters a path (`delay_inverters`, 4) hold the feed-forward margin (note *Feed-forward margin*). |
+| `topsal_ffxor` | every device but `buffer_p` | 0.42/0.15 | 0.15/0.13 | Off the race, at the minimum (`ffxor_sizes`). |
+| | `buffer_p` | 0.84/0.15 | 0.30/0.13 | Drives stage 8's select. |
+| `topsal_launch` | `first_n`, `first_p` | 0.42/0.15, 0.84/0.15 | 0.15/0.13, 0.30/0.13 | One a half, on the shared node `launch_b` (`launch_sizes`). |
+| | `drive_n`, `drive_p` | 0.42/0.15, 2.52/0.15 | 0.15/0.13, 0.90/0.13 | The stage's output inverter, so stage 1 gets a stage's edge. |
 
 The arbiter's offset is judged as a time: the skew at its inputs, taken at half the supply, at which it balances. Its target is a share of the chain's own spread, both taken at the slow corner (ss, 100 C, supply 10 % low), as *TOPSAL architecture*, section "Reliability over temperature and supply", sets it (section "Arbiter targets" below). The stage's edge into the arbiter is slow, because the stage drives the extracted wiring of the path (about 4.5 fF a node against 1 to 2 fF of devices), so a latch fed by the stage directly could not reach the aim: a larger latch lowers the voltage offset, but its input capacitance slows that edge at about the same rate. The sense inverter refers the offset to a single well-matched nfet, and the drive inverter hands the latch a sharp edge, on which the latch's own errors shrink.
 
@@ -52,13 +58,13 @@ Run N is `tclsh study/stage_mc.tcl --kit KIT --corner ss --copies 64 --seed 101 
 
 ## Energy of the core
 
-`tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage?` states the energy of one evaluation of the whole core, launch and reset, which is the energy per response bit. Every switched node is charged once and discharged once. A device adds its gate capacitance where its gate switches, twice its overlap capacitance (`cmiller`) where its drain switches with it, a junction where a source or drain switches, and, where its gate is held and both terminals switch, the channel charge of a conducting transmission gate (`cpass`) on half of such devices. The parts are:
+`tclsh design/sizing.tcl KIT --energy SIZES ELEMENTS ?pair|stage|drawn?` states the energy of one evaluation of the whole core, launch and reset, which is the energy per response bit. Every switched node is charged once and discharged once. A device adds its gate capacitance where its gate switches, twice its overlap capacitance (`cmiller`) where its drain switches with it, a junction where a source or drain switches, and, where its gate is held and both terminals switch, the channel charge of a conducting transmission gate (`cpass`) on half of such devices. The parts are:
 
 - 32 stages, their select nets held.
-- The matched delays, ELEMENTS to a block, either the pair of inverters of the sizes' `delay` entry or stages with the select tied low.
+- The matched delays, ELEMENTS to a block: the drawn `topsal_delay` (drawn, one a block), the pair of inverters of the stage choice, or stages with the select tied low.
 - Five arbiters, whose input buffers switch on both halves and whose latch node and output switch on the winning half, with their extracted wiring (`arbiter_wiring`).
-- Four select paths with stage 8's own select buffer, switching in half of the evaluations, as the arbiter decides for the top path. The XOR and its buffer are the stand-in of the margin study until `topsal_ffxor` is drawn.
-- The launch buffer, an inverter into one inverter a path, until `topsal_launch` is drawn.
+- Four XORs, of which one half switches in every evaluation, the half on the arbiter's winning output, and stage 8's own select buffer, which switches in half of the evaluations, as the arbiter decides for the top path. Sizes without an XOR entry take the stand-in of the stage choice.
+- The launch buffer `topsal_launch`, or for sizes without it an inverter into one inverter a path.
 
 Stages, delays, select paths and launch buffer carry the wiring that the aim of 1.5 between extracted and schematic delay allows, taken as 1.5 times their switched capacitance. The tally was compared with the supply charge of one evaluation of a cell in the middle of a row of three, at tt, in `tests/sizing_energy.test` (2026-12-24):
 
