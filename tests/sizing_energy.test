@@ -17,6 +17,12 @@ proc simulated {kit sizes cell} {
     set vdd [kits::value $kit vdd]
     set lines [list "* energy of one $cell" [spice::header $kit tt 1 25 $vdd 0]]
     set ramp "pwl(0 0 100p 0 150p {vdd} 3n {vdd} 3.05n 0)"
+    set stop 6n
+    # the drawn delay takes over 1 ns an edge, so its cells get the time to settle
+    if {$cell eq "delay"} {
+        set ramp "pwl(0 0 100p 0 150p {vdd} 8n {vdd} 8.05n 0)"
+        set stop 16n
+    }
     switch -- $cell {
         stage {
             lappend lines [netlist::stage $kit $sizes] "vsupply vdd 0 {vdd}" "vcell vcell 0 {vdd}" "vin in 0 $ramp"
@@ -39,7 +45,7 @@ proc simulated {kit sizes cell} {
             lappend lines "x2 in_t in_b r rb vcell 0 topsal_arbiter"
         }
     }
-    lappend lines ".control" "set num_threads=1" "tran 1p 6n" "meas tran charge integ i(vcell) from=0 to=6n" \
+    lappend lines ".control" "set num_threads=1" "tran 1p $stop" "meas tran charge integ i(vcell) from=0 to=$stop" \
         "let energy = -charge*$vdd*1e15" "echo figure_energy = \$&energy" ".endc" ".end"
     set values [spice::values [spice::run $kit [file join $::folder $kit$cell] energy [join $lines \n]]]
     if {![dict exists $values figure_energy]} {

@@ -19,7 +19,7 @@ set sizes {
         out_p    {w 0.3 l 0.13}
     }
     delay {
-        carry_n  {w 0.30 l 5.00}
+        carry_n  {w 0.30 l 10.50}
         carry_p  {w 0.30 l 0.13}
         restore_n {w 0.30 l 0.13}
         restore_p {w 0.45 l 0.13}
@@ -92,9 +92,9 @@ set figures {
     final_target_ps          2.088
     intermediate_target_ps   2.26
     energy_core_stages_pj    0.5025
-    energy_core_delays_pj    0.4599
+    energy_core_delays_pj    0.8223
     energy_core_arbiters_pj  0.3524
     energy_core_select_pj    0.0588
     energy_core_launch_pj    0.01685
-    energy_core_total_pj     1.39
+    energy_core_total_pj     1.753
 }

@@ -19,7 +19,7 @@ set sizes {
         out_p    {w 0.84 l 0.15}
     }
     delay {
-        carry_n  {w 0.42 l 4.00}
+        carry_n  {w 0.42 l 8.00}
         carry_p  {w 0.42 l 0.15}
         restore_n {w 0.42 l 0.15}
         restore_p {w 1.26 l 0.15}
@@ -92,9 +92,9 @@ set figures {
     final_target_ps          4.113
     intermediate_target_ps   4.453
     energy_core_stages_pj    2.483
-    energy_core_delays_pj    0.9923
+    energy_core_delays_pj    1.505
     energy_core_arbiters_pj  1.29
     energy_core_select_pj    0.2984
     energy_core_launch_pj    0.0846
-    energy_core_total_pj     5.149
+    energy_core_total_pj     5.662
 }
