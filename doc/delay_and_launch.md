@@ -9,11 +9,11 @@ Each path is a chain of inverters, restore and carry in turn, ending in a short 
 | Inverter | SKY130 n / p (um) | SG13G2 n / p (um) | Role |
 |---|---|---|---|
 | restore | 0.42/0.15, 1.26/0.15 | 0.30/0.13, 0.45/0.13 | its wide pfet pulls up on the falling race edge out of stage 7 |
-| carry | 0.42/4.00, 0.42/0.15 | 0.30/5.00, 0.30/0.13 | its long nfet pulls down on the rising edge and carries almost the whole delay |
+| carry | 0.42/8.00, 0.42/0.15 | 0.30/10.50, 0.30/0.13 | its long nfet pulls down on the rising edge and carries almost the whole delay |
 | restore | as above | as above | switches on the carry's slow edge |
 | output | 0.42/0.15, 1.26/0.15 | 0.30/0.13, 0.45/0.13 | its short nfet hands stage 8 a falling edge as sharp as a stage's |
 
-The race edge is carried by nfets in every inverter but the first, whose wide pfet carries little of the spread, as the note *Reliability over temperature and supply* asks. The count of inverters a path (`inverters` in the sizes' `delay` entry, from the kit table's `delay_inverters`) and the carry's length are read from the sizes. Both the schematic writer and the generator refuse an odd count, since an odd count would hand stage 8 and every later block the other edge, and a count that is missing, below two or not whole. With four inverters a path there is one carry.
+The race edge is carried by nfets in every inverter but the first, whose wide pfet carries little of the spread, as the note *Reliability over temperature and supply* asks. On SG13G2 the restore pfet is 1.5 times its nfet, the pair of the stage choice as it was studied. The count of inverters a path (`inverters` in the sizes' `delay` entry, from the kit table's `delay_inverters`) and the carry's length are read from the sizes. Both the schematic writer and the generator refuse an odd count, since an odd count would hand stage 8 and every later block the other edge, and a count that is missing, below two or not whole. With four inverters a path there is one carry, whose length holds the feed-forward margin at slow and cold (note *Feed-forward margin*).
 
 The first drawing had two restore-carry pairs, so the second carry drove stage 8 directly. Its slow edge turned the 0.67 aF (SKY130) and 2.76 aF (SG13G2) by which stage 8's inputs differ into a skew of -0.070 ps at ss on SKY130 and 0.171 ps at ss, -40 C on SG13G2, over the cell's own rows. With the output inverter the slow edge stays inside the cell, where both paths load it alike, and the skew is under 0.03 ps at every corner.
 

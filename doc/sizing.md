@@ -73,6 +73,20 @@ Stages, delays, select paths and launch buffer carry the wiring that the aim of 
 | non-inverting stage | 76.7 / 77.3 | 0.99 | 15.2 / 18.5 | 0.82, a listed miss |
 | delay pair, carry nfet 2 um long | 76.1 / 78.3 | 0.97 | 17.4 / 20.0 | 0.87 |
 | arbiter, in_t 30 ps first | 162.6 / 155.4 | 1.05 | 43.3 / 47.4 | 0.91 |
+| drawn `topsal_delay`, the design's sizes (carry 8.00 and 10.50 um long) | 250.8 / 250.5 | 1.00 | 137.0 / 144.6 | 0.95 |
+
+With the drawn delay, XOR and launch buffer the sizes' figures `energy_core_*_pj` give the core's energy per response bit at nominal supply:
+
+| Part (pJ) | SKY130 | SG13G2 |
+|---|---|---|
+| 32 stages | 2.483 | 0.503 |
+| 4 matched delays | 1.505 | 0.822 |
+| 5 arbiters | 1.290 | 0.352 |
+| 4 XORs with stage 8's select buffer | 0.298 | 0.059 |
+| launch buffer | 0.085 | 0.017 |
+| total | 5.662 | 1.753 |
+
+SKY130 is over the 5 pJ of the `energy` row before the controller is counted, and the square of the supply takes it to about 6.8 pJ at the ff corner's 1.98 V. The carry's gate, 3.4 um2 a path, is most of the delay's part, and its length is set by the feed-forward margin (note *Feed-forward margin*). SG13G2 keeps 3.2 pJ of margin.
 
 Before the overlap and pass charges were counted the SKY130 stage read 0.84 and the SG13G2 stage 0.67. What SG13G2 still lacks is not found. The energies of the stage choice are in the note *Reliability over temperature and supply*, section "Stage choice".
 
