@@ -744,7 +744,8 @@ proc margin::first_edge {wave names level} {
     foreach name $names {
         set found [crossings [dict get $wave time] [dict get $wave $name] $level]
         if {![llength $found]} {
-            error "$name never crosses $level V"
+            # a slow delay may reach stage 8 after the transient ends, which a longer one mends
+            return -code error -errorcode {MARGIN SHORT} "$name never crosses $level V"
         }
         lappend times [lindex $found 0 0]
     }

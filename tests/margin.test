@@ -535,6 +535,19 @@ test race-12.7 {a first edge is taken in either direction, and a node that never
         [catch {margin::first_edge $wave {up still} 0.9} message] $message
 } -result {1e-09 1e-09 1 {still never crosses 0.9 V}}
 
+test race-12.9 {a stage 8 input that has not moved by the transient's end asks for a longer transient, and the doubled one serves} -body {
+    set short [wave {d {0 0 1e-9 0 2e-9 1.8} e {0 1.8 4e-9 1.8}}]
+    set long [wave {d {0 0 1e-9 0 2e-9 1.8} e {0 1.8 4e-9 1.8 6e-9 0}}]
+    set count 0
+    proc figures_of {stop} {
+        incr ::count
+        set wave [expr {$stop > 4e-9 ? $::long : $::short}]
+        margin::first_edge $wave {e} 0.9
+    }
+    list [catch {margin::first_edge $short {e} 0.9} message options] [dict get $options -errorcode] \
+        [rounded [margin::lengthened figures_of 4e-9 2]] $count
+} -result {1 {MARGIN SHORT} 5e-09 2}
+
 test race-12.8 {the moving sign is the one that moves the select; both or neither fails} -body {
     list [margin::moving_side {top {moves 1} bottom {moves 0}}] [margin::moving_side {top {moves 0} bottom {moves 1}}] \
         [catch {margin::moving_side {top {moves 1} bottom {moves 1}}} one] $one \
