@@ -329,3 +329,28 @@ All 2026-12-24 on the compact stage of commit 5ede457, one ngspice thread a proc
 
 - T: `tclsh study/reliability.tcl --kit KIT --netlist CELLS --copies 256 --seed SEED --challenges 1024 --arbiter-copies 100 --jobs 2 --folder RUNS`, seeds 101 and 202, where CELLS holds the extracted `topsal_stage` and `topsal_arbiter` of `signoff extract signoff/topsal_KIT.toml topsal_stage topsal_arbiter`. The second table repeats the command with `--delay-elements 12 --delay-element stage`, which takes the tables again. Each seed took about 70 minutes with four such runs and the arbiter Monte Carlo of the note *Switch stage and arbiter* sharing eight cores.
 - U: `tclsh study/stage_offsets.tcl --kit KIT --corner tt` and `--corner ss` (the offsets files in `study/extracted_offsets/`), then `tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 1024 --offsets study/extracted_offsets/KIT_CORNER.txt`, at tt on run T's table at -40 C and low supply, and at ss on the tables of run N of the note *Sizing of the switch stage and the arbiter* (`study/stage_mc.tcl --corner ss`, 100 C and 10 % low supply, 64 copies of the extracted stage, seed 101, and the same with seed 202).
+
+## Drawn delay and launch buffer
+
+The matched delay and the launch buffer are now drawn (note *Matched delay and launch buffer*), and the model draws each block's delay and each instance's launch skew from Monte Carlo tables of the extracted cells, in place of the stage choice's element. `study/delay_mc.tcl --cell` drives the delay with an extracted stage, as stage 7 drives it, times each path from its own input, and loads it with an extracted stage. The launch buffer takes an ideal ramp on `launch` and an extracted stage on each output. Every copy keeps its mismatch from the reference to the point.
+
+| Cell and edge (tt, extracted) | Point | Mean delay at the reference / point (ps) | Sigma of the difference at the reference / point (ps) | Correlation | Sigma of the change (ps) |
+|---|---|---|---|---|---|
+| SKY130 delay, falling input | -40 C, 1.62 V | 1581 / 1820 | 36.1 / 32.7 | 0.700 | 26.8 |
+| | -40 C, 1.98 V | 1581 / 1190 | 36.1 / 22.7 | 0.995 | 13.7 |
+| | 100 C, 1.62 V | 1581 / 2050 | 36.1 / 57.8 | 0.994 | 22.2 |
+| | 100 C, 1.98 V | 1581 / 1538 | 36.1 / 45.7 | 0.970 | 13.9 |
+| SKY130 launch, rising | -40 C, 1.62 V | 87.1 / 101.8 | 0.74 / 1.19 | 0.9997 | 0.46 |
+| | -40 C, 1.98 V | 87.1 / 74.9 | 0.74 / 0.62 | 0.999 | 0.12 |
+| | 100 C, 1.62 V | 87.1 / 101.8 | 0.74 / 0.88 | 0.999 | 0.15 |
+| | 100 C, 1.98 V | 87.1 / 79.3 | 0.74 / 0.54 | 0.992 | 0.22 |
+| SG13G2 delay, falling input | -40 C, 1.08 V | 1954 / 1974 | 40.0 / 37.4 | 0.885 | 18.7 |
+| | -40 C, 1.32 V | 1954 / 1399 | 40.0 / 23.7 | 0.995 | 16.5 |
+| | 100 C, 1.08 V | 1954 / 2802 | 40.0 / 70.4 | 0.995 | 30.9 |
+| | 100 C, 1.32 V | 1954 / 2184 | 40.0 / 52.7 | 0.976 | 16.3 |
+| SG13G2 launch, rising | -40 C, 1.08 V | 74.4 / 87.6 | 0.92 / 1.13 | 0.987 | 0.27 |
+| | -40 C, 1.32 V | 74.4 / 62.3 | 0.92 / 0.68 | 0.999 | 0.24 |
+| | 100 C, 1.08 V | 74.4 / 89.5 | 0.92 / 1.24 | 0.9995 | 0.32 |
+| | 100 C, 1.32 V | 74.4 / 67.1 | 0.92 / 0.83 | 0.992 | 0.14 |
+
+The launch buffer's skew is under 1.3 ps and follows the conditions closely, and it moved no figure of the model beyond the third digit (SKY130, seed 101, -40 C and low supply: BER 5.37 against 5.39 %). The delay is another matter. Its random part is 36 ps a block at the reference on SKY130, more than half the sigma of the whole extracted chain there (61 ps at tt, run T), and 40 ps on SG13G2, more than the whole chain's 31 ps. It grows and shrinks with the delay itself, by 0.6 to 1.8 times between the points. On SKY130 at -40 C and low supply it also decorrelates (0.70). The long carry and the restore inverter that switches on its slow edge carry it, as the review of the delay predicted (the project's design review, section "Review of the matched delay", finding 2). The carry's length is set by the feed-forward margin at slow and cold, 8.00 um on SKY130 and 10.50 um on SG13G2, so the delay is 1.6 and 2.0 ns long at tt.
