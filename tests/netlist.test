@@ -325,7 +325,7 @@ test netlist-6.2 {the delay's count is read from the sizes, and the carry invert
     set cell [cell_of [delay_with 6]]
     list [llength [dict get $cell devices]] [lrange [lsearch -inline -index 0 [dict get $cell devices] carry4_b_n] 6 7] \
         [lrange [lsearch -inline -index 0 [dict get $cell devices] output6_b_n] 6 7]
-} -result {24 {0.42 4.00} {0.42 0.15}}
+} -result [list 24 [list 0.42 [dict get [netlist::load_sizes sky130] delay carry_n l]] {0.42 0.15}]
 
 test netlist-6.3 {an odd count of inverting inverters is refused, just past an even one either way} -body {
     lmap count {3 5} {catch {delay_with $count} message; set message}

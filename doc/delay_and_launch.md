@@ -42,22 +42,24 @@ In each half a first inverter drives the shared node `launch_b`, which crosses t
 
 | Figure | SKY130 | SG13G2 |
 |---|---|---|
-| `topsal_delay` width by height (um) | 7.385 by 9.290 | 9.090 by 7.980 |
-| `topsal_delay.area_um2` | 68.6 | 72.5 |
+| `topsal_delay` width by height (um) | 11.385 by 9.290 | 14.590 by 7.980 |
+| `topsal_delay.area_um2` | 105.8 | 116.4 |
 | `topsal_launch` width by height (um) | 3.555 by 9.290 | 3.710 by 7.980 |
 | `topsal_launch.area_um2` | 33.0 | 29.6 |
 
-`signoff run signoff/topsal_KIT.toml --only drc,lvs` and the whole run pass both cells in drc, lvs and pex on both kits, and `tclsh check/symmetry.tcl KIT topsal_delay topsal_launch` passes them with no difference on any layer (2026-12-24).
+`signoff run signoff/topsal_KIT.toml` passes both cells in drc, lvs and pex on both kits, and `tclsh check/symmetry.tcl KIT topsal_delay topsal_launch` passes them with no difference on any layer (2026-12-24, with the carry lengths above).
 
-The benches `delay` and `launch` drive each cell with the edges it has in the core, judged after extraction. Two extracted stages shape the launch ramps into stage 7's outputs for the delay, and the controller's ramp drives the launch buffer. An extracted stage and a further one load the outputs, as stage 8 or stage 1 does. The skew rows hold each cell's path difference at +/-0.05 ps at every corner. From `signoff sim signoff/topsal_KIT.toml delay` and `launch` (2026-12-24):
+The benches `delay` and `launch` drive each cell with the edges it has in the core, judged after extraction. Two extracted stages shape the launch ramps into stage 7's outputs for the delay, and the controller's ramp drives the launch buffer. An extracted stage and a further one load the outputs, as stage 8 or stage 1 does. The skew rows hold each cell's path difference at +/-0.05 ps at every corner. From that sign-off run (the launch buffer's own delay from `signoff sim signoff/topsal_KIT.toml launch`, the same day):
 
 | Figure (ps) | SKY130 tt | ss | ff | sf | fs | SG13G2 tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|---|
-| delay, falling input | 863 | 1362 | 551 | 893 | 849 | 934 | 1595 | 585 | 891 | 981 |
-| delay skew, falling input | -0.003 | -0.006 | -0.002 | -0.004 | -0.003 | 0.016 | 0.027 | 0.011 | 0.017 | 0.016 |
-| delay skew, rising input | -0.001 | -0.003 | -0.001 | -0.002 | -0.002 | 0.009 | 0.012 | 0.007 | 0.007 | 0.012 |
+| delay, falling input (`delay_time`) | 1579 | 2466 | 1013 | 1678 | 1512 | 1953 | 3286 | 1234 | 1805 | 2113 |
+| delay skew, falling input | -0.005 | -0.007 | -0.004 | -0.005 | -0.004 | 0.027 | 0.046 | 0.018 | 0.027 | 0.029 |
+| delay skew, rising input | -0.002 | -0.002 | -0.002 | -0.002 | -0.002 | 0.010 | 0.012 | 0.007 | 0.008 | 0.012 |
 | launch, rising | 97.7 | 140.4 | 73.5 | 92.9 | 105.2 | 86.2 | 129.1 | 61.4 | 89.4 | 84.7 |
 | launch skew, rising | -0.002 | -0.002 | -0.001 | -0.002 | -0.002 | 0.010 | 0.015 | 0.006 | 0.009 | 0.010 |
 | launch skew, falling | -0.004 | -0.006 | -0.003 | -0.003 | -0.004 | 0.020 | 0.032 | 0.014 | 0.022 | 0.019 |
+
+Every skew row is met. The SG13G2 delay's skew on its race edge at ss, 0.046 ps, lies near the bound: it grew from 0.027 ps when the carry was lengthened from 5.00 to 10.50 um, and its cause has not been traced.
 
 The cells themselves are exact mirrors, and the extracted loads of each pair of their nets are equal (`tclsh study/net_load.tcl`). The skews that remain come from the lone stages that load them, whose inputs differ by the amounts above.

@@ -58,4 +58,13 @@ Of the 1.01 fF on `r` on SKY130, 0.46 fF goes to ground, 0.22 fF to `inb_t` and 
 ## Open points
 
 - The cell is signed off alone. Its neighbours in the block, the wires from the arbiter's `r` and `rb` and the wire from `sel` to stage 8's `c` are drawn with the block, where the two inputs' wires must again be mirror images.
-- The XOR's delay from `r` to `sel` on the extracted cell has not been simulated. The margin study still uses its stand-in select path.
+- The bench `ffxor` drives the extracted XOR from the extracted intermediate arbiter behind two extracted stages and loads `sel` with stage 8's select. Its arcs from `r` at half supply to `sel` (`signoff run`, 2026-12-24) are:
+
+| Arc (ps) | SKY130 tt | ss | ff | sf | fs | SG13G2 tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `r` rising, bit low (`sel` rises) | 107.1 | 162.2 | 77.1 | 106.8 | 111.1 | 103.8 | 178.8 | 64.6 | 103.6 | 105.5 |
+| `r` falling, bit low | 219.7 | 344.1 | 145.8 | 234.4 | 215.3 | 156.2 | 289.6 | 96.5 | 153.6 | 163.1 |
+| `r` rising, bit high (`sel` falls) | 156.4 | 256.7 | 100.8 | 143.0 | 172.7 | 136.2 | 248.1 | 84.4 | 144.2 | 131.6 |
+| `r` falling, bit high | 192.6 | 291.9 | 135.6 | 213.2 | 181.1 | 166.9 | 297.5 | 106.9 | 159.4 | 178.9 |
+
+  Only the two rising arcs lie in the feed-forward budget, since the select moves when `r` rises whatever the bit; the falling ones come with the reset. The same bench takes the charge into `r` and into `rb` of a second XOR on a rising ramp, and the two differ by less than 0.0001 fF at every corner on both kits (`ffxor_load_difference`). The margin study with the drawn XOR is in the note *Feed-forward margin*.
