@@ -147,3 +147,34 @@ A second run of the present driver (`tclsh study/margin.tcl --kit ihp --folder b
 - **The matched delay cell.** Each inverter carried a spare stage input as its load. A `topsal_delay` drawn without that load has faster inverters and needs its count taken again.
 - **Mismatch.** It was off. Mismatch moves each arbiter's balance point by a few ps, but the budget is stated from the balance point, so that alone does not change the margin. It also spreads the delays of stage 7, the select path and the matched delay, and the latch's regeneration time, and none of that is in these figures.
 - **Other corners and the glitch.** Only the two slow corners were run. The select's excursion in the sign that leaves it at rest (`ffblock.select_glitch_v`) was not measured beyond the peak of `r` given above.
+
+## Drawn XOR and matched delay, extracted
+
+The budget was taken again on the extracted cells: `topsal_stage`, `topsal_arbiter`, the drawn `topsal_ffxor` in place of the stand-in select path and the drawn `topsal_delay` (carry 0.42/8.00 um on SKY130, 0.30/10.50 um on SG13G2, one carry a path) in place of the inverter chain. For each corner and each of the four values of stage 7's select and the XOR's bit, the arbiter's balance point is bisected at the fine setting and checked at the half one, the 0.03 ps race is applied from it in both signs, and the sign that moves the select sets the left side. The select moves when `r` rises, whatever the bit, so that sign is the top path's in every case. Both sides are measured from the first edge at stage 6's outputs, the right side to the first edge at stage 8's inputs.
+
+Runs, 2026-12-24, ngspice-45, one thread a process: the extracted cells of `signoff extract signoff/topsal_KIT.toml topsal_stage topsal_arbiter topsal_ffxor topsal_delay`, concatenated, and `tclsh study/margin.tcl --kit KIT --netlist CELLS --folder build/study/margin_extracted/KIT --jobs 3`. The cases that this run had not reached were run each in a process of its own with `--case "CORNER SELECT7 BIT"` into the same folders, and the SG13G2 slow cases again after the study learned to lengthen a transient in which stage 8's inputs had not moved (the long carry reaches them after 4 ns at ss, 100 C).
+
+| Case | Balance (ps) | Resolve (ps) | Select arc (ps) | Left (ps) | Stage 7 (ps) | Delay (ps) | Right (ps) | Margin (ps) | Margin to `s_t` (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| SKY130 slow, select 0, bit 0 | -0.0123 | 648.5 | 265.6 | 914.1 | 247.9 | 2467 | 2715 | 1801 | 1597 |
+| SKY130 slow, select 0, bit 1 | -0.0123 | 694.5 | 374.1 | 1069 | 247.9 | 2467 | 2715 | 1646 | 1405 |
+| SKY130 slow, select 1, bit 0 | -0.0119 | 650.6 | 265.7 | 916.3 | 246.3 | 2467 | 2713 | 1797 | 1593 |
+| SKY130 slow, select 1, bit 1 | -0.0119 | 695.5 | 374.2 | 1070 | 246.3 | 2467 | 2713 | 1644 | 1403 |
+| SKY130 cold, select 0, bit 0 | -0.0109 | 1784 | 341.8 | 2126 | 262.3 | 2308 | 2570 | 444.2 | 220.6 |
+| SKY130 cold, select 0, bit 1 | -0.0109 | 1745 | 470.1 | 2215 | 262.3 | 2292 | 2554 | 339.5 | 67.5 |
+| SKY130 cold, select 1, bit 0 | -0.0103 | 1784 | 342.0 | 2126 | 259.9 | 2307 | 2567 | 440.8 | 217.1 |
+| SKY130 cold, select 1, bit 1 | -0.0103 | 1745 | 470.3 | 2216 | 259.9 | 2291 | 2551 | 334.9 | 62.9 |
+| SG13G2 slow, select 0, bit 0 | 0.0733 | 840.5 | 371.1 | 1212 | 207.0 | 3288 | 3495 | 2284 | 2074 |
+| SG13G2 slow, select 0, bit 1 | 0.0733 | 830.1 | 445.1 | 1275 | 207.0 | 3289 | 3496 | 2221 | 1994 |
+| SG13G2 slow, select 1, bit 0 | 0.0744 | 841.6 | 372.4 | 1214 | 204.3 | 3288 | 3493 | 2279 | 2069 |
+| SG13G2 slow, select 1, bit 1 | 0.0744 | 831.2 | 446.3 | 1277 | 204.3 | 3289 | 3493 | 2216 | 1989 |
+| SG13G2 cold, select 0, bit 0 | 0.0717 | 1987 | 319.3 | 2306 | 209.2 | 2453 | 2662 | 355.9 | 149.9 |
+| SG13G2 cold, select 0, bit 1 | 0.0717 | 1981 | 388.5 | 2369 | 209.2 | 2431 | 2640 | 270.5 | 60.7 |
+| SG13G2 cold, select 1, bit 0 | 0.0728 | 1994 | 320.1 | 2314 | 207.2 | 2453 | 2660 | 346.6 | 140.2 |
+| SG13G2 cold, select 1, bit 1 | 0.0728 | 1987 | 389.4 | 2377 | 207.2 | 2425 | 2633 | 255.7 | 46.0 |
+
+The budget holds in every case. The worst margin is 334.9 ps on SKY130 and 255.7 ps on SG13G2, both at slow and cold with the bit high, whose arc (the select falling) is the XOR's slower one. Counted to `s_t` inside stage 8, after the stage's own select buffer, 62.9 and 46.0 ps are left. Every resolve time agreed with its half-step run within 0.031 ps, and every balance point with its own within the study's 0.003 ps. The select's largest excursion in the sign that leaves it at rest is 5.8 mV or less on both kits.
+
+Slow and cold sets the carry's length. The extracted arbiter resolves the 0.03 ps race in 1.75 to 1.99 ns there, against 0.65 to 0.84 ns at the slow corner, so at 100 C the long carry leaves 1.6 to 2.3 ns of margin. The carry's length was taken from a first probe of one cold case on each kit: with carries of 4.00 and 5.00 um the right side was 1500 and 1438 ps against left sides of 2216 and 2367 ps.
+
+Three points were not run. The budget was not taken at ff or fs, where the review of the delay expects the long carry to gain more than the logic, nor under mismatch; the delay's own random part, 36 to 40 ps a path difference at tt (note *Reliability over temperature and supply*, section "Drawn delay and launch buffer"), moves the first edge at stage 8 by half of it. Both are for the `ffblock` bench of the block. The delay was 2 to 4 ps shorter in the cold cases with the bit high than with it low, which the select's switching about 0.4 ns before the edge may cause; the skew that it puts between the paths was not measured.
