@@ -353,7 +353,7 @@ The matched delay and the launch buffer are now drawn (note *Matched delay and l
 | | 100 C, 1.08 V | 74.4 / 89.5 | 0.92 / 1.24 | 0.9995 | 0.32 |
 | | 100 C, 1.32 V | 74.4 / 67.1 | 0.92 / 0.83 | 0.992 | 0.14 |
 
-The figures are those of run W. The launch buffer's skew is under 1.3 ps and follows the conditions closely, and it moved no figure of the model beyond the third digit (SKY130, seed 101, -40 C and low supply: BER 5.37 against 5.39 %). The delay is another matter. Its random part is 36 ps a block at the reference on SKY130, more than half the sigma of the whole extracted chain there (61 ps at tt, run T), and 40 ps on SG13G2, more than the whole chain's 31 ps. It grows and shrinks with the delay itself, by 0.6 to 1.8 times between the points. On SKY130 at -40 C and low supply it also decorrelates (0.70). The long carry and the restore inverter that switches on its slow edge carry it, as the review of the delay predicted (the project's design review, section "Review of the matched delay", finding 2). The carry's length is set by the feed-forward margin at slow and cold, 8.00 um on SKY130 and 10.50 um on SG13G2, so the delay is 1.6 and 2.0 ns long at tt.
+The figures are those of run W. The launch buffer's skew is under 1.3 ps and follows the conditions closely, and it moved no figure of the model beyond the third digit (SKY130, seed 101, -40 C and low supply: BER 5.37 against 5.39 %, run X). The delay is another matter. Its random part is 36 ps a block at the reference on SKY130, more than half the sigma of the whole extracted chain there (61 ps at tt, run T), and 40 ps on SG13G2, more than the whole chain's 31 ps. It grows and shrinks with the delay itself, by 0.6 to 1.8 times between the points. On SKY130 at -40 C and low supply it also decorrelates (0.70). The long carry and the restore inverter that switches on its slow edge carry it, as the review of the delay predicted (the project's design review, section "Review of the matched delay", finding 2). The carry's length is set by the feed-forward margin at slow and cold, 8.00 um on SKY130 and 10.50 um on SG13G2, so the delay is 1.6 and 2.0 ns long at tt.
 
 With these tables the model of run T (drawn arbiters, 256 stage copies, 1024 challenges) gives, as run V:
 
@@ -372,4 +372,5 @@ The drawn delay more than triples the worst BER of run T (5.4 to 5.6 % on SKY130
 All 2026-12-24, one ngspice thread a process:
 
 - W: `tclsh study/delay_mc.tcl --kit KIT --cell topsal_delay --netlist CELLS --copies 128 --seed 101 --condition "TEMP VDD"` at the four points, and the same with `--cell topsal_launch --copies 256`, where CELLS holds the cell and `topsal_stage` of `signoff extract signoff/topsal_KIT.toml`, with the carry lengths above.
+- X: `tclsh model/additive.tcl --table TABLE --instances 1000 --challenges 1024 --arbiters ARBITERS --final ARBITERS`, with and without `--launch` run W's table, on run T's SKY130 tables of seed 101 at -40 C and low supply.
 - V: run T's command with `--delay-elements 1 --delay-element drawn --cells FOLDER`, FOLDER holding run W's tables by point, which uses run T's stage and arbiter tables again.
